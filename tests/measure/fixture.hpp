@@ -1,0 +1,47 @@
+// Work folders, tool runs and ngspice runs for the measure tests
+#pragma once
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iterator>
+#include <stdexcept>
+#include <string>
+
+namespace fixture {
+
+inline std::string work(const std::string& name) {
+    std::filesystem::create_directories(MEASURE_WORK);
+    return std::string(MEASURE_WORK) + "/" + name;
+}
+
+inline std::string read_text(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+}
+
+inline void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary);
+    out << text;
+}
+
+// Runs a shell command in the work folder; stdout and stderr go to files
+inline int run(const std::string& command, const std::string& out = "run.out", const std::string& err = "run.err") {
+    std::string line = "cd '" + std::string(MEASURE_WORK) + "' && " + command + " > '" + work(out) + "' 2> '" +
+                       work(err) + "'";
+    int status = std::system(line.c_str());
+    return status == -1 ? -1 : WEXITSTATUS(status);
+}
+
+// Copies a deck from the cases folder and simulates it in the work folder. ngspice can
+// stop with exit code 0, so the log is searched too.
+inline void simulate(const std::string& deck) {
+    std::filesystem::copy_file(std::string(MEASURE_CASES) + "/" + deck, work(deck),
+                               std::filesystem::copy_options::overwrite_existing);
+    int status = run("ngspice -b '" + deck + "'", deck + ".log", deck + ".err");
+    std::string log = read_text(work(deck + ".log")) + read_text(work(deck + ".err"));
+    if (status != 0 || log.find("rror") != std::string::npos)
+        throw std::runtime_error("ngspice failed on " + deck + " (status " + std::to_string(status) + "):\n" + log);
+}
+
+}  // namespace fixture

@@ -1,0 +1,172 @@
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "tests/check.hpp"
+#include "tests/measure/fixture.hpp"
+
+using fixture::read_text;
+using fixture::run;
+using fixture::work;
+using fixture::write_text;
+
+namespace {
+
+bool simulated = false;
+const std::string tool = SCRIM_LANE_MEASURE;
+
+// Received words are PRBS7 from its first bit; the sent file starts 13 bits later, so
+// the latency is 13. The slicer input carries the sent bits at +-100 mV differential.
+void simulate_once() {
+    if (simulated) return;
+    std::string stimulus = SCRIM_STIMULUS;
+    if (run(stimulus + " parallel --words 40 --start 200p --name q --include words.inc") != 0 ||
+        run(stimulus + " serial --pattern prbs7 --skip 13 --count 300 --start 100p --amplitude 50m --offset 0.45"
+                       " --name slicer_p --include slicer_p.inc --bits-file sent.bits") != 0 ||
+        run(stimulus + " serial --pattern prbs7 --skip 13 --count 300 --start 100p --amplitude -50m --offset 0.45"
+                       " --name slicer_n --include slicer_n.inc") != 0)
+        throw std::runtime_error("scrim_stimulus failed: " + read_text(work("run.err")));
+    fixture::simulate("lane_fixture.cir");
+    simulated = true;
+}
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+};
+
+Result measure(const std::string& arguments) {
+    Result result;
+    result.status = run(tool + " " + arguments, "lane.out", "lane.err");
+    result.out = read_text(work("lane.out"));
+    result.err = read_text(work("lane.err"));
+    std::istringstream lines(result.out);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) result.figures[name] = value;
+    return result;
+}
+
+const std::string words = " --sample clock:q0,q1,q2,q3,q4,q5,q6,q7";
+const std::string base = "--raw lane_fixture.raw --bits sent.bits --settle 16";
+
+}  // namespace
+
+TEST_CASE("help names every figure") {
+    Result result = measure("--help");
+    CHECK(result.status == 0);
+    for (const char* name : {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"})
+        CHECK(result.out.find(name) != std::string::npos);
+}
+
+TEST_CASE("errors, latency, eye and energy of the fixture") {
+    simulate_once();
+    Result result = measure(base + words + " --slicer-p slicer_p --slicer-n 'v(slicer_n)' --eye-threshold-mv 100"
+                                           " --supply vdd_data:0.7 --supply VDD_CLOCK:0.7:1/16"
+                                           " --energy-from 1n --energy-to 25n");
+    CHECK(result.status == 0);
+    CHECK(result.figures.size() == 7);
+    CHECK(result.figures["errors"] == 0);
+    CHECK(result.figures["latency"] == 13);
+    CHECK(result.figures["bits"] == 297);
+    CHECK_NEAR(result.figures["eye_height_mv"], 200, 0.01);
+    CHECK_NEAR(result.figures["eye_width_ui"], 1.0, 0.005);
+    CHECK_NEAR(result.figures["eye_width_ui_threshold"], 1 - 7.5 / 83.3333, 0.005);
+    CHECK_NEAR(result.figures["energy_pj_per_bit"], (7e-3 + 14e-3 / 16) / 12e9 * 1e12, 1e-5);
+
+    // Names in print order
+    CHECK(result.out.find("errors = 0\nbits = 297\nlatency = 13\neye_height_mv = ") == 0);
+}
+
+TEST_CASE("falling edges sample the next word") {
+    simulate_once();
+    Result result = measure(base + words + " --clock-edge falling");
+    CHECK(result.status == 0);
+    CHECK(result.figures["latency"] == 5);
+    CHECK(result.figures["errors"] == 0);
+}
+
+TEST_CASE("two clocks in order give the word, the other order shifts it") {
+    simulate_once();
+    Result right = measure(base + " --sample clock:q0,q1,q2,q3 --sample clock_late:q4,q5,q6,q7");
+    CHECK(right.status == 0);
+    CHECK(right.figures["errors"] == 0);
+    CHECK(right.figures["latency"] == 13);
+
+    // The late clock pairs with the next word's early edge, so the stream moves by half a word
+    Result swapped = measure(base + " --sample clock_late:q4,q5,q6,q7 --sample clock:q0,q1,q2,q3");
+    CHECK(swapped.status == 0);
+    CHECK(swapped.figures["errors"] == 0);
+    CHECK(swapped.figures["latency"] == 9);
+
+    Result interleaved = measure(base + " --sample clock:q0,q2,q4,q6 --sample clock_late:q1,q3,q5,q7");
+    CHECK(interleaved.status == 0);
+    CHECK(interleaved.figures["errors"] > 50);
+}
+
+TEST_CASE("swapped slicer nets give a closed eye") {
+    simulate_once();
+    Result wide = measure(base + " --slicer-p slicer_n --slicer-n slicer_p");
+    CHECK(wide.status == 0);
+    CHECK(wide.figures["eye_height_mv"] < -90);
+    CHECK(wide.figures["eye_width_ui"] == 0);
+
+    // Bit 0 is sampled between 100 and 183 ps; there every swapped sample is 200 mV wrong.
+    Result narrow = measure(base + " --slicer-p slicer_n --slicer-n slicer_p --eye-from 100p --eye-to 183p");
+    CHECK(narrow.status == 0);
+    CHECK_NEAR(narrow.figures["eye_height_mv"], -200, 0.01);
+    Result right = measure(base + " --slicer-p slicer_p --slicer-n slicer_n --eye-from 100p --eye-to 183p");
+    CHECK_NEAR(right.figures["eye_height_mv"], 200, 0.01);
+}
+
+TEST_CASE("slicer-n 0 takes the ground") {
+    simulate_once();
+    Result result = measure(base + " --slicer-p slicer_p --slicer-n 0 --eye-from 100p --eye-to 183p");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["eye_height_mv"], 100, 0.01);
+}
+
+TEST_CASE("a reversed supply fails") {
+    simulate_once();
+    Result result = measure(base + " --supply vdd_data:-0.7");
+    CHECK(result.status != 0);
+    CHECK(result.out.empty());
+    CHECK(result.err.find("orientation") != std::string::npos);
+}
+
+TEST_CASE("bad inputs fail with a message and no figure") {
+    simulate_once();
+    std::string raw = read_text(work("lane_fixture.raw"));
+    write_text(work("truncated.raw"), raw.substr(0, raw.size() * 2 / 3));
+    std::string garbled = raw;
+    garbled.replace(garbled.find("No. Variables:"), 14, "No. Varables:");
+    write_text(work("garbled.raw"), garbled);
+
+    const std::string all = words + " --slicer-p slicer_p --slicer-n slicer_n --supply vdd_data:0.7";
+    const std::string cases[] = {
+        "--raw truncated.raw --bits sent.bits" + all,
+        "--raw garbled.raw --bits sent.bits" + all,
+        "--raw missing.raw --bits sent.bits" + all,
+        "--raw lane_fixture.raw --bits missing.bits" + all,
+        "--raw lane_fixture.raw --bits sent.bits --sample clock:q0,q9",
+        "--raw lane_fixture.raw --bits sent.bits --sample clock",
+        "--raw lane_fixture.raw --bits sent.bits --slicer-p slicer_p",
+        "--raw lane_fixture.raw --bits sent.bits --supply vdd_nothere:0.7",
+        "--raw lane_fixture.raw --bits sent.bits --supply vdd_data",
+        "--raw lane_fixture.raw --bits sent.bits --supply vdd_data:0.7 --energy-to 40n",
+        "--raw lane_fixture.raw --bits sent.bits",
+        "--raw lane_fixture.raw --bits sent.bits --bogus 1" + all,
+        "--raw lane_fixture.raw --bits sent.bits --settle 400" + words,
+    };
+    for (const auto& arguments : cases) {
+        Result result = measure(arguments);
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+        CHECK(result.err.find("scrim_lane_measure: ") == 0);
+        if (result.status == 0 || !result.out.empty()) std::fprintf(stderr, "  accepted: %s\n", arguments.c_str());
+    }
+}
+
+TEST_MAIN()
