@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane check clean
+.PHONY: all cpp test lane check channels plots clean
 
 all: cpp
 
@@ -18,6 +18,13 @@ lane: cpp
 
 check: test
 	signoff run signoff/scrim.toml
+
+# generated netlists and plots, committed with their generators
+channels: cpp
+	$(BUILD)/channel/scrim_channel --netlists channel/netlists --plot-data build/channel/channel_loss.dat
+
+plots: channels
+	gnuplot channel/plot_channel.gp
 
 clean:
 	rm -rf build
