@@ -56,3 +56,54 @@ Time step and threshold
 
 Hold race in the odd demultiplexer
    The odd slicer decides on the same edge on which the odd demultiplexer retimes its input. Four inverters of delay on ``d`` inside ``rx_demux`` give the hold margin, and the demultiplexer now works at ss and ff with the real dividers.
+
+Transmitter
+-----------
+
+Flying capacitor wired backwards
+   The first netlist put the MOS capacitor's gate on the bottom plate, so it acted as a diode and the swing was 64 mVpp. The gate is now the top plate.
+
+Flying capacitors of 100 fF too small
+   An ASAP7 SLVT gate gives about 68 aF a fin at 0.7 V but moves only about 35 aC a fin between 0.7 V and 0 V, so 100 fF holds about 52 fC, which is all that a segment must deliver each UI for 240 mVpp. Each capacitor now has 2960 fins (about 200 fF) and discharges only about halfway. This is twice the plan's capacitor.
+
+Offset of the wrong sign
+   The first cut had an offset of -4 % (zero stronger), opposite to the ground-referenced link slides, 22 and 23. In this sizing the swing is set by the top switch's resistance, and the one-drive top switch has its source on the positive line and less gate drive. It is now wider (46 against 37 fins). The zero-only trim capacitor of 96 fins stays as the unequal-capacitance fix, but since the drive is resistance-limited it moves the offset by only about 0.5 %, and the switch ratio holds the residual within ±1.8 %.
+
+Far-end swing below the budget
+   The far end came to about 75 % of the near end, against the 94 % that the budget assumed, because the long channel loses 2.2 dB at 0.5 GHz and runs of seven bits never settle. The near-end swing was raised to about 277 mVpp at ss, which gives 206 mVpp at the far end.
+
+Clock path
+----------
+
+No operating point for the delay line
+   The first delay deck ran for ten minutes and then failed to find an operating point. Every inverter chain sits at mid-rail at DC and Newton stalls on the high-gain chains. Each run now starts with ``uic`` and initial conditions on the coupling nodes, taken from a separate operating point of the restore stage alone.
+
+Interpolator too slow to simulate
+   The first interpolator had 462 devices (a thermometer decoder and 16 separate mixing cells) and cost 47 s a code. Binary mixing groups of 8, 4, 2, 1 and 1 units on a folded fine code, with a smaller tap decoder, bring it to 208 devices and about 5 s a code. The 17 weights are kept.
+
+Steps growing with doubled wires
+   With 2-fin pairs and 2-fin multiplexers the largest step reached 3.77 ps at tt with doubled wire loads and 5.4 ps at ss. Pairs of a 1-fin inverter into a 4-fin tap driver, 1-fin multiplexers and 3 fF on the mixing node give 2.92 ps at ss with doubled loads, since most of the step now comes from the inner node, which carries no wire.
+
+Coupling corner of the restore stage
+   With 40 fF and 40 kΩ feedback, the Miller effect divided the feedback resistor by about 14 and the coupling corner reached 776 MHz at ff. 60 fF and 200 kΩ give 287 MHz at ff and 132 MHz at ss.
+
+Code map shifted by one fine step
+   The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
+
+Lane
+----
+
+No operating point for the whole slice
+   The transmitter, the bias and the clock lane each converge alone, but the data lane fails gmin and source stepping, and the slice as a whole does too. The cause inside the data lane has not been found. The lane bench starts with ``uic`` from the operating points of the transmitter, the bias and the clock lane, and the data lane starts from zero.
+
+Zero-state start stalls in the bias
+   Supply ramps and plain ``uic`` runs stopped with "timestep too small" at ``rx_bias``, at 4.5 ps with trapezoidal integration and near 0.45 ns during a supply ramp. The bias now starts from its own operating point, and the lane uses Gear integration.
+
+Receiver dividers on a mid-rail clock
+   Before the forwarded clock runs, the restore stage sits at its trip point, and a divider released from reset on such a clock oscillates on its own or freezes at mid-levels. The receiver has its own reset, released at 4 ns, once the forwarded clock runs.
+
+Time step collapse after the transmitter's reset
+   With a 5 ps largest step, every start method stopped with "timestep too small" between 1.0 and 1.9 ns, during the first divider activity of the transmitter. A larger iteration limit, gmin, ``rshunt``, a resistive reset, a capacitor on the clock input and a run without the aggressor did not help. A 1 ps largest step gets past that window, and the lane now uses it.
+
+Simulation cost
+   The whole slice holds about 3500 BSIM-CMG devices and costs about 40 ms of CPU a Newton iteration, nearly all of it in the device models. At a 1 ps largest step that is about 145 CPU-seconds a nanosecond, or about 13 CPU-seconds a bit, against about one in the plan's CPU budget. KLU gained only about 10 %.

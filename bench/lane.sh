@@ -1,0 +1,229 @@
+#!/usr/bin/env bash
+# Whole slice on transistors at 12 Gb/s, long coupled channel with aggressor
+set -euo pipefail
+root=$(pwd)
+tools=$root/build/cmake/measure
+for tool in scrim_stimulus scrim_lane_measure; do
+  if [ ! -x "$tools/$tool" ]; then
+    echo "lane: $tools/$tool is missing, build the C++ tools first" >&2
+    exit 1
+  fi
+done
+corner=${SIGNOFF_CORNER:?}
+vdd=${SIGNOFF_VDD:?}
+cd "$SIGNOFF_DIR"
+
+# codes for this corner
+codes=$(awk -v corner="$corner" '$1 == corner { print $2, $3, $4, $5, $6 }' "$root/bench/lane_codes.txt")
+if [ -z "$codes" ]; then
+  echo "lane: no codes for corner $corner in bench/lane_codes.txt" >&2
+  exit 1
+fi
+read -r boost delay_even delay_odd trim_even trim_odd <<< "$codes"
+
+# Code bits as DC ties, most significant first. Trims are sign-magnitude.
+bits() {
+  local value=$1 width=$2 out="" k
+  for ((k = width - 1; k >= 0; k--)); do
+    if (( (value >> k) & 1 )); then out+=" high"; else out+=" 0"; fi
+  done
+  echo "$out"
+}
+trim_bits() {
+  local value=$1
+  if (( value < 0 )); then echo " high$(bits $((-value)) 6)"; else echo " 0$(bits "$value" 6)"; fi
+}
+
+# Timing, from the bench clock's first rising crossing at 107.5 ps
+# The serializer captures a word on the rising edge of clock_1p5, which at the typical
+# corner follows a bench clock rising edge by 66 ps. The first after reset is at
+# 1.1075 ns + 66 ps, and each word changes half a word period (less the kit buffer's
+# delay and half its edge) ahead of its capture edge, so setup and hold are both near
+# 330 ps and cover the corners' spread of the clock path.
+word_period=666.667e-12
+# With a 5 ps largest step the run stalls between 1 and 2 ns
+step=1p
+unit=83.3333e-12
+words=42
+start=0.8177e-9
+data_end=$(awk -v s=$start -v w=$words -v t=$word_period 'BEGIN { printf "%.6g", s + w * t }')
+tstop=$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 2e-9 }')
+energy_from=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 12 * t }')
+energy_to=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 40 * t }')
+
+# The aggressor's edges fall half a UI after the data line's, which cross 51 ps after a
+# bench clock edge at the typical corner, so its far-end pulses land near the victim's eye
+# centre. The worst aggressor phase is left to the model. Its PRBS31 seed is fixed and is
+# not the all-ones state, whose first bits hold only a few transitions.
+aggressor_seed=0x2b5c93e1
+aggressor_start=1.1925e-9
+aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { printf "%d", (e - s) / u + 1 }')
+
+# stimulus
+"$tools/scrim_stimulus" parallel --pattern prbs7 --seed 0x7f --words $words --rate 1.5g \
+  --rail '{vdd}' --edge 15p --start $start --name word --include words.inc --bits-file sent.bits > stimulus.log
+"$tools/scrim_stimulus" serial --pattern prbs31 --seed $aggressor_seed --count "$aggressor_count" \
+  --rate 12g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
+  --include aggressor.inc >> stimulus.log
+
+# kit buffer, converted for OSDI BSIM-CMG
+awk '/^\.SUBCKT BUFx2_ASAP7_75t_L /{keep=1}
+     keep { if ($1 ~ /^M/) { sub(/^M/, "N"); gsub(/ w=[^ ]+/, "") } print }
+     keep && /^\.ENDS/ { keep=0 }' "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.cdl" > kit_buffer.sp
+if ! grep -q '^\.ENDS' kit_buffer.sp; then
+  echo "lane: BUFx2_ASAP7_75t_L not found in the kit netlist" >&2
+  exit 1
+fi
+
+# Initial condition
+# ngspice finds no operating point for the whole slice, and a run from zero stalls in the
+# bias start-up and the transmitter's dividers, so the run starts from the operating point
+# of the transmitter, the bias and the clock lane, which converge alone, and from zero in
+# the data wire's receiver.
+cat > start.sp <<EOF
+* transmitter, bias and clock lane operating point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/analog/tx_driver.sp
+.include $root/analog/tx_slice.sp
+.include $root/analog/rx_clock_lane.sp
+vdd vdd 0 {vdd}
+vreset reset 0 {vdd}
+xtx clock_in reset 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
+rclock_in clock_in 0 50
+rdata tx_data 0 {50*rscale}
+rclock tx_clock 0 {50*rscale}
+xbias bias_cg bias_tail vdd 0 rx_bias
+xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
+rclock_far rx_clock 0 {50*rscale}
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+EOF
+if ! ngspice -b start.sp > start.log 2>&1 || grep -Eiq "failed|error" start.log; then
+  echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
+  exit 1
+fi
+start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
+    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++ }
+  END { if (count < 20) exit 1 }' start.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
+
+cat > lane.sp <<EOF
+* Scrim lane, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/analog/tx_driver.sp
+.include $root/analog/tx_slice.sp
+.include $root/analog/rx_data_lane.sp
+.include $root/analog/rx_clock_lane.sp
+.include $root/analog/scrim_slice.sp
+.include $root/channel/netlists/channel_long_coupled.sp
+.include $root/channel/netlists/channel_long.sp
+.include kit_buffer.sp
+.include words.inc
+.include aggressor.inc
+
+* supplies, one each for energy
+vtx vdd_tx 0 {vdd}
+vrx vdd_rx 0 {vdd}
+vclock vdd_clock 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vhigh high 0 {vdd}
+
+* initial condition
+$start_ic
+
+* bench clock through 50 ohm, transmitter reset released between its rising edges
+vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p 68.333p 166.667p)
+rclock_in clock_source clock_in 50
+vreset_tx reset_tx 0 pwl(0 {vdd} 1.0167n {vdd} 1.0317n 0)
+
+* The receiver's reset is released once the forwarded clock runs, because a divider
+* whose clock sits at mid-rail is a ring oscillator, on which the run stalls.
+vreset_rx reset_rx 0 pwl(0 {vdd} 4n {vdd} 4.015n 0)
+
+* words through kit buffers
+xword7 word7 vdd_bench 0 d7 BUFx2_ASAP7_75t_L
+xword6 word6 vdd_bench 0 d6 BUFx2_ASAP7_75t_L
+xword5 word5 vdd_bench 0 d5 BUFx2_ASAP7_75t_L
+xword4 word4 vdd_bench 0 d4 BUFx2_ASAP7_75t_L
+xword3 word3 vdd_bench 0 d3 BUFx2_ASAP7_75t_L
+xword2 word2 vdd_bench 0 d2 BUFx2_ASAP7_75t_L
+xword1 word1 vdd_bench 0 d1 BUFx2_ASAP7_75t_L
+xword0 word0 vdd_bench 0 d0 BUFx2_ASAP7_75t_L
+
+* slice
+xslice clock_in reset_tx reset_rx d7 d6 d5 d4 d3 d2 d1 d0
++ high high high high high high high high
++ tx_data tx_clock rx_data rx_clock
++$(bits "$boost" 4)
++$(trim_bits "$trim_even")
++$(trim_bits "$trim_odd")
++$(bits "$delay_even" 7)
++$(bits "$delay_odd" 7)
++ even3 even2 even1 even0 odd3 odd2 odd1 odd0 wire_clock word_clock clock_1p5
++ vdd_tx vdd_rx vdd_clock 0 scrim_slice
+
+* channels
+xdata_channel tx_data rx_data aggressor_near aggressor_far channel_long_coupled
+xclock_channel tx_clock rx_clock channel_long
+
+* aggressor, 240 mVpp on the line, with pads and 50 ohm at both ends
+raggressor aggressor aggressor_near 50
+caggressor_near aggressor_near 0 {150f*cscale}
+caggressor_far aggressor_far 0 {150f*cscale}
+raggressor_far aggressor_far 0 {50*rscale}
+
+* logic inputs behind the outputs
+xload_even3 even3 vdd_bench 0 load_even3 BUFx2_ASAP7_75t_L
+xload_even2 even2 vdd_bench 0 load_even2 BUFx2_ASAP7_75t_L
+xload_even1 even1 vdd_bench 0 load_even1 BUFx2_ASAP7_75t_L
+xload_even0 even0 vdd_bench 0 load_even0 BUFx2_ASAP7_75t_L
+xload_odd3 odd3 vdd_bench 0 load_odd3 BUFx2_ASAP7_75t_L
+xload_odd2 odd2 vdd_bench 0 load_odd2 BUFx2_ASAP7_75t_L
+xload_odd1 odd1 vdd_bench 0 load_odd1 BUFx2_ASAP7_75t_L
+xload_odd0 odd0 vdd_bench 0 load_odd0 BUFx2_ASAP7_75t_L
+xload_wire wire_clock vdd_bench 0 load_wire BUFx2_ASAP7_75t_L
+xload_word word_clock vdd_bench 0 load_word BUFx2_ASAP7_75t_L
+xload_tx clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
+
+.options klu method=gear
+.control
+set num_threads=1
+save time v(even3) v(even2) v(even1) v(even0) v(odd3) v(odd2) v(odd1) v(odd0) v(wire_clock)
++ v(xslice.xdata.ctle_p) v(xslice.xdata.ctle_n) v(xslice.xdata.clock_even) v(xslice.xdata.clock_odd_b)
++ v(tx_data) v(rx_data) v(rx_clock) v(clock_in) v(clock_1p5) v(word_clock)
++ i(vtx) i(vrx) i(vclock)
+tran 1p $tstop 0 $step uic
+rusage totcputime
+write lane.raw
+.endc
+.end
+EOF
+
+if ! ngspice -b lane.sp > lane.log 2>&1; then
+  echo "lane: ngspice failed, see $SIGNOFF_DIR/lane.log" >&2
+  exit 1
+fi
+if grep -Eiq "error|aborted|too small|singular|not converge" lane.log; then
+  grep -Ei "error|aborted|too small|singular|not converge" lane.log | head -5 >&2
+  exit 1
+fi
+if [ ! -s lane.raw ]; then
+  echo "lane: no raw file, see $SIGNOFF_DIR/lane.log" >&2
+  exit 1
+fi
+
+# The odd slicer decides one UI after the even one, and its demultiplexer retimes the
+# decision before, so in each word slot the odd bit was sent first.
+"$tools/scrim_lane_measure" --raw lane.raw --bits sent.bits --ui $unit --vdd "$vdd" --settle 32 \
+  --sample wire_clock:odd0,even0,odd1,even1,odd2,even2,odd3,even3 \
+  --slicer-p xslice.xdata.ctle_p --slicer-n xslice.xdata.ctle_n --eye-trace eye.txt \
+  --supply "vtx:$vdd" --supply "vrx:$vdd" --supply "vclock:$vdd:1/16" \
+  --energy-from "$energy_from" --energy-to "$energy_to"
+
+cpu=$(awk '/Total CPU time/ { print $NF }' lane.log | tail -1)
+echo "lane: $cpu CPU-seconds for the transient" >&2
