@@ -60,7 +60,7 @@ Status
 
 The bench has not yet completed a transistor run, so the slice has no lane figures yet, and the rows ``lane_typ_errors``, ``lane_bits``, ``lane_errors``, ``eye_height_mv``, ``eye_width_ui`` and ``energy_pj_per_bit`` stay open. The delay codes in ``bench/lane_codes.txt`` are the reset values, not yet centred.
 
-A whole-slice run costs about 40 ms of CPU a Newton iteration for its roughly 3500 BSIM-CMG devices. With the 1 ps largest step that is near 145 CPU-seconds for each nanosecond simulated, so the 31 ns run of 336 bits takes about 75 CPU-minutes, or 13 CPU-seconds a bit. That is far above the one CPU-second a bit of the plan's CPU budget.
+A whole-slice run costs about 40 ms of CPU a Newton iteration for its roughly 3500 BSIM-CMG devices. With the 1 ps largest step that is near 145 CPU-seconds for each nanosecond simulated, so the 31 ns run of 336 bits takes about 75 CPU-minutes, or 13 CPU-seconds a bit. That is far above the one CPU-second a bit of the plan's CPU budget. Under signoff the bench has 60 minutes, so in CI it is stopped before the run completes, and the lane rows fail there as listed.
 
 Before the transistor blocks were in, the bench's stimulus, channel, comparison and eye code were checked on stand-ins in a scratch folder (schematic only for the front end):
 

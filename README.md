@@ -17,7 +17,29 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-RESULTS_TABLE
+The figures are from the schematic, in the CI run of commit ca9fc9b (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), unless the row says otherwise. `doc/datasheet.rst` has every corner.
+
+| Row of the specification | Limit | Figure | Corner | Source | State |
+|---|---|---|---|---|---|
+| PRBS7 errors at 12 Gb/s, long channel with aggressor | 0 | no figure | all | schematic | open: the transistor lane has not completed a run |
+| Eye at the slicer input | 40 mV, 0.40 UI | no figure | ss | schematic | open: needs the lane |
+| Far-end swing into 50 Ω | 200 mVpp or more | 206.6 mVpp | ss | schematic | met |
+| CTLE boost at 6 GHz, lowest and highest code | 1.0 dB or less, 6.0 dB or more | 0.30 dB, 7.76 dB | ss | schematic | met |
+| Slicer offset after trim, worst of 20 samples | 12 mV or less | 1.41 mV (58.9 mV before trim) | ss, worst corner | schematic | met |
+| Delay-line range | 1 UI or more | 1.21 UI | ff, worst corner | schematic | met |
+| Delay-line largest step | 4 ps or less | 2.03 ps | ss, worst corner | schematic | met |
+| Delay line monotonic (smallest step) | 0 ps or more | 0.52 ps | ff, worst corner | schematic | met |
+| Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | no figure | tt | schematic | open: needs the lane |
+| Reset to trained codes, opening at 1e-12 | 100 µs, 0.25 UI | no figure | all | model | open: the model and logic are not built |
+| Model against transistors, eye height and width | within 20 % | no figure | all | model | open: the model is not built |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack | no figure | | RTL | open: the logic is not built |
+
+Costs:
+
+| Item | Figure |
+|---|---|
+| Lane, CPU-seconds a bit | about 13, estimated from partial transistor runs at tt with a 1 ps largest step (no run has finished) |
+| Whole CI run (`.ci/run`), wall time | 69 minutes (4125 s) on 8 cores for commit ca9fc9b, over the 30-minute aim, because the four lane runs each end at their 60-minute limit |
 
 ## Tools
 
@@ -25,7 +47,7 @@ Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17
 
 ## Running it
 
-On a fresh machine with the tools above, from the repository root:
+On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install the packages with `apt-get install make cmake g++ pkgconf libfftw3-dev gnuplot-nox`, then from the repository root:
 
 | Command | What it does |
 |---|---|
@@ -33,6 +55,10 @@ On a fresh machine with the tools above, from the repository root:
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
 
 `make test` runs the C++ unit tests alone, `make channels` regenerates the channel netlists and `make plots` the channel plot.
+
+## The lane bench
+
+The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp timed half a UI from the data, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. The boost is the register default (code 9), and the trims are 0 because the models have no mismatch. The delay codes for each corner are kept in `bench/lane_codes.txt` and are to be set from the delay bench's code table and one lane run at that corner. Until a lane run has finished they hold the reset value 64. `doc/lane.rst` describes the bench and why no run has finished yet.
 
 ## Layout
 
