@@ -59,6 +59,10 @@ Eye (prints eye_height_mv, eye_width_ui)
                         height exceeds X
   --eye-steps N         phase steps per UI around the best phase [256]
   --eye-trace FILE      write eye traces for plot_eye.gp
+  --phase-of NAME=NET   also print NAME_offset_ps, the mean time of NET's rising
+                        crossings of vdd/2 after the eye's centre, over the bits
+                        folded into the eye (circular mean, within half a UI;
+                        positive when the clock is late); repeat for each clock
 
 Energy (prints energy_pj_per_bit)
   --supply NAME:VOLTS[:WEIGHT]
@@ -76,13 +80,13 @@ current as negative, weighted and summed. A supply that takes in energy over the
 window is an error, as it is most likely written the wrong way round.
 
 Figures print in the order errors, bits, latency, eye_height_mv, eye_width_ui,
-eye_width_ui_threshold, energy_pj_per_bit.
+eye_width_ui_threshold, the clock offsets in the order given, energy_pj_per_bit.
 )";
 
 const std::set<std::string> flags = {
     "raw", "bits", "ui", "settle", "sample", "vdd", "clock-edge", "sample-delay", "latency-min",
     "latency-max", "compare-min-bits", "slicer-p", "slicer-n", "eye-from", "eye-to", "eye-threshold-mv", "eye-steps",
-    "eye-trace", "supply", "energy-from", "energy-to"};
+    "eye-trace", "phase-of", "supply", "energy-from", "energy-to"};
 
 std::vector<std::string> split(const std::string& text, char separator) {
     std::vector<std::string> parts;
@@ -189,6 +193,31 @@ int run(int argc, char** argv) {
         figures.push_back({"eye_height_mv", eye.height * 1e3, false});
         figures.push_back({"eye_width_ui", eye.width_ui, false});
         if (options.has("eye-threshold-mv")) figures.push_back({"eye_width_ui_threshold", eye.width_ui_threshold, false});
+
+        // Clock phases against the eye centre
+        double threshold = options.number("vdd", 0.7) / 2;
+        double first = eye.bit0_time + (static_cast<double>(settle) - 0.5) * ui;
+        double last = eye.bit0_time + (static_cast<double>(sent.size()) - 0.5) * ui;
+        for (const auto& spec : options.all("phase-of")) {
+            auto equals = spec.find('=');
+            if (equals == std::string::npos || equals == 0 || equals + 1 == spec.size())
+                throw std::invalid_argument("--phase-of '" + spec + "' is not NAME=NET");
+            double sine = 0, cosine = 0;
+            std::size_t edges = 0;
+            for (double t : vector_of(plot, spec.substr(equals + 1)).crossings(threshold, true)) {
+                if (t < first || t > last) continue;
+                double angle = 2 * M_PI * (t - eye.bit0_time) / ui;
+                sine += std::sin(angle);
+                cosine += std::cos(angle);
+                ++edges;
+            }
+            if (edges < 8)
+                throw std::runtime_error("--phase-of " + spec + ": " + std::to_string(edges) + " edges inside the eye");
+            figures.push_back({spec.substr(0, equals) + "_offset_ps", std::atan2(sine, cosine) / (2 * M_PI) * ui * 1e12,
+                               false});
+        }
+    } else if (options.has("phase-of")) {
+        throw std::invalid_argument("--phase-of needs the eye (--slicer-p, --slicer-n)");
     }
 
     // Energy

@@ -121,6 +121,29 @@ TEST_CASE("swapped slicer nets give a closed eye") {
     CHECK_NEAR(right.figures["eye_height_mv"], 200, 0.01);
 }
 
+TEST_CASE("clock phases against the eye centre") {
+    simulate_once();
+    Result result = measure(base + " --slicer-p slicer_p --slicer-n slicer_n --phase-of early=clock --phase-of late=clock_late");
+    CHECK(result.status == 0);
+    double early = result.figures["early_offset_ps"], late = result.figures["late_offset_ps"];
+    CHECK(std::fabs(early) <= 41.67);
+    CHECK(std::fabs(late) <= 41.67);
+
+    // clock_late rises 100 ps after clock, which is 16.67 ps late modulo one UI
+    CHECK_NEAR(late - early, 16.667, 0.05);
+
+    // Bit 0's flat top runs from 115 to 183.3 ps, so its centre is at 149.2 ps. The word clock
+    // crosses mid-rail at 534.2 ps, 4.62 UI later, which is 0.38 UI ahead of a centre.
+    CHECK_NEAR(early, -0.38 * 83.3333, 0.5);
+
+    // Order follows the flags
+    CHECK(result.out.find("early_offset_ps") < result.out.find("late_offset_ps"));
+
+    CHECK(measure(base + " --slicer-p slicer_p --slicer-n slicer_n --phase-of early").status != 0);
+    CHECK(measure(base + " --slicer-p slicer_p --slicer-n slicer_n --phase-of early=nothere").status != 0);
+    CHECK(measure(base + words + " --phase-of early=clock").status != 0);
+}
+
 TEST_CASE("slicer-n 0 takes the ground") {
     simulate_once();
     Result result = measure(base + " --slicer-p slicer_p --slicer-n 0 --eye-from 100p --eye-to 183p");
