@@ -18,14 +18,22 @@ Rsense sense vss {200k*rscale}
 Nstart core_b sense vdd vdd pmos_rvt l=20n nfin=1
 
 * common-gate bias
-* Ncg is a 1/10 copy of the termination's 20-fin leg at the same current density, and Rcg is
-* 10 (R_t || (50 + R_line)), so bias_cg carries the pad's DC rise from the bias current.
-Nmirror_cg bias_cg core_c vdd vdd pmos_slvt l=20n nfin=22
-Ncg bias_cg bias_cg cg_source vss nmos_slvt l=20n nfin=2
-Rcg cg_source vss {272*rscale}
+* Ncg is a 1/5 copy of the termination's 20-fin leg at the same current density, and Rcg is
+* 5 (R_t || (50 + R_line)), so bias_cg carries the pad's DC rise from the bias current.
+* Both lines run at twice the current that matching needs, because the lower 1/gm settles
+* their decoupling twice as fast after power-up.
+Nmirror_cg bias_cg core_c vdd vdd pmos_slvt l=20n nfin=44
+Ncg bias_cg bias_cg cg_source vss nmos_slvt l=20n nfin=4
+Rcg cg_source vss {136*rscale}
 
 * CTLE tail bias
-* 20 uA in 4 fins, the current density of the CTLE's 50-fin tails
-Nmirror_tail bias_tail core_c vdd vdd pmos_slvt l=20n nfin=8
-Ntail bias_tail bias_tail vss vss nmos_slvt l=20n nfin=4
+* 40 uA in 8 fins, the current density of the CTLE's 50-fin tails
+Nmirror_tail bias_tail core_c vdd vdd pmos_slvt l=20n nfin=16
+Ntail bias_tail bias_tail vss vss nmos_slvt l=20n nfin=8
+
+* output decoupling
+* Most of each line's decoupling sits in the lanes, where the data couples in, so it grows with
+* the number of lanes. These caps only hold the lines near the mirrors.
+Cbias_cg bias_cg vss {100f*cscale}
+Cbias_tail bias_tail vss {50f*cscale}
 .ends

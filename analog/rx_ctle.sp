@@ -31,11 +31,15 @@ xinvert2 boost2 short2 vdd vss rx_ctle_inv
 xinvert1 boost1 short1 vdd vss rx_ctle_inv
 xinvert0 boost0 short0 vdd vss rx_ctle_inv
 
-* wire and net loads
+* tail gate decoupling
+* The source nodes swing by about 100 mV in common mode with the data and couple into bias_tail
+* through the tails' drain-gate capacitance. As on bias_cg, the ripple is largest at ff, and
+* 250 fF keeps it under 1 mV there.
+ctail bias_tail vss {250f*cscale}
+
+* wire loads, 20 um each
 cwire_p out_p vss {4f*wire_x}
 cwire_n out_n vss {4f*wire_x}
-csource_p source_p vss {0.15f*cscale}
-csource_n source_n vss {0.15f*cscale}
 .ends
 
 .subckt rx_ctle_inv in out vdd vss

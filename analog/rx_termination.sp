@@ -15,10 +15,12 @@ Nreplica out_ref bias_cg replica_source vss nmos_slvt l=20n nfin=10
 Rreplica replica_source vss {54.5*rscale}
 Rload_replica out_ref vdd {910*rscale}
 
-* decoupling and net loads
-cbias bias_cg vss {100f*cscale}
+* gate decoupling
+* The pad couples into bias_cg through the signal leg's gate-source capacitance. The ripple
+* is largest at ff, where the caps are smallest and the bias restores fastest, and 500 fF
+* keeps it under 1 mV there for PRBS7 at +-112 mV.
+cbias bias_cg vss {500f*cscale}
+
+* pad load
 cpad pad vss {2f*cscale}
-cout out vss {0.15f*cscale}
-cout_ref out_ref vss {0.15f*cscale}
-creplica replica_source vss {0.15f*cscale}
 .ends

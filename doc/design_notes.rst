@@ -13,7 +13,10 @@ Termination headroom too low
    The first termination leg had 30 fins at 19 µA a fin and gave I0/gm of 158 to 176 mV, below the 170 mV that review finding R3 asks for at the fast corner. The device sits on its gm plateau, where only current density raises I0/gm, so the leg went to 20 fins at 25 µA a fin (212 to 247 mV). The termination common mode now sits lower, 0.465 V at ss.
 
 Slow bias settling
-   200 fF on the bias mirror gate left ``bias_cg`` 11 mV short 8 ns after the supply ramp. We cut it to 50 fF, and the bias now settles within 6 ns at every corner.
+   200 fF on the bias mirror gate left ``bias_cg`` 11 mV short 8 ns after the supply ramp. We cut it to 50 fF.
+
+Bias lines without decoupling
+   PRBS7 at ±112 mV on the pad put 21 mV of ripple on ``bias_tail`` and 2.5 mV on ``bias_cg`` at ss, coupled in through the CTLE tails' drain-gate capacitance and the termination leg's gate-source capacitance. Each lane now holds 500 fF on ``bias_cg`` and 250 fF on ``bias_tail``, and the bias holds 100 fF and 50 fF at its outputs, which brings the ripple under 0.9 mV at every corner (0.36 and 0.35 mV at ss). The larger caps settled slowly behind the bias diodes, so both output branches now run at twice the current at the same current density, and the bias settles to 1 % within 12 ns of the start of the supply ramp at ss. With sixteen lanes on one bias, power-up would take about 100 ns (estimated, not simulated). The lane bench starts these lines from their operating point.
 
 Boost code map
    Parallel switched conductances in the degeneration gave a hyperbolic code map, so the default code 9 sat far below 5 dB. Series segments of 70, 140, 280 and 560 Ω, each shorted by a switch, give a log-like map. The four closed shorts then add in series at code 0, so each switch has 200 fins and about 150 Ω remains, which sets the least boost.
