@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane check channels plots clean
+.PHONY: all cpp test lane check channels plots stepcheck crossed clean
 
 all: cpp
 
@@ -14,7 +14,14 @@ test: cpp
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
 lane: cpp
-	signoff sim signoff/scrim.toml lane --corner tt
+	signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1
+
+# studies outside CI, their results recorded in doc/
+stepcheck: cpp
+	bench/step_check.sh
+
+crossed: cpp
+	bench/crossed.sh
 
 check: test
 	signoff run signoff/scrim.toml

@@ -41,15 +41,18 @@ trim_bits() {
 # delay and half its edge) ahead of its capture edge, so setup and hold are both near
 # 330 ps and cover the corners' spread of the clock path.
 word_period=666.667e-12
-# With a 5 ps largest step the run stalls between 1 and 2 ns
-step=1p
 unit=83.3333e-12
-words=42
 start=0.8177e-9
+
+# Run length and time step
+# LANE_STOP (seconds) and LANE_STEP serve the step check (make stepcheck), which runs a window of the
+# same deck at a finer step and skips the comparison.
+words=${LANE_WORDS:-48}
+step=${LANE_STEP:-2p}
 data_end=$(awk -v s=$start -v w=$words -v t=$word_period 'BEGIN { printf "%.6g", s + w * t }')
-tstop=$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 2e-9 }')
+tstop=${LANE_STOP:-$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 1.5e-9 }')}
 energy_from=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 12 * t }')
-energy_to=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 40 * t }')
+energy_to=$(awk -v s=$start -v t=$word_period -v w=$words 'BEGIN { printf "%.6g", s + (w - 2) * t }')
 
 # The aggressor's edges fall half a UI after the data line's, which cross 51 ps after a
 # bench clock edge at the typical corner, so its far-end pulses land near the victim's eye
@@ -103,7 +106,15 @@ print all
 .endc
 .end
 EOF
-if ! ngspice -b start.sp > start.log 2>&1 || grep -Eiq "failed|error" start.log; then
+# CPU time of each ngspice run, user and system, from the shell
+TIMEFORMAT='%U %S'
+cpu_of() {
+  local log=$1; shift
+  { time "$@" > "$log" 2>&1; } 2>> cpu.txt
+}
+: > cpu.txt
+
+if ! cpu_of start.log ngspice -b start.sp || grep -Eiq "failed|error" start.log; then
   echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
   exit 1
 fi
@@ -198,13 +209,12 @@ save time v(even3) v(even2) v(even1) v(even0) v(odd3) v(odd2) v(odd1) v(odd0) v(
 + v(tx_data) v(rx_data) v(rx_clock) v(clock_in) v(clock_1p5) v(word_clock)
 + i(vtx) i(vrx) i(vclock)
 tran 1p $tstop 0 $step uic
-rusage totcputime
 write lane.raw
 .endc
 .end
 EOF
 
-if ! ngspice -b lane.sp > lane.log 2>&1; then
+if ! cpu_of lane.log ngspice -b lane.sp; then
   echo "lane: ngspice failed, see $SIGNOFF_DIR/lane.log" >&2
   exit 1
 fi
@@ -217,13 +227,24 @@ if [ ! -s lane.raw ]; then
   exit 1
 fi
 
+if [ -n "${LANE_STOP:-}" ]; then
+  echo "lane: window to $tstop at a $step largest step, not compared" >&2
+  exit 0
+fi
+
 # The odd slicer decides one UI after the even one, and its demultiplexer retimes the
 # decision before, so in each word slot the odd bit was sent first.
-"$tools/scrim_lane_measure" --raw lane.raw --bits sent.bits --ui $unit --vdd "$vdd" --settle 32 \
+"$tools/scrim_lane_measure" --raw lane.raw --bits sent.bits --ui $unit --vdd "$vdd" --settle 16 \
   --sample wire_clock:odd0,even0,odd1,even1,odd2,even2,odd3,even3 \
   --slicer-p xslice.xdata.ctle_p --slicer-n xslice.xdata.ctle_n --eye-trace eye.txt \
+  --phase-of even=xslice.xdata.clock_even --phase-of odd=xslice.xdata.clock_odd_b \
   --supply "vtx:$vdd" --supply "vrx:$vdd" --supply "vclock:$vdd:1/16" \
-  --energy-from "$energy_from" --energy-to "$energy_to"
+  --energy-from "$energy_from" --energy-to "$energy_to" | tee measure.txt
 
-cpu=$(awk '/Total CPU time/ { print $NF }' lane.log | tail -1)
-echo "lane: $cpu CPU-seconds for the transient" >&2
+# CPU cost of the operating point and the transient, a compared bit
+bits=$(awk '$1 == "bits" { print $3 }' measure.txt)
+awk -v bits="$bits" 'NF == 2 { cpu += $1 + $2; runs++ }
+  END {
+    if (runs != 2 || bits < 1) { print "lane: no CPU time for both runs in cpu.txt" > "/dev/stderr"; exit 1 }
+    printf "cpu_seconds = %.1f\ncpu_seconds_per_bit = %.3f\n", cpu, cpu / bits
+  }' cpu.txt
