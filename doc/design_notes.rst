@@ -108,5 +108,8 @@ Receiver dividers on a mid-rail clock
 Time step collapse after the transmitter's reset
    With a 5 ps largest step, every start method stopped with "timestep too small" between 1.0 and 1.9 ns, during the first divider activity of the transmitter. A larger iteration limit, gmin, ``rshunt``, a resistive reset, a capacitor on the clock input and a run without the aggressor did not help. A 1 ps largest step gets past that window, and the lane now uses it.
 
+NaN derivatives at the time-step collapse
+   At a 5 ps largest step with Gear, the transmitter and the divider pair stop with "timestep too small" at a divider edge shortly after reset. The Newton solve of that 4 to 5 ps step diverges. Its iterates reach tens of volts within a few iterations and then megavolts, because neither the kit's BSIM-CMG Verilog-A (it has no ``$limit``) nor ngspice's OSDI interface limits the voltage update as the built-in MOS models do. Once the body sits about 13 MV or more beyond the channel, the body-effect term ``hypsmooth(2*phib + vch - ves, 0.1)`` cancels to exactly zero, and the derivative of its square root becomes infinity times zero. The devices then return NaN derivatives while their currents stay finite, KLU finds the matrix singular and the solution turns to NaN. ngspice starts every smaller retry from that NaN iterate, so each retry fails on its first factorization. No physical bias gives a NaN. A model compiled with a cancellation-free form of the term gives no NaN, but the solve still diverges and the step still collapses, so the cause is the unlimited Newton update. Both lie in the kit's compiled model and in ngspice, not in the design. Gear with a 2 to 3 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f``) stands in. The ``step_collapse`` testbench of the studies configuration (``bench/studies.toml``) reproduces the stop in about 4 CPU-seconds with four divider pairs whose clocks sit 1.25 ps apart.
+
 Simulation cost
    The whole slice holds about 3500 BSIM-CMG devices and costs about 40 ms of CPU a Newton iteration, nearly all of it in the device models. At a 1 ps largest step that is about 145 CPU-seconds a nanosecond, or about 13 CPU-seconds a bit, against about one in the plan's CPU budget. KLU gained only about 10 %.
