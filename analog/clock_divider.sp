@@ -47,7 +47,6 @@ Xmaster_hold master_2 master_1 clock clock_b vdd vss clock_divider_clocked_inv w
 Xslave_in master_2 state clock clock_b vdd vss clock_divider_pass wn=4 wp=4
 Xslave state reset slave_2 vdd vss clock_divider_nor2 wn=3 wp=6
 Xslave_hold slave_2 state clock_b clock vdd vss clock_divider_clocked_inv wn=1 wp=1
-cstate state vss {0.15f*cscale}
 
 * outputs, the pass gate matches the NOR delay
 Xout_pass state out_1 vdd vss vdd vss clock_divider_pass wn=3 wp=3

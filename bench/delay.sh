@@ -92,7 +92,7 @@ vcode0 code0 0 dc 0
 
 * Each run starts from these initial conditions, not from an operating point,
 * because every inverter chain sits at mid-rail at DC and Newton stalls there.
-.ic v(in_p)=0.5 v(in_n)=0.5 v(xrestore.gp)=$bias v(xrestore.gn)=$bias
+.ic v(in_p)=0.5 v(in_n)=0.5 v(xrestore.gp)=$bias
 + v(xrestore.ap)=$bias v(xrestore.an)=$bias
 
 .control

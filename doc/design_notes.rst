@@ -90,6 +90,12 @@ Steps growing with doubled wires
 Coupling corner of the restore stage
    With 40 fF and 40 kΩ feedback, the Miller effect divided the feedback resistor by about 14 and the coupling corner reached 776 MHz at ff. 60 fF and 200 kΩ give 287 MHz at ff and 132 MHz at ss.
 
+Slow start of the forwarded clock
+   In whole-lane runs the wire clock reached full rate 4 ns after the receiver's reset at tt, and at ss the complement output first toggled 9 ns after it. With 200 kΩ feedback around the first inverter, the common-mode step of the arriving clock drove the stage to a rail, and the coupling node then recharged in Rf·Cc, about 12 ns. The quiet n input (the replica's level) left ``clock_b`` to the cross-couplers. The coupling node is now held at the trip point by a shorted replica inverter through 16.5 kΩ with 30 fF of coupling (0.5 ns, corner near 320 MHz at tt), and the complement is split after the first stage, so ``in_n`` is unused. The restore bench, driven with 160 mVpp at the pad from its DC operating point, now carries every edge 0.5 to 1.0 ns after the first one arrives at every corner.
+
+Duty error of the single-ended trunk driver
+   With the complement split off, the duty cycle on the 64 fF trunk follows the trunk driver's P to N ratio. 38 PMOS fins against 32 NMOS fins gave 2.7 ps at ss and 42 fins gave 1.7 ps at tt, both with 25 mV at the input. 40 fins gives 0.79, 0.88 and 1.06 ps at ss, tt and ff against the 1.7 ps row.
+
 Code map shifted by one fine step
    The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
 
