@@ -47,7 +47,7 @@ start=0.8177e-9
 # Run length and time step
 # LANE_STOP (seconds) and LANE_STEP serve the step check (make stepcheck), which runs a window of the
 # same deck at a finer step and skips the comparison.
-words=${LANE_WORDS:-48}
+words=${LANE_WORDS:-38}
 step=${LANE_STEP:-2p}
 data_end=$(awk -v s=$start -v w=$words -v t=$word_period 'BEGIN { printf "%.6g", s + w * t }')
 tstop=${LANE_STOP:-$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 1.5e-9 }')}
@@ -153,8 +153,9 @@ rclock_in clock_source clock_in 50
 vreset_tx reset_tx 0 pwl(0 {vdd} 1.0167n {vdd} 1.0317n 0)
 
 * The receiver's reset is released once the forwarded clock runs, because a divider
-* whose clock sits at mid-rail is a ring oscillator, on which the run stalls.
-vreset_rx reset_rx 0 pwl(0 {vdd} 4n {vdd} 4.015n 0)
+* whose clock sits at mid-rail is a ring oscillator, on which the run stalls. The clock
+* reaches the receiver near 0.45 ns and runs at every output within about 1 ns of that.
+vreset_rx reset_rx 0 pwl(0 {vdd} 2n {vdd} 2.015n 0)
 
 * words through kit buffers
 xword7 word7 vdd_bench 0 d7 BUFx2_ASAP7_75t_L
