@@ -114,7 +114,10 @@ cpu_of() {
 }
 : > cpu.txt
 
-if ! cpu_of start.log ngspice -b start.sp || grep -Eiq "failed|error" start.log; then
+# Gmin stepping fails on the flying capacitors' internal nodes and source stepping then
+# converges, so only other failures count.
+if ! cpu_of start.log ngspice -b start.sp ||
+   grep -Ei "failed|error" start.log | grep -Eivq "gmin stepping failed"; then
   echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
   exit 1
 fi
