@@ -1,6 +1,6 @@
 * One data wire and the forwarded clock, transmitter to receiver outputs
 .subckt scrim_slice clock_in reset_tx reset_rx d7 d6 d5 d4 d3 d2 d1 d0
-+ enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
++ enable3 enable2 enable1 enable0
 + tx_data tx_clock rx_data rx_clock
 + boost3 boost2 boost1 boost0
 + trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0
@@ -12,7 +12,7 @@
 
 * transmitter, the clock driver on the clock lane's supply
 xtx clock_in reset_tx d7 d6 d5 d4 d3 d2 d1 d0
-+ enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
++ enable3 enable2 enable1 enable0
 + tx_data tx_clock clock_1p5 vdd_tx vdd_clock vss tx_slice
 
 * receiver bias, shared by every wire and the clock lane

@@ -15,7 +15,6 @@ Nn y vdd a vss nmos_slvt l=20n nfin={wn}
 
 * input stage
 Xinput clock_in input_b vdd vss tx_clock_buffer_inv wn=4 wp=4
-cinput input_b vss {0.15f*cscale}
 
 * true path, three inversions
 Xtrue_1 input_b true_1 vdd vss tx_clock_buffer_inv wn=4 wp=4
@@ -33,7 +32,7 @@ Xalign_2 complement_2 true_2 vdd vss tx_clock_buffer_inv wn=4 wp=4
 Xalign_3 clock clock_b vdd vss tx_clock_buffer_inv wn=12 wp=12
 Xalign_4 clock_b clock vdd vss tx_clock_buffer_inv wn=12 wp=12
 
-* clock-tree share
-cclock clock vss {8f*cscale}
-cclock_b clock_b vss {8f*cscale}
+* 80 um run along both rows of eight driver segments
+cwire clock vss {16f*cscale}
+cwire_b clock_b vss {16f*cscale}
 .ends

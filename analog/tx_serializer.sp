@@ -32,7 +32,6 @@ Xin d node on on_b vdd vss tx_serializer_pass wn=2 wp=2
 Xstore node q_b vdd vss tx_serializer_inv wn=2 wp=2
 Xhold q_b node on_b on vdd vss tx_serializer_clocked_inv
 Xout q_b q vdd vss tx_serializer_inv wn=2 wp=2
-cnode node vss {0.15f*cscale}
 .ends
 
 * flop, captures on the rising edge of clock
@@ -46,7 +45,6 @@ Xslave master q q_b clock clock_b vdd vss tx_serializer_latch
 Xa a_b node select select_b vdd vss tx_serializer_pass wn=2 wp=2
 Xb b_b node select_b select vdd vss tx_serializer_pass wn=2 wp=2
 Xout node y vdd vss tx_serializer_inv wn=2 wp=2
-cnode node vss {0.15f*cscale}
 .ends
 
 .subckt tx_serializer d7 d6 d5 d4 d3 d2 d1 d0 clock_1p5 clock_3 clock_6 clock_6_b data_even data_odd vdd vss

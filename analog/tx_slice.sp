@@ -1,5 +1,5 @@
 * Transmitter of one data wire and the forwarded clock
-.subckt tx_slice clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0 pad_data pad_clock clock_1p5 vdd_data vdd_clock vss
+.subckt tx_slice clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 enable3 enable2 enable1 enable0 pad_data pad_clock clock_1p5 vdd_data vdd_clock vss
 
 * clocks, counted on the data supply
 * clock_1p5 is also the word clock for the logic. Reset holds both dividers
@@ -10,12 +10,15 @@ Xdivide_1p5 clock_3 clock_3_b reset clock_1p5 clock_1p5_b vdd_data vss clock_div
 
 * data path
 Xserializer d7 d6 d5 d4 d3 d2 d1 d0 clock_1p5 clock_3 clock_6 clock_6_b data_even data_odd vdd_data vss tx_serializer
+
+* 10 um runs to the data driver
 cdata_even data_even vss {2f*cscale}
 cdata_odd data_odd vss {2f*cscale}
-Xdata_driver data_even data_odd clock_6 clock_6_b enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0 line_data vdd_data vss tx_driver
+
+Xdata_driver data_even data_odd clock_6 clock_6_b enable3 enable2 enable1 enable0 line_data vdd_data vss tx_driver
 Xdata_pad pad_data line_data vdd_data vss pad_esd
 
-* forwarded clock, a one on every even bit and a zero on every odd bit
-Xclock_driver vdd_clock vss clock_6 clock_6_b vdd_clock vdd_clock vdd_clock vdd_clock vdd_clock vdd_clock vdd_clock vdd_clock line_clock vdd_clock vss tx_driver
+* forwarded clock
+Xclock_driver clock_6 clock_6_b line_clock vdd_clock vss tx_driver_clock
 Xclock_pad pad_clock line_clock vdd_clock vss pad_esd
 .ends

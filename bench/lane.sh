@@ -172,7 +172,7 @@ xword0 word0 vdd_bench 0 d0 BUFx2_ASAP7_75t_L
 
 * slice
 xslice clock_in reset_tx reset_rx d7 d6 d5 d4 d3 d2 d1 d0
-+ high high high high high high high high
++ high high high high
 + tx_data tx_clock rx_data rx_clock
 +$(bits "$boost" 4)
 +$(trim_bits "$trim_even")

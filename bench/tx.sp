@@ -29,8 +29,8 @@ rword5 word5 d5 50
 rword6 word6 d6 50
 rword7 word7 d7 50
 
-* transmitter, all segments on
-Xtx clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 vdd_data vdd_data vdd_data vdd_data vdd_data vdd_data vdd_data vdd_data near clock_near clock_1p5 vdd_data vdd_clock 0 tx_slice
+* transmitter, all segment groups on
+Xtx clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 vdd_data vdd_data vdd_data vdd_data near clock_near clock_1p5 vdd_data vdd_clock 0 tx_slice
 
 * data wire, pads at both ends, 50 ohm at the far end
 Xchannel near far_pad channel_long
@@ -54,6 +54,19 @@ meas tran clock_power_mean avg clock_power from=2.5n to=6.5n
 let tx_data_energy_pj_per_bit = data_power_mean / 12e9 * 1e12
 let tx_clock_lane_energy_pj_per_bit = clock_power_mean / 12e9 * 1e12
 print tx_data_energy_pj_per_bit tx_clock_lane_energy_pj_per_bit
+
+* clock_6 edges at the driver segments, 20 to 80 % of the supply
+let edge_low = 0.2 * v(vdd_data)[0]
+let edge_high = 0.8 * v(vdd_data)[0]
+meas tran clock_rise trig v(xtx.clock_6) val=$&edge_low rise=20 targ v(xtx.clock_6) val=$&edge_high rise=20
+meas tran clock_fall trig v(xtx.clock_6) val=$&edge_high fall=20 targ v(xtx.clock_6) val=$&edge_low fall=20
+meas tran clock_b_rise trig v(xtx.clock_6_b) val=$&edge_low rise=20 targ v(xtx.clock_6_b) val=$&edge_high rise=20
+meas tran clock_b_fall trig v(xtx.clock_6_b) val=$&edge_high fall=20 targ v(xtx.clock_6_b) val=$&edge_low fall=20
+let clock_6_rise_ps = clock_rise * 1e12
+let clock_6_fall_ps = clock_fall * 1e12
+let clock_6_b_rise_ps = clock_b_rise * 1e12
+let clock_6_b_fall_ps = clock_b_fall * 1e12
+print clock_6_rise_ps clock_6_fall_ps clock_6_b_rise_ps clock_6_b_fall_ps
 
 * Word 0 is captured on the clock_1p5 edge that follows bench clock edge 9,
 * and its d0 is driven in the clock_6 high phase of bench clock edge 12. The

@@ -75,6 +75,12 @@ Offset of the wrong sign
 Far-end swing below the budget
    The far end came to about 75 % of the near end, against the 94 % that the budget assumed, because the long channel loses 2.2 dB at 0.5 GHz and runs of seven bits never settle. The near-end swing was raised to about 277 mVpp at ss, which gives 206 mVpp at the far end.
 
+Transmitter too costly to simulate
+   The two drivers held 1344 of the transmitter's 1784 devices, most of them gates repeated in every segment. The segment cell now takes a parameter ``units`` that every device uses as its multiplicity, which is exact for the BSIM-CMG models. The data driver is built from groups of 4, 2, 1 and 1 units with their own enables, so a swing of n segments is n = 4 enable3 + 2 enable2 + enable1 + enable0, and the clock driver is one group of eight. Each net of a group carries the local wire load of its extra units, so the grouped driver matches eight separate segments to within 1 µV. The transmitter now has 860 devices, and the slice alone costs 15 CPU-seconds a simulated ns instead of 34.
+
+Transmitter clock run without a length
+   The clock buffer carried 8 fF a side as a clock-tree share, and the segment, serializer and buffer counted 0.15 fF of local load a second time on top of the shunt on every node. ``clock_6`` and ``clock_6_b`` now carry 16 fF each for an 80 µm run along both rows of eight segments, and the extra local capacitors are gone. The edges stay at 18 to 21 ps (20 to 80 %) at ss, and the far-end swing at ss is 204.8 mVpp.
+
 Clock path
 ----------
 
