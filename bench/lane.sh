@@ -92,7 +92,7 @@ cat > start.sp <<EOF
 .include $root/analog/rx_clock_lane.sp
 vdd vdd 0 {vdd}
 vreset reset 0 {vdd}
-xtx clock_in reset 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
+xtx clock_in reset 0 0 0 0 0 0 0 0 vdd vdd vdd vdd tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
 rclock_in clock_in 0 50
 rdata tx_data 0 {50*rscale}
 rclock tx_clock 0 {50*rscale}
