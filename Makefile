@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane check channels plots stepcheck crossed clean
+.PHONY: all cpp test lane check channels plots eyes stepcheck crossed clean
 
 all: cpp
 
@@ -32,6 +32,13 @@ channels: cpp
 
 plots: channels
 	gnuplot channel/plot_channel.gp
+
+# eye plots from the lane runs of the last sign-off (make check)
+LANE_RUNS ?= build/signoff/scrim/spec/lane
+eyes:
+	test -s $(LANE_RUNS)/tt/eye.txt && test -s $(LANE_RUNS)/ss/eye.txt
+	gnuplot -e "data='$(LANE_RUNS)/tt/eye.txt'; output='doc/plots/eye_typical.png'; heading='Slicer input, long channel with aggressor, tt (schematic)'" measure/plot_eye.gp
+	gnuplot -e "data='$(LANE_RUNS)/ss/eye.txt'; output='doc/plots/eye_slow.png'; heading='Slicer input, long channel with aggressor, ss (schematic)'" measure/plot_eye.gp
 
 clean:
 	rm -rf build
