@@ -13,7 +13,8 @@ Ntail_p source_p bias_tail vss vss nmos_slvt l=20n nfin=50
 Ntail_n source_n bias_tail vss vss nmos_slvt l=20n nfin=50
 
 * degeneration
-Cdegen source_p source_n {110f*cscale}
+* 130 fF keeps 6 dB at code 15 with the lowest resistors at ss (R at -15 %)
+Cdegen source_p source_n {130f*cscale}
 Rsegment3 source_p chain0 {560*rscale}
 Rsegment0 chain0 chain1 {70*rscale}
 Rsegment1 chain1 chain2 {140*rscale}

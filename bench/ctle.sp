@@ -7,30 +7,30 @@ xbias bias_cg bias_tail vdd 0 rx_bias
 
 * code 0
 vsource0 source0 0 dc 0 ac 1
-rsource0 source0 pad0 50
+rsource0 source0 pad0 {50*rscale}
 xpad0 pad0 core0 vdd 0 pad_esd
 xterm0 core0 bias_cg term0 ref0 vdd 0 rx_termination
 xctle0 term0 ref0 bias_tail 0 0 0 0 out_p0 out_n0 vdd 0 rx_ctle
-cslicer_p0 out_p0 0 3f
-cslicer_n0 out_n0 0 3f
+cslicer_p0 out_p0 0 {3f*cscale}
+cslicer_n0 out_n0 0 {3f*cscale}
 
 * code 9, the register default
 vsource9 source9 0 dc 0 ac 1
-rsource9 source9 pad9 50
+rsource9 source9 pad9 {50*rscale}
 xpad9 pad9 core9 vdd 0 pad_esd
 xterm9 core9 bias_cg term9 ref9 vdd 0 rx_termination
 xctle9 term9 ref9 bias_tail vdd 0 0 vdd out_p9 out_n9 vdd 0 rx_ctle
-cslicer_p9 out_p9 0 3f
-cslicer_n9 out_n9 0 3f
+cslicer_p9 out_p9 0 {3f*cscale}
+cslicer_n9 out_n9 0 {3f*cscale}
 
 * code 15
 vsource15 source15 0 dc 0 ac 1
-rsource15 source15 pad15 50
+rsource15 source15 pad15 {50*rscale}
 xpad15 pad15 core15 vdd 0 pad_esd
 xterm15 core15 bias_cg term15 ref15 vdd 0 rx_termination
 xctle15 term15 ref15 bias_tail vdd vdd vdd vdd out_p15 out_n15 vdd 0 rx_ctle
-cslicer_p15 out_p15 0 3f
-cslicer_n15 out_n15 0 3f
+cslicer_p15 out_p15 0 {3f*cscale}
+cslicer_n15 out_n15 0 {3f*cscale}
 
 .control
 set num_threads=1

@@ -252,13 +252,15 @@ result() {
 }
 
 # trim step on the chain without mismatch, full scale each way
+# The span is +-0.5 V with one more step, because with the lowest resistors at ss the front
+# end loses 4 dB and full scale at the pad lies beyond +-0.3 V.
 run_deck nominal "" "$(cat <<EOF
   let code = 63
 $(set_code)
-$(threshold 0.3 $raw_steps top_mv)
+$(threshold 0.5 $((raw_steps + 1)) top_mv)
   let code = -63
 $(set_code)
-$(threshold 0.3 $raw_steps bottom_mv)
+$(threshold 0.5 $((raw_steps + 1)) bottom_mv)
   let lsb_mv = (top_mv - bottom_mv)/126
   print top_mv bottom_mv lsb_mv
 EOF

@@ -24,6 +24,9 @@ Boost code map
 Too little boost at the highest code
    The first cut reached 5.6 dB at 6 GHz at ss against the 6 dB row. Doubling the input pair to 96 fins a side and enlarging the segments brought it to 7.8 dB.
 
+Too little boost with the lowest resistors
+   The crossed corners put the slow transistors with resistors and capacitors at -15 % (ss_passive_low). There the degeneration zero sat 38 % above nominal and code 15 gave 5.997 dB against the 6 dB row. ``Cdegen`` went from 110 to 130 fF, which gives 6.47 dB there, 7.97 dB at ss and at most 0.43 dB at code 0. The case is kept as the project row ``ctle_boost_max_passive_low_db``. The ``ctle`` bench's source resistors and slicer loads now carry rscale and cscale like every other ideal part.
+
 Channels
 --------
 
