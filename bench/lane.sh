@@ -79,26 +79,37 @@ if ! grep -q '^\.ENDS' kit_buffer.sp; then
 fi
 
 # Initial condition
-# ngspice finds no operating point for the whole slice, and a run from zero stalls in the
-# bias start-up and the transmitter's dividers, so the run starts from the operating point
-# of the transmitter, the bias and the clock lane, which converge alone, and from zero in
-# the data wire's receiver.
+# The whole slice has no operating point with its channels in, so the run starts from the
+# operating point of every block with each line end held by 50 ohm and both resets
+# asserted. Source stepping finds it once gmin stepping has failed on the flying
+# capacitors. The SR latches and the demultiplexers' storage loops settle at their
+# metastable points there, so they start from zero instead.
 cat > start.sp <<EOF
-* transmitter, bias and clock lane operating point
+* operating point of every block, each line end held by 50 ohm
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/analog/tx_driver.sp
 .include $root/analog/tx_slice.sp
 .include $root/analog/rx_clock_lane.sp
+.include $root/analog/rx_data_lane.sp
 vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
 vreset reset 0 {vdd}
-xtx clock_in reset 0 0 0 0 0 0 0 0 vdd vdd vdd vdd tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
+xtx clock_in reset 0 0 0 0 0 0 0 0 high high high high tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
 rclock_in clock_in 0 50
 rdata tx_data 0 {50*rscale}
 rclock tx_clock 0 {50*rscale}
 xbias bias_cg bias_tail vdd 0 rx_bias
 xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
 rclock_far rx_clock 0 {50*rscale}
+xdata rx_data bias_cg bias_tail forwarded reset
++$(bits "$boost" 4)
++$(trim_bits "$trim_even")
++$(trim_bits "$trim_odd")
++$(bits "$delay_even" 7)
++$(bits "$delay_odd" 7)
++ even3 even2 even1 even0 odd3 odd2 odd1 odd0 wire_clock vdd 0 rx_data_lane
+rdata_far rx_data 0 {50*rscale}
 .control
 set num_threads=1
 op
@@ -121,9 +132,10 @@ if ! cpu_of start.log ngspice -b start.sp ||
   echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
   exit 1
 fi
-start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
-    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++ }
-  END { if (count < 20) exit 1 }' start.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
+start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) &&
+    $1 !~ /^xdata\.(xlatch|xdemux|bit_|decision_|even|odd)/ {
+    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
+  END { if (count < 20 || data < 20) exit 1 }' start.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
 
 cat > lane.sp <<EOF
 * Scrim lane, corner $corner
@@ -238,7 +250,7 @@ fi
 
 # The odd slicer decides one UI after the even one, and its demultiplexer retimes the
 # decision before, so in each word slot the odd bit was sent first.
-"$tools/scrim_lane_measure" --raw lane.raw --bits sent.bits --ui $unit --vdd "$vdd" --settle 16 \
+"$tools/scrim_lane_measure" --raw lane.raw --bits sent.bits --ui $unit --vdd "$vdd" --settle 24 \
   --sample wire_clock:odd0,even0,odd1,even1,odd2,even2,odd3,even3 \
   --slicer-p xslice.xdata.ctle_p --slicer-n xslice.xdata.ctle_n --eye-trace eye.txt \
   --phase-of even=xslice.xdata.clock_even --phase-of odd=xslice.xdata.clock_odd_b \
