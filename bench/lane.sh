@@ -79,19 +79,37 @@ if ! grep -q '^\.ENDS' kit_buffer.sp; then
 fi
 
 # Initial condition
-# The whole slice has no operating point with its channels in, so the run starts from the
-# operating point of every block with each line end held by 50 ohm and both resets
-# asserted. Source stepping finds it once gmin stepping has failed on the flying
-# capacitors. The SR latches and the demultiplexers' storage loops settle at their
-# metastable points there, so they start from zero instead.
+# The whole slice has no operating point, and a data lane started from zero took 5 ns at ss
+# before its clock path ran and 6 ns before its front end settled. So the run starts from
+# the operating point of the transmitter, the bias, the clock lane and the data lane's
+# front end and clock path, with each line end held by 50 ohm and both resets asserted.
+# The slicers, latches, dividers and demultiplexers start from zero, because their storage
+# loops settle at metastable points in an operating point, on which Newton stalls.
 cat > start.sp <<EOF
-* operating point of every block, each line end held by 50 ohm
+* operating point of the slice without its storage loops, each line end held by 50 ohm
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/analog/tx_driver.sp
 .include $root/analog/tx_slice.sp
 .include $root/analog/rx_clock_lane.sp
-.include $root/analog/rx_data_lane.sp
+
+* the front end and clock path of rx_data_lane, with its instance and net names
+.subckt rx_data_start pad bias_cg bias_tail clock boost3 boost2 boost1 boost0
++ delay_even6 delay_even5 delay_even4 delay_even3 delay_even2 delay_even1 delay_even0
++ delay_odd6 delay_odd5 delay_odd4 delay_odd3 delay_odd2 delay_odd1 delay_odd0 vdd vss
+xpad pad pad_core vdd vss pad_esd
+xtermination pad_core bias_cg termination termination_ref vdd vss rx_termination
+xctle termination termination_ref bias_tail boost3 boost2 boost1 boost0 ctle_p ctle_n vdd vss rx_ctle
+xbuffer clock line_in vdd vss rx_clock_buffer
+xline line_in tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 vdd vss rx_delay_coarse
+xphase_even tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ delay_even6 delay_even5 delay_even4 delay_even3 delay_even2 delay_even1 delay_even0
++ clock_even clock_even_b vdd vss rx_interpolator
+xphase_odd tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ delay_odd6 delay_odd5 delay_odd4 delay_odd3 delay_odd2 delay_odd1 delay_odd0
++ clock_odd clock_odd_b vdd vss rx_interpolator
+.ends
+
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vreset reset 0 {vdd}
@@ -102,13 +120,11 @@ rclock tx_clock 0 {50*rscale}
 xbias bias_cg bias_tail vdd 0 rx_bias
 xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
 rclock_far rx_clock 0 {50*rscale}
-xdata rx_data bias_cg bias_tail forwarded reset
+xdata rx_data bias_cg bias_tail forwarded
 +$(bits "$boost" 4)
-+$(trim_bits "$trim_even")
-+$(trim_bits "$trim_odd")
 +$(bits "$delay_even" 7)
 +$(bits "$delay_odd" 7)
-+ even3 even2 even1 even0 odd3 odd2 odd1 odd0 wire_clock vdd 0 rx_data_lane
++ vdd 0 rx_data_start
 rdata_far rx_data 0 {50*rscale}
 .control
 set num_threads=1
@@ -132,8 +148,7 @@ if ! cpu_of start.log ngspice -b start.sp ||
   echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
   exit 1
 fi
-start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) &&
-    $1 !~ /^xdata\.(xlatch|xdemux|bit_|decision_|even|odd)/ {
+start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
     printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
   END { if (count < 20 || data < 20) exit 1 }' start.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
 

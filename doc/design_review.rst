@@ -105,3 +105,58 @@ A second reading of the plan worked five more cases by hand. Each held for the p
      - serious
      - The lane's aggressor starts from a stated seed past its sparse start and is timed half a UI from the data. The worst aggressor phase is to be found on the model.
      - The ``lane`` bench stimulus (schematic). The phase search comes with the model.
+
+Review of the first lane
+------------------------
+
+The first landing was read again once every leaf existed, with the whole transistor lane in view. The review ran the landed lane deck itself and found eight faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane never finished under signoff. At a 1 ps largest step the 3018-device slice cost about 150 CPU-seconds a simulated ns, and at 5 ps the step collapsed to "timestep too small" during the first divider activity.
+     - blocking
+     - The transmitter's segments are grouped by enable with device multiplicity and the fifteen other wires' clock shares are one folded buffer (2094 devices). The lane uses Gear with a 2 ps largest step and 0.15 fF on every node, starts from the operating point of every block, and releases the receiver's reset at 2 ns. The collapse is a Newton update that nothing limits in the kit's model or in ngspice (design notes, Lane).
+     - The lane's ``cpu_seconds_per_bit`` at every corner, recorded in the README. ``make stepcheck`` against a 1 ps reference (``doc/lane.rst``). The ``step_collapse`` testbench of the studies configuration.
+   * - L2
+     - About 60 caps stood on about 1550 nets, and the forwarded-clock trunk carried no wire load at all.
+     - serious
+     - ``.option cshunt=0.15f`` in the sign-off options puts the local load on every node, and the longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm).
+     - Every bench (the options are in every deck's header). Block figures that moved are in the design notes.
+   * - L3
+     - ``rx_bias`` had no decoupling on ``bias_tail`` or its core, while the CTLE tails' sources swing with the data.
+     - serious
+     - Decoupling in the bias and in every lane, with the output branches at twice the current.
+     - ``frontend`` bench rows ``frontend_bias_cg_ripple_mv`` and ``frontend_bias_tail_ripple_mv``, at most 1 mV at every corner (schematic).
+   * - L4
+     - The slicer trim DAC uses ideal resistors of 3.2 to 102 MΩ, which the kit cannot draw.
+     - minor
+     - Kept as a stand-in for a DAC of switched current sources, stated in the datasheet.
+     - Datasheet, slicers.
+   * - L5
+     - ``channel/`` solves its fit's normal equations with its own pivoted Gauss-Jordan.
+     - minor
+     - Kept. The systems are at most a few dozen unknowns, the solver is 25 lines with partial pivoting, and the committed netlists stay reproducible without another dependency.
+     - Channel tests (loss within 0.2 and 0.3 dB, crosstalk within 1 dB, pulse against an inverse FFT).
+   * - L6
+     - The data transmitter uses 0.61 pJ/bit at tt against the plan's 0.54.
+     - minor
+     - None yet. The whole lane's energy stays within its row.
+     - ``tx`` bench energy, lane ``energy_pj_per_bit`` at tt (schematic).
+   * - L7
+     - The forwarded clock reached full rate 4 to 9 ns after the receiver's reset, and the complement output first toggled 9 ns after it at ss.
+     - serious
+     - The restore's coupling node is held at the trip point by a replica inverter through 16.5 kΩ, and the complement is split from the first stage.
+     - ``restore`` bench rows ``restore_start_ns`` (at most 3 ns) and ``restore_edges_missed`` (0) at every corner, driven with 160 mVpp at the pad from the DC operating point (schematic).
+   * - L8
+     - At ff the lane put 52 of 211 bits wrong, every one in the odd positions.
+     - blocking
+     - FILL
+     - ``demux`` bench margins at every corner and at the crossed corners, and the lane at ff (schematic).
