@@ -36,10 +36,19 @@ xlatch_odd decision_odd_p decision_odd_n bit_odd bit_odd_b vdd vss rx_sr_latch
 xdivide_3 clock_even clock_even_b reset clock_3 clock_3_b vdd vss clock_divider
 xdivide_1p5 clock_3 clock_3_b reset wire_clock wire_clock_b vdd vss clock_divider
 
+* odd stream into the even clock domain
+* The odd slicer decides on the falling edge of clock_odd, so its decision is taken on
+* the rising edge, half a period later, and the odd demultiplexer then retimes it on the
+* falling edge of clock_even with the even decision. Each step keeps about half a period
+* of setup and hold, and the handover over 30 ps of both with the odd clock 0.3 UI either
+* side of half a period after the even one. A flop on the deciding edge itself would have
+* only the slicer's delay as hold.
+xcapture_odd_b clock_odd capture_odd_b vdd vss rx_demux_clock_inv
+xcapture_odd capture_odd_b capture_odd vdd vss rx_demux_clock_inv
+xcapture bit_odd capture_odd capture_odd_b bit_odd_captured vdd vss rx_demux_dff
+
 * demultiplexers
-* The odd demultiplexer retimes on the falling edge of clock_odd, which is the rising
-* edge on which the odd slicer decides, so it takes the decision before, held by its
-* latch. Its retimed stream then moves with the even one, clear of the divider edges.
+* In each word slot the odd bit was sent first.
 xdemux_even bit_even clock_even clock_3 wire_clock even3 even2 even1 even0 vdd vss rx_demux
-xdemux_odd bit_odd clock_odd clock_3 wire_clock odd3 odd2 odd1 odd0 vdd vss rx_demux
+xdemux_odd bit_odd_captured clock_even clock_3 wire_clock odd3 odd2 odd1 odd0 vdd vss rx_demux
 .ends

@@ -38,15 +38,10 @@ xc1p5_b clock_1p5 c1p5_b vdd vss rx_demux_clock_inv
 xc1p5 c1p5_b c1p5 vdd vss rx_demux_clock_inv
 
 * retime at mid-bit
-* The slicer decides on the rising edge of clock_6, and the dividers move clock_3 and
-* clock_1p5 shortly after it, so the stream is moved to the falling edge first.
-* The odd wire's slicer decides on that falling edge, so its latch output changes just
-* after the retiming edge: four inverters of delay on d keep that hold margin.
-xdelay1 d delay1 vdd vss rx_demux_inv
-xdelay2 delay1 delay2 vdd vss rx_demux_inv
-xdelay3 delay2 delay3 vdd vss rx_demux_inv
-xdelay4 delay3 delay4 vdd vss rx_demux_inv
-xretime delay4 c6_b c6 bit vdd vss rx_demux_dff
+* The dividers move clock_3 and clock_1p5 shortly after the rising edge of clock_6,
+* so the stream is moved to its falling edge first. d must then be steady for about
+* half a period either side of that edge, as a decision taken on the rising edge is.
+xretime d c6_b c6 bit vdd vss rx_demux_dff
 
 * 1:2 on clock_3, both halves aligned to its falling edge
 xearly bit c3 c3_b early vdd vss rx_demux_dff

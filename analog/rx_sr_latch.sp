@@ -12,6 +12,4 @@ Npa y a mid vdd pmos_lvt l=20n nfin=2
 * was above in_n.
 xset set q q_b vdd vss rx_sr_latch_nor2
 xreset reset q_b q vdd vss rx_sr_latch_nor2
-cq q vss {0.15f*cscale}
-cq_b q_b vss {0.15f*cscale}
 .ends

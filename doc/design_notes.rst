@@ -60,8 +60,8 @@ First decision after the operating point
 Time step and threshold
    A 3 ps time step moved the full-scale trim threshold by 18 %. Every slicer transient now uses a 1 ps step.
 
-Hold race in the odd demultiplexer
-   The odd slicer decides on the same edge on which the odd demultiplexer retimes its input. Four inverters of delay on ``d`` inside ``rx_demux`` give the hold margin, and the demultiplexer now works at ss and ff with the real dividers.
+Odd stream retimed on its deciding edge
+   The odd demultiplexer retimed the odd latch output on the falling edge of ``clock_odd``, the edge on which the odd slicer decides, so its hold margin was only the slicer, latch and four-inverter delay less two clock inverters (23.9 ps at ff in the ``demux`` bench). The four inverters also cut the even setup to 34.9 ps at ss_cold. The odd decision is now taken on the rising edge of ``clock_odd``, half a period after it is made, and both demultiplexers retime on the falling edge of ``clock_even``. The ``demux`` bench now gives at least 51 ps of setup and hold at every step at tt, ss, ff, ss_cold and ff_hot_low, with the odd clock 0.3 UI either side of half a period after the even one.
 
 Transmitter
 -----------
