@@ -4,8 +4,8 @@ set -euo pipefail
 root=$(pwd)
 check=$root/build/cmake/measure/scrim_step_check
 [ -x "$check" ] || { echo "step check: build the C++ tools first" >&2; exit 1; }
-window_from=${1:-7e-9}
-window_to=${2:-11e-9}
+window_from=${1:-5e-9}
+window_to=${2:-10e-9}
 out=$root/build/stepcheck
 rm -rf "$out"
 mkdir -p "$out"
