@@ -81,17 +81,67 @@ fi
 # Initial condition
 # The whole slice has no operating point, and a data lane started from zero took 5 ns at ss
 # before its clock path ran and 6 ns before its front end settled. So the run starts from
-# the operating point of the transmitter, the bias, the clock lane and the data lane's
-# front end and clock path, with each line end held by 50 ohm and both resets asserted.
-# The slicers, latches, dividers and demultiplexers start from zero, because their storage
-# loops settle at metastable points in an operating point, on which Newton stalls.
+# two operating points, with each line end held by 50 ohm and both resets asserted: the
+# transmitter, the bias and the clock lane, and then the data lane's front end and clock
+# path on the bias and clock levels of the first. Together in one deck they failed at ff,
+# where gmin and source stepping stall on the flying capacitors. The slicers, latches,
+# dividers and demultiplexers start from zero, because their storage loops settle at
+# metastable points in an operating point, on which Newton stalls too.
 cat > start.sp <<EOF
-* operating point of the slice without its storage loops, each line end held by 50 ohm
+* operating point of the transmitter, the bias and the clock lane
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/analog/tx_driver.sp
 .include $root/analog/tx_slice.sp
 .include $root/analog/rx_clock_lane.sp
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vreset reset 0 {vdd}
+xtx clock_in reset 0 0 0 0 0 0 0 0 high high high high tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
+rclock_in clock_in 0 50
+rdata tx_data 0 {50*rscale}
+rclock tx_clock 0 {50*rscale}
+xbias bias_cg bias_tail vdd 0 rx_bias
+xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
+rclock_far rx_clock 0 {50*rscale}
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+EOF
+
+# CPU time of each ngspice run, user and system, from the shell
+TIMEFORMAT='%U %S'
+cpu_of() {
+  local log=$1; shift
+  { time "$@" > "$log" 2>&1; } 2>> cpu.txt
+}
+: > cpu.txt
+
+# Gmin stepping fails on the flying capacitors' internal nodes and source stepping then
+# converges, so only other failures count.
+operating_point() {
+  if ! cpu_of "$1.log" ngspice -b "$1.sp" ||
+     grep -Ei "failed|error" "$1.log" | grep -Eivq "gmin stepping failed"; then
+    echo "lane: operating point $1 failed, see $SIGNOFF_DIR/$1.log" >&2
+    exit 1
+  fi
+}
+operating_point start
+level() {
+  awk -v node="$1" '$1 == node && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' start.log ||
+    { echo "lane: no level of $1 in $SIGNOFF_DIR/start.log" >&2; exit 1; }
+}
+bias_cg=$(level bias_cg)
+bias_tail=$(level bias_tail)
+forwarded=$(level forwarded)
+
+cat > start_data.sp <<EOF
+* operating point of the data lane's front end and clock path
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 
 * the front end and clock path of rx_data_lane, with its instance and net names
 .subckt rx_data_start pad bias_cg bias_tail clock boost3 boost2 boost1 boost0
@@ -112,20 +162,18 @@ xphase_odd tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
-vreset reset 0 {vdd}
-xtx clock_in reset 0 0 0 0 0 0 0 0 high high high high tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
-rclock_in clock_in 0 50
-rdata tx_data 0 {50*rscale}
-rclock tx_clock 0 {50*rscale}
-xbias bias_cg bias_tail vdd 0 rx_bias
-xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
-rclock_far rx_clock 0 {50*rscale}
+vbias_cg bias_cg 0 $bias_cg
+vbias_tail bias_tail 0 $bias_tail
+vforwarded forwarded 0 $forwarded
 xdata rx_data bias_cg bias_tail forwarded
 +$(bits "$boost" 4)
 +$(bits "$delay_even" 7)
 +$(bits "$delay_odd" 7)
 + vdd 0 rx_data_start
 rdata_far rx_data 0 {50*rscale}
+
+* 1 Gohm on every node, a nanoamp at most, lets gmin stepping finish at ff
+.option rshunt=1e9
 .control
 set num_threads=1
 op
@@ -133,24 +181,11 @@ print all
 .endc
 .end
 EOF
-# CPU time of each ngspice run, user and system, from the shell
-TIMEFORMAT='%U %S'
-cpu_of() {
-  local log=$1; shift
-  { time "$@" > "$log" 2>&1; } 2>> cpu.txt
-}
-: > cpu.txt
+operating_point start_data
 
-# Gmin stepping fails on the flying capacitors' internal nodes and source stepping then
-# converges, so only other failures count.
-if ! cpu_of start.log ngspice -b start.sp ||
-   grep -Ei "failed|error" start.log | grep -Eivq "gmin stepping failed"; then
-  echo "lane: starting operating point failed, see $SIGNOFF_DIR/start.log" >&2
-  exit 1
-fi
 start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
     printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
-  END { if (count < 20 || data < 20) exit 1 }' start.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
+  END { if (count < 20 || data < 20) exit 1 }' start.log start_data.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
 
 cat > lane.sp <<EOF
 * Scrim lane, corner $corner
@@ -276,6 +311,6 @@ fi
 bits=$(awk '$1 == "bits" { print $3 }' measure.txt)
 awk -v bits="$bits" 'NF == 2 { cpu += $1 + $2; runs++ }
   END {
-    if (runs != 2 || bits < 1) { print "lane: no CPU time for both runs in cpu.txt" > "/dev/stderr"; exit 1 }
+    if (runs != 3 || bits < 1) { print "lane: no CPU time for all three runs in cpu.txt" > "/dev/stderr"; exit 1 }
     printf "cpu_seconds = %.1f\ncpu_seconds_per_bit = %.3f\n", cpu, cpu / bits
   }' cpu.txt
