@@ -79,14 +79,15 @@ if ! grep -q '^\.ENDS' kit_buffer.sp; then
 fi
 
 # Initial condition
-# The whole slice has no operating point, and a data lane started from zero took 5 ns at ss
-# before its clock path ran and 6 ns before its front end settled. So the run starts from
-# two operating points, with each line end held by 50 ohm and both resets asserted: the
-# transmitter, the bias and the clock lane, and then the data lane's front end and clock
-# path on the bias and clock levels of the first. Together in one deck they failed at ff,
-# where gmin and source stepping stall on the flying capacitors. The slicers, latches,
-# dividers and demultiplexers start from zero, because their storage loops settle at
-# metastable points in an operating point, on which Newton stalls too.
+# The whole slice has no operating point from scratch, and a data lane started from zero
+# took 5 ns at ss before its clock path ran. So the levels of two operating points, with
+# each line end held by 50 ohm and both resets asserted, are given as node sets for the
+# slice's own operating point: the transmitter, the bias and the clock lane, and then the
+# data lane's front end and clock path on the bias and clock levels of the first. Together
+# in one deck they failed at ff, where gmin and source stepping stall on the flying
+# capacitors. Initial conditions with uic are no substitute: they cannot set the models'
+# internal nodes, so the bias core started off its operating point and took 5 ns to
+# recover, and the restored clock's duty cycle drifted with it.
 cat > start.sp <<EOF
 * operating point of the transmitter, the bias and the clock lane
 .include $SIGNOFF_HEADER
@@ -184,7 +185,7 @@ EOF
 operating_point start_data
 
 start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
-    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".ic"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
+    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".nodeset"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
   END { if (count < 20 || data < 20) exit 1 }' start.log start_data.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
 
 cat > lane.sp <<EOF
@@ -209,7 +210,7 @@ vclock vdd_clock 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vhigh high 0 {vdd}
 
-* initial condition
+* operating point guess
 $start_ic
 
 * bench clock through 50 ohm, transmitter reset released between its rising edges
@@ -267,14 +268,16 @@ xload_wire wire_clock vdd_bench 0 load_wire BUFx2_ASAP7_75t_L
 xload_word word_clock vdd_bench 0 load_word BUFx2_ASAP7_75t_L
 xload_tx clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
 
-.options klu method=gear
+* 1 Gohm on every node (a nanoamp at most) lets source stepping finish the operating point
+* at tt and ff, where gmin and source stepping alone fail on the flying capacitors.
+.options klu method=gear rshunt=1e9
 .control
 set num_threads=1
 save time v(even3) v(even2) v(even1) v(even0) v(odd3) v(odd2) v(odd1) v(odd0) v(wire_clock)
 + v(xslice.xdata.ctle_p) v(xslice.xdata.ctle_n) v(xslice.xdata.clock_even) v(xslice.xdata.clock_odd_b)
 + v(tx_data) v(rx_data) v(rx_clock) v(clock_in) v(clock_1p5) v(word_clock)
 + i(vtx) i(vrx) i(vclock)
-tran 1p $tstop 0 $step uic
+tran 1p $tstop 0 $step
 write lane.raw
 .endc
 .end
@@ -284,8 +287,11 @@ if ! cpu_of lane.log ngspice -b lane.sp; then
   echo "lane: ngspice failed, see $SIGNOFF_DIR/lane.log" >&2
   exit 1
 fi
-if grep -Eiq "error|aborted|too small|singular|not converge" lane.log; then
-  grep -Ei "error|aborted|too small|singular|not converge" lane.log | head -5 >&2
+# Gmin stepping in the operating point warns of singular matrices on the flying
+# capacitors before it converges, so those warnings do not count. A solve that really
+# fails ends in one of these.
+if grep -Eiq "error|aborted|too small|not converge" lane.log; then
+  grep -Ei "error|aborted|too small|not converge" lane.log | head -5 >&2
   exit 1
 fi
 if [ ! -s lane.raw ]; then

@@ -15,18 +15,16 @@ LANE_STOP=$window_to LANE_STEP=2p signoff sim signoff/scrim.toml lane --corner t
 run=$!
 LANE_STOP=$window_to LANE_STEP=1p signoff sim bench/studies.toml lane --corner tt > "$out/reference.log" 2>&1 &
 reference=$!
-status=0
-wait $run || status=1
-wait $reference || status=1
-if [ $status != 0 ]; then
-  echo "step check: a lane run failed, see $out/run.log and $out/reference.log" >&2
-  exit 1
-fi
-
+# signoff sim reports the lane's rows as not measured, because the window is not compared,
+# so each run is judged by its own log line and its raw file.
+wait $run || true
+wait $reference || true
 raw_run=$(find build/signoff/scrim.sim.lane -name lane.raw -path '*tt*' | head -1)
 raw_reference=$(find build/signoff/studies.sim.lane -name lane.raw -path '*tt*' | head -1)
-if [ -z "$raw_run" ] || [ -z "$raw_reference" ]; then
-  echo "step check: a raw file is missing" >&2
+if [ -z "$raw_run" ] || [ -z "$raw_reference" ] ||
+   ! grep -q "not compared" "$(dirname "$raw_run")/command.log" ||
+   ! grep -q "not compared" "$(dirname "$raw_reference")/command.log"; then
+  echo "step check: a lane run failed, see $out/run.log and $out/reference.log" >&2
   exit 1
 fi
 
