@@ -112,19 +112,22 @@ Lane
 ----
 
 No operating point for the whole slice
-   The transmitter, the bias and the clock lane each converge alone, but the data lane fails gmin and source stepping, and the slice as a whole does too. The cause inside the data lane has not been found. The lane bench starts with ``uic`` from the operating points of the transmitter, the bias and the clock lane, and the data lane starts from zero.
+   The transmitter, the bias and the clock lane each converge alone, but the data lane fails gmin and source stepping, and the slice as a whole does too. The data lane's front end and clock path converge alone with 1 GΩ on every node (``.option rshunt=1e9``), and with the levels of both partial operating points given as node sets, the whole slice converges by source stepping at tt, ss and ff once the same 1 GΩ stands on every node. The slicers, latches, dividers and demultiplexers get no node set, because their storage loops settle at metastable points.
+
+Initial conditions cannot set the models' internal nodes
+   Starting the lane with ``uic`` from the partial operating points left the BSIM-CMG internal nodes at zero. The bias core then started off its operating point, ``bias_cg`` fell from 0.49 to 0.33 V over 4 ns at ss before the start-up recovered it, the clock termination's output moved with it, and the restored clock's duty cycle drifted from 74 % to 45 %. Its short low pulses died along the coarse line, so the wire's clock ran only 5.2 ns into the run at ss and 7 ns at ff, and the lane compared only 169 and 172 bits there. The lane now solves its own operating point from node sets instead, which holds ``bias_cg`` at 0.4915 V and gives a 50 % clock from the first edge.
 
 Zero-state start stalls in the bias
    Supply ramps and plain ``uic`` runs stopped with "timestep too small" at ``rx_bias``, at 4.5 ps with trapezoidal integration and near 0.45 ns during a supply ramp. The bias now starts from its own operating point, and the lane uses Gear integration.
 
 Receiver dividers on a mid-rail clock
-   Before the forwarded clock runs, the restore stage sits at its trip point, and a divider released from reset on such a clock oscillates on its own or freezes at mid-levels. The receiver has its own reset, released at 4 ns, once the forwarded clock runs.
+   Before the forwarded clock runs, the restore stage sits at its trip point, and a divider released from reset on such a clock oscillates on its own or freezes at mid-levels. The receiver has its own reset, released at 2 ns, once the forwarded clock runs.
 
 Time step collapse after the transmitter's reset
-   With a 5 ps largest step, every start method stopped with "timestep too small" between 1.0 and 1.9 ns, during the first divider activity of the transmitter. A larger iteration limit, gmin, ``rshunt``, a resistive reset, a capacitor on the clock input and a run without the aggressor did not help. A 1 ps largest step gets past that window, and the lane now uses it.
+   With a 5 ps largest step, every start method stopped with "timestep too small" between 1.0 and 1.9 ns, during the first divider activity of the transmitter. A larger iteration limit, gmin, ``rshunt``, a resistive reset, a capacitor on the clock input and a run without the aggressor did not help. A 1 ps largest step gets past that window. With 0.15 fF on every node, Gear and a 2 ps largest step run the whole lane, and the lane uses them (see the next note).
 
 NaN derivatives at the time-step collapse
    At a 5 ps largest step with Gear, the transmitter and the divider pair stop with "timestep too small" at a divider edge shortly after reset. The Newton solve of that 4 to 5 ps step diverges. Its iterates reach tens of volts within a few iterations and then megavolts, because neither the kit's BSIM-CMG Verilog-A (it has no ``$limit``) nor ngspice's OSDI interface limits the voltage update as the built-in MOS models do. Once the body sits about 13 MV or more beyond the channel, the body-effect term ``hypsmooth(2*phib + vch - ves, 0.1)`` cancels to exactly zero, and the derivative of its square root becomes infinity times zero. The devices then return NaN derivatives while their currents stay finite, KLU finds the matrix singular and the solution turns to NaN. ngspice starts every smaller retry from that NaN iterate, so each retry fails on its first factorization. No physical bias gives a NaN. A model compiled with a cancellation-free form of the term gives no NaN, but the solve still diverges and the step still collapses, so the cause is the unlimited Newton update. Both lie in the kit's compiled model and in ngspice, not in the design. Gear with a 2 to 3 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f``) stands in. The ``step_collapse`` testbench of the studies configuration (``bench/studies.toml``) reproduces the stop in about 4 CPU-seconds with four divider pairs whose clocks sit 1.25 ps apart.
 
 Simulation cost
-   The whole slice holds about 3500 BSIM-CMG devices and costs about 40 ms of CPU a Newton iteration, nearly all of it in the device models. At a 1 ps largest step that is about 145 CPU-seconds a nanosecond, or about 13 CPU-seconds a bit, against about one in the plan's CPU budget. KLU gained only about 10 %.
+   The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 2094 devices, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.

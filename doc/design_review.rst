@@ -158,5 +158,5 @@ The first landing was read again once every leaf existed, with the whole transis
    * - L8
      - At ff the lane put 52 of 211 bits wrong, every one in the odd positions.
      - blocking
-     - FILL
+     - A slicer-lane bench with a clean clock at ff gave no error at codes 64 and 64, and the lane's pattern came back only with a clock of 29 % duty, where both slicers took the same bit. The restore's slow start and its duty drift (L7, and the lane's start in the design notes) are the cause found. The odd decision is also now captured half a period after it is made and retimed with the even one, which raised the weakest hold margin from 23.9 to 57 ps at ff.
      - ``demux`` bench margins at every corner and at the crossed corners, and the lane at ff (schematic).

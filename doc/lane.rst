@@ -17,7 +17,7 @@ Part                Contents
 ``rx_data_lane``    pad, termination, CTLE, clock share, coarse line, two interpolators, slicers, latches, dividers and demultiplexers
 ==================  ======================================================================================
 
-The even slicer samples on its interpolator's clock and the odd one on its interpolator's complement, a half period later. The wire's dividers run on the even clock. The odd demultiplexer retimes on the falling edge of the odd interpolator's true output, which is the edge on which the odd slicer decides, so it takes the decision before, which its latch holds. In each word slot the odd bit was therefore sent first, and the comparison reads the outputs in the order ``odd0, even0, odd1, even1, ...``.
+The even slicer samples on its interpolator's clock and the odd one on its interpolator's complement, a half period later. The wire's dividers run on the even clock. The odd decision is taken on the rising edge of the odd interpolator's true output, half a period after the odd slicer decides, and the odd demultiplexer retimes it on the falling edge of the even clock, with the even decision made half a period before. In each word slot the odd bit was therefore sent first, and the comparison reads the outputs in the order ``odd0, even0, odd1, even1, ...``.
 
 The slice has three supplies so that energy can be split as the specification asks.
 
@@ -43,32 +43,23 @@ The demultiplexer outputs, the wire clock, the word clock and the transmitter's 
 Codes
 -----
 
-The boost is the register default, code 9. The delay and trim codes for each corner are in ``bench/lane_codes.txt``. With no mismatch in the models the trims are 0. The delay codes are to be set from the delay bench's code table and one lane run at the corner: the lane run gives the time at which the eye at the slicer input is widest and the time of each slicer's clock edge, and the code table gives the code that moves the edge there. The table still holds the reset value 64 at every corner, because no transistor run has completed yet.
+The boost is the register default, code 9. The delay and trim codes for each corner are in ``bench/lane_codes.txt``. With no mismatch in the models the trims are 0. Until the logic trains them on the model, the delay codes are centred by hand from one lane run and the delay bench's code table at the same corner. The lane prints ``even_offset_ps`` and ``odd_offset_ps``, the mean time of each slicer's deciding edge after the centre of the eye at the slicer input (positive when the clock is late), and ``bench/centre_codes.sh`` takes them with the codes of that run and the delay bench's ``delay_codes.txt`` and returns the codes whose delay moves each edge onto the centre. For example, at tt a clock 15 ps late at code 64 moves to the code whose delay is 15 ps less.
 
 Measurement
 -----------
 
-``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, and integrates the three supply currents over 28 words of steady traffic for the energy per bit. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui`` and ``energy_pj_per_bit``.
+``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the eye centre, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of both ngspice runs, taken by the shell, over the bits compared.
 
 Starting the run
 ----------------
 
-ngspice finds no operating point for the whole slice. The transmitter, the bias and the clock lane each converge alone, so the bench takes their operating points as the initial condition and starts the data wire's receiver from zero. The receiver's reset is held until 4 ns, by which time the forwarded clock runs, because a divider whose clock sits at mid-rail behaves as a ring oscillator. The run uses KLU, Gear integration and a 1 ps largest step. With a 5 ps largest step every attempt stopped with "timestep too small" between 1.0 and 1.9 ns.
+The whole slice has no operating point from scratch. The bench first solves two partial operating points with each line end held by 50 Ω and both resets asserted: the transmitter, the bias and the clock lane, and then the data lane's front end and clock path on the bias and clock levels of the first. Their levels become node sets for the slice's own operating point, which then converges by source stepping at every corner with 1 GΩ on every node (``.option rshunt=1e9``, a nanoamp at most a node). The slicers, SR latches, dividers and demultiplexers get no node set, because their storage loops settle at metastable points. Initial conditions with ``uic`` are no substitute, because they cannot set the models' internal nodes (design notes, Lane). The transmitter's reset is released at 1.03 ns and the receiver's at 2 ns, once the forwarded clock runs, because a divider whose clock sits at mid-rail behaves as a ring oscillator.
 
-Status
-------
+The run uses KLU, Gear integration, a 2 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f`` in the sign-off options). With a 5 ps largest step the Newton solve at a divider edge runs off the rails and the time step collapses (design notes, Lane). ``make stepcheck`` checks the 2 ps step against a 1 ps reference on a window where the receiver runs.
 
-The bench has not yet completed a transistor run, so the slice has no lane figures yet, and the rows ``lane_typ_errors``, ``lane_bits``, ``lane_errors``, ``eye_height_mv``, ``eye_width_ui`` and ``energy_pj_per_bit`` stay open. The delay codes in ``bench/lane_codes.txt`` are the reset values, not yet centred.
+Cost
+----
 
-A whole-slice run costs about 40 ms of CPU a Newton iteration for its roughly 3500 BSIM-CMG devices. With the 1 ps largest step that is near 145 CPU-seconds for each nanosecond simulated, so the 31 ns run of 336 bits takes about 75 CPU-minutes, or 13 CPU-seconds a bit. That is far above the one CPU-second a bit of the plan's CPU budget. Under signoff the bench has 60 minutes, so in CI it is stopped before the run completes, and the lane rows fail there as listed.
+The slice holds 2094 BSIM-CMG devices. The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer.
 
-Before the transistor blocks were in, the bench's stimulus, channel, comparison and eye code were checked on stand-ins in a scratch folder (schematic only for the front end):
-
-============================================================  ======  ====  ==========  =========
-Run (typical corner, long coupled channel, aggressor)         Errors  Bits  Eye height  Eye width
-============================================================  ======  ====  ==========  =========
-Ideal transmitter and sampler, no CTLE                        0       304   80 mV       0.76 UI
-Ideal transmitter and sampler, transistor front end, code 9   0       304   179 mV      0.96 UI
-============================================================  ======  ====  ==========  =========
-
-These are not figures of the slice. They show that the stimulus, the channels and the measurement work together.
+STATUS
