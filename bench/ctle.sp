@@ -61,7 +61,7 @@ meas ac term_bw when term_drop=0 fall=1
 let term_bw_ghz = term_bw/1e9
 
 * input resistance at the front-end side of the pad
-let rin = mag(v(core9)/((v(source9) - v(pad9))/50))
+let rin = mag(v(core9)/i(vsource9))
 meas ac rin_low find rin at=10e6
 let rin_ohm = rin_low
 

@@ -34,18 +34,18 @@ delay     restore, clock buffers, coarse line and interpolators          range, 
 demux     slicers, latches, dividers and demultiplexers                  errors, failed measures
 ========  =============================================================  =========================================
 
-Every row of the locked limits and of the project configuration whose figure one of these benches prints is judged by its name, with its own min and max. A row that the locked limits hold at one corner only (``corners = ["ss"]``) is a design target at every crossed corner here. Rows with ``at`` belong to the doubled-wire study and are left out. Counts that no row covers must be zero, because a bench that prints anything else has stopped working: ``tx.tx_bit_errors``, ``demux.demux_errors`` and ``demux.demux_failed_measures``. As in sign-off, a lone max met only by a negative value fails, except in dB.
+Every row of the locked limits and of the project configuration whose figure one of these benches prints is judged by its name, with its own min and max. A row that the locked limits hold at one corner only (``corners = ["ss"]``) is a design target at every crossed corner here. Rows with ``at`` are left out. They belong to the doubled-wire study or keep a crossed case at a locked corner, where CI checks them. Counts that no row covers must be zero, because a bench that prints anything else has stopped working: ``tx.tx_bit_errors``, ``demux.demux_errors`` and ``demux.demux_failed_measures``. As in sign-off, a lone max met only by a negative value fails, except in dB.
 
 A bench that exits non-zero, a row's figure that is not printed, and a deck that does not exist all count as failures. The last is reported as "not run".
 
 The slicer bench runs 8 seeds here (``SLICER_SEEDS=8``) instead of 20, to keep the pass near 60 CPU-minutes. Seeds 1 to 8 draw the same mismatch as the first eight of the locked run, and the samples row is judged against 8.
 
-First pass
+Final pass
 ----------
 
-The figures below are the first pass. They are schematic figures, each from its own bench at the crossed corner named, run through ``signoff sim bench/studies.toml`` in the run folders ``build/signoff/studies.sim.BENCH`` and kept in ``build/crossed``. The pass ran with two benches at once while other designers were changing the transmitter, the receive clock path, the bias and the demultiplexer, so it checks the script and finds failures early. It started at commit ``ddd3c5b`` with uncommitted changes in ``clock_divider``, ``rx_clock_buffer``, ``rx_clock_lane``, ``rx_clock_restore``, ``rx_data_lane``, ``rx_demux``, ``rx_sr_latch``, ``scrim_slice``, ``tx_clock_buffer``, ``tx_driver``, ``tx_driver_segment``, ``tx_serializer``, ``tx_slice``, ``bench/restore.sp`` and ``bench/tx.sp``, and ended at commit ``1f008e1``. Each bench ran on one netlist at all four corners, with two exceptions: between ``ff_hot_low`` and ``ss_passive_low`` the restore stage in the delay bench went from 38 to 40 PMOS fins in its trunk driver, and the delay script dropped an initial condition on a restore node that no longer exists (ngspice had ignored it), and the demultiplexer deck (new, and still being written) changed after ``ss_cold``. ``figures.csv`` gives the netlist hash of every run. The figures will be replaced when the pass is rerun on the finished blocks.
+The figures below come from ``make crossed`` at one job on commit ``a84c0f3`` with a clean tree. They are schematic figures, each from its own bench at the crossed corner named, run through ``signoff sim bench/studies.toml`` in the run folders ``build/signoff/studies.sim.BENCH`` and copied to ``build/crossed``. Each bench ran on one netlist at all four corners, and ``figures.csv`` gives its hash. Two lane commits landed while the pass ran, so the later runs record a newer commit, but they changed only the lane and step-check scripts and documents.
 
-Rows marked "ss" hold only at the slow corner in the locked limits and are design targets here. The samples row is judged against the 8 seeds of this pass.
+Rows marked "ss" hold only at the slow corner in the locked limits and are design targets here. The samples row is judged against the 8 seeds of this pass. Three figures fail and are shown in bold.
 
 =================================  ============  ==========  ============  ==============  ===============
 Figure (schematic)                 Row           ss_cold     ff_hot_low    ss_passive_low  ff_passive_high
@@ -53,25 +53,27 @@ Figure (schematic)                 Row           ss_cold     ff_hot_low    ss_pa
 ``tx.far_end_swing_mvpp``          ≥ 200 (ss)    204.2       232.6         **159.3**       318.7
 ``tx.tx_offset_pct``               ±3            -2.54       2.75          -0.59           2.35
 ``tx.tx_bit_errors``               0             0           0             0               0
-``ctle.boost_min_db``              ≤ 1.0 (ss)    0.147       0.085         0.199           -0.009
-``ctle.boost_max_db``              ≥ 6.0 (ss)    7.73        7.49          **5.997**       9.53
+``ctle.boost_min_db``              ≤ 1.0 (ss)    0.245       0.166         0.310           0.043
+``ctle.boost_max_db``              ≥ 6.0 (ss)    8.16        7.87          6.47            9.90
 ``frontend.compression_pct``       ≤ 10 (ss)     2.76        7.75          2.54            9.71
 ``frontend.cm_term_v``             0.30 to 0.60  0.454       0.469         0.484           0.502
 ``frontend.cm_ctle_v``             0.30 to 0.60  0.498       0.513         0.502           0.559
 ``frontend.term_i0_over_gm_mv``    ≥ 170         265.6       185.4         296.9           **165.1**
 ``frontend.frontend_offset_mv``    ±5            0.22        0.21          1.03            -0.65
-``frontend.bias_cg_ripple_mv``     ≤ 1           0.47        0.59          0.54            0.57
-``frontend.bias_tail_ripple_mv``   ≤ 1           0.45        0.58          0.39            0.67
+``frontend.bias_cg_ripple_mv``     ≤ 1           0.47        0.58          0.54            0.57
+``frontend.bias_tail_ripple_mv``   ≤ 1           0.45        0.58          0.39            0.66
 ``restore.start_ns``               ≤ 3           0.77        0.54          0.79            0.52
 ``restore.edges_missed``           0             0           0             0               0
 ``restore.duty_error_offset_ps``   ≤ 1.7         0.28        1.57          0.17            **2.28**
-``slicer.offset_trimmed_mv``       ≤ 12          1.32        0.83          **stopped**     0.87
-``slicer.samples``                 8 here        8           8             **stopped**     8
+``slicer.offset_trimmed_mv``       ≤ 12          1.32        0.83          2.34            0.87
+``slicer.samples``                 8 here        8           8             8               8
 ``delay.range_ui``                 ≥ 1.0         2.15        1.63          2.32            1.42
-``delay.max_step_ps``              ≤ 4.0         2.23        1.50          2.40            1.21
-``delay.min_step_ps``              ≥ 0           0.49        0.53          0.51            0.50
+``delay.max_step_ps``              ≤ 4.0         2.26        1.52          2.40            1.21
+``delay.min_step_ps``              ≥ 0           0.49        0.52          0.51            0.50
+``demux.demux_setup_ps``           ≥ 10          52.1        54.5          51.2            55.7
+``demux.demux_hold_ps``            ≥ 10          60.0        58.2          60.3            57.5
 ``demux.demux_errors``             0             0 of 96     0 of 96       0 of 96         0 of 96
-``demux.demux_failed_measures``    0             **1**       0             0               0
+``demux.demux_failed_measures``    0             0           0             0               0
 =================================  ============  ==========  ============  ==============  ===============
 
 A few figures that no row judges help to read the failures below. They come from the same runs.
@@ -80,55 +82,57 @@ A few figures that no row judges help to read the failures below. They come from
 Figure (schematic)                          ss_cold     ff_hot_low    ss_passive_low  ff_passive_high
 ==========================================  ==========  ============  ==============  ===============
 termination gain at 10 MHz (ctle), dB       -2.02       0.47          -4.33           3.00
-pad to CTLE output at 10 MHz (ctle), dB     -0.39       1.46          -4.11           5.48
-input resistance (ctle), Ω                  50.9        49.4          44.1            54.7
-default-code boost (ctle), dB               5.29        5.00          3.94            6.60
-trim step at the pad (slicer), mV           1.52        1.24          stopped         0.75
-worst raw offset at the pad (slicer), mV    40.8        44.7          stopped         26.8
+pad to CTLE output at 10 MHz (ctle), dB     -0.39       1.46          -4.11           5.47
+default-code boost (ctle), dB               5.74        5.41          4.42            7.01
+trim step at the pad (slicer), mV           1.52        1.24          2.64            0.75
+worst raw offset at the pad (slicer), mV    40.8        44.7          59.5            26.8
 duty error without offset (restore), ps     0.10        1.12          0.14            1.51
-offset at the restore input (restore), mV   23.3        29.6          16.7            41.1
+offset at the restore input (restore), mV   23.3        29.6          16.6            41.1
 ==========================================  ==========  ============  ==============  ===============
+
+The ctle bench first divided the source voltage drop by a fixed 50 Ω, while its source resistor follows rscale, so its input resistance was off by that factor at the two passive corners. It now divides by the source's own current. Rerun on the same commit (``bench/crossed.sh ctle``), the input resistance is 50.9 Ω at ``ss_cold``, 49.4 Ω at ``ff_hot_low``, 44.1 Ω at ``ss_passive_low`` and 54.7 Ω at ``ff_passive_high``, and no row judges it.
 
 Failures and their causes
 -------------------------
 
-Six cases failed in the first pass. None is mended yet, so each is open. The proposed fixes were tried only where a scratch run says so, and every such figure is a schematic figure from a copy of the same netlist.
+Three cases fail in the final pass. None is mended yet, and all three are listed in ``signoff/pending``. The proposed fixes were tried only where a scratch run says so. Those scratch runs were made during the first pass on copies of its netlists, whose figures for these three cases match the final pass, and none has been repeated since.
 
 Far-end swing at ``ss_passive_low`` (159.3 mVpp against 200)
    The charge-pump driver's swing is set by its switch resistance against the load, which is the 50 Ω back termination in parallel with the channel and its 50 Ω far-end resistor. Both resistors are ideal and follow rscale, so the swing follows rscale almost in proportion. Scratch runs of the ``ss_passive_low`` tx deck at ss and 105 °C gave 204.8 mVpp with rscale and cscale at 1.15 (the locked ss corner), 183.5 at 1.0 and 159.3 at 0.85, and ``ss_cold`` gives 204.2 at 1.0. Note that the locked ss corner passes only because its terminations are 15 % high, and ss at nominal resistors already misses. A fix needs about 30 % more drive at the full swing code, for example each segment's flying capacitor and switches scaled by 1.3, or two more segments on a fifth enable. The swing register then brings the swing back down at the fast corners, where 8 segments give 318.7 mVpp at ``ff_passive_high``. Energy per bit at tt must be checked after it.
 
-Largest boost at ``ss_passive_low`` (5.997 dB against 6.0)
-   The boost at code 15 comes from the zero of the degeneration, 1/(Rs·Cdegen). With R and C both at 0.85 the zero sits 38 % higher than at nominal, and at 6 GHz the boost falls from 7.74 dB at ss (R and C at 1.15) to 6.00 dB, on the same transistors. Scratch AC runs with ``Cdegen`` at 130 fF instead of 110 fF gave 6.46 dB at ``ss_passive_low`` and at most 0.43 dB at code 0 (ss) over the locked and crossed corners. The default code then boosts 0.3 to 0.6 dB more, which the lane's boost code must allow for.
-
 Termination headroom at ``ff_passive_high`` (I0/gm 165.1 mV against 170)
    The leg current is a copy of the bias core's current, Vgs(``Ncore``)/``Rcore``, so at rscale 1.15 it falls to 447 µA against 591 µA at ff. Fast transistors at 0 °C also have the highest gm/I, and together they give the lowest I0/gm. Only current density raises I0/gm (see the design notes, Receive front end), and at fixed drop across ``Rload`` a higher I0/gm costs gain. An operating-point estimate in a scratch copy, with a 16-fin leg at the same current (bias copy at 1/4, that is ``Ncg`` at 4 fins, ``Rcg`` at 109 Ω and ``Nmirror_cg`` at 55 fins, and an 8-fin replica) and the loads raised to 540 Ω and 1080 Ω, gave I0/gm of 193 mV at ``ff_passive_high`` and at least 193 mV at every locked and crossed corner. The termination gain fell by 0.4 to 0.75 dB and its output common mode stayed between 0.44 and 0.48 V. The frontend, ctle and slicer benches have not been run on it. Note that compression at ``ff_passive_high`` (9.71 % against 10) is also close.
 
-Slicer bench stopped at ``ss_passive_low``
-   The bench stops because the nominal trim step at code +63 lies beyond its search span of ±0.3 V at the source (about ±150 mV at the pad). The cause is the front end's gain, which is lowest here: the termination's gm·Rload falls with Rload at 0.85 on slow, hot transistors, and pad to CTLE output is -4.1 dB at 10 MHz, against +5.5 dB at ``ff_passive_high``. The trim step referred to the pad therefore spreads from 0.75 to 2.64 mV. A scratch copy of the slicer bench with the nominal span at ±0.5 V completed with 8 seeds: trim step 2.64 mV, worst raw offset 59.5 mV, worst trimmed offset 2.34 mV, all at the pad. The fix belongs to the slicer bench (a wider nominal span). The block holds its row.
-
 Restore duty error at ``ff_passive_high`` (2.28 ps against 1.7)
-   Without any offset the duty error is already 1.51 ps here, against 0.10 to 1.12 ps at the other crossed corners. It follows the trunk driver's P to N imbalance times the edge time on the 64 fF trunk, and with cscale at 1.15 the trunk is at its heaviest. The bench also sets its offset at the pad (30 mV), which reaches the restore input through the termination's gain: 41.1 mV here and only 16.7 mV at ``ss_passive_low``. So the ``ff_passive_high`` figure is taken with more than the row's 25 mV and the ``ss_passive_low`` figure with less, which does not test the row. A fix needs a faster trunk edge (a stronger trunk driver), or a P to N ratio set at the fast corners. The bench should set the offset at the restore input for each corner.
+   Without any offset the duty error is already 1.51 ps here, against 0.10 to 1.12 ps at the other crossed corners. It follows the trunk driver's P to N imbalance times the edge time on the 64 fF trunk, and with cscale at 1.15 the trunk is at its heaviest. The trunk driver's PMOS is now 40 fins, because 38 fins gave 2.7 ps at ss, so any change of the P to N ratio must be checked at ss as well as at the fast corners. The bench also sets its offset at the pad (30 mV), which reaches the restore input through the termination's gain. That gives 41.1 mV here and only 16.6 mV at ``ss_passive_low``, so the ``ff_passive_high`` figure is taken with more than the row's 25 mV and the ``ss_passive_low`` figure with less, which does not test the row. A fix needs a faster trunk edge (a stronger trunk driver), or a P to N ratio set at the fast corners. The bench should set the offset at the restore input for each corner.
 
-Failed measure in the demultiplexer bench at ``ss_cold``
-   In one of the two clock-offset runs, ``xdemux_even.first`` had fewer than two transitions in the measuring window, so one setup and hold pair was not measured. The deck changed after that run (new PRBS section, and the check now asks for one transition), and the later corners report no failed measure. Data errors were 0 of 96 bits at every corner. The deck is still being written, so this case is to be rerun before any cause is named.
+Two cases of the first pass are mended.
 
-Other figures are worth watching because they sit close to their rows: the transmitter offset at ``ff_hot_low`` (2.75 % against ±3), the restore duty error at ``ff_hot_low`` (1.57 ps against 1.7), the compression at ``ff_passive_high`` (9.71 % against 10) and the far-end swing at ``ss_cold`` (204.2 mVpp against 200). The input resistance spreads from 44.1 Ω (``ss_passive_low``) to 54.7 Ω (``ff_passive_high``), which no row judges.
+Largest boost at ``ss_passive_low`` (first pass 5.997 dB against 6.0, now 6.47 dB)
+   The boost at code 15 comes from the zero of the degeneration, 1/(Rs·Cdegen). With R and C both at 0.85 the zero sits 38 % higher than at nominal, and with ``Cdegen`` at 110 fF the boost at 6 GHz fell from 7.74 dB at ss (R and C at 1.15) to 6.00 dB on the same transistors. ``Cdegen`` is now 130 fF. Code 15 gives 6.47 dB at ``ss_passive_low`` and 7.97 dB at the locked ss corner, and code 0 gives at most 0.43 dB. The default code boosts 0.4 to 0.5 dB more than in the first pass at every crossed corner, which the lane's boost code must allow for. The ctle bench's source resistors and slicer loads now follow rscale and cscale too. We keep the case as the project row ``ctle_boost_max_passive_low_db`` (at least 6.0 dB at ss with rscale and cscale at 0.85), so CI checks it.
 
-Once a case is mended it can be kept as a project row in the project configuration, with ``at`` on a locked corner, for example ``corners = ["ss"]`` with ``at = {rscale = 0.85, cscale = 0.85}`` for ``ss_passive_low`` or ``corners = ["ff"]`` with ``at = {rscale = 1.15, cscale = 1.15}`` for ``ff_passive_high``.
+Slicer bench stopped at ``ss_passive_low`` (now 2.34 mV against 12)
+   The bench stopped because the nominal trim step at code +63 lay beyond its search span of ±0.3 V at the source (about ±150 mV at the pad). The cause is the front end's gain, which is lowest here. The termination's gm·Rload falls with Rload at 0.85 on slow, hot transistors, and pad to CTLE output is -4.11 dB at 10 MHz, against +5.47 dB at ``ff_passive_high``. The trim step referred to the pad therefore spreads from 0.75 to 2.64 mV. The nominal search now spans ±0.5 V with one more bisection step, and at ``ss_passive_low`` the bench completes with 8 seeds, a worst raw offset of 59.5 mV and a worst trimmed offset of 2.34 mV at the pad. The block itself did not change. The wider span is part of the slicer bench that sign-off runs at every locked corner, and ``slicer_offset_trimmed_mv`` and ``slicer_samples`` remain its rows.
+
+The failed measure in the demultiplexer bench at ``ss_cold`` is gone as well. The bench has been finished, and the odd stream was redesigned so that the odd decision is captured half a period after it is made. Every crossed corner now gives 0 failed measures, 0 errors in 96 bits, and at least 51 ps of setup and 57 ps of hold against the 10 ps of ``demux_setup_ps`` and ``demux_hold_ps``.
+
+Other figures are worth watching because they sit close to their rows: the transmitter offset at ``ff_hot_low`` (2.75 % against ±3), the restore duty error at ``ff_hot_low`` (1.57 ps against 1.7), the compression at ``ff_passive_high`` (9.71 % against 10), the far-end swing at ``ss_cold`` (204.2 mVpp against 200) and the largest boost at ``ss_passive_low`` (6.47 dB against 6.0).
+
+Once an open case is mended it can be kept as a project row in the same way as the CTLE case, with ``at`` on a locked corner, for example ``corners = ["ss"]`` with ``at = {rscale = 0.85, cscale = 0.85}`` for ``ss_passive_low`` or ``corners = ["ff"]`` with ``at = {rscale = 1.15, cscale = 1.15}`` for ``ff_passive_high``.
 
 Cost
 ----
 
-CPU-seconds for each run of the first pass are listed below. The whole pass took about 65 CPU-minutes, 38 minutes on the clock with ``-j 2``. The demultiplexer bench was not there when the pass was planned, and it alone added about 15 CPU-minutes.
+CPU-seconds for each run of the final pass are listed below. The whole pass took 3917 CPU-seconds (about 65 CPU-minutes) and 66 minutes on the clock at one job. The delay bench takes 28 CPU-minutes of it, and the demultiplexer bench, which was added after the pass was planned, about 12.
 
 ========  =======  ==========  ==============  ===============
 Bench     ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
 ========  =======  ==========  ==============  ===============
-ctle      1.5      1.5         1.3             1.4
-tx        168      168         196             204
-frontend  41       43          35              34
-restore   36       32          36              47
-slicer    129      102         7.5 (stopped)   113
-delay     376      395         434             439
-demux     208      249         208             185
+ctle      1.4      1.2         1.3             1.4
+tx        232.6    210.6       168.7           165.5
+frontend  37.4     29.0        34.8            29.4
+restore   35.6     30.4        28.5            37.1
+slicer    128.1    99.9        115.0           127.5
+delay     464.0    340.0       485.5           388.2
+demux     181.6    141.2       214.9           186.4
 ========  =======  ==========  ==============  ===============
