@@ -53,12 +53,15 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 |---|---|
 | `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
+| `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
+| `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 20 CPU-minutes) |
+| `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
 
 `make test` runs the C++ unit tests alone, `make channels` regenerates the channel netlists and `make plots` the channel plot.
 
 ## The lane bench
 
-The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp timed half a UI from the data, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. The boost is the register default (code 9), and the trims are 0 because the models have no mismatch. The delay codes for each corner are kept in `bench/lane_codes.txt` and are to be set from the delay bench's code table and one lane run at that corner. Until a lane run has finished they hold the reset value 64. `doc/lane.rst` describes the bench and why no run has finished yet.
+The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp timed half a UI from the data, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, gives each slicer clock's offset from the eye centre, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. The boost is the register default (code 9), and the trims are 0 because the models have no mismatch. The delay codes for each corner are in `bench/lane_codes.txt`, centred by hand from one lane run and the delay bench's code table at that corner until the logic trains them. The run starts from the slice's own operating point and uses Gear with a 2 ps largest step and 0.15 fF on every node. `doc/lane.rst` describes the bench, and `doc/crossed_corners.rst` the crossed corners.
 
 ## Layout
 
