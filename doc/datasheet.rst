@@ -1,83 +1,134 @@
 Scrim data slice datasheet
 ==========================
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit ca9fc9b (``signoff run signoff/scrim.toml`` in a fresh clone). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). No figure here comes from the model or from an extracted layout, since neither exists yet.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit 8b4e1ed (``signoff run signoff/scrim.toml`` in a fresh clone, 25 minutes of wall time on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). No figure here comes from the model or from an extracted layout, since neither exists yet. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
-The whole lane on transistors has not completed a run, so there are no figures yet for errors, eye, energy per bit or margins per channel and corner. They stand in ``signoff/pending``.
+Lane
+----
+
+The ``lane`` bench carries PRBS7 through the whole slice on transistors at 12 Gb/s, over the long coupled channel with a PRBS31 aggressor of 240 mVpp, with the delay codes of ``bench/lane_codes.txt``. A short run proves no low error rate. The figures give the count of bits compared, and no error rate is claimed from them.
+
+
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+PRBS7 errors                                 0       0       0       0 at every corner
+Bits compared                                288     288     288     254 or more
+Eye height at the slicer input (mV)          258.0   189.9   306.7   40 or more at ss
+Eye width at the slicer input (UI)           0.958   0.936   0.964   0.40 or more at ss
+Even clock from the eye centre (ps)          +3.9    +1.4    +0.9
+Odd clock from the eye centre (ps)           +4.2    +12.9   +2.8
+Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
+CPU-seconds a compared bit                   4.28    4.29    4.88
+===========================================  ======  ======  ======  ========================
+
+The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane.
+
+With doubled wire loads on the CTLE outputs and the delay-line taps (wire_x = 2) at ss, on the same codes, the lane compared 288 bits with 0 errors, and the eye at the slicer input was 188.5 mV and 0.936 UI. The codes were not centred again there, so both clocks sat 35 to 41 ps early.
 
 Transmitter
 -----------
 
-The transmitter has eight charge-pump segments. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end with no error.
+The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end.
 
-==========================================  ======  ======  ======  ====================
-Figure                                      tt      ss      ff      Specification
-==========================================  ======  ======  ======  ====================
-Far-end swing, long runs (mVpp)             243.4   206.6   258.9   200 or more at ss
-Near-end swing, long runs (mVpp)            344.4   276.6   399.2
-Transmitter offset (% of swing)             +0.32   -0.45   +1.77   within ±3 (project)
-Data transmitter energy (pJ/bit)            0.610   0.445   0.834
-Clock driver and TX clocks (pJ per bit)     0.562   0.399   0.783
-==========================================  ======  ======  ======  ====================
+
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Far-end swing, long runs (mVpp)              242.8   204.8   258.6   200 or more at ss
+Near-end swing, long runs (mVpp)             343.7   274.2   398.9
+Transmitter offset (% of swing)              +0.16   -0.66   +1.65   within ±3 (project)
+Bit errors at the near end                   0       0       0
+Data transmitter energy (pJ/bit)             0.618   0.451   0.842
+Clock driver and TX clocks (pJ per bit)      0.564   0.400   0.785
+===========================================  ======  ======  ======  ========================
 
 The data transmitter's energy covers the data driver, the serializer, the clock buffer and both dividers. At tt it is above the 0.54 pJ/bit that the architecture budgets for these parts. The clock driver's figure is for the whole clock driver at 12 Gb/s, of which a data wire carries one sixteenth.
 
 Receive front end
 -----------------
 
-The common-gate termination has 20 SLVT fins at about 0.5 mA with a replica leg of half size. The CTLE is a source-degenerated pair with four series degeneration segments and 16 codes. The figures are from the ``ctle`` bench (AC, termination and CTLE fed through 50 Ω and the pad, outputs loaded by the slicers) and the ``frontend`` bench (transients of ±112 mV runs at the pad). Boost is the gain at 6 GHz less the gain at 10 MHz.
+The common-gate termination has 20 SLVT fins at about 0.5 mA with a replica leg of half size. The CTLE is a source-degenerated pair with four series degeneration segments, 130 fF of degeneration capacitance and 16 codes. The bias lines are decoupled in the bias and in every lane. The figures are from the ``ctle`` bench (AC, termination and CTLE fed through 50 Ω and the pad, outputs loaded by the slicers) and the ``frontend`` bench (transients of ±112 mV runs and PRBS7 at the pad). Boost is the gain at 6 GHz less the gain at 10 MHz.
 
-==========================================  ======  ======  ======  ====================
-Figure                                      tt      ss      ff      Specification
-==========================================  ======  ======  ======  ====================
-Boost at code 0 (dB)                                0.30            1.0 or less at ss
-Boost at code 15 (dB)                               7.76            6.0 or more at ss
-Boost at code 9, the default (dB)                   5.52
-CTLE DC gain at code 9 (dB)                         0.81
-Compression on ±112 mV runs (%)             4.4     3.8     5.4     10 or less at ss (project)
-Termination output common mode (V)          0.480   0.465   0.506   0.30 to 0.60 at ss (project)
-CTLE output common mode (V)                 0.532   0.506   0.558   0.30 to 0.60 at ss (project)
-Termination I0/gm (mV)                      227     247     212     170 or more (project)
-Front-end offset at the pad (mV)            +0.23   -0.57   +1.27   within ±5 (project)
-Termination and 1/16 of the bias (pJ/bit)   0.043   0.032   0.055
-CTLE (pJ/bit)                               0.029   0.023   0.037
-==========================================  ======  ======  ======  ====================
 
-The ``ctle`` bench runs at ss alone, the corner that its rows bind.
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Boost at code 0 (dB)                                 0.41            1.0 or less at ss
+Boost at code 15 (dB)                                7.97            6.0 or more at ss
+Boost at code 9, the default (dB)                    5.75
+CTLE DC gain at code 9 (dB)                          0.80
+Compression on ±112 mV runs (%)              4.4     3.8     5.4     10 or less at ss (project)
+Termination output common mode (V)           0.480   0.465   0.506   0.30 to 0.60 at ss (project)
+CTLE output common mode (V)                  0.532   0.506   0.558   0.30 to 0.60 at ss (project)
+Termination I0/gm (mV)                       227     247     212     170 or more (project)
+Front-end offset at the pad (mV)             +0.23   -0.57   +1.27   within ±5 (project)
+bias_cg ripple under PRBS7 (mVpp)            0.54    0.36    0.84    1 or less (project)
+bias_tail ripple under PRBS7 (mVpp)          0.55    0.35    0.80    1 or less (project)
+Termination and 1/16 of the bias (pJ/bit)    0.043   0.032   0.055
+CTLE (pJ/bit)                                0.029   0.023   0.037
+===========================================  ======  ======  ======  ========================
+
+The ``ctle`` bench runs at ss alone, the corner that its rows bind, and once more at ss with R and C at -15 %, where code 15 gives 6.47 dB (project row ``ctle_boost_max_passive_low_db``, 6.0 or more).
 
 Slicers
 -------
 
-Each slicer is a StrongARM with a 16-fin SLVT input pair and a 7-bit sign-magnitude trim. The ``slicer`` bench draws 20 fixed seeds of threshold mismatch over the whole receive chain (termination, CTLE at code 9, slicer), with sigma = 1.0 mV·µm / sqrt(L · W_eff · fins), finds each sample's offset at the pad, trims it by a 7-bit successive approximation and measures what remains.
+Each slicer is a StrongARM with a 16-fin SLVT input pair and a 7-bit sign-magnitude trim. The trim DAC is drawn with ideal binary-weighted resistors of 3.2 to 102 MΩ, which stand for a DAC that the kit cannot draw (a current-steering DAC in a drawn design). The ``slicer`` bench draws 20 fixed seeds of threshold mismatch over the whole receive chain (termination, CTLE at code 9, slicer), with sigma = 1.0 mV·µm / sqrt(L · W_eff · fins), finds each sample's offset at the pad, trims it by a 7-bit successive approximation and measures what remains.
 
-==========================================  ======  ======  ======  ====================
-Figure                                      tt      ss      ff      Specification
-==========================================  ======  ======  ======  ====================
-Offset before trim, worst of 20 (mV)        41.9    58.9    34.2    reported
-Offset after trim, worst of 20 (mV)         1.07    1.41    0.97    12 or less
-Trim step at the pad (mV)                   1.20    1.65    1.05
-Samples                                     20      20      20      20 or more
-==========================================  ======  ======  ======  ====================
 
-With doubled wire loads at ss the offset after trim is 1.67 mV and before trim 58.1 mV.
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Offset before trim, worst of 20 (mV)         35.2    48.5    30.8    reported
+Offset after trim, worst of 20 (mV)          1.31    1.41    0.76    12 or less
+Trim step at the pad (mV)                    1.26    1.71    1.09
+Samples                                      20      20      20      20 or more
+===========================================  ======  ======  ======  ========================
+
+With doubled wire loads at ss the offset after trim is 1.67 mV and before trim 47.7 mV.
 
 Clock path
 ----------
 
-The forwarded clock is AC-coupled into the restore stage, then delayed per slicer by a coarse line of nine taps and an interpolator with 16 fine steps. The ``delay`` bench measures the delay of one interpolator's clock over all 128 codes, with the other interpolator loading the taps. The ``restore`` bench gives the restored clock's duty error with and without 25 mV of DC offset at its input.
+The forwarded clock is AC-coupled into the restore stage, whose coupling node is held at the trip point by a replica inverter, and the complement is split from the first stage. Each slicer's clock is then delayed by a coarse line of nine taps and an interpolator with 16 fine steps. The ``restore`` bench drives the clock lane's own front end with 160 mVpp at the pad from the DC operating point. The ``delay`` bench measures the delay of one interpolator's clock over all 128 codes, with the other interpolator loading the taps.
 
-==========================================  ======  ======  ======  ====================
-Figure                                      tt      ss      ff      Specification
-==========================================  ======  ======  ======  ====================
-Delay range (UI of 83.3 ps)                 1.53    2.09    1.21    1.0 or more
-Largest step (ps)                           1.31    2.03    1.00    4.0 or less
-Smallest step (ps)                          0.54    0.54    0.52    0 or more (monotonic)
-Insertion delay at code 0 (ps)              109.0   142.2   89.0
-Duty error, 25 mV input offset (ps)         0.19    0.13    0.16    1.7 or less (project)
-Delay line and interpolators (pJ/bit)       0.019   0.018   0.022
-==========================================  ======  ======  ======  ====================
 
-With doubled wire loads on the taps, the range is 2.11, 2.96 and 1.62 UI and the largest step 1.95, 2.92 and 1.41 ps at tt, ss and ff.
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Restore start, every edge after (ns)         0.55    0.96    0.51    3 or less (project)
+Edges missed after the start                 0       0       0       0 (project)
+Duty error, no offset (ps)                   0.56    0.90    0.66
+Duty error, 25 mV input offset (ps)          0.88    0.79    1.06    1.7 or less (project)
+Delay range (UI of 83.3 ps)                  1.75    2.38    1.38    1.0 or more
+Largest step (ps)                            1.67    2.47    1.20    4.0 or less
+Smallest step (ps)                           0.49    0.55    0.51    0 or more (monotonic)
+Insertion delay at code 0 (ps)               141.4   187.6   113.1
+Delay line and interpolators (pJ/bit)        0.021   0.019   0.025
+===========================================  ======  ======  ======  ========================
+
+With doubled wire loads on the taps, the range is 2.35, 3.31 and 1.80 UI and the largest step 2.31, 3.38 and 1.63 ps at tt, ss and ff.
+
+Demultiplexers
+--------------
+
+The odd decision is captured half a period after it is made and retimed with the even one on the even clock. The ``demux`` bench drives the slicers, latches, dividers and demultiplexers of one wire with PRBS7 and sweeps the odd clock 0.3 UI either side of half a period after the even one.
+
+
+===========================================  ======  ======  ======  ========================
+Figure                                       tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Least setup over every step (ps)             54.0    51.2    55.7    10 or more (project)
+Least hold over every step (ps)              58.6    60.3    57.5    10 or more (project)
+Errors                                       0       0       0       0 (project)
+Bits compared                                96      96      96
+===========================================  ======  ======  ======  ========================
+
+Crossed corners
+---------------
+
+The blocks' benches were also run once, outside CI, at slow transistors at 0 °C, fast transistors at 0.665 V and 105 °C, and with R and C against the transistors (``doc/crossed_corners.rst``). Three figures miss their rows there and stand open: the far-end swing at ss with R and C at -15 % (159.3 mVpp), the termination I0/gm at ff, 0 °C, with R and C at +15 % (165.1 mV), and the restore duty error there (2.28 ps).
 
 Channels
 --------

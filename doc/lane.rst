@@ -62,4 +62,19 @@ Cost
 
 The slice holds 2094 BSIM-CMG devices. The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer.
 
-STATUS
+Results
+-------
+
+The lane ran at every corner in the CI run of commit 8b4e1ed (``signoff run signoff/scrim.toml``, schematic). The bench sends 38 words (304 bits), and the comparison leaves out the first 24 bits received.
+
+======  ======  ====  ==========  =========  ======  ======  =======  ========
+Corner  Errors  Bits  Eye (mV)    Eye (UI)   Even    Odd     pJ/bit   CPU-s/bit
+======  ======  ====  ==========  =========  ======  ======  =======  ========
+tt      0       288   258.0       0.958      +3.9    +4.2    0.771    4.28
+ss      0       288   189.9       0.936      +1.4    +12.9   0.570    4.29
+ff      0       288   306.7       0.964      +0.9    +2.8    1.040    4.88
+======  ======  ====  ==========  =========  ======  ======  =======  ========
+
+The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``. Even and odd are each slicer clock's offset from the eye centre in ps, late when positive. The codes leave every clock within 13 ps of the centre. CPU-s/bit counts both partial operating points and the whole transient, with the slice's own operating point, over the bits compared.
+
+The step check (``make stepcheck``) ran on commit ceae8fd at tt over 5 to 10 ns, with the receiver running. At the 60 sampling instants of both slicers, the slicer input of the 2 ps run lies within 5.90 mV of the 1 ps reference's, against a swing of 372.7 mV at those instants (1.58 %, limit 2 %), and all 56 decisions agree. The 2 ps window cost 430 CPU-seconds and the 1 ps one 622.

@@ -17,19 +17,19 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the schematic, in the CI run of commit ca9fc9b (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), unless the row says otherwise. `doc/datasheet.rst` has every corner.
+The figures are from the schematic, in the CI run of commit 8b4e1ed (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), unless the row says otherwise. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| PRBS7 errors at 12 Gb/s, long channel with aggressor | 0 | no figure | all | schematic | open: the transistor lane has not completed a run |
-| Eye at the slicer input | 40 mV, 0.40 UI | no figure | ss | schematic | open: needs the lane |
-| Far-end swing into 50 Ω | 200 mVpp or more | 206.6 mVpp | ss | schematic | met |
-| CTLE boost at 6 GHz, lowest and highest code | 1.0 dB or less, 6.0 dB or more | 0.30 dB, 7.76 dB | ss | schematic | met |
-| Slicer offset after trim, worst of 20 samples | 12 mV or less | 1.41 mV (58.9 mV before trim) | ss, worst corner | schematic | met |
-| Delay-line range | 1 UI or more | 1.21 UI | ff, worst corner | schematic | met |
-| Delay-line largest step | 4 ps or less | 2.03 ps | ss, worst corner | schematic | met |
-| Delay line monotonic (smallest step) | 0 ps or more | 0.52 ps | ff, worst corner | schematic | met |
-| Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | no figure | tt | schematic | open: needs the lane |
+| PRBS7 errors at 12 Gb/s, long channel with aggressor | 0 | 0 errors in 288, 288 and 288 bits | tt, ss, ff | schematic | met, on codes centred by hand (the logic does not train them yet) |
+| Eye at the slicer input | 40 mV, 0.40 UI | 189.9 mV, 0.94 UI | ss | schematic | met |
+| Far-end swing into 50 Ω | 200 mVpp or more | 204.8 mVpp | ss | schematic | met (159.3 mVpp at ss with R and C at -15 %, a crossed corner, open) |
+| CTLE boost at 6 GHz, lowest and highest code | 1.0 dB or less, 6.0 dB or more | 0.41 dB, 7.97 dB | ss | schematic | met |
+| Slicer offset after trim, worst of 20 samples | 12 mV or less | 1.41 mV (48.5 mV before trim) | ss, worst corner | schematic | met |
+| Delay-line range | 1 UI or more | 1.38 UI | ff, worst corner | schematic | met |
+| Delay-line largest step | 4 ps or less | 2.47 ps | ss, worst corner | schematic | met |
+| Delay line monotonic (smallest step) | 0 ps or more | 0.49 ps | tt, worst corner | schematic | met |
+| Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | 0.771 pJ/bit | tt | schematic | met |
 | Reset to trained codes, opening at 1e-12 | 100 µs, 0.25 UI | no figure | all | model | open: the model and logic are not built |
 | Model against transistors, eye height and width | within 20 % | no figure | all | model | open: the model is not built |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack | no figure | | RTL | open: the logic is not built |
@@ -38,8 +38,8 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a bit | about 13, estimated from partial transistor runs at tt with a 1 ps largest step (no run has finished) |
-| Whole CI run (`.ci/run`), wall time | 69 minutes (4125 s) on 8 cores for commit ca9fc9b, over the 30-minute aim, because the four lane runs each end at their 60-minute limit |
+| Lane, CPU-seconds a compared bit (start and operating points included) | 4.28 at tt, 4.29 at ss, 4.88 at ff, from each lane run's own CPU times in the CI run of commit 8b4e1ed |
+| Whole CI run (`.ci/run`), wall time | 25 minutes (1506 s) on 8 cores for commit 8b4e1ed |
 
 ## Tools
 
