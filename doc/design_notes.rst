@@ -3,6 +3,12 @@ Design notes
 
 Each design failure met while building the slice, with its cause and the fix. The newest notes of a block come last under its heading.
 
+Wire loads
+----------
+
+Stated local load on every node
+   The first cut carried about 60 explicit 0.15 fF caps on about 1550 nets. Every deck now gets 0.15 fF on every node from ``.option cshunt=0.15f`` in the sign-off options, the explicit local caps are gone, and the longer nets carry stated loads with their lengths (the RX clock trunk, the TX clock run and the word clock are new). Between the CI runs of commits ca9fc9b and 8b4e1ed, which also hold the block changes noted below, the far-end swing at ss moved from 206.6 to 204.8 mVpp, the CTLE boost at ss from 0.30 and 7.76 dB to 0.41 and 7.97 dB, the worst largest delay step from 2.03 to 2.47 ps (ss), the worst delay range from 1.21 to 1.38 UI (ff) and the worst offset before trim from 58.9 to 48.5 mV. The offset after trim stayed at 1.41 mV. Every row stayed met.
+
 Receive front end
 -----------------
 
