@@ -136,4 +136,4 @@ NaN derivatives at the time-step collapse
    At a 5 ps largest step with Gear, the transmitter and the divider pair stop with "timestep too small" at a divider edge shortly after reset. The Newton solve of that 4 to 5 ps step diverges. Its iterates reach tens of volts within a few iterations and then megavolts, because neither the kit's BSIM-CMG Verilog-A (it has no ``$limit``) nor ngspice's OSDI interface limits the voltage update as the built-in MOS models do. Once the body sits about 13 MV or more beyond the channel, the body-effect term ``hypsmooth(2*phib + vch - ves, 0.1)`` cancels to exactly zero, and the derivative of its square root becomes infinity times zero. The devices then return NaN derivatives while their currents stay finite, KLU finds the matrix singular and the solution turns to NaN. ngspice starts every smaller retry from that NaN iterate, so each retry fails on its first factorization. No physical bias gives a NaN. A model compiled with a cancellation-free form of the term gives no NaN, but the solve still diverges and the step still collapses, so the cause is the unlimited Newton update. Both lie in the kit's compiled model and in ngspice, not in the design. Gear with a 2 to 3 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f``) stands in. The ``step_collapse`` testbench of the studies configuration (``bench/studies.toml``) reproduces the stop in about 4 CPU-seconds with four divider pairs whose clocks sit 1.25 ps apart.
 
 Simulation cost
-   The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 2094 devices, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.
+   The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 1970 device instances, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.

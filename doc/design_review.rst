@@ -123,7 +123,7 @@ The first landing was read again once every leaf existed, with the whole transis
    * - L1
      - The lane never finished under signoff. At a 1 ps largest step the 3018-device slice cost about 150 CPU-seconds a simulated ns, and at 5 ps the step collapsed to "timestep too small" during the first divider activity.
      - blocking
-     - The transmitter's segments are grouped by enable with device multiplicity and the fifteen other wires' clock shares are one folded buffer (2094 devices). The lane uses Gear with a 2 ps largest step and 0.15 fF on every node, starts from the operating point of every block, and releases the receiver's reset at 2 ns. The collapse is a Newton update that nothing limits in the kit's model or in ngspice (design notes, Lane).
+     - The transmitter's segments are grouped by enable with device multiplicity and the fifteen other wires' clock shares are one folded buffer (1970 device instances). The lane uses Gear with a 2 ps largest step and 0.15 fF on every node, starts from the operating point of every block, and releases the receiver's reset at 2 ns. The collapse is a Newton update that nothing limits in the kit's model or in ngspice (design notes, Lane).
      - The lane's ``cpu_seconds_per_bit`` at every corner, recorded in the README. ``make stepcheck`` against a 1 ps reference (``doc/lane.rst``). The ``step_collapse`` testbench of the studies configuration.
    * - L2
      - About 60 caps stood on about 1550 nets, and the forwarded-clock trunk carried no wire load at all.

@@ -60,7 +60,7 @@ The run uses KLU, Gear integration, a 2 ps largest step and 0.15 fF on every nod
 Cost
 ----
 
-The slice holds 2094 BSIM-CMG devices. The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer.
+The slice holds 1970 BSIM-CMG device instances, and the bench adds 19 kit buffers. The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer.
 
 Results
 -------
