@@ -88,6 +88,14 @@ fi
 # capacitors. Initial conditions with uic are no substitute: they cannot set the models'
 # internal nodes, so the bias core started off its operating point and took 5 ns to
 # recover, and the restored clock's duty cycle drifted with it.
+# operating point, every level printed
+op_control='.control
+set num_threads=1
+op
+print all
+.endc
+.end'
+
 cat > start.sp <<EOF
 * operating point of the transmitter, the bias and the clock lane
 .include $SIGNOFF_HEADER
@@ -105,12 +113,7 @@ rclock tx_clock 0 {50*rscale}
 xbias bias_cg bias_tail vdd 0 rx_bias
 xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
 rclock_far rx_clock 0 {50*rscale}
-.control
-set num_threads=1
-op
-print all
-.endc
-.end
+$op_control
 EOF
 
 # CPU time of each ngspice run, user and system, from the shell
@@ -175,12 +178,7 @@ rdata_far rx_data 0 {50*rscale}
 
 * 1 Gohm on every node, a nanoamp at most, lets gmin stepping finish at ff
 .option rshunt=1e9
-.control
-set num_threads=1
-op
-print all
-.endc
-.end
+$op_control
 EOF
 operating_point start_data
 

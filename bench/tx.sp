@@ -12,7 +12,7 @@ vdd_clock vdd_clock 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p 68.333p 166.667p)
 rclock clock_source clock_in 50
 
-* Reset is released midway between bench clock edges. The first clock_1p5
+* Reset is released on a falling bench clock edge, midway between rising edges. The first clock_1p5
 * rising edge then comes near 853 ps plus the clock path delay, and every
 * 666.7 ps after it; the words change midway between those edges.
 vreset reset_source 0 pwl(0 {vdd} 770p {vdd} 785p 0)

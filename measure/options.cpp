@@ -1,5 +1,6 @@
 #include "measure/options.hpp"
 
+#include <cstdio>
 #include <stdexcept>
 
 #include "measure/number.hpp"
@@ -68,6 +69,29 @@ long long parse_integer(const std::string& text) {
     }
     if (used == 0 || used != text.size()) throw std::invalid_argument("not an integer: '" + text + "'");
     return value;
+}
+
+bool answered_usage(const Options& options, int argc, const char* usage, int& status) {
+    if (options.help()) {
+        std::fputs(usage, stdout);
+        status = 0;
+        return true;
+    }
+    if (argc < 2) {
+        std::fputs(usage, stderr);
+        status = 2;
+        return true;
+    }
+    return false;
+}
+
+int tool_main(const char* name, int (*run)(int, char**), int argc, char** argv) {
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s: %s\n", name, error.what());
+        return 1;
+    }
 }
 
 }  // namespace scrim::measure

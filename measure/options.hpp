@@ -30,4 +30,11 @@ private:
 
 long long parse_integer(const std::string& text);
 
+// --help prints the usage to stdout (status 0), and no argument at all prints it to stderr
+// (status 2). Returns whether either happened.
+bool answered_usage(const Options& options, int argc, const char* usage, int& status);
+
+// Runs a tool's body. An exception becomes "name: message" on stderr and exit status 1.
+int tool_main(const char* name, int (*run)(int, char**), int argc, char** argv);
+
 }  // namespace scrim::measure

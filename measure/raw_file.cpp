@@ -271,4 +271,8 @@ RawPlot read_raw_transient(const std::string& path) {
     return *found;
 }
 
+Waveform waveform_of(const RawPlot& plot, const std::string& name) {
+    return Waveform(plot.time(), plot.vector(name));
+}
+
 }  // namespace scrim::measure

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "measure/waveform.hpp"
+
 namespace scrim::measure {
 
 struct RawPlot {
@@ -26,6 +28,9 @@ std::vector<RawPlot> read_raw_plots(const std::string& path);
 
 // The one transient plot of the file
 RawPlot read_raw_transient(const std::string& path);
+
+// One vector of a transient plot against its time
+Waveform waveform_of(const RawPlot& plot, const std::string& name);
 
 // Lower case, v(x) as x and i(x) as x#branch, so either spelling finds a vector
 std::string normalise_vector_name(const std::string& name);

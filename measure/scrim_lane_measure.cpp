@@ -105,10 +105,6 @@ double parse_weight(const std::string& text) {
     return parse_number(text.substr(0, slash)) / denominator;
 }
 
-Waveform vector_of(const RawPlot& plot, const std::string& name) {
-    return Waveform(plot.time(), plot.vector(name));
-}
-
 struct Figure {
     std::string name;
     double value;
@@ -117,14 +113,8 @@ struct Figure {
 
 int run(int argc, char** argv) {
     Options options(argc, argv, 1, flags);
-    if (options.help()) {
-        std::fputs(usage, stdout);
-        return 0;
-    }
-    if (argc < 2) {
-        std::fputs(usage, stderr);
-        return 2;
-    }
+    int status;
+    if (answered_usage(options, argc, usage, status)) return status;
 
     RawPlot plot = read_raw_transient(options.require("raw"));
     std::vector<int> sent = read_bits(options.require("bits"));
@@ -150,10 +140,10 @@ int run(int argc, char** argv) {
             if (colon == std::string::npos || colon == 0 || colon + 1 == spec.size())
                 throw std::invalid_argument("--sample '" + spec + "' is not CLOCK:NET,NET,...");
             SampleGroup group;
-            group.clock = vector_of(plot, spec.substr(0, colon));
+            group.clock = waveform_of(plot, spec.substr(0, colon));
             for (const auto& net : split(spec.substr(colon + 1), ',')) {
                 if (net.empty()) throw std::invalid_argument("--sample '" + spec + "' has an empty net name");
-                group.outputs.push_back(vector_of(plot, net));
+                group.outputs.push_back(waveform_of(plot, net));
             }
             groups.push_back(group);
         }
@@ -173,10 +163,10 @@ int run(int argc, char** argv) {
     // Eye
     if (options.has("slicer-p") || options.has("slicer-n")) {
         any = true;
-        Waveform positive = vector_of(plot, options.require("slicer-p"));
+        Waveform positive = waveform_of(plot, options.require("slicer-p"));
         std::string negative_name = options.require("slicer-n");
         Waveform negative = negative_name == "0" ? Waveform(time, std::vector<double>(time.size(), 0.0))
-                                                 : vector_of(plot, negative_name);
+                                                 : waveform_of(plot, negative_name);
         Waveform differential = difference(positive, negative);
         EyeOptions eye_options;
         eye_options.ui = ui;
@@ -204,7 +194,7 @@ int run(int argc, char** argv) {
                 throw std::invalid_argument("--phase-of '" + spec + "' is not NAME=NET");
             double sine = 0, cosine = 0;
             std::size_t edges = 0;
-            for (double t : vector_of(plot, spec.substr(equals + 1)).crossings(threshold, true)) {
+            for (double t : waveform_of(plot, spec.substr(equals + 1)).crossings(threshold, true)) {
                 if (t < first || t > last) continue;
                 double angle = 2 * M_PI * (t - eye.bit0_time) / ui;
                 sine += std::sin(angle);
@@ -234,7 +224,7 @@ int run(int argc, char** argv) {
             double weight = parts.size() == 3 ? parse_weight(parts[2]) : 1.0;
             std::string name = parts[0];
             bool current_given = name.size() > 2 && (name[0] == 'i' || name[0] == 'I') && name[1] == '(';
-            double energy = supply_energy(vector_of(plot, current_given ? name : "i(" + name + ")"), voltage, from, to);
+            double energy = supply_energy(waveform_of(plot, current_given ? name : "i(" + name + ")"), voltage, from, to);
             if (energy < 0)
                 throw std::runtime_error("supply " + name + " takes in " + std::to_string(-energy * 1e12) +
                                          " pJ over the window; check its orientation (positive node first)");
@@ -260,11 +250,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "scrim_lane_measure: %s\n", error.what());
-        return 1;
-    }
-}
+int main(int argc, char** argv) { return tool_main("scrim_lane_measure", run, argc, argv); }

@@ -42,10 +42,6 @@ decisions and decision_differences.
 
 const std::set<std::string> flags = {"raw", "reference", "slicer-p", "slicer-n", "clock", "from", "to", "vdd", "sample"};
 
-Waveform vector_of(const RawPlot& plot, const std::string& name) {
-    return Waveform(plot.time(), plot.vector(name));
-}
-
 // The waveform's points inside [from, to], with one point either side kept for interpolation
 Waveform window(const Waveform& wave, double from, double to) {
     auto first = std::lower_bound(wave.time.begin(), wave.time.end(), from);
@@ -66,12 +62,12 @@ std::vector<int> decisions(const RawPlot& plot, const std::vector<std::string>& 
         if (colon == std::string::npos || colon == 0 || colon + 1 == spec.size())
             throw std::invalid_argument("--sample '" + spec + "' is not CLOCK:NET,NET,...");
         SampleGroup group;
-        group.clock = window(vector_of(plot, spec.substr(0, colon)), from, to);
+        group.clock = window(waveform_of(plot, spec.substr(0, colon)), from, to);
         std::istringstream nets(spec.substr(colon + 1));
         std::string net;
         while (std::getline(nets, net, ',')) {
             if (net.empty()) throw std::invalid_argument("--sample '" + spec + "' has an empty net name");
-            group.outputs.push_back(window(vector_of(plot, net), from, to));
+            group.outputs.push_back(window(waveform_of(plot, net), from, to));
         }
         groups.push_back(group);
     }
@@ -80,14 +76,8 @@ std::vector<int> decisions(const RawPlot& plot, const std::vector<std::string>& 
 
 int run(int argc, char** argv) {
     Options options(argc, argv, 1, flags);
-    if (options.help()) {
-        std::fputs(usage, stdout);
-        return 0;
-    }
-    if (argc < 2) {
-        std::fputs(usage, stderr);
-        return 2;
-    }
+    int status;
+    if (answered_usage(options, argc, usage, status)) return status;
 
     RawPlot test = read_raw_transient(options.require("raw"));
     RawPlot reference = read_raw_transient(options.require("reference"));
@@ -103,7 +93,7 @@ int run(int argc, char** argv) {
     // Sampling instants of the reference
     std::vector<double> instants;
     for (const auto& net : options.all("clock"))
-        for (double t : vector_of(reference, net).crossings(threshold, true))
+        for (double t : waveform_of(reference, net).crossings(threshold, true))
             if (t >= from && t <= to) instants.push_back(t);
     std::sort(instants.begin(), instants.end());
     if (instants.size() < 8)
@@ -111,8 +101,8 @@ int run(int argc, char** argv) {
 
     // Slicer input at those instants
     std::string p = options.require("slicer-p"), n = options.require("slicer-n");
-    Waveform input_test = difference(vector_of(test, p), vector_of(test, n));
-    Waveform input_reference = difference(vector_of(reference, p), vector_of(reference, n));
+    Waveform input_test = difference(waveform_of(test, p), waveform_of(test, n));
+    Waveform input_reference = difference(waveform_of(reference, p), waveform_of(reference, n));
     std::vector<double> at_test = input_test.at_sorted(instants);
     std::vector<double> at_reference = input_reference.at_sorted(instants);
     auto [low, high] = std::minmax_element(at_reference.begin(), at_reference.end());
@@ -146,11 +136,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "scrim_step_check: %s\n", error.what());
-        return 1;
-    }
-}
+int main(int argc, char** argv) { return tool_main("scrim_step_check", run, argc, argv); }

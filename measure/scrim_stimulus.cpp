@@ -142,11 +142,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "scrim_stimulus: %s\n", error.what());
-        return 1;
-    }
-}
+int main(int argc, char** argv) { return tool_main("scrim_stimulus", run, argc, argv); }

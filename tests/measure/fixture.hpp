@@ -5,6 +5,8 @@
 #include <filesystem>
 #include <fstream>
 #include <iterator>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -42,6 +44,26 @@ inline void simulate(const std::string& deck) {
     std::string log = read_text(work(deck + ".log")) + read_text(work(deck + ".err"));
     if (status != 0 || log.find("rror") != std::string::npos)
         throw std::runtime_error("ngspice failed on " + deck + " (status " + std::to_string(status) + "):\n" + log);
+}
+
+// A tool's exit status, its output and the name = number figures it printed
+struct ToolResult {
+    int status;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+};
+
+inline ToolResult run_tool(const std::string& command, const std::string& stem) {
+    ToolResult result;
+    result.status = run(command, stem + ".out", stem + ".err");
+    result.out = read_text(work(stem + ".out"));
+    result.err = read_text(work(stem + ".err"));
+    std::istringstream lines(result.out);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) result.figures[name] = value;
+    return result;
 }
 
 }  // namespace fixture

@@ -30,24 +30,9 @@ void simulate_once() {
     simulated = true;
 }
 
-struct Result {
-    int status;
-    std::string out;
-    std::string err;
-    std::map<std::string, double> figures;
-};
+using Result = fixture::ToolResult;
 
-Result measure(const std::string& arguments) {
-    Result result;
-    result.status = run(tool + " " + arguments, "lane.out", "lane.err");
-    result.out = read_text(work("lane.out"));
-    result.err = read_text(work("lane.err"));
-    std::istringstream lines(result.out);
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) result.figures[name] = value;
-    return result;
-}
+Result measure(const std::string& arguments) { return fixture::run_tool(tool + " " + arguments, "lane"); }
 
 const std::string words = " --sample clock:q0,q1,q2,q3,q4,q5,q6,q7";
 const std::string base = "--raw lane_fixture.raw --bits sent.bits --settle 16";

@@ -39,24 +39,9 @@ void simulate_once() {
     simulated = true;
 }
 
-struct Result {
-    int status;
-    std::string out;
-    std::string err;
-    std::map<std::string, double> figures;
-};
+using Result = fixture::ToolResult;
 
-Result check_runs(const std::string& arguments) {
-    Result result;
-    result.status = run(tool + " " + arguments, "step.out", "step.err");
-    result.out = read_text(work("step.out"));
-    result.err = read_text(work("step.err"));
-    std::istringstream lines(result.out);
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) result.figures[name] = value;
-    return result;
-}
+Result check_runs(const std::string& arguments) { return fixture::run_tool(tool + " " + arguments, "step"); }
 
 const std::string common = " --slicer-p slicer_p --slicer-n slicer_n --clock clock --clock clock_late --from 1n --to 20n"
                            " --sample clock:q0,q1,q2,q3,q4,q5,q6,q7";
