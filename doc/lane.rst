@@ -65,14 +65,14 @@ The slice holds 1970 BSIM-CMG device instances, and the bench adds 19 kit buffer
 Results
 -------
 
-The lane ran at every corner in the CI run of commit 8b4e1ed (``signoff run signoff/scrim.toml``, schematic). The bench sends 38 words (304 bits), and the comparison leaves out the first 24 bits received.
+The lane ran at every corner in the CI run of commit df2d7a2 (``signoff run signoff/scrim.toml``, schematic). The bench sends 38 words (304 bits), and the comparison leaves out the first 24 bits received.
 
 ======  ======  ====  ==========  =========  ======  ======  =======  ========
 Corner  Errors  Bits  Eye (mV)    Eye (UI)   Even    Odd     pJ/bit   CPU-s/bit
 ======  ======  ====  ==========  =========  ======  ======  =======  ========
-tt      0       288   258.0       0.958      +3.9    +4.2    0.771    4.28
-ss      0       288   189.9       0.936      +1.4    +12.9   0.570    4.29
-ff      0       288   306.7       0.964      +0.9    +2.8    1.040    4.88
+tt      0       288   258.0       0.958      +3.9    +4.2    0.771    4.22
+ss      0       288   189.9       0.936      +1.4    +12.9   0.570    4.18
+ff      0       288   306.7       0.964      +0.9    +2.8    1.040    5.16
 ======  ======  ====  ==========  =========  ======  ======  =======  ========
 
 The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``. Even and odd are each slicer clock's offset from the eye centre in ps, late when positive. The codes leave every clock within 13 ps of the centre. CPU-s/bit counts both partial operating points and the whole transient, with the slice's own operating point, over the bits compared.

@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the schematic, in the CI run of commit 8b4e1ed (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), unless the row says otherwise. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared.
+The figures are from the schematic, in the CI run of commit df2d7a2 (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), unless the row says otherwise. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (start and operating points included) | 4.28 at tt, 4.29 at ss, 4.88 at ff, from each lane run's own CPU times in the CI run of commit 8b4e1ed |
-| Whole CI run (`.ci/run`), wall time | 25 minutes (1506 s) on 8 cores for commit 8b4e1ed |
+| Lane, CPU-seconds a compared bit (start and operating points included) | 4.22 at tt, 4.18 at ss, 5.16 at ff, from each lane run's own CPU times in the CI run of commit df2d7a2 |
+| Whole CI run (`.ci/run`), wall time | 26 minutes (1566 s) on 8 cores for commit df2d7a2; the run before it, of commit 8b4e1ed, took 1506 s and gave the same figures but for CPU time |
 
 ## Tools
 
