@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane check channels plots eyes stepcheck crossed clean
+.PHONY: all cpp test lane model logic check channels plots eyes model-plots stepcheck crossed clean
 
 all: cpp
 
@@ -15,6 +15,12 @@ test: cpp
 
 lane: cpp
 	signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1
+
+model: cpp
+	signoff sim signoff/scrim.toml model --corner tt --at wire_x=1
+
+logic: cpp
+	signoff sim signoff/scrim.toml logic
 
 # studies outside CI, their results recorded in doc/
 stepcheck: cpp
@@ -39,6 +45,12 @@ eyes:
 	test -s $(LANE_RUNS)/tt/eye.txt && test -s $(LANE_RUNS)/ss/eye.txt
 	gnuplot -e "data='$(LANE_RUNS)/tt/eye.txt'; output='doc/plots/eye_typical.png'; heading='Slicer input, long channel with aggressor, tt (schematic)'" measure/plot_eye.gp
 	gnuplot -e "data='$(LANE_RUNS)/ss/eye.txt'; output='doc/plots/eye_slow.png'; heading='Slicer input, long channel with aggressor, ss (schematic)'" measure/plot_eye.gp
+
+# training trace and bathtub from the typical model run of the last sign-off (make check)
+MODEL_RUN ?= build/signoff/scrim/spec/model/tt
+model-plots:
+	test -s $(MODEL_RUN)/training_trace.txt && test -s $(MODEL_RUN)/bathtub.txt
+	gnuplot -e "trace='$(MODEL_RUN)/training_trace.txt'; bathtub='$(MODEL_RUN)/bathtub.txt'; training_png='doc/plots/training_trace.png'; bathtub_png='doc/plots/bathtub_long.png'; heading='long channel with aggressor, tt (model)'" model/plot_model.gp
 
 clean:
 	rm -rf build

@@ -1,25 +1,34 @@
 #!/usr/bin/env bash
-# Whole slice on transistors at 12 Gb/s, long coupled channel with aggressor
+# Whole slice on transistors at 12 Gb/s, long coupled channel with aggressor, on the codes trained on the model
 set -euo pipefail
 root=$(pwd)
 tools=$root/build/cmake/measure
-for tool in scrim_stimulus scrim_lane_measure; do
-  if [ ! -x "$tools/$tool" ]; then
-    echo "lane: $tools/$tool is missing, build the C++ tools first" >&2
+model=$root/build/cmake/model/scrim_model
+for tool in "$tools/scrim_stimulus" "$tools/scrim_lane_measure" "$model"; do
+  if [ ! -x "$tool" ]; then
+    echo "lane: $tool is missing, build the C++ tools first" >&2
     exit 1
   fi
 done
 corner=${SIGNOFF_CORNER:?}
 vdd=${SIGNOFF_VDD:?}
-cd "$SIGNOFF_DIR"
 
-# codes for this corner
-codes=$(awk -v corner="$corner" '$1 == corner { print $2, $3, $4, $5, $6 }' "$root/bench/lane_codes.txt")
-if [ -z "$codes" ]; then
-  echo "lane: no codes for corner $corner in bench/lane_codes.txt" >&2
+# Blocks characterised at this corner, then both dies trained on the model. The lane
+# takes wire 0's codes, which stands for this slice, and the model's worst aggressor phase.
+bench/characterise.sh "$SIGNOFF_DIR/model_params.txt"
+cd "$SIGNOFF_DIR"
+"$model" bench --params model_params.txt --seed 1 --codes-out trained_codes.txt > model.txt
+cat model.txt
+read -r boost delay_even delay_odd trim_even trim_odd extra < trained_codes.txt || true
+if [ -z "${trim_odd:-}" ] || [ -n "${extra:-}" ]; then
+  echo "lane: no trained codes in $SIGNOFF_DIR/trained_codes.txt" >&2
   exit 1
 fi
-read -r boost delay_even delay_odd trim_even trim_odd <<< "$codes"
+aggressor_phase=$(awk '$1 == "aggressor_phase_ps" && $2 == "=" { print $3 * 1e-12 }' model.txt)
+if [ -z "$aggressor_phase" ]; then
+  echo "lane: the model gave no aggressor phase, see $SIGNOFF_DIR/model.txt" >&2
+  exit 1
+fi
 
 # Code bits as DC ties, most significant first. Trims are sign-magnitude.
 bits() {
@@ -54,12 +63,13 @@ tstop=${LANE_STOP:-$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 1.5e-9 }')
 energy_from=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 12 * t }')
 energy_to=$(awk -v s=$start -v t=$word_period -v w=$words 'BEGIN { printf "%.6g", s + (w - 2) * t }')
 
-# The aggressor's edges fall half a UI after the data line's, which cross 51 ps after a
-# bench clock edge at the typical corner, so its far-end pulses land near the victim's eye
-# centre. The worst aggressor phase is left to the model. Its PRBS31 seed is fixed and is
-# not the all-ones state, whose first bits hold only a few transitions.
+# Data bit 0 (d0 of the first word) leaves on the bench clock edge at 1.6075 ns. The
+# aggressor starts at the model's worst phase after a launch edge, five UI earlier so that
+# it runs before the first word. Its PRBS31 seed is fixed and is not the all-ones state,
+# whose first bits hold only a few transitions.
 aggressor_seed=0x2b5c93e1
-aggressor_start=1.1925e-9
+launch=1.6075e-9
+aggressor_start=$(awk -v l=$launch -v u=$unit -v p="$aggressor_phase" 'BEGIN { printf "%.6g", l - 5 * u + p }')
 aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { printf "%d", (e - s) / u + 1 }')
 
 # stimulus
@@ -69,14 +79,7 @@ aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { pr
   --rate 12g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
   --include aggressor.inc >> stimulus.log
 
-# kit buffer, converted for OSDI BSIM-CMG
-awk '/^\.SUBCKT BUFx2_ASAP7_75t_L /{keep=1}
-     keep { if ($1 ~ /^M/) { sub(/^M/, "N"); gsub(/ w=[^ ]+/, "") } print }
-     keep && /^\.ENDS/ { keep=0 }' "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.cdl" > kit_buffer.sp
-if ! grep -q '^\.ENDS' kit_buffer.sp; then
-  echo "lane: BUFx2_ASAP7_75t_L not found in the kit netlist" >&2
-  exit 1
-fi
+"$root/bench/kit_buffer.sh" kit_buffer.sp
 
 # Initial condition
 # The whole slice has no operating point from scratch, and a data lane started from zero
@@ -310,6 +313,14 @@ fi
   --phase-of even=xslice.xdata.clock_even --phase-of odd=xslice.xdata.clock_odd_b \
   --supply "vtx:$vdd" --supply "vrx:$vdd" --supply "vclock:$vdd:1/16" \
   --energy-from "$energy_from" --energy-to "$energy_to" | tee measure.txt
+
+# Model against transistors: wire 0 alone on the same bits and aggressor, noise and jitter off
+height=$(awk '$1 == "eye_height_mv" { print $3 }' measure.txt)
+width=$(awk '$1 == "eye_width_ui" { print $3 }' measure.txt)
+aggressor_shift=$(awk -v a="$aggressor_start" -v l=$launch 'BEGIN { printf "%.6g", a - l }')
+"$model" compare --params model_params.txt --codes trained_codes.txt --bits sent.bits --settle 24 \
+  --aggressor-seed $aggressor_seed --aggressor-count "$aggressor_count" --aggressor-shift "$aggressor_shift" \
+  --transistor-height-mv "$height" --transistor-width-ui "$width" --eye-trace model_eye.txt | tee compare.txt
 
 # CPU cost of the operating point and the transient, a compared bit
 bits=$(awk '$1 == "bits" { print $3 }' measure.txt)

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Receive chain offset over fixed mismatch seeds, before and after the trim search
 set -euo pipefail
+trim_code_control=$(pwd)/bench/set_trim_code.ctl
+[ -r "$trim_code_control" ] || { echo "slicer: $trim_code_control is missing" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 
 seeds=${SLICER_SEEDS:-20}
@@ -118,27 +120,7 @@ EOF
 
 # set_code: sign-magnitude trim from the vector code
 set_code() {
-  cat <<'EOF'
-  let sign_bit = code lt 0
-  let rest = abs(code)
-  alter vtrim6 dc = sign_bit*vdd_level
-  let bit = floor(rest/32)
-  alter vtrim5 dc = bit*vdd_level
-  let rest = rest - 32*bit
-  let bit = floor(rest/16)
-  alter vtrim4 dc = bit*vdd_level
-  let rest = rest - 16*bit
-  let bit = floor(rest/8)
-  alter vtrim3 dc = bit*vdd_level
-  let rest = rest - 8*bit
-  let bit = floor(rest/4)
-  alter vtrim2 dc = bit*vdd_level
-  let rest = rest - 4*bit
-  let bit = floor(rest/2)
-  alter vtrim1 dc = bit*vdd_level
-  let rest = rest - 2*bit
-  alter vtrim0 dc = rest*vdd_level
-EOF
+  cat "$trim_code_control"
 }
 
 # threshold: bisection on the source level over +-span, a fixed count of steps,

@@ -137,3 +137,16 @@ NaN derivatives at the time-step collapse
 
 Simulation cost
    The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 1970 device instances, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.
+
+Logic and link model
+--------------------
+
+**The 80 mm channel is not beyond reach.** The plan took an 80 mm channel as the case that training must fail. On the model it trained at every corner, with an opening of 0.41, 0.42 and 0.26 UI at an estimated BER of 1e-12 at tt, ss and ff and a worst-case eye of 17.5 mV at tt with noise off. The front end gives the long channel's pulse a main cursor of about 340 mV at tt, so another 8 dB of loss at 6 GHz still leaves an eye that a slicer with 1 mV of noise can use. We did not weaken the link to make 80 mm fail. The case beyond reach is now 120 mm of the same line, where the worst-case eye is closed by 85 mV at ss and training ends in NO_WINDOW at every corner. The 80 mm result stays in the model bench's notes as a figure of reach.
+
+**Crosstalk toggled a dead wire.** The activity step moves every trim away from its offset result and waits for toggles, to see PRBS before the phase sweep. At 8 codes (about 10 mV) the aggressor's crosstalk alone toggled the slicers of a dead wire at two aggressor phases, so training went on and failed later with NO_WINDOW, which names the wrong cause. At 16 codes (about 20 mV) the dead wire stays silent at every phase of the logic bench and fails with DEAD_STREAM. An activity time-out with no wire live now reports DEAD_STREAM too, since a TX that never leaves its quiet time and a channel beyond reach both leave the slicers without data.
+
+**The demultiplexers pair the slots the other way.** The odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock, so each slot of a wire's 8 bits holds an even decision and the odd decision made one UI before it. The logic first read every slot as even then odd, and the model paired the decisions the same way, so they agreed with each other and would both have been wrong on silicon: the interleaved checker of the verify step and the word alignment would have seen every pair swapped. The 8:16 stage now holds the even stream back one slot, which puts every pair in time order, and the model delivers the decisions as the demultiplexers do.
+
+**A pulse that seemed to arrive before it was sent.** The model builds each pulse with an FFT, and the long tail of a lossy channel wraps round the window. On the 120 mm channel at ss the wrapped tail stood above 1e-4 of the small peak ahead of the launch, so the model took it as the pulse's onset and a slicer asked for bits not yet sent. A pulse's onset is now never taken before the launch edge.
+
+**A planted slip that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and no wire clock moves by more than 0.3 of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. The planted logic fault is the eye-choice slip instead (``tests/faults/eye_either_slicer.patch``), which the bench catches in two of its eight cases (``two-eyes`` ends in VERIFY and ``rx-restart`` in NO_WINDOW at the threshold step, because a wire's chosen eye holds codes where one slicer fails).

@@ -19,7 +19,7 @@ First review
      - The flipped plate of each flying capacitor carries parasitic capacitance, so the charge-pump transmitter has an offset of about Cpara/Cdrive (ground-referenced link slides, 22 and 23), about 10 % of the swing. It exists only while the capacitors switch, so the quiet-line offset calibration cannot see it.
      - blocking
      - Unequal HI and LO drive capacitance in ``tx_driver_segment``, a threshold step in training with PRBS running, and a ±75 mV trim range.
-     - ``tx`` bench, ``tx_offset_pct`` (schematic, every corner). Lane errors at every corner. The threshold step comes with the logic.
+     - ``tx`` bench, ``tx_offset_pct`` (schematic, every corner). Lane errors at every corner on trained codes. The logic's threshold step, run on the model.
    * - R2
      - A DC offset on the forwarded clock (transmitter offset, bias, restore mismatch) turns into duty error, about 20 ps for 22.5 mV, against a 1.7 ps budget, and one delay code served both slicers.
      - blocking
@@ -44,17 +44,17 @@ First review
      - Demultiplexers retimed into one fixed word clock captured on transitions while a wire's delay code swept its clock.
      - blocking
      - Each wire's demultiplexers and dividers run on its own delayed clock, and its words cross into the word domain through a four-entry Gray-pointer FIFO.
-     - The lane at every corner (schematic). The FIFO sweep comes with the logic bench.
+     - The lane at every corner (schematic). Logic bench case ``fifo-sweep``, one wire's codes walked over 0 to 127 and back with no word lost or repeated (model).
    * - R7
      - Budgeting timing from the 0.40 UI eye row leaves 0.23 UI at 1e-12 with 1 ps rms jitter, against the 0.25 UI row.
      - blocking for ``open_ui_long`` at ss
      - Timing budgeted from the BER row, with a 0.50 UI target at the slicer input at ss.
-     - Lane eye width at ss (schematic). ``open_ui_long`` comes with the model.
+     - Lane eye width at ss (schematic). Model bench ``open_ui_long`` at every corner (model).
    * - R8
      - A 12-code error-free run of 1024 bits passed training, and an all-zero stream passes a self-synchronising checker.
      - serious
      - Ones-density check (DEAD_STREAM), a ``min_window`` register and a verify step at shifted codes (VERIFY).
-     - Comes with the logic bench (dead wire, 80 mm channel) and the model's ``unreachable_fail_reported``.
+     - Logic bench cases ``dead-data-wire`` and ``beyond-reach``, and the model bench's ``unreachable_fail_reported`` (model).
    * - R9
      - The crosstalk budget left out the CTLE's gain at 6 GHz, where far-end crosstalk sits.
      - serious
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan worked five more cases by hand. Each held for the plan as written. The logic and the model are not built yet, so their rules are recorded here and each case stands in ``signoff/pending`` until its part exists.
+A second reading of the plan worked five more cases by hand. Each held for the plan as written, and each now has a case in the logic bench or the lane.
 
 .. list-table::
    :header-rows: 1
@@ -84,27 +84,27 @@ A second reading of the plan worked five more cases by hand. Each held for the p
      - At ss the 128 codes span about 2.2 UI, so a sweep can hold two eyes. If the even slicer takes one and the odd slicer the other, the odd slicer samples a whole UI late and the output repeats every other bit. PRBS7 decimated by two is still PRBS7, so separate even and odd checkers pass.
      - blocking
      - Choose one eye per wire from the codes where both slicers are error-free and centre each slicer in it. Verify checks the interleaved stream.
-     - Logic bench case with two eyes in the sweep (comes with the logic).
+     - Logic bench case ``two-eyes``: eight wires moved so that the sweep holds two eyes, every one trained on a single eye with the odd slicer one UI after the even one and no error on the interleaved stream (model).
    * - C2
      - The training loops count time-outs in the word domain, which is divided from the forwarded clock. A dead or unreachable clock wire stops the time-outs, so status stays at zero with neither done nor fail.
      - blocking
      - A watchdog on a clock local to the RX die sets fail with cause NO_CLOCK. The model passes its clock through the channel and gains a dead-clock case.
-     - Logic bench and model dead-clock case (comes with the logic and the model).
+     - Logic bench case ``dead-clock-wire``: NO_CLOCK 0.65 µs after reset release, and after a stop in the phase step (model).
    * - C3
      - Nothing switches the link from PRBS to user words, and each wire's word boundary comes from its own divider reset, so a user word can arrive rotated by any of 16 positions.
      - serious
      - A payload select and an alignment word sent after Verify. Each RX wire slips bits and words until it matches.
-     - Logic bench case sending fixed user words on all wires (comes with the logic).
+     - Logic bench cases ``payload`` and ``fifo-sweep``: fixed and counting words on every wire with none lost, repeated or rotated (model).
    * - C4
      - A restart on the RX die alone runs the offset step on live PRBS. While a trial trim lies inside the eye, the majority vote follows the data, and the trim can end about 48 mV off.
      - serious
      - The RX confirms a quiet line before the offset step and PRBS activity before the phase step, each with a time-out, and the way the TX is held quiet for a restart is defined.
-     - Logic bench with separate register blocks for the two dies (comes with the logic).
+     - Logic bench case ``rx-restart``: the procedure in ``rtl/README.md`` trains again with trims within 3 codes, and a restart on live PRBS ends in TIMEOUT in the quiet check (model).
    * - C5
      - The aggressor's PRBS31 from an all-ones seed makes only six transitions in its first 116 bits, and launched in step with the data its far-end pulses fall near the victim's crossings, so the lane could see almost no crosstalk.
      - serious
      - The lane's aggressor starts from a stated seed past its sparse start and is timed half a UI from the data. The worst aggressor phase is to be found on the model.
-     - The ``lane`` bench stimulus (schematic). The phase search comes with the model.
+     - The model bench's ``aggressor_phase_ps``, the phase of least eye height, which the ``lane`` bench then uses (model and schematic).
 
 Review of the first lane
 ------------------------
@@ -160,3 +160,48 @@ The first landing was read again once every leaf existed, with the whole transis
      - blocking
      - A slicer-lane bench with a clean clock at ff gave no error at codes 64 and 64, and the lane's pattern came back only with a clock of 29 % duty, where both slicers took the same bit. The restore's slow start and its duty drift (L7, and the lane's start in the design notes) are the cause found. The odd decision is also now captured half a period after it is made and retimed with the even one, which raised the weakest hold margin from 23.9 to 57 ps at ff.
      - ``demux`` bench margins at every corner and at the crossed corners, and the lane at ff (schematic).
+
+Review of the logic and the model
+---------------------------------
+
+The logic, the link model and the logic bench were read and run together once all three existed, with the block parameters of the three corners. Six faults were found and mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The 80 mm channel of the plan is not beyond reach. It trained at every corner in the model, with an opening of 0.41, 0.42 and 0.26 UI at an estimated BER of 1e-12 at tt, ss and ff, because the front end gives the long channel's pulse a 343 mV main cursor at tt.
+     - serious
+     - The channel beyond reach is 120 mm of the same line, three times the long channel, where the worst-case eye is closed by 85 mV at ss. The 80 mm result is kept as a reach figure in the model bench's notes.
+     - Model bench ``unreachable_fail_reported`` at every corner, logic bench case ``beyond-reach`` (model).
+   * - M2
+     - With the activity step's trims 8 codes (about 10 mV) from the offset result, crosstalk alone toggled a dead wire's slicers at two aggressor phases, so training went on and failed later with NO_WINDOW instead of DEAD_STREAM.
+     - minor
+     - The activity trims are 16 codes (about 20 mV), above the crosstalk at the slicer and far below the data.
+     - Logic bench case ``dead-data-wire``, at 22 aggressor phases and on the short channel (model).
+   * - M3
+     - An activity step that timed out with no wire live ended in TIMEOUT, which is not one of the causes a channel beyond reach must report.
+     - minor
+     - A time-out of the activity step reports DEAD_STREAM whether some wires are live or none.
+     - The logic's own training testbench (``rtl/tb/training_test.sh``), case ``unreachable``.
+   * - M4
+     - The transistor demultiplexers pair each even decision with the odd decision made one UI before it (``doc/lane.rst``), while the logic read every slot as even then odd. The interleaved checker of the verify step and the word alignment would then have seen every pair swapped on silicon, although the model, which paired the other way, passed.
+     - blocking
+     - The 8:16 stage holds the even stream back one slot, so every pair is in time order, and the model delivers the decisions paired as the demultiplexers do.
+     - Logic bench, every case that trains (model). The model's test of delivered decisions.
+   * - M5
+     - On a 120 mm channel at ss the model stopped with "a decision needs a bit not yet launched". The long tail of the pulse wraps round the FFT window and passed 1e-4 of the small peak ahead of the launch, so a slicer asked for bits not yet sent.
+     - serious (model)
+     - A pulse's onset is never taken before the launch edge.
+     - Model bench at ss, logic bench case ``beyond-reach``.
+   * - M6
+     - The model's reader refused a trim table that did not rise with the code, so a slicer whose trim does not work stopped the model bench instead of failing its training.
+     - minor (model)
+     - The table is taken as measured, and training shows the fault.
+     - Planted fault ``slicer_trim_steering`` (train_time_long_us at every corner).

@@ -36,19 +36,26 @@ Stimulus
 
 The bench clock is 6 GHz through 50 Ω with 15 ps edges. The PRBS7 words (seed 0x7f) come from ``scrim_stimulus`` as 8-bit parallel PWL sources at 1.5 GHz, each through a kit buffer (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL at run time) on a bench supply. The serializer captures a word on the rising edge of ``clock_1p5``, which at the typical corner comes 66 ps after a bench clock edge, and the words change half a word period ahead of it, so setup and hold are both near 330 ps. The transmitter's reset is released between bench clock edges and fixes the dividers' phase.
 
-The aggressor is a bench source of 480 mVpp EMF through 50 Ω (240 mVpp on the line) with 15 ps edges, carrying PRBS31 from the fixed seed 0x2b5c93e1. Both its ends carry 150 fF and 50 Ω. Its edges fall half a UI after the data line's, so its far-end pulses land near the victim's eye centre. The worst aggressor phase is left to the model.
+The aggressor is a bench source of 480 mVpp EMF through 50 Ω (240 mVpp on the line) with 15 ps edges, carrying PRBS31 from the fixed seed 0x2b5c93e1. Both its ends carry 150 fF and 50 Ω. Its phase is the model's worst (Codes, below).
 
-The demultiplexer outputs, the wire clock, the word clock and the transmitter's ``clock_1p5`` each drive a kit buffer, which stands for the logic's input.
+The demultiplexer outputs, the wire clock, the word clock and the transmitter's ``clock_1p5`` each drive a kit buffer, which stands for the logic's input. The logic's 8:16 stage pairs the demultiplexer outputs in time order (``rtl/README.md``).
 
 Codes
 -----
 
-The boost is the register default, code 9. The delay and trim codes for each corner are in ``bench/lane_codes.txt``. With no mismatch in the models the trims are 0. Until the logic trains them on the model, the delay codes are centred by hand from one lane run and the delay bench's code table at the same corner. The lane prints ``even_offset_ps`` and ``odd_offset_ps``, the mean time of each slicer's deciding edge after the centre of the eye at the slicer input (positive when the clock is late), and ``bench/centre_codes.sh`` takes them with the codes of that run and the delay bench's ``delay_codes.txt`` and returns the codes whose delay moves each edge onto the centre. For example, at tt a clock 15 ps late at code 64 moves to the code whose delay is 15 ps less.
+The lane runs on the codes that the logic found on the model at the same corner. The bench first characterises the blocks (``bench/characterise.sh``, ``doc/characterisation.rst``), then runs the model bench's training of both dies (``scrim_model bench``, ``doc/model.rst``) and takes wire 0's boost, delay and trim codes on the long channel, since wire 0 stands for this slice and has no skew and no offset of its own. The boost is the register default, code 9. The trims come from the threshold step with PRBS running, so they are not always 0 although the models have no mismatch.
+
+The aggressor runs at the model's worst phase, the launch phase within a UI that gives the smallest eye height on wire 0 with noise and jitter off. Data bit 0 leaves on the bench clock edge at 1.6075 ns (the serializer sends d0 of the first word three clock periods after the edge that captured it), and the aggressor starts at that phase after a launch edge, five UI earlier so that it runs before the first word. The lane prints ``even_offset_ps`` and ``odd_offset_ps``, the mean time of each slicer's deciding edge after the centre of the eye at the slicer input (positive when the clock is late), which shows how well the model placed the clocks.
 
 Measurement
 -----------
 
-``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the eye centre, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of both ngspice runs, taken by the shell, over the bits compared.
+``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the eye centre, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of the three ngspice runs of the lane itself (both partial operating points and the transient), taken by the shell, over the bits compared. It leaves out the characterisation and the model, which cost about 4 CPU-minutes more.
+
+Model against transistors
+-------------------------
+
+After the comparison the bench runs ``scrim_model compare`` on wire 0 alone: the same boost, the data bits of ``sent.bits`` and the aggressor's PRBS31 from the same seed and phase, with noise and jitter off. It folds the model's slicer input with the same eye measurement and prints ``model_eye_height_mv`` and ``model_eye_width_ui`` with their errors against the transistors, ``model_eye_height_error_pct`` and ``model_eye_width_error_pct``, which the specification holds within 20 % at every corner.
 
 Starting the run
 ----------------

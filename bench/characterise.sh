@@ -1,0 +1,849 @@
+#!/usr/bin/env bash
+# Block characterisation for the link model, written as one parameter file for this corner
+set -euo pipefail
+if [ $# -ne 1 ]; then
+  echo "usage: bench/characterise.sh OUTPUT_FILE" >&2
+  exit 2
+fi
+root=$(pwd)
+trim_code_control=$root/bench/set_trim_code.ctl
+[ -r "$trim_code_control" ] || { echo "characterise: $trim_code_control is missing" >&2; exit 1; }
+output=$1
+case $output in /*) ;; *) output=$root/$output ;; esac
+corner=${SIGNOFF_CORNER:?}
+vdd=${SIGNOFF_VDD:?}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_RSCALE:?}" "${SIGNOFF_CSCALE:?}"
+: "${SIGNOFF_TEMP:?}" "${SIGNOFF_WIRE_X:?}"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+  if [ ! -r "$file" ]; then
+    echo "characterise: cannot read $file" >&2
+    exit 1
+  fi
+done
+
+# Every run starts empty, so no figure comes from an earlier one.
+work=$SIGNOFF_DIR/characterise
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+"$root/bench/kit_buffer.sh" kit_buffer.sp
+
+unit=83.3333333e-12
+period=166.666667e-12
+word_period=666.666667e-12
+middle=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+
+fail() {
+  echo "characterise: $*" >&2
+  exit 1
+}
+
+# CPU time of each ngspice run, user and system, from the shell
+TIMEFORMAT='%U %S'
+: > cpu.txt
+
+# ngspice can stop on a failed solve and still exit 0, so the log is read too. Gmin
+# stepping warns of singular matrices on the flying capacitors and the storage loops
+# before it converges, so those lines do not count. Its notes go to a file of their own,
+# because they would break the lines of results.
+simulate() {
+  local name=$1 status=0 faults
+  { time ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; } 2>> cpu.txt || status=$?
+  if [ $status -ne 0 ]; then
+    fail "ngspice failed on $name (exit $status), see $work/$name.log and $name.err"
+  fi
+  faults=$(grep -Ehi "error|abort|too small|not converge|no such vector|failed|\bnan\b" "$name.log" "$name.err" |
+           grep -Eiv "gmin stepping failed|singular matrix" | head -3 || true)
+  if [ -n "$faults" ]; then
+    echo "$faults" >&2
+    fail "$name did not run cleanly, see $work/$name.log and $name.err"
+  fi
+}
+
+# result: the value printed as 'result NAME VALUE' in a log, exactly once and finite
+result() {
+  local value
+  value=$(awk -v key="$2" '$1 == "result" && $2 == key { print $3; n++ } END { if (n != 1) exit 1 }' "$1.log") ||
+    fail "no single result $2 in $work/$1.log"
+  [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "result $2 in $work/$1.log is not a number: $value"
+  echo "$value"
+}
+
+# code bits as DC levels, most significant first
+bits() {
+  local value=$1 width=$2 out="" k
+  for ((k = width - 1; k >= 0; k--)); do
+    if (( (value >> k) & 1 )); then out+=" $vdd"; else out+=" 0"; fi
+  done
+  echo "$out"
+}
+
+# Transmitter
+# The bench clock's rising crossings (vdd/2) are at 107.5 ps + k T. Reset is released on
+# the falling edge after the crossing at 274.2 ps, so the first rising edge of clock_6
+# after it raises clock_3 and clock_1p5 near 507 ps, the serializer's first word capture.
+# The serializer's comments put bit d0 of a word in the clock_6 high phase three clock_6
+# periods after the edge that raised clock_1p5, so word w's d0 is launched by the rising
+# bench edge at 940.8 ps + w 666.7 ps. Its data_even then moves in the clock_6 low phase
+# before that edge and data_odd in the high phase before the next falling one, so d0, d2,
+# d4 and d6 (the even bits) are launched by rising edges and d1, d3, d5 and d7 (the odd
+# bits) by falling edges, half a period later. The isolated one is d0 of word 1
+# (launched at 1607.5 ps), the long run of ones starts with d3 of word 3 (3190.8 ps, a
+# falling edge), and the checks below find both where this order puts them.
+# Each word changes half a word period ahead of its capture, as in the lane.
+word_start=0.151e-9
+first_launch=940.8333e-12
+words="00000000 10000000 00000000 00011111 11100000"
+pulse_launch=$(awk -v f=$first_launch -v w=$word_period 'BEGIN { printf "%.10g", f + w }')
+ones_launch=$(awk -v f=$first_launch -v w=$word_period -v u=$unit 'BEGIN { printf "%.10g", f + 3 * w + 3 * u }')
+pulse_start=-200e-12
+pulse_points=1700
+reference_start=$(awk -v p=$pulse_launch -v s=$pulse_start -v w=$word_period 'BEGIN { printf "%.10g", p + s - w }')
+tx_stop=3.77e-9
+
+word_sources=$(awk -v bits="${words// /}" -v start=$word_start -v step=$word_period '
+  BEGIN {
+    count = length(bits) / 8
+    for (k = 0; k < 8; k++) {
+      line = sprintf("vword%d word%d 0 pwl(0 0", k, k); level = 0
+      for (w = 0; w < count; w++) {
+        bit = substr(bits, 8 * w + k + 1, 1) + 0
+        if (bit != level) {
+          t = start + w * step
+          line = line sprintf(" %.6g %s %.6g %s", t, level ? "{vdd}" : "0", t + 15e-12, bit ? "{vdd}" : "0")
+          level = bit
+        }
+      }
+      print line ")"
+    }
+  }')
+
+cat > tx.sp <<EOF
+* transmitter pulse and levels, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/analog/tx_driver.sp
+.include $root/analog/tx_slice.sp
+.include kit_buffer.sp
+
+* supplies, one each for energy
+vdd_data vdd_data 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vhigh high 0 {vdd}
+
+* bench clock through 50 ohm, reset released between its rising edges
+vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p 68.333p 166.667p)
+rclock_in clock_source clock_in 50
+vreset reset 0 pwl(0 {vdd} 0.35n {vdd} 0.365n 0)
+
+* words through kit buffers
+$word_sources
+xword7 word7 vdd_bench 0 d7 BUFx2_ASAP7_75t_L
+xword6 word6 vdd_bench 0 d6 BUFx2_ASAP7_75t_L
+xword5 word5 vdd_bench 0 d5 BUFx2_ASAP7_75t_L
+xword4 word4 vdd_bench 0 d4 BUFx2_ASAP7_75t_L
+xword3 word3 vdd_bench 0 d3 BUFx2_ASAP7_75t_L
+xword2 word2 vdd_bench 0 d2 BUFx2_ASAP7_75t_L
+xword1 word1 vdd_bench 0 d1 BUFx2_ASAP7_75t_L
+xword0 word0 vdd_bench 0 d0 BUFx2_ASAP7_75t_L
+
+* full swing, both pads into a matched line
+xtx clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 high high high high tx_data tx_clock clock_1p5
++ vdd_data vdd_clock 0 tx_slice
+rdata tx_data 0 {50*rscale}
+rclock tx_clock 0 {50*rscale}
+xload clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
+
+* 1 Gohm on every node halves the operating point's gmin stepping on the flying capacitors.
+.options klu method=gear rshunt=1e9
+.control
+set num_threads=1
+save v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
+tran 1p $tx_stop 0 2p
+wrdata tx_wave.txt v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
+.endc
+.end
+EOF
+simulate tx
+[ -s tx_wave.txt ] || fail "no waveform in $work/tx_wave.txt, see $work/tx.log"
+
+# Pulse, levels and launch times
+# The all-zero response repeats every word, so the reference is the word of zeros that
+# ends where the pulse window starts, repeated.
+awk -v launch=$pulse_launch -v start=$pulse_start -v points=$pulse_points \
+    -v reference=$reference_start -v word=$word_period -v unit=$unit -v period=$period \
+    -v ones=$ones_launch -v vdd=$vdd '
+  NF != 10 { print "characterise: bad line " NR " in tx_wave.txt" > "/dev/stderr"; bad = 1; exit 1 }
+  { n++; t[n] = $1; data[n] = $2; clock[n] = $4; supply[n] = -$8 * vdd; clock_supply[n] = -$10 * vdd }
+  function index_of(x,   lo, hi, mid) {
+    lo = 1; hi = n
+    while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[mid] <= x) lo = mid; else hi = mid }
+    return lo
+  }
+  function at(v, x,   k) { k = index_of(x); return v[k] + (x - t[k]) / (t[k + 1] - t[k]) * (v[k + 1] - v[k]) }
+  function zero(x,   r) { r = reference + ((x - reference) % word + word) % word; return at(data, r) }
+  function mean(v, a, b,   s, m, x) { s = 0; m = 0; for (x = a; x < b; x += 0.25e-12) { s += at(v, x); m++ } return s / m }
+  function crossing(v, level, a, b,   x, previous, now) {
+    previous = at(v, a) - level
+    for (x = a + 0.1e-12; x <= b; x += 0.1e-12) {
+      now = at(v, x) - level
+      if (previous < 0 && now >= 0) return x - 0.1e-12 * now / (now - previous)
+      previous = now
+    }
+    return -1
+  }
+  END {
+    if (bad) exit 1
+    if (t[n] < ones + 6 * unit + 60e-12) { print "characterise: tx run ends early" > "/dev/stderr"; exit 1 }
+
+    # The reference must match a later word of zeros, after the pulse has died away.
+    worst = 0
+    for (x = reference; x < reference + word; x += 1e-12) {
+      d = at(data, x) - at(data, x + 2 * word); if (d < 0) d = -d; if (d > worst) worst = d
+    }
+    if (worst > 0.5e-3) { printf "characterise: zero response not periodic, %.3g V from one word to the next\n", worst > "/dev/stderr"; exit 1 }
+
+    level_zero = mean(data, reference, reference + word)
+    level_one = mean(data, ones + 4 * unit + 60e-12, ones + 6 * unit + 60e-12)
+    early_one = mean(data, ones + 2 * unit + 60e-12, ones + 4 * unit + 60e-12)
+    if ((early_one - level_one) ^ 2 > (0.5e-3) ^ 2) {
+      printf "characterise: run of ones not settled, %.4g V against %.4g V\n", early_one, level_one > "/dev/stderr"; exit 1
+    }
+
+    # pulse, with the isolated one where the serializer order puts it
+    peak = -1; peak_time = 0
+    for (k = 0; k < points; k++) {
+      x = launch + start + k * 1e-12
+      value[k] = at(data, x) - zero(x)
+      if (value[k] > peak) { peak = value[k]; peak_time = start + k * 1e-12 }
+    }
+    if (peak_time <= 0 || peak_time >= 2 * unit || peak < 0.5 * (level_one - level_zero)) {
+      printf "characterise: isolated one not in its slot (peak %.4g V at %.4g s from its edge)\n", peak, peak_time > "/dev/stderr"; exit 1
+    }
+
+    # launch times at half the swing: the isolated one (rising edge) and the run (falling edge)
+    half = (level_one - level_zero) / 2
+    even_time = -1
+    for (k = 1; k < points; k++) if (value[k - 1] < half && value[k] >= half) {
+      even_time = start + (k - 1 + (half - value[k - 1]) / (value[k] - value[k - 1])) * 1e-12; break
+    }
+    odd_time = -1; previous = -1
+    for (x = ones; x < ones + 2 * unit; x += 0.1e-12) {
+      now = at(data, x) - zero(x) - half
+      if (previous < 0 && now >= 0 && x > ones) { odd_time = x - 0.1e-12 * now / (now - previous) - ones; break }
+      previous = now
+    }
+    if (even_time <= 0 || odd_time <= 0) { print "characterise: no launch crossing in the tx run" > "/dev/stderr"; exit 1 }
+
+    # forwarded clock: rising crossing of its mean after the pulse launch
+    clock_mean = mean(clock, reference, reference + word)
+    clock_time = crossing(clock, clock_mean, launch, launch + period) - launch
+
+    # energy per bit at 12 Gb/s over the reference word
+    data_energy = mean(supply, reference, reference + word) * unit
+    clock_energy = mean(clock_supply, reference, reference + word) * unit
+
+    printf "tx_pulse %.10g 1e-12", start > "tx_pulse.txt"
+    for (k = 0; k < points; k++) printf " %.6g", value[k] > "tx_pulse.txt"
+    printf "\n" > "tx_pulse.txt"
+    printf "tx_level_zero %.6g\ntx_level_one %.6g\n", level_zero, level_one > "tx_levels.txt"
+    printf "pulse_peak %.6g %.6g\neven_launch %.6g\nodd_launch %.6g\nclock_launch %.6g\n", peak, peak_time, even_time, odd_time, clock_time > "tx_timing.txt"
+    printf "energy tx_data %.6g\nenergy tx_clock_driver %.6g\n", data_energy, clock_energy > "tx_energy.txt"
+  }' tx_wave.txt || fail "transmitter figures failed, see $work/tx.log"
+
+# Front ends
+# The data front end is simulated twice over the boost codes, each copy on its own bias:
+# at DC with the pad at 0 V behind the transmitter's back termination and the long
+# channel's 3.2 ohm, and in AC from an ideal source at its pad. The clock lane follows in
+# AC on its own. Every AC source sits at the pad's DC level from the first copy, so each
+# circuit is linearised where the link runs.
+frequencies="dec 40 10e6 100e9"
+cat > frontend.sp <<EOF2
+* data front end over the boost codes, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+vboost3 boost3 0 0
+vboost2 boost2 0 0
+vboost1 boost1 0 0
+vboost0 boost0 0 0
+
+* DC environment
+xbias_dc bias_cg_dc bias_tail_dc vdd 0 rx_bias
+rline line_dc 0 {50*rscale + 3.2}
+xpad_dc line_dc core_dc vdd 0 pad_esd
+xterm_dc core_dc bias_cg_dc term_dc ref_dc vdd 0 rx_termination
+xctle_dc term_dc ref_dc bias_tail_dc boost3 boost2 boost1 boost0 ctle_p_dc ctle_n_dc vdd 0 rx_ctle
+cslicer_p_dc ctle_p_dc 0 {3f*cscale}
+cslicer_n_dc ctle_n_dc 0 {3f*cscale}
+
+* AC, two slicer inputs on each output
+xbias bias_cg bias_tail vdd 0 rx_bias
+vpad pad 0 dc 0 ac 1
+xpad pad core vdd 0 pad_esd
+xterm core bias_cg term ref vdd 0 rx_termination
+xctle term ref bias_tail boost3 boost2 boost1 boost0 ctle_p ctle_n vdd 0 rx_ctle
+cslicer_p ctle_p 0 {3f*cscale}
+cslicer_n ctle_n 0 {3f*cscale}
+
+.control
+set num_threads=1
+$(for ((code = 0; code < 16; code++)); do
+  read -r b3 b2 b1 b0 <<< "$(bits $code 4)"
+  cat <<EOF3
+alter vboost3 dc = $b3
+alter vboost2 dc = $b2
+alter vboost1 dc = $b1
+alter vboost0 dc = $b0
+op
+let offset = v(ctle_p_dc) - v(ctle_n_dc)
+let pad_level = v(line_dc)
+let common = (v(ctle_p_dc) + v(ctle_n_dc))/2
+echo "result offset_$code \$&offset"
+echo "result common_$code \$&common"
+echo "result pad_$code \$&pad_level"
+set pad_text = "\$&pad_level"
+alter vpad dc = \$pad_text
+ac $frequencies
+let response = (v(ctle_p) - v(ctle_n))/v(pad)
+wrdata frontend_$code.txt response
+EOF3
+  if [ $code -eq 9 ]; then
+    cat <<EOF3
+let input = v(pad)/(-i(vpad))
+wrdata frontend_input.txt input
+EOF3
+  fi
+done)
+.endc
+.end
+EOF2
+simulate frontend
+pad_level=$(result frontend pad_9)
+
+cat > clock_frontend.sp <<EOF2
+* clock lane front end, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/analog/rx_clock_lane.sp
+vdd vdd 0 {vdd}
+
+* dividers held in reset, this wire's clock buffer on the trunk
+xbias bias_cg bias_tail vdd 0 rx_bias
+vclock_pad clock_pad 0 dc $pad_level ac 1
+xclock clock_pad bias_cg vdd forwarded forwarded_b word_clock vdd 0 rx_clock_lane
+xbuffer forwarded wire_clock vdd 0 rx_clock_buffer
+
+.control
+set num_threads=1
+ac $frequencies
+let clock_response = (v(xclock.termination) - v(xclock.termination_ref))/v(clock_pad)
+let clock_input = v(clock_pad)/(-i(vclock_pad))
+wrdata clock_response.txt clock_response
+wrdata clock_input.txt clock_input
+.endc
+.end
+EOF2
+simulate clock_frontend
+
+# tables: every file on the same frequencies, each value finite
+table() {
+  awk -v name="$2" -v prefix="$3" '
+    NF != 3 || $1 !~ /^[0-9.eE+-]+$/ { print "characterise: bad line " NR " in " FILENAME > "/dev/stderr"; exit 1 }
+    { printf "%s%s %.6g %.6g %.6g\n", name, prefix, $1, $2, $3; n++ }
+    END { if (n < 161) { print "characterise: only " n " points in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
+}
+: > frontend_tables.txt
+for ((code = 0; code < 16; code++)); do
+  table frontend_$code.txt frontend_response " $code" >> frontend_tables.txt
+  offset=$(result frontend offset_$code)
+  echo "frontend_offset $code $offset" >> frontend_offsets.txt
+done
+table frontend_input.txt frontend_input "" >> frontend_tables.txt
+table clock_response.txt clock_response "" >> frontend_tables.txt
+table clock_input.txt clock_input "" >> frontend_tables.txt
+if [ "$(awk '{ print $(NF - 2) }' frontend_tables.txt | awk '{ f[$1]++ } END { for (k in f) n++; print n }')" != 161 ]; then
+  fail "the front-end tables do not share one frequency list, see $work/frontend_*.txt"
+fi
+
+# Slicer
+# The nominal slicer is driven as the CTLE drives it: each input through the CTLE's 680 ohm
+# load from an ideal source at the CTLE's output common mode at boost 9, with the 20 um
+# wire and about 5 fF of CTLE drains on each input. The odd slicer shares its inputs on
+# the complementary clock, as in the lane, and its SR latch sits on its outputs. The
+# 6 GHz clock comes through 50 ohm and two inverters as in bench/slicer.sh, and starts
+# high, so the first decision follows a whole precharge. The threshold on
+# (ctle_p - ctle_n) is found by bisection: code 0 over +-15 mV to 7 uV, as the
+# sensitivity run is centred on it, codes 1 and -1 over 8 mV either side of it, and
+# each larger code around twice the step of the code of half its size. A search that
+# ends on an edge of its span runs again over +-0.3 V.
+common=$(result frontend common_9)
+trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 32 -32 63 -63"
+read_time=150e-12
+cat > slicer_circuit.sp <<EOF2
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.subckt bench_clock_inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=4
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+.ends
+
+vdd vdd 0 {vdd}
+vclock clock_source 0 pulse({vdd} 0 5p 15p 15p 68.333p 166.667p)
+rclock clock_source clock_in 50
+xclock_b clock_in clock_b vdd 0 bench_clock_inv
+xclock clock_b clock vdd 0 bench_clock_inv
+
+rctle_p source_p ctle_p {680*rscale}
+rctle_n source_n ctle_n {680*rscale}
+cctle_p ctle_p 0 {4f*wire_x + 5f*cscale}
+cctle_n ctle_n 0 {4f*wire_x + 5f*cscale}
+xodd ctle_p ctle_n clock_b 0 0 0 0 0 0 0 odd_p odd_n vdd 0 rx_slicer
+
+vtrim6 trim6 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+xslicer ctle_p ctle_n clock trim6 trim5 trim4 trim3 trim2 trim1 trim0 out_p out_n vdd 0 rx_slicer
+xlatch out_p out_n q q_b vdd 0 rx_sr_latch
+EOF2
+
+# control text: set the trim sources from the vector code
+set_code() {
+  cat "$trim_code_control"
+}
+
+# Control text: bisection between the vectors low and high. Loop vectors live in the
+# constant plot, so every simulation plot is destroyed before they are touched again.
+bisect() {
+  cat <<EOF2
+  let step = 0
+  while step lt steps
+    let level = (low + high)/2
+    alter vsource_p dc = common_level + level/2
+    alter vsource_n dc = common_level - level/2
+    tran 1p $read_time
+    let last = length(v(out_p)) - 1
+    let up = v(out_p)[last] gt v(out_n)[last]
+    set up_text = "\$&up"
+    setplot const
+    destroy all
+    if \$up_text gt 0
+      let high = level
+    else
+      let low = level
+    end
+    let step = step + 1
+  end
+EOF2
+}
+search() {
+  local code=$1 name=trim_${1/-/minus} magnitude=${1#-} sign=""
+  [ "$code" -lt 0 ] && sign=minus
+  cat <<EOF2
+  let code = $code
+$(set_code)
+EOF2
+  case $magnitude in
+    0) echo "  let low = -0.015"; echo "  let high = 0.015"; echo "  let steps = 12" ;;
+    1) echo "  let low = trim_0 - 0.008"; echo "  let high = trim_0 + 0.008"; echo "  let steps = 7" ;;
+    63)
+      cat <<EOF2
+  let guess = trim_0 + (trim_${sign}32 - trim_0)*63/32
+  let low = guess - 0.003 - 0.1*abs(guess - trim_0)
+  let high = guess + 0.003 + 0.1*abs(guess - trim_0)
+  let steps = 8
+EOF2
+      ;;
+    *)
+      cat <<EOF2
+  let guess = trim_0 + 2*(trim_${sign}$((magnitude / 2)) - trim_0)
+  let low = guess - 0.001 - 0.04*abs(guess - trim_0)
+  let high = guess + 0.001 + 0.04*abs(guess - trim_0)
+  let steps = 6
+EOF2
+      ;;
+  esac
+  cat <<EOF2
+  let span_low = low
+  let span_high = high
+$(bisect)
+  if (low eq span_low) + (high eq span_high) gt 0
+    echo "note: $name left its span and was searched again over +-0.3 V"
+    let low = -0.3
+    let high = 0.3
+    let span_low = low
+    let span_high = high
+    let steps = 14
+$(bisect)
+  end
+  let pinned = (low eq span_low) + (high eq span_high)
+  let $name = (low + high)/2
+  echo "result ${name}_pinned \$&pinned"
+  echo "result $name \$&$name"
+EOF2
+}
+
+cat > slicer.sp <<EOF2
+* slicer thresholds over the trim codes, corner $corner
+.include slicer_circuit.sp
+vsource_p source_p 0 $common
+vsource_n source_n 0 $common
+.control
+set num_threads=1
+let vdd_level = $vdd
+let common_level = $common
+$(for code in $trim_codes; do search "$code"; done)
+.endc
+.end
+EOF2
+simulate slicer
+
+: > slicer_trim.txt
+for code in $trim_codes; do
+  name=trim_${code/-/minus}
+  pinned=$(result slicer "${name}_pinned")
+  awk -v p="$pinned" 'BEGIN { exit !(p == 0) }' || fail "threshold at trim $code lies beyond +-0.3 V, see $work/slicer.log"
+  threshold=$(result slicer "$name")
+  awk -v c="$code" -v v="$threshold" 'BEGIN { printf "%d %.6g\n", c, v }' >> slicer_trim.txt
+done
+sort -n -o slicer_trim.txt slicer_trim.txt
+slicer_offset=$(result slicer trim_0)
+slicer_offset=$(awk -v v="$slicer_offset" 'BEGIN { printf "%.6g", v }')
+
+# Sensitivity
+# After a decision on 20 mV the other way, the input alternates about the threshold at
+# trim 0, shrinking by 30 % each decision from 10 mV to 11 uV. It moves 35 ps after each
+# sampling edge, which leaves the inputs 130 ps (about 20 time constants) to settle. A
+# decision is correct when the SR latch takes the side of the input, and the
+# sensitivity is the smallest overdrive decided correctly before the first error. The
+# overdrive is read at the sources, as the thresholds are, because the odd slicer's
+# kickback is already on the inputs when the slicer under test samples them.
+decisions=20
+sensitivity_sources=$(awk -v base="$slicer_offset" -v common="$common" -v count=$decisions -v period=$period '
+  BEGIN {
+    level = base - 0.02
+    for (k = 1; k <= count; k++) {
+      t = 130e-12 + (k - 1) * period
+      next_level = base + (k % 2 ? 1 : -1) * 0.01 * 0.7 ^ (k - 1)
+      times[k] = t; from[k] = level; to[k] = next_level; level = next_level
+    }
+    for (side = 1; side >= -1; side -= 2) {
+      line = sprintf("vsource_%s source_%s 0 pwl(0 %.9g", side > 0 ? "p" : "n", side > 0 ? "p" : "n", common + side * (base - 0.02) / 2)
+      for (k = 1; k <= count; k++)
+        line = line sprintf(" %.6g %.9g %.6g %.9g", times[k], common + side * from[k] / 2, times[k] + 10e-12, common + side * to[k] / 2)
+      print line ")"
+    }
+  }')
+sensitivity_stop=$(awk -v n=$decisions -v p=$period 'BEGIN { printf "%.6g", (n + 1) * p }')
+cat > sensitivity.sp <<EOF2
+* slicer sensitivity at 6 GHz, corner $corner
+.include slicer_circuit.sp
+$sensitivity_sources
+.control
+set num_threads=1
+tran 1p $sensitivity_stop
+let difference = v(source_p) - v(source_n)
+wrdata sensitivity_wave.txt v(clock) difference v(q)
+.endc
+.end
+EOF2
+simulate sensitivity
+awk -v threshold="$slicer_offset" -v middle=$middle -v period=$period -v count=$decisions '
+  NF != 6 { print "characterise: bad line " NR " in sensitivity_wave.txt" > "/dev/stderr"; exit 1 }
+  { n++; t[n] = $1; clock[n] = $2; difference[n] = $4; q[n] = $6 }
+  function index_of(x,   lo, hi, mid) {
+    lo = 1; hi = n
+    while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[mid] <= x) lo = mid; else hi = mid }
+    return lo
+  }
+  function at(v, x,   k) { k = index_of(x); return v[k] + (x - t[k]) / (t[k + 1] - t[k]) * (v[k + 1] - v[k]) }
+  END {
+    best = -1
+    for (k = 0; k <= count; k++) {
+      start = -1
+      for (j = index_of(k * period + 40e-12); j < n && t[j] < k * period + 150e-12; j++)
+        if (clock[j] < 0.4 * middle && clock[j + 1] >= 0.4 * middle) {
+          start = t[j] + (0.4 * middle - clock[j]) / (clock[j + 1] - clock[j]) * (t[j + 1] - t[j]); break
+        }
+      if (start < 0) { print "characterise: no sampling edge " k " in sensitivity_wave.txt" > "/dev/stderr"; exit 1 }
+      overdrive = at(difference, start - 5e-12) - threshold
+      decided = at(q, (k + 1) * period + 80e-12) > middle
+      correct = decided == (overdrive > 0)
+      printf "decision %d overdrive %.4g decided %d\n", k, overdrive, decided > "sensitivity.txt"
+      if (k == 0) {
+        if (!correct) { print "characterise: the opening decision of the sensitivity run is wrong" > "/dev/stderr"; exit 1 }
+        continue
+      }
+      if (!correct) break
+      best = overdrive < 0 ? -overdrive : overdrive
+    }
+    if (best < 0) { print "characterise: the slicer missed 10 mV in the sensitivity run" > "/dev/stderr"; exit 1 }
+    if (k > count) printf "note: every decision was correct, down to %.3g V\n", best > "sensitivity.txt"
+    printf "%.6g\n", best
+  }' sensitivity_wave.txt > sensitivity_value.txt || fail "sensitivity figures failed, see $work/sensitivity.log"
+slicer_sensitivity=$(cat sensitivity_value.txt)
+
+# Clock path
+# The restore input is driven as in bench/delay.sh, and the tree is the lane's: this
+# wire's buffer with the other fifteen shares folded into one, the coarse line and both
+# interpolators, with the slicer, divider and demultiplexer gates as capacitors.
+cat > restore_bias.sp <<EOF2
+* restore self-bias
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+vsp in_p 0 0.5
+vsn in_n 0 0.5
+xrestore in_p in_n trunk trunk_b vdd 0 rx_clock_restore
+.control
+set num_threads=1
+op
+let gp = v(xrestore.gp)
+echo "result bias \$&gp"
+.endc
+.end
+EOF2
+simulate restore_bias
+restore_bias=$(result restore_bias bias)
+
+# clock_path TITLE EVEN_SOURCES ODD_SOURCES STOP
+clock_path() {
+  cat <<EOF2
+* $1, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+
+* forwarded clock at the restore input, +-50 mV a side, 15 ps edges, crossing at 0, T, 2T ...
+.param cm=0.5 amp=0.05
+vsp src_p 0 pwl(0 {cm} 7.5p {cm+amp} 75.833p {cm+amp} 90.833p {cm-amp} 159.167p {cm-amp} 166.667p {cm}) r=0
+vsn src_n 0 pwl(0 {cm} 7.5p {cm-amp} 75.833p {cm-amp} 90.833p {cm+amp} 159.167p {cm+amp} 166.667p {cm}) r=0
+rsp src_p in_p 50
+rsn src_n in_n 50
+
+* restore, trunk and the lane's tree
+xrestore in_p in_n trunk trunk_b vdd 0 rx_clock_restore
+xbuffer trunk wire_clock vdd 0 rx_clock_buffer
+xshares trunk shares vdd 0 rx_clock_buffer units=15
+cdivider trunk_b 0 {2f*cscale}
+xline wire_clock tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 vdd 0 rx_delay_coarse
+xeven tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 even6 even5 even4 even3 even2 even1 even0
++ clock_even clock_even_b vdd 0 rx_interpolator
+xodd tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 odd6 odd5 odd4 odd3 odd2 odd1 odd0
++ clock_odd clock_odd_b vdd 0 rx_interpolator
+cslicer_even clock_even 0 {3f*cscale}
+cother_even clock_even_b 0 {2f*cscale}
+cslicer_odd clock_odd 0 {3f*cscale}
+cother_odd clock_odd_b 0 {2f*cscale}
+
+* codes
+$2
+$3
+
+* Every inverter chain sits at mid-rail at DC, so the run starts from initial conditions.
+.ic v(in_p)=0.5 v(in_n)=0.5 v(xrestore.gp)=$restore_bias
++ v(xrestore.ap)=$restore_bias v(xrestore.an)=$restore_bias
+.option klu
+.control
+set num_threads=1
+tran 1p $4 0 2p uic
+wrdata $5 v(in_p) v(in_n) v(trunk) v(wire_clock) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4)
++ v(tap5) v(tap6) v(tap7) v(tap8) v(clock_even) v(clock_even_b) v(clock_odd) v(clock_odd_b)
+.endc
+.end
+EOF2
+}
+code_ties() {
+  local prefix=$1 code=$2 k out=""
+  read -r -a levels <<< "$(bits "$code" 7)"
+  for ((k = 6; k >= 0; k--)); do out+="v$prefix$k $prefix$k 0 ${levels[6 - k]}"$'\n'; done
+  printf '%s' "$out"
+}
+
+# Code 0 alone: the tap times that set the sweep's schedule, edge after edge down the
+# path from the input crossing at 2T
+clock_path "clock path at code 0" "$(code_ties even 0)" "$(code_ties odd 64)" 0.8n clock_start_wave.txt > clock_start.sp
+simulate clock_start
+edges_awk='
+  function crossing(column, level, from,   j, a, b) {
+    for (j = 2; j <= n; j++) if (t[j] > from) {
+      a = v[j - 1, column] - level; b = v[j, column] - level
+      if (a < 0 && b >= 0) return t[j - 1] + a / (a - b) * (t[j] - t[j - 1])
+    }
+    return -1
+  }
+  { n++; t[n] = $1; for (c = 1; c <= NF / 2; c++) v[n, c] = $(2 * c) }'
+awk -v middle=$middle -v period=$period "$edges_awk"'
+  END {
+    for (j = 1; j <= n; j++) v[j, 18] = v[j, 1] - v[j, 2]
+    input = crossing(18, 0, 2 * period - 10e-12)
+    trunk = crossing(3, middle, input); wire = crossing(4, middle, trunk)
+    tap[0] = crossing(5, middle, wire)
+    for (k = 1; k <= 8; k++) tap[k] = crossing(5 + k, middle, tap[k - 1])
+    even = crossing(14, middle, tap[0])
+    if (input < 0 || trunk < 0 || wire < 0 || even < 0 || tap[8] < 0) {
+      print "characterise: clock path edge missing in clock_start_wave.txt" > "/dev/stderr"; exit 1
+    }
+    printf "even %.6g\n", even
+    for (k = 0; k <= 8; k++) printf "tap%d %.6g\n", k, tap[k]
+  }' clock_start_wave.txt > clock_start.txt || fail "clock path at code 0 failed, see $work/clock_start.log"
+
+# Code sweep
+# The two interpolators are the same cell on the same taps with the same loads, so at one
+# code their outputs are the same. The sweep runs them 64 codes apart, the even one over
+# 0 to 63 and the odd one over 64 to 127, and takes both edges of each. A code changes
+# 12 ps after the rising output edge of the code before, where the taps it selects are
+# settled, and its falling edge (rising clock_b) and then its rising edge are taken in its
+# last period. The expected edge of each code comes from the tap times at code 0, since
+# the code moves the edge by code/16 taps. The first code holds four periods while the
+# restore's coupling node settles, and the insertion delay is taken on its last one.
+# Every fourth code holds two periods, because the decoder outputs of the fine code's two
+# upper bits drive 8 and 16 fins and settle too late for the falling edge 85 ps after
+# the change (4 ps early at ss). A code that changes the coarse step holds four, because the multiplexer node
+# never reaches a rail and takes about three periods to forget the old tap.
+hold=4
+awk -v period=$period -v vdd=$vdd -v hold=$hold '
+  $1 == "even" { reference = $2 } $1 ~ /^tap/ { tap[substr($1, 4) + 0] = $2 }
+  function expected(code,   position, low) {
+    position = code / 16; low = int(position); if (low > 7) low = 7
+    return tap[low] + (position - low) * (tap[low + 1] - tap[low]) - tap[0]
+  }
+  END {
+    for (side = 0; side < 2; side++) {
+      base = 64 * side; name = side ? "odd" : "even"
+      for (k = 0; k < 7; k++) {
+        level[k] = int(base / 2 ^ k) % 2
+        pwl[k] = sprintf("v%s%d %s%d 0 pwl(0 %s", name, k, name, k, level[k] ? vdd : 0)
+      }
+      start[base] = 0; periods[base] = hold; last[base] = hold - 1
+      for (code = base + 1; code < base + 64; code++) {
+        start[code] = reference + last[code - 1] * period + expected(code - 1) + 12e-12
+        periods[code] = code % 16 == 0 ? 4 : code % 4 == 0 ? 2 : 1
+        last[code] = last[code - 1] + periods[code]
+        for (k = 0; k < 7; k++) {
+          bit = int(code / 2 ^ k) % 2
+          if (bit != level[k]) {
+            pwl[k] = pwl[k] sprintf(" %.6g %s %.6g %s", start[code], level[k] ? vdd : 0, start[code] + 5e-12, bit ? vdd : 0)
+            level[k] = bit
+          }
+        }
+      }
+      start[base + 64] = reference + last[base + 63] * period + expected(base + 63) + 12e-12
+      for (code = base; code < base + 64; code++)
+        printf "slot %s %d %.6g %.6g %d %d\n", name, code, start[code], start[code + 1], periods[code], last[code] > "clock_schedule.txt"
+      for (k = 6; k >= 0; k--) print pwl[k] ")" > ("clock_" name ".inc")
+    }
+  }' clock_start.txt || fail "no schedule for the code sweep"
+sweep_stop=$(awk '$1 == "slot" && $5 > stop { stop = $5 } END { printf "%.6g", stop + 10e-12 }' clock_schedule.txt)
+clock_path "clock path over the codes" "$(cat clock_even.inc)" "$(cat clock_odd.inc)" "$sweep_stop" clock_sweep_wave.txt > clock_sweep.sp
+simulate clock_sweep
+
+# The last period of each slot must hold exactly one rising edge and one sampling edge
+# before it. Earlier periods are not checked, because at ss a change of coarse step can
+# swallow the next clock pulse.
+awk -v middle=$middle -v period=$period -v hold=$hold '
+  FILENAME ~ /schedule/ {
+    if ($1 == "slot") { slots++; side[slots] = $2; code[slots] = $3; from[slots] = $4; to[slots] = $5; periods[slots] = $6; last[slots] = $7 }
+    next
+  }'"$edges_awk"'
+  function edges(column, a, b,   j, x, y, count) {
+    count = 0
+    for (j = 2; j <= n; j++) if (t[j] >= a && t[j] < b) {
+      x = v[j - 1, column] - middle; y = v[j, column] - middle
+      if (x < 0 && y >= 0) { count++; found = t[j - 1] + x / (x - y) * (t[j] - t[j - 1]) }
+    }
+    return count
+  }
+  END {
+    if (slots != 128) { print "characterise: the sweep schedule holds " slots " slots" > "/dev/stderr"; exit 1 }
+    for (s = 1; s <= slots; s++) {
+      rise_column = side[s] == "even" ? 14 : 16
+      if (edges(rise_column, to[s] - period, to[s]) != 1) {
+        printf "characterise: no single rising edge in the last period of code %d\n", code[s] > "/dev/stderr"; exit 1
+      }
+      rise = found
+      if (edges(rise_column + 1, rise - period, rise) != 1) {
+        printf "characterise: no single sampling edge in the last period of code %d\n", code[s] > "/dev/stderr"; exit 1
+      }
+      even[code[s]] = rise - last[s] * period
+      odd[code[s]] = found - last[s] * period + period / 2
+      if (code[s] == 0) zero = rise
+    }
+    for (c = 0; c < 128; c++) if (!(c in even)) { print "characterise: no edge at code " c > "/dev/stderr"; exit 1 }
+
+    # insertion: the input crossing that the code 0 edge follows, traced as at the start
+    for (j = 1; j <= n; j++) v[j, 18] = v[j, 1] - v[j, 2]
+    input = crossing(18, 0, (2 + hold - 1) * period - 10e-12)
+    trunk = crossing(3, middle, input); wire = crossing(4, middle, trunk)
+    tap0 = crossing(5, middle, wire); edge = crossing(14, middle, tap0)
+    if (input < 0 || edge < 0 || (edge - zero) ^ 2 > 1e-26) {
+      print "characterise: the insertion edge is not the code 0 edge of the sweep" > "/dev/stderr"; exit 1
+    }
+    printf "%.6g\n", edge - input > "insertion.txt"
+    for (c = 0; c < 128; c++) printf "delay_even %d %.6g\n", c, even[c] - even[0] > "delay_even.txt"
+    for (c = 0; c < 128; c++) printf "delay_odd %d %.6g\n", c, odd[c] - even[0] > "delay_odd.txt"
+  }' clock_schedule.txt clock_sweep_wave.txt || fail "code sweep figures failed, see $work/clock_sweep.log"
+insertion=$(cat insertion.txt)
+
+# Parameter file
+# Written under a temporary name next to the output and moved there whole.
+temporary=$(mktemp "$output.XXXXXX")
+trap 'rm -f "$temporary"' EXIT
+cpu=$(awk 'NF == 2 { s += $1 + $2; n++ } END { if (n < 1) exit 1; printf "%.1f", s }' cpu.txt) || fail "no CPU times in $work/cpu.txt"
+{
+  echo "# Scrim link model parameters from transistor runs of the blocks (bench/characterise.sh)"
+  echo "# corner $corner: vdd $vdd V, $SIGNOFF_TEMP C, rscale $SIGNOFF_RSCALE, cscale $SIGNOFF_CSCALE, wire_x $SIGNOFF_WIRE_X"
+  echo "# $(wc -l < cpu.txt) ngspice runs, $cpu CPU-seconds"
+  echo "corner $corner"
+  echo "vdd $vdd"
+  echo "ui 83.3333e-12"
+  awk '$1 == "even_launch" { e = $2 } $1 == "odd_launch" { o = $2 } $1 == "clock_launch" { c = $2 }
+    END {
+      printf "# data pad at half swing %.4g s after the rising bench edge for an even bit and %.4g s after\n", e, o
+      printf "# the falling edge for an odd bit, so odd bits leave %.3g s later than half a period after even ones\n", o - e
+      printf "# forwarded clock pad rising through its mean %.4g s after the rising bench edge\n", c
+    }' tx_timing.txt
+  cat tx_pulse.txt tx_levels.txt
+  cat frontend_offsets.txt
+  cat frontend_tables.txt
+  echo "slicer_offset $slicer_offset"
+  awk '{ print "slicer_trim", $1, $2 }' slicer_trim.txt
+  echo "slicer_sensitivity $slicer_sensitivity"
+  echo "clock_insertion $insertion"
+  cat delay_even.txt delay_odd.txt
+  cat tx_energy.txt
+} > "$temporary"
+
+# every value line must be finite before the file is moved into place
+awk '!/^#/ { for (k = 2; k <= NF; k++) if ($k !~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ && !($1 == "corner" && k == 2) && !($1 == "energy" && k == 2)) {
+         printf "characterise: line %d of the parameter file is not numeric: %s\n", NR, $0 > "/dev/stderr"; exit 1 } }' "$temporary" ||
+  fail "parameter file incomplete, $output not written"
+chmod 644 "$temporary"
+mv "$temporary" "$output"
+trap - EXIT
+
+# summary for the bench log
+awk -v cpu="$cpu" '
+  $1 == "tx_level_zero" { zero = $2 } $1 == "tx_level_one" { one = $2 }
+  $1 == "tx_pulse" { peak = 0; for (k = 4; k <= NF; k++) if ($k > peak) peak = $k }
+  $1 == "slicer_offset" { offset = $2 } $1 == "slicer_sensitivity" { sensitivity = $2 }
+  $1 == "slicer_trim" && $2 == 63 { top = $3 } $1 == "slicer_trim" && $2 == -63 { bottom = $3 }
+  $1 == "clock_insertion" { insertion = $2 }
+  $1 == "delay_even" && $2 == 127 { range = $3 }
+  $1 == "frontend_response" && $2 == 9 {
+    gain = sqrt($4 ^ 2 + $5 ^ 2)
+    if (!low) low = gain
+    if ($3 <= 6e9) { below = gain; below_f = $3 } else if (!above) { above = gain; above_f = $3 }
+  }
+  END {
+    high = below + (above - below) * (log(6e9) - log(below_f)) / (log(above_f) - log(below_f))
+    printf "frontend_gain_dc_db = %.3f\nfrontend_gain_6ghz_db = %.3f\n", 20 * log(low) / log(10), 20 * log(high) / log(10)
+    printf "tx_pulse_peak_mv = %.2f\ntx_swing_mvpp = %.2f\ntx_offset_pct = %.3f\n", 1e3 * peak, 1e3 * (one - zero), 100 * (one + zero) / 2 / (one - zero)
+    printf "slicer_offset_mv = %.3f\ntrim_step_mv = %.4f\nslicer_sensitivity_mv = %.4g\n", 1e3 * offset, 1e3 * (top - bottom) / 126, 1e3 * sensitivity
+    printf "clock_insertion_ps = %.2f\ndelay_range_ui = %.4f\ncharacterise_cpu_seconds = %s\n", 1e12 * insertion, range / 83.3333e-12, cpu
+  }' "$output"

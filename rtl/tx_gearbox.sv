@@ -1,0 +1,26 @@
+// 16:8 stage from the word domain to clock_1p5. The word domain is clock_1p5
+// divided by two inside this die, so its words are sampled here while the
+// divider is high, one clock_1p5 period after they change, with no synchroniser.
+module tx_gearbox (
+  input  logic        clock_1p5,
+  input  logic        reset_n,
+  input  logic        divider,
+  input  logic [15:0] word,
+  output logic [7:0]  tx_word
+);
+
+  logic [7:0] upper;
+
+  always_ff @(posedge clock_1p5 or negedge reset_n) begin
+    if (!reset_n) begin
+      tx_word <= '0;
+      upper   <= '0;
+    end else if (divider) begin
+      tx_word <= word[7:0];
+      upper   <= word[15:8];
+    end else begin
+      tx_word <= upper;
+    end
+  end
+
+endmodule

@@ -1,0 +1,109 @@
+// Bit and word alignment of one wire's payload. The wire first looks for
+// ALIGN_WORD at the same one of 16 rotations in ALIGN_LOCK words in a row,
+// then waits for ALIGN_END at that rotation. The words after it are user
+// words, and a tap of up to three words lines them up with the slowest wire.
+module word_aligner
+  import scrim_pkg::*;
+(
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic [15:0] word,
+  input  logic        enable,
+  input  logic        tap_load,
+  output logic        found,
+  output logic [15:0] rx_word
+);
+
+  logic [15:0] previous;
+  logic [31:0] window;
+  logic [15:0] match;
+  logic [3:0]  lowest_match;
+  logic [3:0]  candidate;
+  logic [2:0]  repeats;
+  logic        locked;
+  logic [3:0]  rotation;
+  logic [15:0] aligned;
+  logic [15:0] aligned_word;
+  logic [2:0]  age;
+  logic [1:0]  tap;
+  logic [15:0] line [ALIGN_TAPS];
+
+  // the previous word holds the older bits
+  assign window = {word, previous};
+
+  always_comb begin
+    lowest_match = '0;
+    for (int r = 15; r >= 0; r--) begin
+      match[r] = (window[r +: 16] == ALIGN_WORD);
+      if (match[r]) lowest_match = 4'(r);
+    end
+  end
+
+  assign aligned = window[{1'b0, rotation} +: 16];
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      previous     <= '0;
+      aligned_word <= '0;
+    end else begin
+      previous     <= word;
+      aligned_word <= aligned;
+    end
+  end
+
+  // rotation search, then the end word
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      candidate <= '0;
+      repeats   <= '0;
+      locked    <= 1'b0;
+      rotation  <= '0;
+      found     <= 1'b0;
+      age       <= '0;
+    end else if (!enable) begin
+      repeats <= '0;
+      locked  <= 1'b0;
+      found   <= 1'b0;
+      age     <= '0;
+    end else if (found) begin
+      if (age != 3'd7) age <= age + 3'd1;
+    end else if (locked) begin
+      if (aligned == ALIGN_END) begin
+        found <= 1'b1;
+        age   <= '0;
+      end else if (aligned != ALIGN_WORD) begin
+        locked  <= 1'b0;
+        repeats <= '0;
+      end
+    end else if (match != 16'd0) begin
+      if (repeats != 3'd0 && match[candidate]) begin
+        repeats <= repeats + 3'd1;
+        if (repeats == 3'(ALIGN_LOCK - 1)) begin
+          locked   <= 1'b1;
+          rotation <= candidate;
+        end
+      end else begin
+        candidate <= lowest_match;
+        repeats   <= 3'd1;
+      end
+    end else begin
+      repeats <= '0;
+    end
+  end
+
+  // word slip
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      tap     <= '0;
+      rx_word <= '0;
+      for (int i = 0; i < ALIGN_TAPS; i++) line[i] <= '0;
+    end else begin
+      line[0] <= aligned_word;
+      for (int i = 1; i < ALIGN_TAPS; i++) line[i] <= line[i-1];
+      // the slowest wire is two words old when tap_load arrives
+      if (tap_load) tap <= (age < 3'd2) ? 2'd0 : (age > 3'(ALIGN_TAPS + 1)) ? 2'(ALIGN_TAPS - 1) : 2'(age - 3'd2);
+      rx_word <= line[tap];
+    end
+  end
+
+endmodule

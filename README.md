@@ -43,17 +43,20 @@ Costs:
 
 ## Tools
 
-Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, part and fault not met or not built yet.
+Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), Verilator 5 (the link model Verilates the logic as part of the C++ build), Icarus Verilog (the reset test), Yosys with `read_slang` built in (the logic bench synthesises both dies; Debian's `yosys` package lacks `read_slang`, so the one on this machine's PATH is used), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, part and fault not met or not built yet.
 
 ## Running it
 
-On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install the packages with `apt-get install make cmake g++ pkgconf libfftw3-dev gnuplot-nox`, then from the repository root:
+On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install the packages with `apt-get install make cmake g++ pkgconf libfftw3-dev gnuplot-nox verilator iverilog yosys`, then from the repository root:
 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures |
+| `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
+| `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
 | `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
+| `make model-plots` | draws `doc/plots/training_trace.png` and `doc/plots/bathtub_long.png` from the typical model run of the last `make check` |
 | `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 20 CPU-minutes) |
 | `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
 
@@ -61,16 +64,18 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 
 ## The lane bench
 
-The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp timed half a UI from the data, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, gives each slicer clock's offset from the eye centre, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. The boost is the register default (code 9), and the trims are 0 because the models have no mismatch. The delay codes for each corner are in `bench/lane_codes.txt`, centred by hand from one lane run and the delay bench's code table at that corner until the logic trains them. The run starts from the slice's own operating point and uses Gear with a 2 ps largest step and 0.15 fF on every node. `doc/lane.rst` describes the bench, and `doc/crossed_corners.rst` the crossed corners.
+The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp at the model's worst phase, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, gives each slicer clock's offset from the eye centre, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. Before the transistor run the bench characterises the blocks at its corner, trains both dies on the link model and takes the codes that the logic found for wire 0 (boost, both delays and both trims) and the model's worst aggressor phase. After it, the model folds its own slicer input on the same bits and aggressor, with noise and jitter off, and prints its eye's error against the transistors'. The run starts from the slice's own operating point and uses Gear with a 2 ps largest step and 0.15 fF on every node. `doc/lane.rst` describes the bench, and `doc/crossed_corners.rst` the crossed corners.
 
 ## Layout
 
 | Folder | Holds |
 |---|---|
 | analog | one SPICE subcircuit a block |
-| bench | ngspice decks and bench scripts, stimulus includes and the lane's codes |
+| bench | ngspice decks and bench scripts (block characterisation, model, logic and lane among them) and stimulus includes |
 | channel | channel generator, its netlists and plot script |
 | measure | raw-file reader, PRBS stimulus, bit comparison, eye and supply energy |
+| rtl | the logic of both dies in SystemVerilog, its reset test and its own training testbench (`rtl/README.md`) |
+| model | the link model around the Verilated logic, and the logic bench |
 | signoff | the configuration, the copy of the locked limits and the pending list |
-| tests | unit tests, tests/cases (inputs written here), tests/fixtures (inputs from elsewhere) |
-| doc | design review, design notes, channel and lane notes, plots |
+| tests | unit tests, tests/cases (inputs written here), tests/faults (the planted faults) |
+| doc | datasheet, design review, design notes, channel, lane, characterisation and model notes, plots |

@@ -1,0 +1,155 @@
+# Scrim logic
+
+The logic is one SystemVerilog design in two halves, `scrim_tx` for the TX die and `scrim_rx` for the RX die, each with its own reset and register block. The port lists are those of the interface contract between the logic and the link model. `scrim_pkg.sv` holds the register map, the reset values and every training constant named below.
+
+The TX divides `clock_1p5` by two for its 750 MHz word clock. Every wire has a PRBS7 or PRBS31 generator with its own fixed seed and a 16:8 stage into `clock_1p5`. After reset, after a restart and while hold quiet is set, the TX holds `swing` at 0 for `quiet_time` word cycles, and then sends PRBS. Note that all-zero words are not quiet, since the charge-pump driver sends a packet for every bit.
+
+Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2i from the even slicer and bit 2i+1 from the odd one, oldest slot first. The transistor demultiplexers pair each even decision with the odd decision made one UI before it (the odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock), so the 8:16 stage holds the even stream back one slot to give pairs in time order, even then odd. On the RX each wire's 8:16 stage runs on the wire's own clock, and its words cross into the common word clock through a four-entry FIFO with Gray pointers. The read side starts one entry ahead of the first write pointer it sees, so every word is read one to two words after it was written (two to three if the synchroniser resolves late). The delay codes move the wire clock by at most 0.3 of its period, which stays inside that margin. In the training testbench, with the delay codes sweeping, the reads came 1269 to 2742 ps after their writes and no word was lost or repeated. All training runs in the word domain. Each slicer has its own self-synchronising checker, since every second bit of PRBS7 (or PRBS31) is the same sequence again, and verify adds one checker on the interleaved stream.
+
+## TX registers
+
+| Address | Register | Width | Reset | Use |
+|---|---|---|---|---|
+| 0x0 | control | 8 | 0 | bit 0 restart (reads 0), bit 1 PRBS31 select, bit 2 hold quiet, bit 3 payload select |
+| 0x1 | swing | 4 | 8 | segments enabled while sending |
+| 0x2 | quiet_time | 16 | 6000 | quiet word cycles (8 µs) |
+| 0x3 | line_state | 2 | 0 | read only: 0 quiet, 1 PRBS, 2 alignment, 3 payload |
+
+## RX registers
+
+| Address | Register | Width | Reset | Use |
+|---|---|---|---|---|
+| 0x00 | control | 8 | 0 | bit 0 restart and bit 2 checker clear (both read 0), bit 1 PRBS31 select |
+| 0x01 | boost | 4 | 9 | CTLE code of every wire |
+| 0x02 | quiet_time | 16 | 12000 | time-out of state 1, word cycles |
+| 0x03 | cal_timeout | 16 | 12000 | time-out of states 2 and 4 |
+| 0x04 | centre_timeout | 16 | 16000 | time-out of states 3 and 5 |
+| 0x05 | status | 8 | 0 | read only, see below |
+| 0x06 | min_window | 7 | 14 | shortest eye accepted by the phase step, codes |
+| 0x07 | train_time | 16 | 0 | read only: word cycles from the start of training to done, saturating |
+| 0x80 + 8w | trim_even | 7 | 0 | wire w, sign-magnitude, bit 6 set for negative |
+| 0x81 + 8w | trim_odd | 7 | 0 | |
+| 0x82 + 8w | delay_even | 7 | 64 | |
+| 0x83 + 8w | delay_odd | 7 | 64 | |
+| 0x84 + 8w | window_even | 14 | 0 | first passing code in bits 6:0, last in bits 13:7 |
+| 0x85 + 8w | window_odd | 14 | 0 | |
+| 0x86 + 8w | errors_even | 16 | 0 | saturating |
+| 0x87 + 8w | errors_odd | 16 | 0 | saturating |
+
+Trims, delays and windows can also be written, as a strap for test. Training overwrites them. The error counters hold the count of the last training point, and once training stops (done or fail) they count without a break until checker clear. They count PRBS errors, so they mean something only while the TX sends PRBS.
+
+## Status
+
+| Bits | Field | Values |
+|---|---|---|
+| 7 | done | set when verify passes |
+| 6 | fail | |
+| 5:3 | cause | 0 none, 1 TIMEOUT, 2 OFFSET_RANGE, 3 DEAD_STREAM, 4 NO_WINDOW, 5 VERIFY, 6 NO_CLOCK |
+| 2:0 | state | 0 reset, 1 quiet wait and offset, 2 activity wait, 3 phase, 4 threshold, 5 verify, 6 alignment, 7 trained |
+
+On a failure the state field keeps the step that failed, and the codes stay where they were.
+
+## Training
+
+Every wire trains at once. A training point walks all trims and delays toward their targets one code every 2 word cycles, waits 12 word cycles for the new decisions to reach the counters, counts, and then hands the counts to each slicer. A slicer passes a point when its checker saw no error and its ones lie within 40 to 60 %. The density rule is there because an all-zero stream passes a self-synchronising checker.
+
+| State | Step | Points | Words a point | Fails with |
+|---|---|---|---|---|
+| 1 | quiet check | trims at +63, then at -63 | 64 | retried until the time-out |
+| 1 | offset | 7-bit successive approximation on every slicer | 4 (31 decisions) | OFFSET_RANGE |
+| 1 | quiet check again | trims at +63, then at -63 | 64 | back to the first quiet check |
+| 2 | activity | trims at offset +8, then at offset -8 | 64 | retried until the time-out |
+| 3 | phase | both delays of every wire at codes 0 to 127 | 64 | NO_WINDOW or DEAD_STREAM |
+| 4 | threshold | trims at offset -32 to offset +32 | 64 | NO_WINDOW |
+| 5 | verify | trained codes, trims ±2, delays ± a quarter window | 1024 | VERIFY |
+
+The quiet check passes when no slicer decides 1 with its trim at +63 and none decides 0 at -63. Live data at the slicer is larger than the 75 mV trim range, so it cannot pass. The successive approximation keeps a trial bit when 16 or more of its 31 decisions are 1, and a result at ±63 is a failure. We check the line again after the trim because the TX may have started PRBS during it.
+
+The activity step confirms that the TX has left its quiet time before the sweep. A trimmed slicer on a quiet line toggles on noise, so we move every trim 16 codes (about 20 mV) away from its offset result. A quiet line gives no toggles there, and neither does crosstalk from the neighbouring aggressor (about 20 mVpp at the slicer), which toggled a dead wire at 8 codes in the logic bench. Each slicer must then see at least 8 ones, 8 zeros and 8 transitions in 512 decisions on both sides. If the time-out comes before every slicer is live, the cause is DEAD_STREAM, whether some wires are live or none (a TX that never leaves its quiet time, or a channel beyond reach that leaves too little swing).
+
+In the phase step, the 128 codes span up to about 2.2 UI, so a sweep can hold two eyes. We therefore take the eye of each wire from the codes where both slicers pass, as the longest such run, and then centre each slicer in its own passing run around that eye. At equal codes the odd slicer samples one UI after the even one, so both slicers end up on the same eye. A wire whose longest common run is shorter than `min_window` fails with NO_WINDOW, or with DEAD_STREAM if one of its slicers had a code with no errors but a density outside 40 to 60 %. The runs are tracked as the sweep goes, with no memory of counts per code.
+
+The threshold step sweeps each trim ±32 codes around its offset result with the delays at their centres and sets it to the middle of its longest passing run. This removes what a quiet line cannot show, which is the transmitter's offset and the compression of the chain. Verify counts 1024 words at each of five points on the interleaved stream of each wire, and any error or a density outside 40 to 60 % fails the link.
+
+In the training testbench (see below) the steps took the following times after a reset of both dies.
+
+| State | Word cycles | µs at 750 MHz |
+|---|---|---|
+| 1 | 1611 | 2.15 |
+| 2 | 4739 | 6.32, mostly the rest of the TX quiet time |
+| 3 | 11739 | 15.65 |
+| 4 | 6130 | 8.17 |
+| 5 | 5366 | 7.16 |
+| total (train_time) | 29704 | 39.6 |
+
+## Time-outs
+
+The time-outs count word cycles from the start of each state.
+
+| Register | Reset | States | Reason |
+|---|---|---|---|
+| quiet_time | 12000 (16 µs) | 1 | The state needs about 1600 word cycles on a quiet line. Twice the TX quiet time lets the RX wait through a TX reset or a hold quiet that comes a little late, and still ends a restart on live PRBS within 16 µs. |
+| cal_timeout | 12000 (16 µs) | 2, 4 | State 2 waits out the rest of the TX quiet time, at most 6000 word cycles, and state 4 needs about 6100. |
+| centre_timeout | 16000 (21.3 µs) | 3, 5 | State 3 needs about 11700 word cycles and state 5 about 5400. |
+
+The whole training stays under 100 µs with every time-out met.
+
+## Payload and alignment
+
+Once done is set, the RX waits in state 6. The host then sets payload select on the TX. The TX sends the alignment word 0xF4C2 32 times, then the end word 0x2B3D, then `user_word`. No rotation of 0xF4C2 equals the word itself, and PRBS cannot repeat a 16-bit pattern four times, so each RX wire locks on the bit rotation where four alignment words in a row match. It then waits for the end word at that rotation. The words after it are user words, and a delay of up to three words lines each wire up with the last one to see its end word. The RX then enters state 7 and sets `rx_word_valid`. In the testbench every wire's user words arrived in step across all 16 wires.
+
+State 6 has no time-out because it waits for the host. If the alignment words were sent before the RX reached state 6, clear payload select and set it again, and the TX sends them once more. Clearing payload select returns the TX to PRBS, and the RX needs a restart to align again.
+
+## Restart
+
+A restart of the RX die alone must not run the offset step on live PRBS, so the TX is held quiet for it:
+
+1. Set hold quiet in the TX control register. `swing` goes to 0 on every wire within four word cycles.
+2. Write restart to the RX control register. The RX repeats its quiet check until it passes and then trims the offsets.
+3. When the RX status shows state 2, clear hold quiet. The TX stays quiet for `quiet_time` more word cycles and then sends PRBS, which the RX waits for within `cal_timeout`.
+4. Training continues as after reset. Then set payload select again.
+
+Without step 1 the quiet check never passes and the RX ends with TIMEOUT in state 1. The testbench runs both the procedure and this case. A restart of the TX followed by one of the RX should also train, because the TX quiet time is longer than state 1, but no testbench runs it yet.
+
+## Word clock watchdog
+
+The training time-outs count on the word clock, so they stop with it. A heartbeat at 1/32 of the word clock is synchronised into `clock_local`, and the watchdog declares the word clock dead after 64 local cycles (640 ns at 100 MHz) without a change. While it is dead the `status` port shows fail with NO_CLOCK, driven by the watchdog's own flag. The status register is read in the word domain, so it shows NO_CLOCK only once the clock returns, when the word domain latches the failure. A restart clears it. The word clock must therefore run within 640 ns of the RX reset release.
+
+## Clock domains and timing
+
+| Domain | Clock | Contents |
+|---|---|---|
+| TX fast | `clock_1p5` | divider, 16:8 stages, `swing` |
+| TX word | `word_clock` (out) | registers, sequence, generators |
+| RX wire w | `wire_clock[w]` | 8:16 stage and FIFO write side |
+| RX word | `word_clock` | FIFO read side, checkers, training, alignment, registers |
+| RX local | `clock_local` | watchdog |
+
+Every domain has its own reset synchroniser (asynchronous assert, release after two edges). The TX word clock is generated inside the die from `clock_1p5`, so the word to `clock_1p5` transfer in `tx_gearbox` is an ordinary one-cycle path at 1.5 GHz with no synchroniser. On the RX the FIFO memory is written on the wire clock and read one or more word cycles later, and it should be constrained with a maximum delay of one word period. The only other crossings are the Gray write pointers, the heartbeat and the dead flag, each through two flops, and the dead flag's mux onto `status`.
+
+## Tests
+
+| Script | What it runs | Result |
+|---|---|---|
+| `tb/reset_test.sh` | Icarus, both dies, reset with every clock running, then 300 `clock_local` cycles with `wire_data` constant and every read address in turn | `reset_unknown_outputs = N`, the number of output bits that were ever x or z after reset |
+| `tb/training_test.sh` | Verilator, both dies joined by a behavioural link, cases below | one summary line a case, exit 1 on any failure |
+
+The behavioural link of `training_test.sv` launches bit j at `clock_1p5` time plus j UI (83 ps) and delays each wire by a stated channel delay. A delay code moves a clock by 1.43 ps, about 58 codes to the UI. A slicer decides correctly only when its sampling point lies within 0.45 UI around the middle of a bit, with an eye height of ±24 mV on top of its stated offset (±30 mV) and the TX offset (±5 mV). Outside the eye its decisions are random, and a quiet line gives ±0.5 mV of noise around 0 V. Wires 1 and 2 are placed so that the odd slicer's longest eye lies one UI after the even slicer's.
+
+| Case | Checks |
+|---|---|
+| normal | done, every delay within a quarter eye of its middle, every odd slicer one bit after its even slicer, every trim within 3 codes of the middle of its eye, no FIFO word lost or repeated, user words aligned on all wires |
+| unreachable | every decision random, from a uniform ±20 mV input unrelated to the bits; ends in fail with NO_WINDOW, DEAD_STREAM or VERIFY (it ends with DEAD_STREAM in state 2, since ±20 mV gives too few toggles beyond the activity trims) |
+| dead_clock | no word clock at all, status shows NO_CLOCK |
+| clock_stop | word clock stopped in state 3, status shows NO_CLOCK and keeps it when the clock returns |
+| restart | after training, an RX restart on live PRBS ends with TIMEOUT in state 1, and the restart procedure trains again |
+
+Lint and synthesis are run from the repository root:
+
+```
+verilator --lint-only -Wall -Irtl rtl/scrim_pkg.sv rtl/*.sv --top-module scrim_rx
+verilator --lint-only -Wall -Irtl rtl/scrim_pkg.sv rtl/*.sv --top-module scrim_tx
+yosys -p "read_slang rtl/scrim_pkg.sv <the other rtl/*.sv> --top scrim_rx; synth -top scrim_rx; stat"
+```
+
+The only lint waiver is `UNUSEDPARAM` over the package, since each die uses only part of it.
