@@ -149,4 +149,4 @@ Logic and link model
 
 **A pulse that seemed to arrive before it was sent.** The model builds each pulse with an FFT, and the long tail of a lossy channel wraps round the window. On the 120 mm channel at ss the wrapped tail stood above 1e-4 of the small peak ahead of the launch, so the model took it as the pulse's onset and a slicer asked for bits not yet sent. A pulse's onset is now never taken before the launch edge.
 
-**A planted slip that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and no wire clock moves by more than 0.3 of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. The planted logic fault is the eye-choice slip instead (``tests/faults/eye_either_slicer.patch``), which the bench catches in two of its eight cases (``two-eyes`` ends in VERIFY and ``rx-restart`` in NO_WINDOW at the threshold step, because a wire's chosen eye holds codes where one slicer fails).
+**Planted slips that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and the delay codes move a wire clock by less than a third of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. Taking a code as common to both slicers when either passes, rather than both, failed two cases (``two-eyes`` and ``rx-restart``) on one set of typical block parameters and none on the next, so it cannot serve as a planted fault either. The planted logic fault is the 8:16 stage that takes the demultiplexer bits as they come (``tests/faults/gearbox_pair_order.patch``), the slip of the pairing note above, which fails training with VERIFY in five of the eight cases.
