@@ -1,30 +1,36 @@
 Scrim data slice datasheet
 ==========================
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit df2d7a2 (``signoff run signoff/scrim.toml`` in a fresh clone, 26 minutes of wall time on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). No figure here comes from the model or from an extracted layout, since neither exists yet. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit 981a506 (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). The link model's figures (Link model and margins, below) are marked as model. No figure comes from an extracted layout, since none exists. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 Lane
 ----
 
-The ``lane`` bench carries PRBS7 through the whole slice on transistors at 12 Gb/s, over the long coupled channel with a PRBS31 aggressor of 240 mVpp, with the delay codes of ``bench/lane_codes.txt``. A short run proves no low error rate. The figures give the count of bits compared, and no error rate is claimed from them.
-
+The ``lane`` bench carries PRBS7 through the whole slice on transistors at 12 Gb/s, over the long coupled channel with a PRBS31 aggressor of 240 mVpp at the model's worst phase, on the codes that the logic found on the model at the same corner (wire 0 of the model, which stands for this slice). A short run proves no low error rate. The figures give the count of bits compared, and no error rate is claimed from them.
 
 ===========================================  ======  ======  ======  ========================
 Figure                                       tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
 PRBS7 errors                                 0       0       0       0 at every corner
 Bits compared                                288     288     288     254 or more
-Eye height at the slicer input (mV)          258.0   189.9   306.7   40 or more at ss
-Eye width at the slicer input (UI)           0.958   0.936   0.964   0.40 or more at ss
-Even clock from the eye centre (ps)          +3.9    +1.4    +0.9
-Odd clock from the eye centre (ps)           +4.2    +12.9   +2.8
+Eye height at the slicer input (mV)          256.6   175.5   295.2   40 or more at ss
+Eye width at the slicer input (UI)           0.957   0.925   0.962   0.40 or more at ss
+Trained delay codes, even and odd            55, 49  66, 58  95, 93
+Trained trims, even and odd                  +1, 0   0, +1   0, 0
+Aggressor phase from the model (ps)          2       22      74
+Even clock from the eye centre (ps)          +1.6    +1.0    +2.4
+Odd clock from the eye centre (ps)           +4.0    +7.9    +5.9
+Model eye height, same bits (mV)             271.4   189.7   296.8
+Model eye width, same bits (UI)              0.953   0.936   0.958
+Model against transistors, height (%)        5.74    8.06    0.55    within 20
+Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   4.22    4.18    5.16
+CPU-seconds a compared bit                   4.39    4.56    5.08
 ===========================================  ======  ======  ======  ========================
 
-The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane.
+The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the transistors' eye. The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
-With doubled wire loads on the CTLE outputs and the delay-line taps (wire_x = 2) at ss, on the same codes, the lane compared 288 bits with 0 errors, and the eye at the slicer input was 188.5 mV and 0.936 UI. The codes were not centred again there, so both clocks sat 35 to 41 ps early.
+With doubled wire loads on the CTLE outputs and the delay-line taps (wire_x = 2) at ss, on codes trained on the model at wire_x = 2 (delay codes 44 and 44, trims 0 and -1), the lane compared 288 bits with 0 errors, and the eye at the slicer input was 175.9 mV and 0.923 UI, with the clocks 5.4 ps early and 2.8 ps late. The model's eye there was 7.62 % higher and 1.07 % narrower.
 
 Transmitter
 -----------
@@ -124,6 +130,25 @@ Least hold over every step (ps)              58.6    60.3    57.5    10 or more 
 Errors                                       0       0       0       0 (project)
 Bits compared                                96      96      96
 ===========================================  ======  ======  ======  ========================
+
+Link model and margins
+----------------------
+
+These figures come from the model bench (``scrim_model bench``, ``doc/model.rst``) at each corner, on block parameters characterised on transistors in the same run. Both dies train from one reset with no strap, with 16 wires whose skews (5 ps rms) and slicer offsets (14 mV rms) are drawn with fixed seeds, except wire 0. Every opening is an estimate from the statistical eye, at an estimated BER of 1e-12, with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant. No BER here was counted.
+
+===========================================  ======  ======  ======  ========================
+Figure (model)                               tt      ss      ff      Specification
+===========================================  ======  ======  ======  ========================
+Reset to trained codes, long channel (µs)    39.55   39.47   39.61   100 or less
+Reset to trained codes, short channel (µs)   39.54   39.46   39.61   100 or less
+Opening at 1e-12, long channel (UI)          0.791   0.768   0.786   0.25 or more
+Opening at 1e-12, short channel (UI)         0.820   0.789   0.835   0.25 or more
+Worst-case eye height, long, wire 0 (mV)     229.7   163.9   243.1
+80 mm channel, trains, opening (UI)          0.410   0.438   0.261
+120 mm channel, ends in                      fail    fail    fail    a reported failure
+===========================================  ======  ======  ======  ========================
+
+The openings are the smallest of the 32 slicers, each taken around its trained phase at its trained threshold. The worst-case eye height is over every combination of data and aggressor bits, with noise and jitter off, at the aggressor phase that makes it smallest. The 120 mm channel ends with fail and cause NO_WINDOW in the phase step at every corner, and its worst-case eye is closed by 134, 85 and 175 mV at tt, ss and ff. The 80 mm channel trains at every corner, so the link reaches beyond the long channel with margin (design notes, Logic and link model).
 
 Crossed corners
 ---------------

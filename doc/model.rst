@@ -188,20 +188,22 @@ Call                                             Does
 Results
 -------
 
-``scrim_model bench --params FILE --seed 1`` ran by hand, outside CI, on the parameter files that ``bench/characterise.sh`` wrote at tt, ss and ff. Each run took 16 to 19 CPU-seconds on one core.
+The model bench ran at every corner in the CI run of commit 981a506, on the parameter files that ``bench/characterise.sh`` wrote in the same runs. A model bench run takes about 20 CPU-seconds after the characterisation, as timed by hand outside CI on parameter files of the same script.
 
 ==========================  ======  ======  ======  ============
 Figure                      tt      ss      ff      Limit
 ==========================  ======  ======  ======  ============
 train_time_long_us          39.55   39.47   39.61   100
 train_time_short_us         39.54   39.46   39.61   100
-open_ui_long                0.7902  0.7710  0.7855  0.25 or more
-open_ui_short               0.8204  0.7887  0.8346  0.25 or more
-unreachable_fail_reported   0       0       0       1
+open_ui_long                0.7911  0.7684  0.7855  0.25 or more
+open_ui_short               0.8196  0.7886  0.8346  0.25 or more
+unreachable_fail_reported   1       1       1       1
 aggressor_phase_ps          2       22      74
 ==========================  ======  ======  ======  ============
 
-On the long channel wire 0 trained to boost 9 with delay codes 56, 66 and 95 (even) and 49, 58 and 92 (odd) at tt, ss and ff, and trims within two codes of 0. After training, the receiver's checkers counted no PRBS error on any of the 32 slicers in 5 µs on each channel.
+On the long channel wire 0 trained to boost 9 with delay codes 55, 66 and 95 (even) and 49, 58 and 93 (odd) at tt, ss and ff, and trims within one code of 0. After training, the receiver's checkers counted no PRBS error on any of the 32 slicers in 5 µs on each channel. The lane then ran on those codes, and the model's eye on the lane's own bits came within 8.06 % of the transistors' in height and 1.24 % in width at every corner (``doc/lane.rst``).
+
+The training trace of wire 0 on the long channel at tt (``doc/plots/training_trace.png``) and the estimated BER of its even slicer against phase (``doc/plots/bathtub_long.png``, an estimate with 1 mV rms of noise and 1 ps rms of jitter) are drawn from that run's typical model bench by ``make model-plots``.
 
 The 80 mm channel is within reach. It trains at every corner, with a smallest opening of 0.41 to 0.42 UI at tt and ss and 0.26 UI at ff, so the channel beyond reach is 120 mm (design notes, Logic and link model).
 
