@@ -10,22 +10,14 @@
 #include <stdexcept>
 #include <string>
 
+#include "tests/files.hpp"
+
 namespace fixture {
 
-inline std::string work(const std::string& name) {
-    std::filesystem::create_directories(MEASURE_WORK);
-    return std::string(MEASURE_WORK) + "/" + name;
-}
+using files::read_text;
+using files::write_text;
 
-inline std::string read_text(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
-}
-
-inline void write_text(const std::string& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-}
+inline std::string work(const std::string& name) { return files::work_in(MEASURE_WORK, name); }
 
 // Runs a shell command in the work folder; stdout and stderr go to files
 inline int run(const std::string& command, const std::string& out = "run.out", const std::string& err = "run.err") {

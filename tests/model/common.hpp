@@ -7,24 +7,16 @@
 #include <iterator>
 #include <string>
 
+#include "tests/files.hpp"
+
 #include "model/parameters.hpp"
 
 namespace common {
 
-inline std::string work(const std::string& name) {
-    std::filesystem::create_directories(MODEL_WORK);
-    return std::string(MODEL_WORK) + "/" + name;
-}
+using files::read_text;
+using files::write_text;
 
-inline std::string read_text(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
-}
-
-inline void write_text(const std::string& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-}
+inline std::string work(const std::string& name) { return files::work_in(MODEL_WORK, name); }
 
 inline std::string hand_path() { return std::string(MODEL_CASES) + "/hand.txt"; }
 
