@@ -1,7 +1,7 @@
 Scrim data slice datasheet
 ==========================
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit 981a506 (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). The link model's figures (Link model and margins, below) are marked as model. No figure comes from an extracted layout, since none exists. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit e123b19 (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). The link model's figures (Link model and margins, below) are marked as model. No figure comes from an extracted layout, since none exists. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 Lane
 ----
@@ -25,7 +25,7 @@ Model eye width, same bits (UI)              0.953   0.936   0.958
 Model against transistors, height (%)        5.74    8.06    0.55    within 20
 Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   4.39    4.56    5.08
+CPU-seconds a compared bit                   4.35    4.46    5.05
 ===========================================  ======  ======  ======  ========================
 
 The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the transistors' eye. The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).

@@ -72,14 +72,14 @@ The slice holds 1970 BSIM-CMG device instances, and the bench adds 19 kit buffer
 Results
 -------
 
-The lane ran at every corner in the CI run of commit 981a506 (``signoff run signoff/scrim.toml``, schematic), on the codes that the logic found on the model in the same run. The bench sends 38 words (304 bits), and the comparison leaves out the first 24 bits received.
+The lane ran at every corner in the CI run of commit e123b19 (``signoff run signoff/scrim.toml``, schematic), on the codes that the logic found on the model in the same run. The bench sends 38 words (304 bits), and the comparison leaves out the first 24 bits received.
 
 ======  ======  ====  ==========  =========  ======  ======  ======  ======  =======  ========
 Corner  Errors  Bits  Eye (mV)    Eye (UI)   Codes   Even    Odd     Model   pJ/bit   CPU-s/bit
 ======  ======  ====  ==========  =========  ======  ======  ======  ======  =======  ========
-tt      0       288   256.6       0.957      55, 49  +1.6    +4.0    5.74    0.771    4.39
-ss      0       288   175.5       0.925      66, 58  +1.0    +7.9    8.06    0.570    4.56
-ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.040    5.08
+tt      0       288   256.6       0.957      55, 49  +1.6    +4.0    5.74    0.771    4.35
+ss      0       288   175.5       0.925      66, 58  +1.0    +7.9    8.06    0.570    4.46
+ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.040    5.05
 ======  ======  ====  ==========  =========  ======  ======  ======  ======  =======  ========
 
 Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the eye centre in ps, late when positive, so the model placed every clock within 8 ps of the transistors' eye centre. Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.

@@ -188,7 +188,7 @@ Call                                             Does
 Results
 -------
 
-The model bench ran at every corner in the CI run of commit 981a506, on the parameter files that ``bench/characterise.sh`` wrote in the same runs. A model bench run takes about 20 CPU-seconds after the characterisation, as timed by hand outside CI on parameter files of the same script.
+The model bench ran at every corner in the CI run of commit e123b19, on the parameter files that ``bench/characterise.sh`` wrote in the same runs. A model bench run takes about 20 CPU-seconds after the characterisation, as timed by hand outside CI on parameter files of the same script.
 
 ==========================  ======  ======  ======  ============
 Figure                      tt      ss      ff      Limit

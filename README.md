@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit 981a506 (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), from the schematic or the model as the Source column says. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit e123b19 (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), from the schematic or the model as the Source column says. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -42,10 +42,10 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.39 at tt, 4.56 at ss, 5.08 at ff, from each lane run's own CPU times in the CI run of commit 981a506 |
-| Block characterisation for the model, CPU-seconds a corner | about 190 to 250, measured by hand on this machine (`doc/characterisation.rst`) |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.35 at tt, 4.46 at ss, 5.05 at ff, from each lane run's own CPU times in the CI run of commit e123b19 |
+| Block characterisation for the model, CPU-seconds a corner | 213.6 at tt, 195.7 at ss, 226.1 at ff, in the model bench runs of the CI run of commit e123b19 (`doc/characterisation.rst`) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Whole CI run (`.ci/run`), wall time | 42 minutes (2497 s) on 8 cores for commit 981a506. The run before it, of commit 7fad9be, took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
+| Whole CI run (`.ci/run`), wall time | 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
 
 ## Tools
 
