@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane model logic check channels plots eyes model-plots stepcheck crossed clean
+.PHONY: all cpp test lane model logic check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
 
 all: cpp
 
@@ -29,6 +29,9 @@ stepcheck: cpp
 crossed: cpp
 	bench/crossed.sh
 
+wires: cpp
+	bench/wire_loads.sh
+
 check: test
 	signoff run signoff/scrim.toml
 
@@ -51,6 +54,10 @@ MODEL_RUN ?= build/signoff/scrim/spec/model/tt
 model-plots:
 	test -s $(MODEL_RUN)/training_trace.txt && test -s $(MODEL_RUN)/bathtub.txt
 	gnuplot -e "trace='$(MODEL_RUN)/training_trace.txt'; bathtub='$(MODEL_RUN)/bathtub.txt'; training_png='doc/plots/training_trace.png'; bathtub_png='doc/plots/bathtub_long.png'; heading='long channel with aggressor, tt (model)'" model/plot_model.gp
+
+# margin scan of the wire-load study, from the figures in doc/plots/wire_loads.txt
+wire-plot:
+	gnuplot doc/plots/wire_loads.gp
 
 clean:
 	rm -rf build

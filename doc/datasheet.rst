@@ -18,8 +18,8 @@ Eye width at the slicer input (UI)           0.957   0.925   0.962   0.40 or mor
 Trained delay codes, even and odd            55, 49  66, 58  95, 93
 Trained trims, even and odd                  +1, 0   0, +1   0, 0
 Aggressor phase from the model (ps)          2       22      74
-Even clock from the eye centre (ps)          +1.6    +1.0    +2.4
-Odd clock from the eye centre (ps)           +4.0    +7.9    +5.9
+Even clock after the eye's peak (ps)         +1.6    +1.0    +2.4
+Odd clock after the eye's peak (ps)          +4.0    +7.9    +5.9
 Model eye height, same bits (mV)             271.4   189.7   296.8
 Model eye width, same bits (UI)              0.953   0.936   0.958
 Model against transistors, height (%)        5.74    8.06    0.55    within 20
@@ -28,9 +28,7 @@ Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less
 CPU-seconds a compared bit                   4.35    4.46    5.05
 ===========================================  ======  ======  ======  ========================
 
-The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the transistors' eye. The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
-
-With doubled wire loads on the CTLE outputs and the delay-line taps (wire_x = 2) at ss, on codes trained on the model at wire_x = 2 (delay codes 44 and 44, trims 0 and -1), the lane compared 288 bits with 0 errors, and the eye at the slicer input was 175.9 mV and 0.923 UI, with the clocks 5.4 ps early and 2.8 ps late. The model's eye there was 7.62 % higher and 1.07 % narrower.
+The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
 Transmitter
 -----------
@@ -92,8 +90,6 @@ Trim step at the pad (mV)                    1.26    1.71    1.09
 Samples                                      20      20      20      20 or more
 ===========================================  ======  ======  ======  ========================
 
-With doubled wire loads at ss the offset after trim is 1.67 mV and before trim 47.7 mV.
-
 Clock path
 ----------
 
@@ -113,8 +109,6 @@ Smallest step (ps)                           0.49    0.55    0.51    0 or more (
 Insertion delay at code 0 (ps)               141.4   187.6   113.1
 Delay line and interpolators (pJ/bit)        0.021   0.019   0.025
 ===========================================  ======  ======  ======  ========================
-
-With doubled wire loads on the taps, the range is 2.35, 3.31 and 1.80 UI and the largest step 2.31, 3.38 and 1.63 ps at tt, ss and ff.
 
 Demultiplexers
 --------------
@@ -149,6 +143,31 @@ Worst-case eye height, long, wire 0 (mV)     229.7   163.9   243.1
 ===========================================  ======  ======  ======  ========================
 
 The openings are the smallest of the 32 slicers, each taken around its trained phase at its trained threshold. The worst-case eye height is over every combination of data and aggressor bits, with noise and jitter off, at the aggressor phase that makes it smallest. The 120 mm channel ends with fail and cause NO_WINDOW in the phase step at every corner, and its worst-case eye is closed by 134, 85 and 175 mV at tt, ss and ff. The 80 mm channel trains at every corner, so the link reaches beyond the long channel with margin (design notes, Logic and link model).
+
+Doubled wire loads
+------------------
+
+The stated loads on the CTLE outputs (4 fF a side) and the delay-line taps (2 fF each) are doubled by the corner parameter wire_x = 2, and the margins are taken again (``doc/wire_loads.rst``). The figures at wire_x = 1 are those above. At wire_x = 2 the transistor figures at ss and the delay line at every corner are from the same CI run, where the stretch rows print them. The model at wire_x = 2 is the model bench run at each corner with its blocks characterised again at wire_x = 2, and the lane and slicer at tt and ff at wire_x = 2 are from ``make wires`` (outside CI), all on the circuits of commit e123b19. The lane runs on codes trained on the model at wire_x = 2. Each lane figure is from 288 compared bits, and the openings are estimates with 1 mV rms of noise and 1 ps rms of jitter.
+
+=========================================  ======  ======  ======  ======  ======  ======  ===================  =================
+Margin                                     tt ×1   tt ×2   ss ×1   ss ×2   ff ×1   ff ×2   Source               Limit
+=========================================  ======  ======  ======  ======  ======  ======  ===================  =================
+Eye height at the slicer input, long (mV)  256.6   257.5   175.5   175.9   295.2   296.4   schematic            40 or more
+Eye width at the slicer input, long (UI)   0.957   0.952   0.925   0.923   0.962   0.961   schematic            0.40 or more
+Lane errors, long, of 288 bits             0       0       0       0       0       0       schematic            0
+Model against transistors, height (%)      5.74    4.70    8.06    7.62    0.55    0.38    model and schematic  within 20
+Model against transistors, width (%)       0.42    0.23    1.24    1.07    0.45    0.57    model and schematic  within 20
+Trained delay codes, long, wire 0          55, 49  94, 91  66, 58  44, 44  95, 93  78, 74  model
+Opening at 1e-12, long (UI)                0.791   0.786   0.768   0.767   0.786   0.781   model                0.25 or more
+Opening at 1e-12, short (UI)               0.820   0.817   0.789   0.786   0.835   0.833   model                0.25 or more
+Offset after trim, worst of 20 (mV)        1.31    1.31    1.41    1.67    0.76    1.20    schematic            12 or less
+Delay range (UI)                           1.75    2.35    2.38    3.31    1.38    1.80    schematic            1.0 or more
+Largest delay step (ps)                    1.67    2.31    2.47    3.38    1.20    1.63    schematic            4.0 or less
+Reset to trained codes, long (µs)          39.55   39.53   39.47   39.47   39.61   39.47   model                100 or less
+Reset to trained codes, short (µs)         39.54   39.52   39.46   39.47   39.61   39.48   model                100 or less
+=========================================  ======  ======  ======  ======  ======  ======  ===================  =================
+
+Every stretch row at wire_x = 2 is met. The delay line moves the most: the range grows by a third and the largest step at ss reaches 3.38 ps of the 4.0 ps allowed. The eye, the openings and the offset after trim barely move. At ff the trained clocks sit 19.8 and 19.9 ps after the instant of greatest eye height, because the ff eye is flat-topped. They are 3.7 and 3.8 ps from the midpoint of its width.
 
 Crossed corners
 ---------------

@@ -50,7 +50,7 @@ The aggressor runs at the model's worst phase, the launch phase within a UI that
 Measurement
 -----------
 
-``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the eye centre, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of the three ngspice runs of the lane itself (both partial operating points and the transient), taken by the shell, over the bits compared. It leaves out the characterisation and the model, which cost about 4 CPU-minutes more.
+``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the instant of the eye's greatest height, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of the three ngspice runs of the lane itself (both partial operating points and the transient), taken by the shell, over the bits compared. It leaves out the characterisation and the model, which cost about 4 CPU-minutes more.
 
 Model against transistors
 -------------------------
@@ -82,6 +82,6 @@ ss      0       288   175.5       0.925      66, 58  +1.0    +7.9    8.06    0.5
 ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.040    5.05
 ======  ======  ====  ==========  =========  ======  ======  ======  ======  =======  ========
 
-Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the eye centre in ps, late when positive, so the model placed every clock within 8 ps of the transistors' eye centre. Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.
+Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the instant of the eye's greatest height in ps, late when positive, so the model placed every clock within 8 ps of it. On a flat-topped eye that instant can sit well before the midpoint of the eye's width (``doc/wire_loads.rst`` has a case at ff). Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.
 
 The step check (``make stepcheck``) ran on commit ceae8fd at tt over 5 to 10 ns, with the receiver running. At the 60 sampling instants of both slicers, the slicer input of the 2 ps run lies within 5.90 mV of the 1 ps reference's, against a swing of 372.7 mV at those instants (1.58 %, limit 2 %), and all 56 decisions agree. The 2 ps window cost 430 CPU-seconds and the 1 ps one 622.

@@ -60,7 +60,7 @@ Eye (prints eye_height_mv, eye_width_ui)
   --eye-steps N         phase steps per UI around the best phase [256]
   --eye-trace FILE      write eye traces for plot_eye.gp
   --phase-of NAME=NET   also print NAME_offset_ps, the mean time of NET's rising
-                        crossings of vdd/2 after the eye's centre, over the bits
+                        crossings of vdd/2 after the eye's highest instant, over the bits
                         folded into the eye (circular mean, within half a UI;
                         positive when the clock is late); repeat for each clock
 
@@ -184,7 +184,7 @@ int run(int argc, char** argv) {
         figures.push_back({"eye_width_ui", eye.width_ui, false});
         if (options.has("eye-threshold-mv")) figures.push_back({"eye_width_ui_threshold", eye.width_ui_threshold, false});
 
-        // Clock phases against the eye centre
+        // Clock phases against the instant of greatest eye height
         double threshold = options.number("vdd", 0.7) / 2;
         double first = eye.bit0_time + (static_cast<double>(settle) - 0.5) * ui;
         double last = eye.bit0_time + (static_cast<double>(sent.size()) - 0.5) * ui;

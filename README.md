@@ -35,6 +35,7 @@ The figures are from the CI run of commit e123b19 (`signoff run signoff/scrim.to
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
 | Model against transistors, eye height and width | within 20 % | 8.06 % and 1.24 % | ss, worst corner | model and schematic | met |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 8 cases, 0 outputs | | RTL around the model | met |
+| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | eye 40 mV and 0.40 UI, offset 12 mV, both at ss; range 1 UI or more, step 4 ps or less | 175.9 mV, 0.923 UI, 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.767 UI or more (`doc/wire_loads.rst`) |
 | Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the flow script is not built |
 | Planted faults (circuit to model row, logic) | each caught | both caught | | | met; the circuit fault on a block bench and the layout fault are not written yet |
 
@@ -64,13 +65,15 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
 | `make model-plots` | draws `doc/plots/training_trace.png` and `doc/plots/bathtub_long.png` from the typical model run of the last `make check` |
 | `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 20 CPU-minutes) |
+| `make wires` | runs the lane and the slicer at tt and ff with doubled wire loads (wire_x = 2), the cells of the wire-load study that CI does not run, each in its own copy of the tree under `build/wires` (outside CI, about 100 CPU-minutes, 45 minutes with its four jobs at once) |
+| `make wire-plot` | draws `doc/plots/wire_loads.png` from the study's figures in `doc/plots/wire_loads.txt` |
 | `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
 
 `make test` runs the C++ unit tests alone, `make channels` regenerates the channel netlists and `make plots` the channel plot.
 
 ## The lane bench
 
-The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp at the model's worst phase, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, gives each slicer clock's offset from the eye centre, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. Before the transistor run the bench characterises the blocks at its corner, trains both dies on the link model and takes the codes that the logic found for wire 0 (boost, both delays and both trims) and the model's worst aggressor phase. After it, the model folds its own slicer input on the same bits and aggressor, with noise and jitter off, and prints its eye's error against the transistors'. The run starts from the slice's own operating point and uses Gear with a 2 ps largest step and 0.15 fF on every node. `doc/lane.rst` describes the bench, and `doc/crossed_corners.rst` the crossed corners.
+The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at each corner. PRBS7 words pass through kit buffers into the serializer, then both drivers and pads, the long coupled channel with a PRBS31 aggressor of 240 mVpp at the model's worst phase, the long channel for the forwarded clock, and the receiver down to its demultiplexer outputs. `scrim_lane_measure` compares the bits with a latency search, folds the CTLE outputs into the slicer-input eye, gives each slicer clock's offset from the instant of the eye's greatest height, and integrates the transmitter and receiver supplies in full plus one sixteenth of the clock lane's. Before the transistor run the bench characterises the blocks at its corner, trains both dies on the link model and takes the codes that the logic found for wire 0 (boost, both delays and both trims) and the model's worst aggressor phase. After it, the model folds its own slicer input on the same bits and aggressor, with noise and jitter off, and prints its eye's error against the transistors'. The run starts from the slice's own operating point and uses Gear with a 2 ps largest step and 0.15 fF on every node. `doc/lane.rst` describes the bench, and `doc/crossed_corners.rst` the crossed corners.
 
 ## Layout
 
@@ -84,4 +87,4 @@ The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at eac
 | model | the link model around the Verilated logic, and the logic bench |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | tests | unit tests, tests/cases (inputs written here), tests/faults (the planted faults) |
-| doc | datasheet, design review, design notes, channel, lane, characterisation and model notes, plots |
+| doc | datasheet, design review, design notes, channel, lane, characterisation, model and wire-load notes, plots |
