@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane model logic check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
+.PHONY: all cpp test lane lane16 model logic check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
 
 all: cpp
 
@@ -15,6 +15,9 @@ test: cpp
 
 lane: cpp
 	signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1
+
+lane16: cpp
+	signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1
 
 model: cpp
 	signoff sim signoff/scrim.toml model --corner tt --at wire_x=1
@@ -37,6 +40,7 @@ check: test
 
 # generated netlists and plots, committed with their generators
 channels: cpp
+	mkdir -p build/channel
 	$(BUILD)/channel/scrim_channel --netlists channel/netlists --plot-data build/channel/channel_loss.dat
 
 plots: channels

@@ -28,9 +28,16 @@ mkdir -p "$work"
 cd "$work"
 "$root/bench/kit_buffer.sh" kit_buffer.sp
 
-unit=83.3333333e-12
-period=166.666667e-12
-word_period=666.666667e-12
+# Line rate in Gb/s, 12 unless the bench sets another. The bench clock runs at half of it.
+rate=${SCRIM_RATE_GBPS:-12}
+[[ $rate =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v r="$rate" 'BEGIN { exit !(r >= 4 && r <= 24) }' ||
+  { echo "characterise: SCRIM_RATE_GBPS must be a rate in Gb/s from 4 to 24, not $rate" >&2; exit 1; }
+picoseconds() { awk -v r="$rate" -v f="$1" "BEGIN { printf \"$2\", f * 1000 / r }"; }
+unit=$(picoseconds 1 %.9g)e-12
+period=$(picoseconds 2 %.9g)e-12
+word_period=$(picoseconds 8 %.9g)e-12
+clock_high=$(picoseconds 1 %.9g | awk '{ printf "%.5g", $1 - 15 }')p
+clock_period=$(picoseconds 2 %.6g)p
 middle=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 
 fail() {
@@ -80,26 +87,41 @@ bits() {
 
 # Transmitter
 # The bench clock's rising crossings (vdd/2) are at 107.5 ps + k T. Reset is released on
-# the falling edge after the crossing at 274.2 ps, so the first rising edge of clock_6
-# after it raises clock_3 and clock_1p5 near 507 ps, the serializer's first word capture.
-# The serializer's comments put bit d0 of a word in the clock_6 high phase three clock_6
-# periods after the edge that raised clock_1p5, so word w's d0 is launched by the rising
-# bench edge at 940.8 ps + w 666.7 ps. Its data_even then moves in the clock_6 low phase
+# the falling edge after the crossing at 107.5 ps + T, so the first rising edge of clock_6
+# after it, 66 ps later at tt, raises clock_3 and clock_1p5 for the serializer's first
+# word capture (near 507 ps at 12 Gb/s). The serializer's comments put bit d0 of a word
+# in the clock_6 high phase three clock_6 periods after the edge that raised clock_1p5,
+# so word w's d0 is launched by the rising bench edge at 107.5 ps + 5 T + 8 w UI
+# (940.8 ps + w 666.7 ps at 12 Gb/s). Its data_even then moves in the clock_6 low phase
 # before that edge and data_odd in the high phase before the next falling one, so d0, d2,
 # d4 and d6 (the even bits) are launched by rising edges and d1, d3, d5 and d7 (the odd
-# bits) by falling edges, half a period later. The isolated one is d0 of word 1
-# (launched at 1607.5 ps), the long run of ones starts with d3 of word 3 (3190.8 ps, a
-# falling edge), and the checks below find both where this order puts them.
-# Each word changes half a word period ahead of its capture, as in the lane.
-word_start=0.151e-9
-first_launch=940.8333e-12
-words="00000000 10000000 00000000 00011111 11100000"
-pulse_launch=$(awk -v f=$first_launch -v w=$word_period 'BEGIN { printf "%.10g", f + w }')
-ones_launch=$(awk -v f=$first_launch -v w=$word_period -v u=$unit 'BEGIN { printf "%.10g", f + 3 * w + 3 * u }')
+# bits) by falling edges, half a period later. The isolated one is d0 of the first word
+# after the leading zeros, the long run of ones starts with d3 of the word after the
+# zeros that follow it (a falling edge), and the checks below find both where this order
+# puts them. Each word changes half a word period ahead of its capture, less 22.5 ps for
+# the kit buffer's delay and half its edge, as in the lane.
+# The zero reference should start as long after reset as at 12 Gb/s, and the pulse
+# window must end before the run of ones. So the leading zero words repeat until the
+# isolated one leaves at least 1.2 ns after reset (1.25 ns at 12 Gb/s with one word), and
+# the zero words after it until the run of ones starts at least 1.55 ns after the
+# isolated one. At 16 Gb/s each takes two words.
+word_start=$(awk -v t=$period -v w=$word_period 'BEGIN { printf "%.4fe-9", (107.5e-12 + 2 * t + 66e-12 - w / 2 - 22.5e-12) * 1e9 }')
+first_launch=$(awk -v t=$period 'BEGIN { printf "%.4fe-12", (107.5e-12 + 5 * t) * 1e12 }')
+reset_from=$(awk -v t=$period 'BEGIN { printf "%.6gn", (100e-12 + 1.5 * t) * 1e9 }')
+reset_to=$(awk -v t=$period 'BEGIN { printf "%.6gn", (115e-12 + 1.5 * t) * 1e9 }')
+lead=$(awk -v f=$first_launch -v w=$word_period -v t=$period 'BEGIN { n = 1; while (f + n * w - (107.5e-12 + 1.5 * t) < 1.2e-9) n++; print n }')
+gap=$(awk -v w=$word_period -v u=$unit 'BEGIN { n = 1; while ((n + 1) * w + 3 * u < 1.55e-9) n++; print n }')
+words="$(printf '00000000 %.0s' $(seq "$lead"))10000000 $(printf '00000000 %.0s' $(seq "$gap"))00011111 11100000"
+pulse_launch=$(awk -v f=$first_launch -v w=$word_period -v n=$lead 'BEGIN { printf "%.10g", f + n * w }')
+ones_launch=$(awk -v f=$first_launch -v w=$word_period -v u=$unit -v n=$lead -v g=$gap 'BEGIN { printf "%.10g", f + (n + g + 1) * w + 3 * u }')
 pulse_start=-200e-12
 pulse_points=1700
 reference_start=$(awk -v p=$pulse_launch -v s=$pulse_start -v w=$word_period 'BEGIN { printf "%.10g", p + s - w }')
-tx_stop=3.77e-9
+# At 16 Gb/s the 2 ps largest step left 1.07 mV between two zero words on the driver's
+# ripple edges (about 20 mV/ps), against the 0.5 mV of the reference check below, so
+# above 12 Gb/s the step is 1 ps.
+tx_step=$(awk -v r="$rate" 'BEGIN { print (r > 12 ? "1p" : "2p") }')
+tx_stop=$(awk -v o=$ones_launch -v u=$unit 'BEGIN { x = (o + 6 * u + 70e-12) / 10e-12; n = int(x); if (n < x) n++; printf "%.6ge-9", n * 10e-12 * 1e9 }')
 
 word_sources=$(awk -v bits="${words// /}" -v start=$word_start -v step=$word_period '
   BEGIN {
@@ -133,9 +155,9 @@ vbench vdd_bench 0 {vdd}
 vhigh high 0 {vdd}
 
 * bench clock through 50 ohm, reset released between its rising edges
-vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p 68.333p 166.667p)
+vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p $clock_high $clock_period)
 rclock_in clock_source clock_in 50
-vreset reset 0 pwl(0 {vdd} 0.35n {vdd} 0.365n 0)
+vreset reset 0 pwl(0 {vdd} $reset_from {vdd} $reset_to 0)
 
 * words through kit buffers
 $word_sources
@@ -160,7 +182,7 @@ xload clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
 .control
 set num_threads=1
 save v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
-tran 1p $tx_stop 0 2p
+tran 1p $tx_stop 0 $tx_step
 wrdata tx_wave.txt v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
 .endc
 .end
@@ -240,7 +262,7 @@ awk -v launch=$pulse_launch -v start=$pulse_start -v points=$pulse_points \
     clock_mean = mean(clock, reference, reference + word)
     clock_time = crossing(clock, clock_mean, launch, launch + period) - launch
 
-    # energy per bit at 12 Gb/s over the reference word
+    # energy per bit at the line rate over the reference word
     data_energy = mean(supply, reference, reference + word) * unit
     clock_energy = mean(clock_supply, reference, reference + word) * unit
 
@@ -372,7 +394,7 @@ fi
 # load from an ideal source at the CTLE's output common mode at boost 9, with the 20 um
 # wire and about 5 fF of CTLE drains on each input. The odd slicer shares its inputs on
 # the complementary clock, as in the lane, and its SR latch sits on its outputs. The
-# 6 GHz clock comes through 50 ohm and two inverters as in bench/slicer.sh, and starts
+# bench clock comes through 50 ohm and two inverters as in bench/slicer.sh, and starts
 # high, so the first decision follows a whole precharge. The threshold on
 # (ctle_p - ctle_n) is found by bisection: code 0 over +-15 mV to 7 uV, as the
 # sensitivity run is centred on it, codes 1 and -1 over 8 mV either side of it, and
@@ -380,7 +402,9 @@ fi
 # ends on an edge of its span runs again over +-0.3 V.
 common=$(result frontend common_9)
 trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 32 -32 63 -63"
-read_time=150e-12
+# Each decision is read 66.7 ps after its sampling edge (150 ps at 12 Gb/s), before the
+# next precharge at every rate up to 16 Gb/s.
+read_time=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 200 / 3 }')
 cat > slicer_circuit.sp <<EOF2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -390,7 +414,7 @@ Np y a vdd vdd pmos_lvt l=20n nfin=4
 .ends
 
 vdd vdd 0 {vdd}
-vclock clock_source 0 pulse({vdd} 0 5p 15p 15p 68.333p 166.667p)
+vclock clock_source 0 pulse({vdd} 0 5p 15p 15p $clock_high $clock_period)
 rclock clock_source clock_in 50
 xclock_b clock_in clock_b vdd 0 bench_clock_inv
 xclock clock_b clock vdd 0 bench_clock_inv
@@ -517,18 +541,21 @@ slicer_offset=$(awk -v v="$slicer_offset" 'BEGIN { printf "%.6g", v }')
 
 # Sensitivity
 # After a decision on 20 mV the other way, the input alternates about the threshold at
-# trim 0, shrinking by 30 % each decision from 10 mV to 11 uV. It moves 35 ps after each
-# sampling edge, which leaves the inputs 130 ps (about 20 time constants) to settle. A
-# decision is correct when the SR latch takes the side of the input, and the
+# trim 0, shrinking by 30 % each decision from 10 mV to 11 uV. It moves 34 ps after each
+# sampling edge, which leaves the inputs 130 ps (about 20 time constants) to settle at
+# 12 Gb/s and 91 ps at 16 Gb/s. The latch is read 3.3 ps before the middle of the next
+# period. A decision is correct when the SR latch takes the side of the input, and the
 # sensitivity is the smallest overdrive decided correctly before the first error. The
 # overdrive is read at the sources, as the thresholds are, because the odd slicer's
 # kickback is already on the inputs when the slicer under test samples them.
 decisions=20
-sensitivity_sources=$(awk -v base="$slicer_offset" -v common="$common" -v count=$decisions -v period=$period '
+input_move=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 46.6666667 }')
+latch_read=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 - 3.3333333 }')
+sensitivity_sources=$(awk -v base="$slicer_offset" -v common="$common" -v count=$decisions -v period=$period -v move=$input_move '
   BEGIN {
     level = base - 0.02
     for (k = 1; k <= count; k++) {
-      t = 130e-12 + (k - 1) * period
+      t = move + (k - 1) * period
       next_level = base + (k % 2 ? 1 : -1) * 0.01 * 0.7 ^ (k - 1)
       times[k] = t; from[k] = level; to[k] = next_level; level = next_level
     }
@@ -541,7 +568,7 @@ sensitivity_sources=$(awk -v base="$slicer_offset" -v common="$common" -v count=
   }')
 sensitivity_stop=$(awk -v n=$decisions -v p=$period 'BEGIN { printf "%.6g", (n + 1) * p }')
 cat > sensitivity.sp <<EOF2
-* slicer sensitivity at 6 GHz, corner $corner
+* slicer sensitivity at $(awk -v r="$rate" 'BEGIN { printf "%.4g", r / 2 }') GHz, corner $corner
 .include slicer_circuit.sp
 $sensitivity_sources
 .control
@@ -553,7 +580,7 @@ wrdata sensitivity_wave.txt v(clock) difference v(q)
 .end
 EOF2
 simulate sensitivity
-awk -v threshold="$slicer_offset" -v middle=$middle -v period=$period -v count=$decisions '
+awk -v threshold="$slicer_offset" -v middle=$middle -v period=$period -v count=$decisions -v read=$latch_read '
   NF != 6 { print "characterise: bad line " NR " in sensitivity_wave.txt" > "/dev/stderr"; exit 1 }
   { n++; t[n] = $1; clock[n] = $2; difference[n] = $4; q[n] = $6 }
   function index_of(x,   lo, hi, mid) {
@@ -572,7 +599,7 @@ awk -v threshold="$slicer_offset" -v middle=$middle -v period=$period -v count=$
         }
       if (start < 0) { print "characterise: no sampling edge " k " in sensitivity_wave.txt" > "/dev/stderr"; exit 1 }
       overdrive = at(difference, start - 5e-12) - threshold
-      decided = at(q, (k + 1) * period + 80e-12) > middle
+      decided = at(q, (k + 1) * period + read) > middle
       correct = decided == (overdrive > 0)
       printf "decision %d overdrive %.4g decided %d\n", k, overdrive, decided > "sensitivity.txt"
       if (k == 0) {
@@ -612,6 +639,8 @@ simulate restore_bias
 restore_bias=$(result restore_bias bias)
 
 # clock_path TITLE EVEN_SOURCES ODD_SOURCES STOP
+clock_corners=$(picoseconds 1 %.9g | awk '{ printf "%.5gp {cm+amp} %.5gp {cm-amp} %.6gp {cm-amp} %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
+clock_corners_b=$(picoseconds 1 %.9g | awk '{ printf "%.5gp {cm-amp} %.5gp {cm+amp} %.6gp {cm+amp} %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
 clock_path() {
   cat <<EOF2
 * $1, corner $corner
@@ -621,8 +650,8 @@ vdd vdd 0 {vdd}
 
 * forwarded clock at the restore input, +-50 mV a side, 15 ps edges, crossing at 0, T, 2T ...
 .param cm=0.5 amp=0.05
-vsp src_p 0 pwl(0 {cm} 7.5p {cm+amp} 75.833p {cm+amp} 90.833p {cm-amp} 159.167p {cm-amp} 166.667p {cm}) r=0
-vsn src_n 0 pwl(0 {cm} 7.5p {cm-amp} 75.833p {cm-amp} 90.833p {cm+amp} 159.167p {cm+amp} 166.667p {cm}) r=0
+vsp src_p 0 pwl(0 {cm} 7.5p {cm+amp} $clock_corners {cm}) r=0
+vsn src_n 0 pwl(0 {cm} 7.5p {cm-amp} $clock_corners_b {cm}) r=0
 rsp src_p in_p 50
 rsn src_n in_n 50
 
@@ -801,7 +830,7 @@ cpu=$(awk 'NF == 2 { s += $1 + $2; n++ } END { if (n < 1) exit 1; printf "%.1f",
   echo "# $(wc -l < cpu.txt) ngspice runs, $cpu CPU-seconds"
   echo "corner $corner"
   echo "vdd $vdd"
-  echo "ui 83.3333e-12"
+  echo "ui $(picoseconds 1 %.6g)e-12"
   awk '$1 == "even_launch" { e = $2 } $1 == "odd_launch" { o = $2 } $1 == "clock_launch" { c = $2 }
     END {
       printf "# data pad at half swing %.4g s after the rising bench edge for an even bit and %.4g s after\n", e, o
@@ -828,7 +857,7 @@ mv "$temporary" "$output"
 trap - EXIT
 
 # summary for the bench log
-awk -v cpu="$cpu" '
+awk -v cpu="$cpu" -v unit="$(picoseconds 1 %.6g)e-12" '
   $1 == "tx_level_zero" { zero = $2 } $1 == "tx_level_one" { one = $2 }
   $1 == "tx_pulse" { peak = 0; for (k = 4; k <= NF; k++) if ($k > peak) peak = $k }
   $1 == "slicer_offset" { offset = $2 } $1 == "slicer_sensitivity" { sensitivity = $2 }
@@ -845,5 +874,5 @@ awk -v cpu="$cpu" '
     printf "frontend_gain_dc_db = %.3f\nfrontend_gain_6ghz_db = %.3f\n", 20 * log(low) / log(10), 20 * log(high) / log(10)
     printf "tx_pulse_peak_mv = %.2f\ntx_swing_mvpp = %.2f\ntx_offset_pct = %.3f\n", 1e3 * peak, 1e3 * (one - zero), 100 * (one + zero) / 2 / (one - zero)
     printf "slicer_offset_mv = %.3f\ntrim_step_mv = %.4f\nslicer_sensitivity_mv = %.4g\n", 1e3 * offset, 1e3 * (top - bottom) / 126, 1e3 * sensitivity
-    printf "clock_insertion_ps = %.2f\ndelay_range_ui = %.4f\ncharacterise_cpu_seconds = %s\n", 1e12 * insertion, range / 83.3333e-12, cpu
+    printf "clock_insertion_ps = %.2f\ndelay_range_ui = %.4f\ncharacterise_cpu_seconds = %s\n", 1e12 * insertion, range / unit, cpu
   }' "$output"

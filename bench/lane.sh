@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Whole slice on transistors at 12 Gb/s, long coupled channel with aggressor, on the codes trained on the model
+# Whole slice on transistors at 12 Gb/s (or SCRIM_RATE_GBPS), long coupled channel with aggressor, on the codes trained on the model
 set -euo pipefail
 root=$(pwd)
 tools=$root/build/cmake/measure
@@ -12,6 +12,9 @@ for tool in "$tools/scrim_stimulus" "$tools/scrim_lane_measure" "$model"; do
 done
 corner=${SIGNOFF_CORNER:?}
 vdd=${SIGNOFF_VDD:?}
+rate=${SCRIM_RATE_GBPS:-12}
+[[ $rate =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v r="$rate" 'BEGIN { exit !(r >= 4 && r <= 24) }' ||
+  { echo "lane: SCRIM_RATE_GBPS must be a rate in Gb/s from 4 to 24, not $rate" >&2; exit 1; }
 
 # Blocks characterised at this corner, then both dies trained on the model. The lane
 # takes wire 0's codes, which stands for this slice, and the model's worst aggressor phase.
@@ -45,13 +48,20 @@ trim_bits() {
 
 # Timing, from the bench clock's first rising crossing at 107.5 ps
 # The serializer captures a word on the rising edge of clock_1p5, which at the typical
-# corner follows a bench clock rising edge by 66 ps. The first after reset is at
-# 1.1075 ns + 66 ps, and each word changes half a word period (less the kit buffer's
-# delay and half its edge) ahead of its capture edge, so setup and hold are both near
-# 330 ps and cover the corners' spread of the clock path.
-word_period=666.667e-12
-unit=83.3333e-12
-start=0.8177e-9
+# corner follows a bench clock rising edge by 66 ps. The first after reset is six bench
+# periods after the first crossing (1.1075 ns + 66 ps at 12 Gb/s), and each word changes
+# half a word period (less 22.5 ps for the kit buffer's delay and half its edge) ahead of
+# its capture edge, so setup and hold are both near half a word period (330 ps at
+# 12 Gb/s, 250 ps at 16 Gb/s) and cover the corners' spread of the clock path.
+timing() { awk -v r="$rate" "BEGIN { unit = 1e-9 / r; period = 2 * unit; word = 8 * unit; printf \"$1\", $2 }"; }
+word_period=$(timing %.6ge-12 'word * 1e12')
+unit=$(timing %.6ge-12 'unit * 1e12')
+start=$(timing %.4fe-9 '(107.5e-12 + 6 * period + 66e-12 - word / 2 - 22.5e-12) * 1e9')
+clock_high=$(timing %.5gp '(unit - 15e-12) * 1e12')
+clock_period=$(timing %.6gp 'period * 1e12')
+reset_from=$(timing %.4fn '(100e-12 + 5.5 * period) * 1e9')
+reset_to=$(timing %.4fn '(115e-12 + 5.5 * period) * 1e9')
+word_rate=$(timing %.6gg 'r / 8')
 
 # Run length and time step
 # LANE_STOP (seconds) and LANE_STEP serve the step check (make stepcheck), which runs a window of the
@@ -63,20 +73,21 @@ tstop=${LANE_STOP:-$(awk -v e="$data_end" 'BEGIN { printf "%.6g", e + 1.5e-9 }')
 energy_from=$(awk -v s=$start -v t=$word_period 'BEGIN { printf "%.6g", s + 12 * t }')
 energy_to=$(awk -v s=$start -v t=$word_period -v w=$words 'BEGIN { printf "%.6g", s + (w - 2) * t }')
 
-# Data bit 0 (d0 of the first word) leaves on the bench clock edge at 1.6075 ns. The
-# aggressor starts at the model's worst phase after a launch edge, five UI earlier so that
-# it runs before the first word. Its PRBS31 seed is fixed and is not the all-ones state,
-# whose first bits hold only a few transitions.
+# Data bit 0 (d0 of the first word) leaves on the bench clock edge three periods after
+# the first capture (1.6075 ns at 12 Gb/s). The aggressor starts at the model's worst
+# phase after a launch edge, five UI earlier so that it runs before the first word. Its
+# PRBS31 seed is fixed and is not the all-ones state, whose first bits hold only a few
+# transitions.
 aggressor_seed=0x2b5c93e1
-launch=1.6075e-9
+launch=$(timing %.4fe-9 '(107.5e-12 + 9 * period) * 1e9')
 aggressor_start=$(awk -v l=$launch -v u=$unit -v p="$aggressor_phase" 'BEGIN { printf "%.6g", l - 5 * u + p }')
 aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { printf "%d", (e - s) / u + 1 }')
 
 # stimulus
-"$tools/scrim_stimulus" parallel --pattern prbs7 --seed 0x7f --words $words --rate 1.5g \
+"$tools/scrim_stimulus" parallel --pattern prbs7 --seed 0x7f --words $words --rate $word_rate \
   --rail '{vdd}' --edge 15p --start $start --name word --include words.inc --bits-file sent.bits > stimulus.log
 "$tools/scrim_stimulus" serial --pattern prbs31 --seed $aggressor_seed --count "$aggressor_count" \
-  --rate 12g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
+  --rate ${rate}g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
   --include aggressor.inc >> stimulus.log
 
 "$root/bench/kit_buffer.sh" kit_buffer.sp
@@ -215,9 +226,9 @@ vhigh high 0 {vdd}
 $start_ic
 
 * bench clock through 50 ohm, transmitter reset released between its rising edges
-vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p 68.333p 166.667p)
+vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p $clock_high $clock_period)
 rclock_in clock_source clock_in 50
-vreset_tx reset_tx 0 pwl(0 {vdd} 1.0167n {vdd} 1.0317n 0)
+vreset_tx reset_tx 0 pwl(0 {vdd} $reset_from {vdd} $reset_to 0)
 
 * The receiver's reset is released once the forwarded clock runs, because a divider
 * whose clock sits at mid-rail is a ring oscillator, on which the run stalls. The clock

@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <Eigen/Dense>
+
 namespace scrim::channel {
 
 namespace {
@@ -16,38 +18,9 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 const Complex j(0.0, 1.0);
 
-// Gauss-Jordan on an augmented matrix, small systems only
-std::vector<double> solve(std::vector<std::vector<double>> a) {
-    size_t n = a.size();
-    for (size_t col = 0; col < n; ++col) {
-        size_t pivot = col;
-        for (size_t r = col + 1; r < n; ++r)
-            if (std::fabs(a[r][col]) > std::fabs(a[pivot][col])) pivot = r;
-        std::swap(a[col], a[pivot]);
-        if (a[col][col] == 0.0) throw std::runtime_error("singular system in a channel fit");
-        for (size_t r = 0; r < n; ++r) {
-            if (r == col) continue;
-            double factor = a[r][col] / a[col][col];
-            for (size_t q = col; q <= n; ++q) a[r][q] -= factor * a[col][q];
-        }
-    }
-    std::vector<double> solution(n);
-    for (size_t p = 0; p < n; ++p) solution[p] = a[p][n] / a[p][p];
-    return solution;
-}
-
-// Dense real least squares by normal equations
-std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
-                                  const std::vector<double>& values) {
-    size_t n = rows.front().size();
-    std::vector<std::vector<double>> a(n, std::vector<double>(n + 1, 0.0));
-    for (size_t r = 0; r < rows.size(); ++r) {
-        for (size_t p = 0; p < n; ++p) {
-            for (size_t q = 0; q < n; ++q) a[p][q] += rows[r][p] * rows[r][q];
-            a[p][n] += rows[r][p] * values[r];
-        }
-    }
-    return solve(a);
+// QR rather than normal equations, since the columns span decades of corner frequency
+Eigen::VectorXd least_squares(const Eigen::MatrixXd& rows, const Eigen::VectorXd& values) {
+    return rows.colPivHouseholderQr().solve(values);
 }
 
 std::vector<double> log_spaced(double low, double high, int count) {
@@ -73,87 +46,44 @@ Complex dielectric_branch(const Branch& branch, double omega) {
     return capacitive / (1.0 + branch.resistance * capacitive);
 }
 
-// Block matrices of the ABCD description, one row and column per conductor
-struct Block {
-    int n = 1;
-    std::array<Complex, 4> v{};
-    Complex& at(int r, int c) { return v[r * 2 + c]; }
-    const Complex& at(int r, int c) const { return v[r * 2 + c]; }
-};
+// ABCD matrix of a ladder, each of its blocks one row and column per conductor
+using Block = Eigen::Matrix<Complex, Eigen::Dynamic, Eigen::Dynamic, 0, 2, 2>;
+using Chain = Eigen::Matrix<Complex, Eigen::Dynamic, Eigen::Dynamic, 0, 4, 4>;
 
 Block identity(int n, Complex scale = 1.0) {
-    Block b;
-    b.n = n;
-    for (int i = 0; i < n; ++i) b.at(i, i) = scale;
-    return b;
+    return Block::Identity(n, n) * scale;
 }
 
-Block operator*(const Block& x, const Block& y) {
-    Block r;
-    r.n = x.n;
-    for (int a = 0; a < x.n; ++a)
-        for (int c = 0; c < x.n; ++c)
-            for (int b = 0; b < x.n; ++b) r.at(a, c) += x.at(a, b) * y.at(b, c);
-    return r;
+Chain chain(const Block& a, const Block& b, const Block& c, const Block& d) {
+    Chain t(2 * a.rows(), 2 * a.rows());
+    t << a, b, c, d;
+    return t;
 }
 
-Block operator+(const Block& x, const Block& y) {
-    Block r = x;
-    for (int i = 0; i < 4; ++i) r.v[i] += y.v[i];
-    return r;
+Chain series(const Block& z) {
+    int n = static_cast<int>(z.rows());
+    return chain(identity(n), z, identity(n, 0.0), identity(n));
 }
 
-Block scaled(const Block& x, Complex s) {
-    Block r = x;
-    for (auto& value : r.v) value *= s;
-    return r;
+Chain shunt(const Block& y) {
+    int n = static_cast<int>(y.rows());
+    return chain(identity(n), identity(n, 0.0), y, identity(n));
 }
 
-Block inverse(const Block& x) {
-    if (x.n == 1) {
-        Block r = x;
-        r.at(0, 0) = 1.0 / x.at(0, 0);
-        return r;
-    }
-    Complex det = x.at(0, 0) * x.at(1, 1) - x.at(0, 1) * x.at(1, 0);
-    Block r = x;
-    r.at(0, 0) = x.at(1, 1) / det;
-    r.at(1, 1) = x.at(0, 0) / det;
-    r.at(0, 1) = -x.at(0, 1) / det;
-    r.at(1, 0) = -x.at(1, 0) / det;
-    return r;
-}
-
-struct Abcd {
-    Block a, b, c, d;
-};
-
-Abcd operator*(const Abcd& x, const Abcd& y) {
-    return {x.a * y.a + x.b * y.c, x.a * y.b + x.b * y.d, x.c * y.a + x.d * y.c,
-            x.c * y.b + x.d * y.d};
-}
-
-Abcd series(const Block& z) {
-    int n = z.n;
-    return {identity(n), z, identity(n, 0.0), identity(n)};
-}
-
-Abcd shunt(const Block& y) {
-    int n = y.n;
-    return {identity(n), identity(n, 0.0), y, identity(n)};
-}
-
-Response terminate(const Abcd& t, double reference) {
-    int n = t.a.n;
-    Block m = t.a + scaled(t.b, 1.0 / reference) + scaled(t.c, reference) + t.d;
-    Block far = inverse(m);
-    Block near = (t.a + scaled(t.b, 1.0 / reference)) * far;
+// B is scaled by the reciprocal of the reference, never divided by it. The fitted branch values
+// follow the last bit of these responses, and the committed netlists were fitted that way.
+Response terminate(const Chain& t, double reference) {
+    Eigen::Index n = t.rows() / 2;
+    Block incident = t.topLeftCorner(n, n) + t.topRightCorner(n, n) * (1.0 / reference);
+    Block far =
+        (incident + t.bottomLeftCorner(n, n) * reference + t.bottomRightCorner(n, n)).inverse();
+    Block near = incident * far;
     Response r;
-    r.through = 2.0 * far.at(0, 0);
-    r.reflection = 2.0 * near.at(0, 0) - 1.0;
+    r.through = 2.0 * far(0, 0);
+    r.reflection = 2.0 * near(0, 0) - 1.0;
     if (n == 2) {
-        r.far_end = 2.0 * far.at(0, 1);
-        r.near_end = 2.0 * near.at(0, 1);
+        r.far_end = 2.0 * far(0, 1);
+        r.near_end = 2.0 * near(0, 1);
     }
     return r;
 }
@@ -220,24 +150,22 @@ std::vector<Branch> fit_skin(double dc_resistance, double skin_coefficient, doub
                              int count) {
     if (count < 1 || !(high > low) || low <= 0) throw std::invalid_argument("bad skin band");
     std::vector<double> corner = corners(low, high, count);
-    std::vector<std::vector<double>> rows;
-    std::vector<double> values;
-    for (double f : log_spaced(low, high, 60 * count)) {
+    std::vector<double> frequencies = log_spaced(low, high, 60 * count);
+    Eigen::MatrixXd rows(2 * frequencies.size(), count);
+    Eigen::VectorXd values(rows.rows());
+    for (size_t i = 0; i < frequencies.size(); ++i) {
+        double f = frequencies[i];
         double omega = 2 * pi * f;
         double target = skin_coefficient * std::sqrt(f);
         double weight = std::abs(Complex(dc_resistance + target, target));
-        std::vector<double> re, im;
-        for (double fc : corner) {
-            Complex unit = skin_branch({1.0, 1.0 / (2 * pi * fc)}, omega);
-            re.push_back(unit.real() / weight);
-            im.push_back(unit.imag() / weight);
+        for (int k = 0; k < count; ++k) {
+            Complex unit = skin_branch({1.0, 1.0 / (2 * pi * corner[k])}, omega);
+            rows(2 * i, k) = unit.real() / weight;
+            rows(2 * i + 1, k) = unit.imag() / weight;
         }
-        rows.push_back(re);
-        values.push_back(target / weight);
-        rows.push_back(im);
-        values.push_back(target / weight);
+        values.segment(2 * i, 2).setConstant(target / weight);
     }
-    std::vector<double> resistance = least_squares(rows, values);
+    Eigen::VectorXd resistance = least_squares(rows, values);
     std::vector<Branch> branches;
     for (int k = 0; k < count; ++k) {
         if (resistance[k] <= 0) throw std::runtime_error("skin fit gave a negative branch");
@@ -250,21 +178,18 @@ std::vector<Branch> fit_dielectric(double capacitance, double loss_tangent, doub
                                    int count) {
     if (count < 1 || !(high > low) || low <= 0) throw std::invalid_argument("bad dielectric band");
     std::vector<double> corner = corners(low, high, count);
-    std::vector<std::vector<double>> rows;
-    std::vector<double> values;
-    for (double f : log_spaced(low, high, 60 * count)) {
-        double omega = 2 * pi * f;
+    std::vector<double> frequencies = log_spaced(low, high, 60 * count);
+    Eigen::MatrixXd rows(frequencies.size(), count);
+    for (size_t i = 0; i < frequencies.size(); ++i) {
+        double omega = 2 * pi * frequencies[i];
         double target = omega * capacitance * loss_tangent;
-        std::vector<double> row;
-        for (double fc : corner) {
+        for (int k = 0; k < count; ++k) {
             // unit capacitance, corner set by its resistor
-            Complex unit = dielectric_branch({1.0 / (2 * pi * fc), 1.0}, omega);
-            row.push_back(unit.real() / target);
+            Complex unit = dielectric_branch({1.0 / (2 * pi * corner[k]), 1.0}, omega);
+            rows(i, k) = unit.real() / target;
         }
-        rows.push_back(row);
-        values.push_back(1.0);
     }
-    std::vector<double> weights = least_squares(rows, values);
+    Eigen::VectorXd weights = least_squares(rows, Eigen::VectorXd::Ones(rows.rows()));
     std::vector<Branch> branches;
     for (int k = 0; k < count; ++k) {
         if (weights[k] <= 0) throw std::runtime_error("dielectric fit gave a negative branch");
@@ -507,28 +432,28 @@ LossSection fit_section(const Line& line, const Construction& construction) {
     if (!std::isfinite(best)) throw std::runtime_error("loss section start is not buildable");
     for (int iteration = 0; iteration < construction.fit_iterations; ++iteration) {
         size_t n = p.size();
-        std::vector<std::vector<double>> jacobian(n);
+        Eigen::Map<const Eigen::VectorXd> base(r.data(), r.size());
+        Eigen::MatrixXd jacobian(r.size(), n);
         for (size_t k = 0; k < n; ++k) {
             std::vector<double> q = p;
             q[k] += 1e-4;
             std::vector<double> shifted = residuals(q);
             if (shifted.empty())
                 throw std::runtime_error("loss section fit left the buildable range");
-            for (size_t i = 0; i < r.size(); ++i) jacobian[k].push_back((shifted[i] - r[i]) / 1e-4);
+            jacobian.col(k) =
+                (Eigen::Map<const Eigen::VectorXd>(shifted.data(), shifted.size()) - base) / 1e-4;
         }
-        std::vector<std::vector<double>> normal(n, std::vector<double>(n + 1, 0.0));
-        for (size_t a = 0; a < n; ++a) {
-            for (size_t b = 0; b < n; ++b)
-                for (size_t i = 0; i < r.size(); ++i)
-                    normal[a][b] += jacobian[a][i] * jacobian[b][i];
-            for (size_t i = 0; i < r.size(); ++i) normal[a][n] -= jacobian[a][i] * r[i];
-        }
+        Eigen::MatrixXd normal = jacobian.transpose() * jacobian;
+        Eigen::VectorXd descent = -jacobian.transpose() * base;
         bool improved = false;
         for (int attempt = 0; attempt < 8 && !improved; ++attempt) {
-            auto system = normal;
-            for (size_t a = 0; a < n; ++a)
-                system[a][a] = system[a][a] * (1.0 + damping) + damping * 1e-6;
-            std::vector<double> step = solve(system);
+            Eigen::MatrixXd system = normal;
+            system.diagonal() = system.diagonal() * (1.0 + damping) +
+                                Eigen::VectorXd::Constant(n, damping * 1e-6);
+            Eigen::LLT<Eigen::MatrixXd> factor(system);
+            if (factor.info() != Eigen::Success)
+                throw std::runtime_error("singular system in a channel fit");
+            Eigen::VectorXd step = factor.solve(descent);
             std::vector<double> q = p;
             for (size_t k = 0; k < n; ++k) q[k] += step[k];
             for (size_t k = 0; k < count; ++k) {
@@ -560,15 +485,15 @@ Ladder build(const std::string& name, const Line& line, const Construction& cons
 Response respond(const Ladder& ladder, double frequency, double reference) {
     int n = ladder.conductors;
     double omega = 2 * pi * frequency;
-    Abcd total{identity(n), identity(n, 0.0), identity(n, 0.0), identity(n)};
+    Chain total = Chain::Identity(2 * n, 2 * n);
     for (const auto& stage : ladder.stages) {
         switch (stage.part) {
             case Part::line: {
                 double theta = omega * stage.delay;
-                total = total * Abcd{identity(n, std::cos(theta)),
-                                     identity(n, j * stage.impedance * std::sin(theta)),
-                                     identity(n, j * std::sin(theta) / stage.impedance),
-                                     identity(n, std::cos(theta))};
+                total = total * chain(identity(n, std::cos(theta)),
+                                      identity(n, j * stage.impedance * std::sin(theta)),
+                                      identity(n, j * std::sin(theta) / stage.impedance),
+                                      identity(n, std::cos(theta)));
                 break;
             }
             case Part::series_r:
@@ -576,7 +501,7 @@ Response respond(const Ladder& ladder, double frequency, double reference) {
             case Part::series_l: {
                 Block z = identity(n, stage_impedance(stage, omega));
                 if (n == 2 && stage.part == Part::series_l)
-                    z.at(0, 1) = z.at(1, 0) = j * omega * stage.coupling * stage.inductance;
+                    z(0, 1) = z(1, 0) = j * omega * stage.coupling * stage.inductance;
                 total = total * series(z);
                 break;
             }
@@ -587,7 +512,7 @@ Response respond(const Ladder& ladder, double frequency, double reference) {
             case Part::mutual_c: {
                 Complex y = j * omega * stage.capacitance;
                 Block m = identity(n, y);
-                m.at(0, 1) = m.at(1, 0) = -y;
+                m(0, 1) = m(1, 0) = -y;
                 total = total * shunt(m);
                 break;
             }
@@ -617,24 +542,22 @@ Response respond_distributed(const Line& line, double length, int conductors, do
         return std::array<Complex, 4>{std::cosh(gamma_l), zc * std::sinh(gamma_l),
                                       std::sinh(gamma_l) / zc, std::cosh(gamma_l)};
     };
-    Abcd total{identity(conductors), identity(conductors), identity(conductors),
-               identity(conductors)};
     if (conductors == 1) {
         auto m = mode(z, y);
-        total = {identity(1, m[0]), identity(1, m[1]), identity(1, m[2]), identity(1, m[3])};
-    } else {
-        Complex zm = j * omega * line.mutual_inductance;
-        Complex ym = j * omega * line.mutual_capacitance;
-        auto even = mode(z + zm, y - ym);
-        auto odd = mode(z - zm, y + ym);
-        std::array<Block*, 4> blocks{&total.a, &total.b, &total.c, &total.d};
-        for (int k = 0; k < 4; ++k) {
-            Block& b = *blocks[k];
-            b = identity(2, 0.5 * (even[k] + odd[k]));
-            b.at(0, 1) = b.at(1, 0) = 0.5 * (even[k] - odd[k]);
-        }
+        return terminate(
+            chain(identity(1, m[0]), identity(1, m[1]), identity(1, m[2]), identity(1, m[3])),
+            reference);
     }
-    return terminate(total, reference);
+    Complex zm = j * omega * line.mutual_inductance;
+    Complex ym = j * omega * line.mutual_capacitance;
+    auto even = mode(z + zm, y - ym);
+    auto odd = mode(z - zm, y + ym);
+    std::array<Block, 4> blocks;
+    for (int k = 0; k < 4; ++k) {
+        blocks[k] = identity(2, 0.5 * (even[k] + odd[k]));
+        blocks[k](0, 1) = blocks[k](1, 0) = 0.5 * (even[k] - odd[k]);
+    }
+    return terminate(chain(blocks[0], blocks[1], blocks[2], blocks[3]), reference);
 }
 
 // Netlist layout: every element with its nodes, shared by the writer and the counts

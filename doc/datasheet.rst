@@ -1,7 +1,31 @@
 Scrim data slice datasheet
 ==========================
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C. It is a pre-layout design. Every figure below is from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, in the CI run of commit e123b19 (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). The link model's figures (Link model and margins, below) are marked as model. No figure comes from an extracted layout, since none exists. A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C, for chiplets on an organic package that reach a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB) from the same bump map. The transmitter is a ground-referenced charge-pump driver, the receiver a common-gate termination with one CTLE stage and two half-rate StrongARM slicers with trimmed offsets, and a 6 GHz clock is forwarded beside the data and delayed per slicer. Logic on both dies trains the slicers' offsets, thresholds and phases from one reset.
+
+It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit 7faa73e (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores), whose figures equal those of the earlier CI runs of commits 981a506 and e123b19 but for CPU time. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+
+No error rate is claimed from a transistor run. Every error figure gives the count of bits compared, and every BER figure is an estimate from the model's statistical eye with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant.
+
+Summary
+-------
+
+============================================  =================================  ==============================  ================  =========
+Parameter                                     Figure                             Specification                   Corner            Source
+============================================  =================================  ==============================  ================  =========
+Data rate                                     12 Gb/s a wire, 16 wires           12 Gb/s
+Supply, temperature                           0.665 to 0.735 V, 0 to 105 °C      0.7 V ±5 %, 0 to 105 °C
+Channels                                      10 mm (2.0 dB) and 40 mm (8.0 dB)  2 dB and 8 dB at 6 GHz          every corner      model
+PRBS7 errors, long channel with aggressor     0 in 288 bits at each corner       0                               tt, ss, ff        schematic
+Eye at the slicer input, long channel         175.5 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
+Opening at an estimated BER of 1e-12          0.768 UI long, 0.789 UI short      0.25 UI or more                 ss, worst         model
+Reset to trained codes                        39.61 µs                           100 µs or less                  ff, worst         model
+Far-end swing into 50 Ω                       204.8 mVpp                         200 mVpp or more                ss                schematic
+CTLE boost at 6 GHz, codes 0 and 15           0.41 and 7.97 dB                   1.0 or less, 6.0 or more        ss                schematic
+Slicer offset after trim, worst of 20         1.41 mV                            12 mV or less                   ss, worst         schematic
+Delay-line range, largest step                1.38 UI, 2.47 ps                   1.0 UI or more, 4.0 ps or less  ff and ss, worst  schematic
+Energy (data TX, RX, 1/16 of the clock lane)  0.771 pJ/bit, 9.25 mW a wire       1.2 pJ/bit or less              tt                schematic
+============================================  =================================  ==============================  ================  =========
 
 Lane
 ----
@@ -25,10 +49,10 @@ Model eye width, same bits (UI)              0.953   0.936   0.958
 Model against transistors, height (%)        5.74    8.06    0.55    within 20
 Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   4.35    4.46    5.05
+CPU-seconds a compared bit                   5.92    6.08    7.19
 ===========================================  ======  ======  ======  ========================
 
-The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
+The CPU figures are from a machine shared with other runs. In the CI run of commit e123b19, which had the machine alone, they were 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
 Transmitter
 -----------
@@ -74,6 +98,29 @@ CTLE (pJ/bit)                                0.029   0.023   0.037
 ===========================================  ======  ======  ======  ========================
 
 The ``ctle`` bench runs at ss alone, the corner that its rows bind, and once more at ss with R and C at -15 %, where code 15 gives 6.47 dB (project row ``ctle_boost_max_passive_low_db``, 6.0 or more).
+
+Boost per code, from the pad to the CTLE output with the slicers as its load, is taken from the AC runs of the block characterisation in the model bench of the same CI run (``bench/characterise.sh``, every code at every corner). It is the gain at 6 GHz less the gain at 10 MHz, in dB (schematic). The ``ctle`` bench, with its own source and loads, gives 0.41 and 7.97 dB at codes 0 and 15 at ss. The default code is 9.
+
+====  ======  ======  ======
+Code  tt      ss      ff
+====  ======  ======  ======
+0     0.02    0.28    -0.07
+1     0.48    0.78    0.25
+2     1.33    1.60    0.95
+3     1.91    2.11    1.42
+4     3.13    3.18    2.62
+5     3.64    3.61    3.08
+6     4.35    4.21    3.81
+7     4.81    4.59    4.25
+8     5.58    5.43    4.88
+9     5.99    5.75    5.33
+10    6.54    6.21    5.91
+11    6.90    6.50    6.31
+12    7.60    7.12    7.04
+13    7.91    7.37    7.38
+14    8.33    7.74    7.84
+15    8.61    7.97    8.15
+====  ======  ======  ======
 
 Slicers
 -------
@@ -125,6 +172,27 @@ Errors                                       0       0       0       0 (project)
 Bits compared                                96      96      96
 ===========================================  ======  ======  ======  ========================
 
+Power per block
+---------------
+
+Energy per bit at 12 Gb/s, and the power of one wire's share at that rate (schematic). The block figures come from each block's own bench. The receiver's total is the lane's ``vrx`` supply over its 192 steady bits, and the slicers, latches, dividers and demultiplexers are what remains of it after the listed receiver blocks, together with the 15/16 of the shared bias that the lane counts on its one wire. The forwarded clock's receive side is the lane's ``vclock`` supply, weighted by 1/16, less the clock driver's sixteenth.
+
+===============================================  =====  =====  =====  ===================  =========
+Block (pJ/bit)                                   tt     ss     ff     Bench                Power, tt
+===============================================  =====  =====  =====  ===================  =========
+Data transmitter (driver, serializer, clocks)    0.618  0.451  0.842  tx                   7.42 mW
+Forwarded-clock driver, 1/16                     0.035  0.025  0.049  tx                   0.42 mW
+Termination and 1/16 of the bias                 0.043  0.032  0.055  frontend             0.51 mW
+CTLE                                             0.029  0.023  0.037  frontend             0.35 mW
+Delay line and two interpolators                 0.021  0.019  0.025  delay                0.25 mW
+Wire's clock share                               0.004  0.004  0.004  delay                0.05 mW
+Slicers, latches, dividers, demux, rest of bias  0.015  0.012  0.019  lane, by difference  0.18 mW
+Forwarded-clock receiver and trunk, 1/16         0.006  0.006  0.007  lane, by difference  0.08 mW
+Total, as the lane measures it                   0.771  0.570  1.040  lane                 9.25 mW
+===============================================  =====  =====  =====  ===================  =========
+
+The charge-pump driver dominates, because every bit pumps both flying capacitors of every enabled segment whatever the data. At tt the data transmitter is above the 0.54 pJ/bit that the architecture budgets for it, and the receiver is well under its budget, so the total stays inside the 1.2 pJ/bit of the specification.
+
 Link model and margins
 ----------------------
 
@@ -172,7 +240,52 @@ Every stretch row at wire_x = 2 is met. The delay line moves the most: the range
 Crossed corners
 ---------------
 
-The blocks' benches were also run once, outside CI, at slow transistors at 0 °C, fast transistors at 0.665 V and 105 °C, and with R and C against the transistors (``doc/crossed_corners.rst``). Three figures miss their rows there and stand open: the far-end swing at ss with R and C at -15 % (159.3 mVpp), the termination I0/gm at ff, 0 °C, with R and C at +15 % (165.1 mV), and the restore duty error there (2.28 ps).
+The blocks' benches were also run once, outside CI, at the pairings that the ranges allow and the locked corners leave out (``make crossed`` on commit a84c0f3, ``doc/crossed_corners.rst``, schematic): ss_cold (slow transistors at 0.665 V and 0 °C), ff_hot_low (fast transistors at 0.665 V and 105 °C), ss_passive_low (ss with R and C at -15 %) and ff_passive_high (fast transistors at 0.735 V and 0 °C with R and C at +15 %). Rows that the specification binds at ss alone are held at every crossed corner here as design targets. The slicer ran 8 seeds a corner, and the demultiplexer compared 96 bits.
+
+================================  ==========  ==========  ==========  ==============  ===============
+Figure (schematic)                Row         ss_cold     ff_hot_low  ss_passive_low  ff_passive_high
+================================  ==========  ==========  ==========  ==============  ===============
+Far-end swing (mVpp)              ≥ 200 (ss)  204.2       232.6       159.3 (miss)    318.7
+Transmitter offset (%)            ±3          -2.54       2.75        -0.59           2.35
+CTLE boost, code 0 (dB)           ≤ 1.0 (ss)  0.245       0.166       0.310           0.043
+CTLE boost, code 15 (dB)          ≥ 6.0 (ss)  8.16        7.87        6.47            9.90
+Front-end compression (%)         ≤ 10 (ss)   2.76        7.75        2.54            9.71
+Termination I0/gm (mV)            ≥ 170       265.6       185.4       296.9           165.1 (miss)
+Front-end offset at the pad (mV)  ±5          0.22        0.21        1.03            -0.65
+Restore duty error, offset (ps)   ≤ 1.7       0.28        1.57        0.17            2.28 (miss)
+Slicer offset after trim (mV)     ≤ 12        1.32        0.83        2.34            0.87
+Delay range (UI)                  ≥ 1.0       2.15        1.63        2.32            1.42
+Largest delay step (ps)           ≤ 4.0       2.26        1.52        2.40            1.21
+Demultiplexer setup, hold (ps)    ≥ 10        52.1, 60.0  54.5, 58.2  51.2, 60.3      55.7, 57.5
+Demultiplexer errors in 96 bits   0           0           0           0               0
+================================  ==========  ==========  ==========  ==============  ===============
+
+Three figures miss and stand open. The far-end swing with low R and C follows the 50 Ω terminations, and needs about 30 % more drive at full code. The termination I0/gm with high R and C follows the leg current that Rcore sets. The restore duty error there comes from the trunk driver's P to N ratio on the 64 fF trunk with 41 mV at the restore input. The lane itself was not run at these corners.
+
+Logic and training
+------------------
+
+Both dies' logic is SystemVerilog in ``rtl/``, and ``rtl/README.md`` holds its register maps, status codes, clock domains and restart procedure. After reset the TX holds every line quiet for 8 µs and then sends PRBS7 (or PRBS31). The RX trims all 32 slicers' offsets on the quiet line, confirms that the lines are live, sweeps both delay codes of every wire over all 128 codes, centres each slicer's threshold at its trained phase, and verifies the result over 1024 words at five points. The host then selects payload on the TX, and the RX aligns every wire's words on the alignment word and reports trained. A failure sets fail with one of the causes TIMEOUT, OFFSET_RANGE, DEAD_STREAM, NO_WINDOW, VERIFY or NO_CLOCK in the status register.
+
+==============================================  ================  ====================
+Figure                                          Value             Source
+==============================================  ================  ====================
+Reset to trained codes, worst of both channels  39.61 µs (ff)     model
+Logic bench cases failed                        0 of 8            RTL around the model
+Outputs unknown after reset                     0                 RTL, Icarus
+Lint warnings, both dies                        0                 Verilator -Wall
+Cells after synthesis, RX and TX                68,629 and 4,104  Yosys, generic gates
+==============================================  ================  ====================
+
+Open items
+----------
+
+The following stand open in ``signoff/pending`` and are printed by every CI run.
+
+* The logic has not been placed and routed. The RX logic, 74,356 cells after the flow's synthesis, does not yet fit the flow's time, so the flow's slack and routing rows have no figure.
+* The three crossed-corner misses above.
+* A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
+* The logic bench's two-eyes case does not pin the rule that a phase code counts as common only where both slicers pass.
 
 Channels
 --------

@@ -48,6 +48,9 @@ Fixed-corner branch fits
 Coupled-pair sections
    A 5 ps lumped inductor-then-capacitor piece added 0.66 dB of loss to the coupled pair. A pi arrangement with a coupling factor K of 0.8 fixed it.
 
+Fitted branches follow the last bit of the target
+   When the channel generator moved to Eigen, a first version divided the ABCD B block by the 50 Ω reference instead of multiplying by its reciprocal. That changed the distributed line's response by one ulp, and it moved 280 of the 380 netlist lines, one branch value by 22 %, while the 6 GHz loss moved by 0.001 dB. The fit's optimum is flat in some branch values, so its path depends on the exact target. The cascade multiplies by the reciprocal again, and the netlists came out byte for byte the same. Element values are rounded to 6 digits before each fit step, so a change of solver alone did not reach the netlists.
+
 Slicers, latches and demultiplexers
 -----------------------------------
 
@@ -138,6 +141,15 @@ NaN derivatives at the time-step collapse
 Simulation cost
    The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 1970 device instances, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.
 
+Zero reference at 16 Gb/s on the ripple edges
+   At 16 Gb/s the transmitter's zero words differed by 1.07 mV against the 0.5 mV of the characterisation's reference check. The driver's ripple edges reach about 20 mV/ps, and with a 2 ps largest step the interpolated points fall differently from one word to the next. Above 12 Gb/s the transmitter run now takes a 1 ps largest step, which passes the check and costs about twice the CPU time (134 to 160 CPU-seconds against 75).
+
+Pulse window over the run of ones at 16 Gb/s
+   With the 12 Gb/s word pattern, the run of ones started 1.19 ns after the isolated one, inside the 1.5 ns pulse window, and the peak search took the run (380 mV at 1.39 ns). The zero words after the isolated one now repeat until the run starts at least 1.55 ns after it, and those before it until it leaves at least 1.2 ns after reset, which keeps the zero reference as long after reset as at 12 Gb/s. Both counts are one word at 12 Gb/s and two at 16 Gb/s. The second leading word went in before the step size was found to be the cause of the first failure, and it was not tested whether it is needed on its own.
+
+Eye samples on the waveform's own grid
+   ``measure_eye`` stopped with "time outside its span" when the waveform's time points sat on multiples of UI/256 and a search range started on that grid, because rounding in bit0_time + n·UI put the first or last sample a few ulps outside the waveform. The model's comparison had worked round it by offsetting its own grid. The bit range now leaves out a sample that falls exactly on an end point, and the unit test "samples on the waveform's own grid stay inside it" failed 2 of its 400 cases before the change and passes after it. The model's offset stays, so its comparison figures do not move.
+
 Logic and link model
 --------------------
 
@@ -150,3 +162,25 @@ Logic and link model
 **A pulse that seemed to arrive before it was sent.** The model builds each pulse with an FFT, and the long tail of a lossy channel wraps round the window. On the 120 mm channel at ss the wrapped tail stood above 1e-4 of the small peak ahead of the launch, so the model took it as the pulse's onset and a slicer asked for bits not yet sent. A pulse's onset is now never taken before the launch edge.
 
 **Planted slips that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and the delay codes move a wire clock by less than a third of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. Taking a code as common to both slicers when either passes, rather than both, failed two cases (``two-eyes`` and ``rx-restart``) on one set of typical block parameters and none on the next, so it cannot serve as a planted fault either. The planted logic fault is the 8:16 stage that takes the demultiplexer bits as they come (``tests/faults/gearbox_pair_order.patch``), the slip of the pairing note above, which fails training with VERIFY in five of the eight cases.
+
+**The RX logic is too large for the flow's time.** A first configuration of the kit's stock ORFS flow (not committed) routed the TX die, 4,473 cells after synthesis and 5,874 after the flow's repairs, with no violation and +51 and +19 ps of worst setup and hold slack over the slow and fast corners. It met setup only after the gearbox and the swing register took each word on the clock_1p5 edge that starts the next word, because the word clock's tree lagged clock_1p5 by about 440 ps, and that RTL change has not landed. Its detailed routing alone took 3,097 CPU-s on one thread. The RX synthesises to 74,356 cells with 11,352 registers, 5,471 of them in the 32 slicer trainers with their checkers, 2,049 in the 16 word aligners, 1,568 in the wire trainers and 1,472 in the FIFOs, so at the TX's rate it needs about 14 CPU-hours of detailed routing. The per-wire logic must shrink, or one wire must be hardened as a macro and placed sixteen times, before the flow can run as a bench.
+
+Open items
+----------
+
+Each item still in ``signoff/pending`` besides the flow (above), with its best figure and what has been tried. None of them has the three recorded attempts that would let it stand at a release, so the slice is not ready for one.
+
+Far-end swing at ss with R and C at -15 %
+   Best figure 159.3 mVpp against 200 (``make crossed`` on commit a84c0f3, schematic). The charge-pump driver's swing is its packet charge into the two 50 Ω terminations, so it falls with them, and the driver would need about 30 % more charge at full code there. No attempt has been made yet. A larger segment costs energy at every corner, where the data transmitter is already above its budget, so the first attempt should be a ninth segment enabled only by the swing code.
+
+Termination headroom at ff, 0 °C, with R and C at +15 %
+   Best figure 165.1 mV of I0/gm against 170 (same run). The leg current follows Rcore, so the current density, and with it I0/gm, falls when the resistors are high. No attempt has been made yet. The note on the termination's headroom above shows that only current density raises I0/gm on the gm plateau, so the leg must get fewer fins at the same current.
+
+Restore duty error at ff, 0 °C, with R and C at +15 %
+   Best figure 2.28 ps against 1.7 with 41 mV at the restore input (same run). It comes from the trunk driver's P to N ratio on the 64 fF trunk. No attempt has been made yet.
+
+Swallowed clock pulse on a coarse code step
+   Seen once, at ss, in the characterisation's code sweep (``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
+
+Two-eyes case of the logic bench
+   The case passes on the committed typical parameters when the phase step takes a code as common where either slicer passes instead of both. Both slicers' failing codes line up whenever their clocks are exactly half a period apart, so the case needs an even to odd skew of a fraction of a UI on some wires, which the model's options do not yet offer.

@@ -141,9 +141,9 @@ The first landing was read again once every leaf existed, with the whole transis
      - Kept as a stand-in for a DAC of switched current sources, stated in the datasheet.
      - Datasheet, slicers.
    * - L5
-     - ``channel/`` solves its fit's normal equations with its own pivoted Gauss-Jordan.
+     - ``channel/`` solved its fit's normal equations with its own pivoted Gauss-Jordan.
      - minor
-     - Kept. The systems are at most a few dozen unknowns, the solver is 25 lines with partial pivoting, and the committed netlists stay reproducible without another dependency.
+     - Replaced by Eigen 3 (QR for the branch fits, Cholesky for the fit steps, Eigen matrices for the ABCD cascade). The committed netlists are unchanged byte for byte.
      - Channel tests (loss within 0.2 and 0.3 dB, crosstalk within 1 dB, pulse against an inverse FFT).
    * - L6
      - The data transmitter uses 0.61 pJ/bit at tt against the plan's 0.54.

@@ -85,3 +85,34 @@ ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.0
 Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the instant of the eye's greatest height in ps, late when positive, so the model placed every clock within 8 ps of it. On a flat-topped eye that instant can sit well before the midpoint of the eye's width (``doc/wire_loads.rst`` has a case at ff). Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.
 
 The step check (``make stepcheck``) ran on commit ceae8fd at tt over 5 to 10 ns, with the receiver running. At the 60 sampling instants of both slicers, the slicer input of the 2 ps run lies within 5.90 mV of the 1 ps reference's, against a swing of 372.7 mV at those instants (1.58 %, limit 2 %), and all 56 decisions agree. The 2 ps window cost 430 CPU-seconds and the 1 ps one 622.
+
+16 Gb/s
+-------
+
+The command bench ``lane16`` (``bench/lane16.sh``) runs the same lane at the stretch rate of 16 Gb/s, on the long coupled channel at tt. It sets ``SCRIM_RATE_GBPS=16`` and calls ``bench/lane.sh``, which passes the rate on to ``bench/characterise.sh``, so both rates share one set of decks and only the timing moves. The bench clock is 8 GHz (125 ps) through 50 Ω with 15 ps edges, the words come at 2 GHz, the aggressor runs at 16 Gb/s, and the blocks are characterised and the codes trained on the model at that rate. Every time in the decks is counted in bench clock periods from the first rising crossing at 107.5 ps, with the fixed 66 ps of the serializer's clock path at tt and 22.5 ps for the kit buffer. At 12 Gb/s the decks and the parameter file are the same as before the rate setting was added, which was checked at tt.
+
+The characterisation needs two changes above 12 Gb/s. The transmitter run uses a 1 ps largest step, because the driver's ripple edges reach about 20 mV/ps and a 2 ps step left 1.07 mV between two words of zeros, against the 0.5 mV of the zero reference check. Its word pattern also gets a second zero word on each side of the isolated one. The one before keeps the zero reference as long after reset as at 12 Gb/s, and the one after makes the pulse window, which ends 1.5 ns after the isolated one leaves, end before the run of ones starts. At 12 Gb/s one word on each side still serves.
+
+The row ``lane16_errors`` is met. The table gives the run ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` (schematic) on the circuits of commit 7faa73e, beside the 12 Gb/s figures at tt from the CI run of commit e123b19 in the Results table.
+
+=======================================  ============  ============
+Figure                                   12 Gb/s       16 Gb/s
+=======================================  ============  ============
+Errors, bits compared                    0, 288        0, 280
+Eye height at the slicer input (mV)      256.6         255.1
+Eye width at the slicer input (UI)       0.957         0.925
+Trained delay codes, even and odd        55, 49        75, 63
+Even and odd clock offset (ps)           +1.6, +4.0    +8.5, +10.5
+Model eye height and width error (%)     5.74, 0.42    5.37, 0.19
+Energy (pJ/bit)                          0.771         0.642
+Model opening, long and short (UI)       0.791, 0.820  0.704, 0.747
+Lane CPU-seconds a compared bit          4.35          5.99
+=======================================  ============  ============
+
+The model openings at 12 Gb/s are from a model bench run at tt on the circuits of commit 7faa73e. They are estimates at a BER of 1e-12 with 1 mV rms of noise and 1 ps rms of jitter. No error rate is claimed from 280 bits.
+
+The 16 Gb/s eye is flat-topped. Its width runs from -0.36 to +0.56 UI about the instant of greatest height, so the clocks, 8.5 and 10.5 ps after that instant, sit 2.3 and 4.4 ps after the midpoint of the width, where the eye is still 249 and 240 mV high. The characterisation at 16 Gb/s gave a clock insertion of 132.4 ps (141.3 ps at 12 Gb/s), a delay range of 2.32 UI and a slicer sensitivity of 0.011 mV, the same as at 12 Gb/s. The front end at boost code 9 has 6.4 dB of boost at 8 GHz and peaks at 8.9 GHz.
+
+At tt on the long channel no block stops the slice at 16 Gb/s. The serializer and dividers run at 8 GHz and place the isolated one in its slot, the slicers decide within their 62.5 ps evaluation phase, the demultiplexers hand the odd bits over without error, and the trained codes sit inside a range of more than two UI. The run shows that each of them works, but it does not measure their timing margins. What limits the rate on the model is the channel. The opening on the 40 mm channel falls by 0.09 UI from 12 to 16 Gb/s, and the 80 mm channel, which keeps 0.41 UI at 12 Gb/s, still trains at 16 Gb/s but has no opening left (worst-case eye height -28.9 mV on wire 0, noise and jitter off). The slow corner, where the serializer's clock path and the interpolator's code changes are slowest, was not run at 16 Gb/s, and neither was the step check.
+
+The bench cost 2162 CPU-seconds: 430 for the characterisation, 1677 for the lane's three ngspice runs (1630 for the 21.2 ns transient, 77 CPU-seconds a simulated nanosecond) and the rest for the model. It took 44 minutes of wall time on a loaded machine, inside the bench's 90 minutes.

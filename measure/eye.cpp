@@ -12,10 +12,13 @@ namespace scrim::measure {
 namespace {
 
 // Sample times of bits first .. last-1 for bit 0 at bit0_time
+// A sample that falls exactly on the first or last time point is left out, because
+// rounding in from + n * ui can put it just outside the waveform.
 void bit_range(const Waveform& wave, std::size_t count, double ui, double from, double to, std::size_t settle,
                std::size_t& first, std::size_t& last) {
-    double lowest = std::max(std::ceil((wave.start() - from) / ui), static_cast<double>(settle));
-    double highest = std::floor((wave.stop() - to) / ui);
+    const double guard = 1e-9;
+    double lowest = std::max(std::ceil((wave.start() - from) / ui + guard), static_cast<double>(settle));
+    double highest = std::floor((wave.stop() - to) / ui - guard);
     first = static_cast<std::size_t>(lowest);
     last = highest < 0 ? 0 : std::min<std::size_t>(count, static_cast<std::size_t>(highest) + 1);
     if (last < first) last = first;

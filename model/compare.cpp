@@ -32,8 +32,8 @@ measure::Waveform slicer_input(Analog& analog, int boost, const std::vector<int>
     double stop = static_cast<double>(size) * ui + 1.5e-9;
     const double lead = 1e-9;
     std::vector<double> time, value;
-    // The grid sits a third of a step off the multiples of the UI, so that no sample time of the eye
-    // search lands exactly on its last point, where rounding would put it outside the waveform.
+    // The grid sits a third of a step off the multiples of the UI. The offset was a workaround before
+    // measure_eye kept its samples off a waveform's end points, and it stays so that the figures hold.
     for (long k = -static_cast<long>(lead / step); static_cast<double>(k) * step <= stop; ++k) {
         double t = (static_cast<double>(k) + 1.0 / 3) * step;
         double v = analog.offset(boost);

@@ -1,9 +1,11 @@
 // Channel models: fitted figures, regeneration, nodal check of the netlists and ngspice pulses
+#include <Eigen/Dense>
 #include <fftw3.h>
 
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -13,10 +15,13 @@
 #include <string>
 #include <vector>
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "channel/channel.hpp"
-#include "tests/check.hpp"
 
 using namespace scrim::channel;
+using Catch::Matchers::WithinAbs;
 namespace fs = std::filesystem;
 
 namespace {
@@ -108,31 +113,6 @@ Subcircuit read_subcircuit(const fs::path& path) {
 
 using Complex = std::complex<double>;
 
-std::vector<Complex> solve_dense(std::vector<std::vector<Complex>> a, std::vector<Complex> b) {
-    size_t n = b.size();
-    for (size_t col = 0; col < n; ++col) {
-        size_t pivot = col;
-        for (size_t r = col + 1; r < n; ++r)
-            if (std::abs(a[r][col]) > std::abs(a[pivot][col])) pivot = r;
-        std::swap(a[col], a[pivot]);
-        std::swap(b[col], b[pivot]);
-        if (std::abs(a[col][col]) == 0.0) throw std::runtime_error("singular nodal matrix");
-        for (size_t r = col + 1; r < n; ++r) {
-            Complex factor = a[r][col] / a[col][col];
-            if (factor == 0.0) continue;
-            for (size_t q = col; q < n; ++q) a[r][q] -= factor * a[col][q];
-            b[r] -= factor * b[col];
-        }
-    }
-    std::vector<Complex> x(n);
-    for (size_t r = n; r-- > 0;) {
-        Complex sum = b[r];
-        for (size_t q = r + 1; q < n; ++q) sum -= a[r][q] * x[q];
-        x[r] = sum / a[r][r];
-    }
-    return x;
-}
-
 // Port voltages with 1 V behind 50 ohm at one port and 50 ohm on every other port
 std::map<std::string, Complex> nodal_ports(const Subcircuit& circuit, const std::string& driven,
                                            double frequency) {
@@ -163,14 +143,14 @@ std::map<std::string, Complex> nodal_ports(const Subcircuit& circuit, const std:
     int line_current = unknowns;
     for (const auto& card : circuit.cards)
         if (card.fields[0][0] == 't') unknowns += 2;
-    std::vector<std::vector<Complex>> a(unknowns, std::vector<Complex>(unknowns, 0.0));
-    std::vector<Complex> b(unknowns, 0.0);
+    Eigen::MatrixXcd a = Eigen::MatrixXcd::Zero(unknowns, unknowns);
+    Eigen::VectorXcd b = Eigen::VectorXcd::Zero(unknowns);
     auto admittance = [&](int p, int q, Complex y) {
-        if (p >= 0) a[p][p] += y;
-        if (q >= 0) a[q][q] += y;
+        if (p >= 0) a(p, p) += y;
+        if (q >= 0) a(q, q) += y;
         if (p >= 0 && q >= 0) {
-            a[p][q] -= y;
-            a[q][p] -= y;
+            a(p, q) -= y;
+            a(q, p) -= y;
         }
     };
 
@@ -186,14 +166,14 @@ std::map<std::string, Complex> nodal_ports(const Subcircuit& circuit, const std:
             int p = node(f[1]), q = node(f[2]), i = inductor.at(f[0]);
             inductance[f[0]] = parse_value(f[3]);
             if (p >= 0) {
-                a[p][i] += 1.0;
-                a[i][p] += 1.0;
+                a(p, i) += 1.0;
+                a(i, p) += 1.0;
             }
             if (q >= 0) {
-                a[q][i] -= 1.0;
-                a[i][q] -= 1.0;
+                a(q, i) -= 1.0;
+                a(i, q) -= 1.0;
             }
-            a[i][i] -= Complex(0.0, omega * inductance[f[0]]);
+            a(i, i) -= Complex(0.0, omega * inductance[f[0]]);
         } else if (kind == 't') {
             int p = node(f[1]), q = node(f[3]);
             if (f[2] != "0" || f[4] != "0") throw std::runtime_error("line not on ground: " + f[0]);
@@ -210,15 +190,15 @@ std::map<std::string, Complex> nodal_ports(const Subcircuit& circuit, const std:
             }
             double theta = omega * delay;
             int i1 = line_current++, i2 = line_current++;
-            a[p][i1] += 1.0;
-            a[q][i2] += 1.0;
+            a(p, i1) += 1.0;
+            a(q, i2) += 1.0;
             // V1 = cos V2 - j z0 sin I2 and I1 = j sin/z0 V2 - cos I2, currents into the line
-            a[i1][p] += 1.0;
-            a[i1][q] -= std::cos(theta);
-            a[i1][i2] += Complex(0.0, z0 * std::sin(theta));
-            a[i2][i1] += 1.0;
-            a[i2][q] -= Complex(0.0, std::sin(theta) / z0);
-            a[i2][i2] += std::cos(theta);
+            a(i1, p) += 1.0;
+            a(i1, q) -= std::cos(theta);
+            a(i1, i2) += Complex(0.0, z0 * std::sin(theta));
+            a(i2, i1) += 1.0;
+            a(i2, q) -= Complex(0.0, std::sin(theta) / z0);
+            a(i2, i2) += std::cos(theta);
         }
     }
     for (const auto& card : circuit.cards) {
@@ -226,16 +206,17 @@ std::map<std::string, Complex> nodal_ports(const Subcircuit& circuit, const std:
         if (f[0][0] != 'k') continue;
         double mutual = parse_value(f[3]) * std::sqrt(inductance.at(f[1]) * inductance.at(f[2]));
         int i = inductor.at(f[1]), k = inductor.at(f[2]);
-        a[i][k] -= Complex(0.0, omega * mutual);
-        a[k][i] -= Complex(0.0, omega * mutual);
+        a(i, k) -= Complex(0.0, omega * mutual);
+        a(k, i) -= Complex(0.0, omega * mutual);
     }
     for (const auto& port : circuit.ports) {
         admittance(node(port), -1, 1.0 / 50.0);
-        if (port == driven) b[node(port)] += 1.0 / 50.0;
+        if (port == driven) b(node(port)) += 1.0 / 50.0;
     }
-    std::vector<Complex> x = solve_dense(a, b);
+    Eigen::VectorXcd x = a.partialPivLu().solve(b);
+    if (!x.allFinite()) throw std::runtime_error("singular nodal matrix");
     std::map<std::string, Complex> out;
-    for (const auto& port : circuit.ports) out[port] = x[node(port)];
+    for (const auto& port : circuit.ports) out[port] = x(node(port));
     return out;
 }
 
@@ -377,16 +358,16 @@ Comparison compare(const Waveforms& w, const std::string& vector,
 }  // namespace
 
 TEST_CASE("short channel loses 2 dB at 6 GHz") {
-    CHECK_NEAR(-db(respond(ladder("channel_short"), 6e9).through), 2.0, 0.2);
+    CHECK_THAT(-db(respond(ladder("channel_short"), 6e9).through), WithinAbs(2.0, 0.2));
 }
 
 TEST_CASE("long channel loses 8 dB at 6 GHz, alone and in the pair") {
-    CHECK_NEAR(-db(respond(ladder("channel_long"), 6e9).through), 8.0, 0.3);
-    CHECK_NEAR(-db(respond(ladder("channel_long_coupled"), 6e9).through), 8.0, 0.3);
+    CHECK_THAT(-db(respond(ladder("channel_long"), 6e9).through), WithinAbs(8.0, 0.3));
+    CHECK_THAT(-db(respond(ladder("channel_long_coupled"), 6e9).through), WithinAbs(8.0, 0.3));
 }
 
 TEST_CASE("far-end crosstalk of the pair is -28 dB at 6 GHz") {
-    CHECK_NEAR(db(respond(ladder("channel_long_coupled"), 6e9).far_end), -28.0, 1.0);
+    CHECK_THAT(db(respond(ladder("channel_long_coupled"), 6e9).far_end), WithinAbs(-28.0, 1.0));
 }
 
 TEST_CASE("loss rises with frequency and with length") {
@@ -451,21 +432,21 @@ TEST_CASE("skin and dielectric branches follow their targets") {
                         (1.0 + Complex(0.0, omega * b.reactive * b.resistance));
             conductance += y.real();
         }
-        CHECK_NEAR(conductance / (omega * capacitance * tangent), 1.0, 0.02);
+        CHECK_THAT(conductance / (omega * capacitance * tangent), WithinAbs(1.0, 0.02));
     }
-    CHECK_THROWS(fit_skin(resistance, skin, 50e9, 10e6, 4));
+    CHECK_THROWS_AS(fit_skin(resistance, skin, 50e9, 10e6, 4), std::exception);
 }
 
 TEST_CASE("bad constructions are refused") {
     Construction none = design().long_channel;
     none.sections = 0;
-    CHECK_THROWS(build("x", design().line, none));
+    CHECK_THROWS_AS(build("x", design().line, none), std::exception);
     Construction three = design().long_channel;
     three.conductors = 3;
-    CHECK_THROWS(build("x", design().line, three));
+    CHECK_THROWS_AS(build("x", design().line, three), std::exception);
     Construction tight = design().coupled_channel;
     tight.coupling = 1.0;
-    CHECK_THROWS(assemble("x", design().line, tight, design().long_section));
+    CHECK_THROWS_AS(assemble("x", design().line, tight, design().long_section), std::exception);
 }
 
 TEST_CASE("committed netlists equal what scrim_channel writes now") {
@@ -548,5 +529,3 @@ TEST_CASE("ngspice pulse responses match the inverse FFT of S21") {
         CHECK(result.rms_error < 0.005 * std::fabs(result.peak_predicted));
     }
 }
-
-TEST_MAIN()

@@ -1,10 +1,14 @@
+#include <string>
 #include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include "measure/compare.hpp"
 #include "measure/prbs.hpp"
-#include "tests/check.hpp"
 
 using namespace scrim::measure;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -95,8 +99,8 @@ TEST_CASE("latency range and settle are honoured") {
     received.insert(received.end(), sent.begin(), sent.end());
     CHECK(compare_bits(sent, received, 0, 0, 64).latency == 40);
     CHECK(compare_bits(sent, received, 0, 0, 30).errors > 50);
-    CHECK_THROWS(compare_bits(sent, received, 400, 0, 64));
-    CHECK_THROWS(compare_bits(sent, received, 0, 10, 5));
+    CHECK_THROWS_AS(compare_bits(sent, received, 400, 0, 64), std::exception);
+    CHECK_THROWS_AS(compare_bits(sent, received, 0, 10, 5), std::exception);
 }
 
 TEST_CASE("a short overlap matching by chance needs min_bits to be refused") {
@@ -108,7 +112,7 @@ TEST_CASE("a short overlap matching by chance needs min_bits to be refused") {
     Comparison strict = compare_bits(sent, unrelated, 16, 0, 1024, 100);
     CHECK(strict.bits >= 100);
     CHECK(strict.errors > strict.bits / 4);
-    CHECK_THROWS(compare_bits(sent, unrelated, 16, 0, 1024, 400));
+    CHECK_THROWS_AS(compare_bits(sent, unrelated, 16, 0, 1024, 400), std::exception);
 }
 
 TEST_CASE("rising and falling edges sample different bits") {
@@ -127,8 +131,8 @@ TEST_CASE("rising and falling edges sample different bits") {
     std::vector<double> rising = clock_edges(clock, 0.35, true, 0, data.stop());
     std::vector<double> falling = clock_edges(clock, 0.35, false, 0, data.stop());
     CHECK(rising.size() == 39);
-    CHECK_NEAR(rising[3], 325e-12, 1e-15);
-    CHECK_NEAR(falling[3], 375e-12, 1e-15);
+    CHECK_THAT(rising[3], WithinAbs(325e-12, 1e-15));
+    CHECK_THAT(falling[3], WithinAbs(375e-12, 1e-15));
 
     std::vector<int> on_rising = sample_bits(data, rising, 0.35);
     std::vector<int> on_falling = sample_bits(data, falling, 0.35);
@@ -163,5 +167,3 @@ TEST_CASE("groups on two clocks interleave in the order given") {
     std::vector<int> swapped = sample_groups({late, early}, 0.35, true, 0);
     CHECK(compare_bits(sent, swapped, 0, 0, 16).errors > 20);
 }
-
-TEST_MAIN()

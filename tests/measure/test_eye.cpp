@@ -1,13 +1,18 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <string>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include "measure/eye.hpp"
 #include "measure/prbs.hpp"
-#include "tests/check.hpp"
 #include "tests/measure/fixture.hpp"
 
 using namespace scrim::measure;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -91,9 +96,9 @@ TEST_CASE("isi eye: height, width and width above a threshold") {
     options.threshold = 0.08;
     Eye eye = measure_eye(wave, bits, options);
 
-    CHECK_NEAR(eye.height, 2 * amplitude * (1 - post), 1e-9);
-    CHECK_NEAR(eye.width_ui, 1 - post * 0.4 / 2, 0.005);
-    CHECK_NEAR(eye.width_ui_threshold, 0.78, 0.005);
+    CHECK_THAT(eye.height, WithinAbs(2 * amplitude * (1 - post), 1e-9));
+    CHECK_THAT(eye.width_ui, WithinAbs(1 - post * 0.4 / 2, 0.005));
+    CHECK_THAT(eye.width_ui_threshold, WithinAbs(0.78, 0.005));
     double centre = start + 0.5 * ui;
     CHECK(eye.bit0_time >= centre - 0.3 * ui - 1e-15);
     CHECK(eye.bit0_time <= centre + 0.3 * ui + 1e-15);
@@ -119,11 +124,11 @@ TEST_CASE("ramp and cosine pulse eye against its worst-case patterns") {
     while (pulse_height(left, amplitude) > 0) left -= ui / 20000;
     while (pulse_height(right, amplitude) > 0) right += ui / 20000;
     CHECK(best > 0.02);
-    CHECK_NEAR(eye.height, best, 2e-4);
-    CHECK_NEAR(eye.width_ui, (right - left) / ui, 0.005);
-    CHECK_NEAR(eye.bit0_time, start + best_s, 0.02 * ui);
-    CHECK_NEAR(best, 0.048, 0.001);
-    CHECK_NEAR((right - left) / ui, 0.81, 0.01);
+    CHECK_THAT(eye.height, WithinAbs(best, 2e-4));
+    CHECK_THAT(eye.width_ui, WithinAbs((right - left) / ui, 0.005));
+    CHECK_THAT(eye.bit0_time, WithinAbs(start + best_s, 0.02 * ui));
+    CHECK_THAT(best, WithinAbs(0.048, 0.001));
+    CHECK_THAT((right - left) / ui, WithinAbs(0.81, 0.01));
 }
 
 TEST_CASE("swapped p and n closes the eye") {
@@ -159,9 +164,9 @@ TEST_CASE("worst one and worst zero are found in either order") {
             value.push_back(level[n]);
         }
         Waveform wave(time, value);
-        CHECK_NEAR(eye_height_at(wave, bits, ui, 1e-9 + 0.5 * ui, 8, 16), 0.07, 1e-12);
+        CHECK_THAT(eye_height_at(wave, bits, ui, 1e-9 + 0.5 * ui, 8, 16), WithinAbs(0.07, 1e-12));
         Eye eye = measure_eye(wave, bits, options_for(0.5e-9, 1.5e-9));
-        CHECK_NEAR(eye.height, 0.07, 1e-12);
+        CHECK_THAT(eye.height, WithinAbs(0.07, 1e-12));
     }
 }
 
@@ -170,11 +175,46 @@ TEST_CASE("too few bits or an empty range fail") {
     Waveform wave = isi_levels(bits, 1e-9, 0.1, 0.2, 0.4 * ui);
     EyeOptions options = options_for(0, 10 * ui);
     options.settle = 390;
-    CHECK_THROWS(measure_eye(wave, bits, options));
+    CHECK_THROWS_AS(measure_eye(wave, bits, options), std::exception);
     options = options_for(10 * ui, 0);
-    CHECK_THROWS(measure_eye(wave, bits, options));
+    CHECK_THROWS_AS(measure_eye(wave, bits, options), std::exception);
     std::vector<int> ones(400, 1);
-    CHECK_THROWS(measure_eye(wave, ones, options_for(0, 10 * ui)));
+    CHECK_THROWS_AS(measure_eye(wave, ones, options_for(0, 10 * ui)), std::exception);
+}
+
+TEST_CASE("samples on the waveform's own grid stay inside it") {
+    // Time points on multiples of ui/256 from an arbitrary start, and search ranges that
+    // start on that grid, put some sample times exactly on the first or last point.
+    const int per = 256;
+    const std::size_t count = 300;
+    std::vector<int> bits = prbs7(count);
+    int failures = 0, cases = 0;
+    for (int shift = 0; shift < 50; ++shift) {
+        double start = 1e-9 + shift * 7.3e-12;
+        std::vector<double> time, value;
+        for (std::size_t k = 0; k <= (count - 10) * per; ++k) {
+            std::size_t bit = std::min(count - 1, k / per);
+            time.push_back(start + static_cast<double>(k) * (ui / per));
+            value.push_back((bits[bit] ? 0.1 : -0.1) * std::sin(pi * static_cast<double>(k % per) / per));
+        }
+        Waveform wave(time, value);
+        for (int step = 0; step < 8; ++step) {
+            EyeOptions options;
+            options.ui = ui;
+            options.settle = 4;
+            options.search_from = start + step * ui / per - 2 * ui;
+            options.search_to = options.search_from + 3 * ui;
+            ++cases;
+            try {
+                Eye eye = measure_eye(wave, bits, options);
+                if (!(eye.height > 0.19 && eye.width_ui > 0.9)) ++failures;
+            } catch (const std::exception&) {
+                ++failures;
+            }
+        }
+    }
+    CHECK(cases == 400);
+    CHECK(failures == 0);
 }
 
 TEST_CASE("eye traces hold one block a bit, centred on the sample") {
@@ -203,7 +243,5 @@ TEST_CASE("eye traces hold one block a bit, centred on the sample") {
     }
     CHECK(blocks > 150);
     CHECK(rows == blocks * 33);
-    CHECK_NEAR(lowest_one_at_zero, 80, 0.01);
+    CHECK_THAT(lowest_one_at_zero, WithinAbs(80, 0.01));
 }
-
-TEST_MAIN()

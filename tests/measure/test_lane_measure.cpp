@@ -1,9 +1,15 @@
+#include <cmath>
+#include <cstdio>
 #include <map>
 #include <sstream>
 #include <string>
 
-#include "tests/check.hpp"
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "tests/measure/fixture.hpp"
+
+using Catch::Matchers::WithinAbs;
 
 using fixture::read_text;
 using fixture::run;
@@ -56,10 +62,10 @@ TEST_CASE("errors, latency, eye and energy of the fixture") {
     CHECK(result.figures["errors"] == 0);
     CHECK(result.figures["latency"] == 13);
     CHECK(result.figures["bits"] == 297);
-    CHECK_NEAR(result.figures["eye_height_mv"], 200, 0.01);
-    CHECK_NEAR(result.figures["eye_width_ui"], 1.0, 0.005);
-    CHECK_NEAR(result.figures["eye_width_ui_threshold"], 1 - 7.5 / 83.3333, 0.005);
-    CHECK_NEAR(result.figures["energy_pj_per_bit"], (7e-3 + 14e-3 / 16) / 12e9 * 1e12, 1e-5);
+    CHECK_THAT(result.figures["eye_height_mv"], WithinAbs(200, 0.01));
+    CHECK_THAT(result.figures["eye_width_ui"], WithinAbs(1.0, 0.005));
+    CHECK_THAT(result.figures["eye_width_ui_threshold"], WithinAbs(1 - 7.5 / 83.3333, 0.005));
+    CHECK_THAT(result.figures["energy_pj_per_bit"], WithinAbs((7e-3 + 14e-3 / 16) / 12e9 * 1e12, 1e-5));
 
     // Names in print order
     CHECK(result.out.find("errors = 0\nbits = 297\nlatency = 13\neye_height_mv = ") == 0);
@@ -101,9 +107,9 @@ TEST_CASE("swapped slicer nets give a closed eye") {
     // Bit 0 is sampled between 100 and 183 ps; there every swapped sample is 200 mV wrong.
     Result narrow = measure(base + " --slicer-p slicer_n --slicer-n slicer_p --eye-from 100p --eye-to 183p");
     CHECK(narrow.status == 0);
-    CHECK_NEAR(narrow.figures["eye_height_mv"], -200, 0.01);
+    CHECK_THAT(narrow.figures["eye_height_mv"], WithinAbs(-200, 0.01));
     Result right = measure(base + " --slicer-p slicer_p --slicer-n slicer_n --eye-from 100p --eye-to 183p");
-    CHECK_NEAR(right.figures["eye_height_mv"], 200, 0.01);
+    CHECK_THAT(right.figures["eye_height_mv"], WithinAbs(200, 0.01));
 }
 
 TEST_CASE("clock phases against the eye centre") {
@@ -115,11 +121,11 @@ TEST_CASE("clock phases against the eye centre") {
     CHECK(std::fabs(late) <= 41.67);
 
     // clock_late rises 100 ps after clock, which is 16.67 ps late modulo one UI
-    CHECK_NEAR(late - early, 16.667, 0.05);
+    CHECK_THAT(late - early, WithinAbs(16.667, 0.05));
 
     // Bit 0's flat top runs from 115 to 183.3 ps, so its centre is at 149.2 ps. The word clock
     // crosses mid-rail at 534.2 ps, 4.62 UI later, which is 0.38 UI ahead of a centre.
-    CHECK_NEAR(early, -0.38 * 83.3333, 0.5);
+    CHECK_THAT(early, WithinAbs(-0.38 * 83.3333, 0.5));
 
     // Order follows the flags
     CHECK(result.out.find("early_offset_ps") < result.out.find("late_offset_ps"));
@@ -133,7 +139,7 @@ TEST_CASE("slicer-n 0 takes the ground") {
     simulate_once();
     Result result = measure(base + " --slicer-p slicer_p --slicer-n 0 --eye-from 100p --eye-to 183p");
     CHECK(result.status == 0);
-    CHECK_NEAR(result.figures["eye_height_mv"], 100, 0.01);
+    CHECK_THAT(result.figures["eye_height_mv"], WithinAbs(100, 0.01));
 }
 
 TEST_CASE("a reversed supply fails") {
@@ -176,5 +182,3 @@ TEST_CASE("bad inputs fail with a message and no figure") {
         if (result.status == 0 || !result.out.empty()) std::fprintf(stderr, "  accepted: %s\n", arguments.c_str());
     }
 }
-
-TEST_MAIN()

@@ -1,10 +1,14 @@
 #include <map>
 #include <string>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include "measure/prbs.hpp"
-#include "tests/check.hpp"
 
 using namespace scrim::measure;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -102,7 +106,7 @@ TEST_CASE("prbs31 recurrence, balance and longest run") {
         length = (n > 0 && bits[n] == bits[n - 1]) ? length + 1 : 1;
         if (length > longest) longest = length;
     }
-    CHECK_NEAR(static_cast<double>(ones) / bits.size(), 0.5, 0.01);
+    CHECK_THAT(static_cast<double>(ones) / bits.size(), WithinAbs(0.5, 0.01));
     CHECK(longest <= 31);
     CHECK(longest >= 12);
 }
@@ -128,10 +132,8 @@ TEST_CASE("skip moves along the same sequence") {
 }
 
 TEST_CASE("bad seeds and patterns are refused") {
-    CHECK_THROWS(make_prbs("prbs7", 0));
-    CHECK_THROWS(make_prbs("prbs7", 0x80));
-    CHECK_THROWS(make_prbs("prbs15", 1));
-    CHECK_THROWS(Prbs(7, 7, 1));
+    CHECK_THROWS_AS(make_prbs("prbs7", 0), std::exception);
+    CHECK_THROWS_AS(make_prbs("prbs7", 0x80), std::exception);
+    CHECK_THROWS_AS(make_prbs("prbs15", 1), std::exception);
+    CHECK_THROWS_AS(Prbs(7, 7, 1), std::exception);
 }
-
-TEST_MAIN()

@@ -1,11 +1,15 @@
 #include <cmath>
+#include <cstdio>
 #include <string>
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "measure/raw_file.hpp"
-#include "tests/check.hpp"
 #include "tests/measure/fixture.hpp"
 
 using namespace scrim::measure;
+using Catch::Matchers::WithinAbs;
 using fixture::read_text;
 using fixture::work;
 using fixture::write_text;
@@ -53,15 +57,15 @@ TEST_CASE("binary raw: header and vectors") {
     CHECK(plot.names.size() == 6);
     CHECK(plot.points() > 500);
     const auto& time = plot.time();
-    CHECK_NEAR(time.front(), 0, 1e-18);
-    CHECK_NEAR(time.back(), 600e-12, 1e-18);
+    CHECK_THAT(time.front(), WithinAbs(0, 1e-18));
+    CHECK_THAT(time.back(), WithinAbs(600e-12, 1e-18));
 
     const auto& out = plot.vector("v(out)");
     const auto& supply = plot.vector("i(vsup)");
     for (std::size_t i = 0; i < time.size(); ++i) {
-        CHECK_NEAR(out[i], step_response(time[i]), 3e-3);
-        CHECK_NEAR(supply[i], -0.1e-3, 1e-9);
-        CHECK_NEAR(plot.vector("sup")[i], 0.7, 1e-9);
+        CHECK_THAT(out[i], WithinAbs(step_response(time[i]), 3e-3));
+        CHECK_THAT(supply[i], WithinAbs(-0.1e-3, 1e-9));
+        CHECK_THAT(plot.vector("sup")[i], WithinAbs(0.7, 1e-9));
     }
 }
 
@@ -73,7 +77,8 @@ TEST_CASE("ascii raw matches binary raw") {
     CHECK(ascii.points() == binary.points());
     for (std::size_t v = 0; v < binary.names.size(); ++v)
         for (std::size_t p = 0; p < binary.points(); ++p)
-            CHECK_NEAR(ascii.values[v][p], binary.values[v][p], 1e-14 * (1 + std::fabs(binary.values[v][p])));
+            CHECK_THAT(ascii.values[v][p],
+                       WithinAbs(binary.values[v][p], 1e-14 * (1 + std::fabs(binary.values[v][p]))));
 }
 
 TEST_CASE("vector lookup by either spelling, any case") {
@@ -84,8 +89,8 @@ TEST_CASE("vector lookup by either spelling, any case") {
     CHECK(&plot.vector("vsup#branch") == &plot.vector("I(VSUP)"));
     CHECK(plot.has("in"));
     CHECK(!plot.has("i(in)"));
-    CHECK_THROWS(plot.vector("v(nothere)"));
-    CHECK_THROWS(plot.vector("i(out)"));
+    CHECK_THROWS_AS(plot.vector("v(nothere)"), std::exception);
+    CHECK_THROWS_AS(plot.vector("i(out)"), std::exception);
 }
 
 TEST_CASE("missing and empty files fail") {
@@ -188,5 +193,3 @@ TEST_CASE("a plot that is not transient is refused") {
     CHECK(read_raw_plots(work("two.raw")).size() == 2);
     CHECK(failure(work("two.raw")).find("more than one") != std::string::npos);
 }
-
-TEST_MAIN()

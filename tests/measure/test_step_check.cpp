@@ -1,10 +1,15 @@
+#include <cstdio>
 #include <filesystem>
 #include <map>
 #include <sstream>
 #include <string>
 
-#include "tests/check.hpp"
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "tests/measure/fixture.hpp"
+
+using Catch::Matchers::WithinAbs;
 
 using fixture::read_text;
 using fixture::run;
@@ -55,7 +60,7 @@ TEST_CASE("a run against itself differs by nothing") {
     CHECK(result.figures.size() == 6);
     CHECK(result.figures["largest_difference_mv"] == 0);
     CHECK(result.figures["decision_differences"] == 0);
-    CHECK_NEAR(result.figures["swing_mv"], 200, 0.01);
+    CHECK_THAT(result.figures["swing_mv"], WithinAbs(200, 0.01));
 
     // Both clocks rise 29 times between 1 and 20 ns, and each rise of clock starts a word
     CHECK(result.figures["samples"] == 58);
@@ -66,13 +71,13 @@ TEST_CASE("a larger swing is measured against the reference's swing, in both ord
     simulate_once();
     Result larger = check_runs("--raw larger.raw --reference base.raw" + common);
     CHECK(larger.status == 0);
-    CHECK_NEAR(larger.figures["largest_difference_mv"], 4, 0.01);
-    CHECK_NEAR(larger.figures["largest_difference_pct"], 2.0, 0.01);
+    CHECK_THAT(larger.figures["largest_difference_mv"], WithinAbs(4, 0.01));
+    CHECK_THAT(larger.figures["largest_difference_pct"], WithinAbs(2.0, 0.01));
 
     Result reversed = check_runs("--raw base.raw --reference larger.raw" + common);
     CHECK(reversed.status == 0);
-    CHECK_NEAR(reversed.figures["swing_mv"], 208, 0.01);
-    CHECK_NEAR(reversed.figures["largest_difference_pct"], 100 * 4 / 208.0, 0.01);
+    CHECK_THAT(reversed.figures["swing_mv"], WithinAbs(208, 0.01));
+    CHECK_THAT(reversed.figures["largest_difference_pct"], WithinAbs(100 * 4 / 208.0, 0.01));
 }
 
 TEST_CASE("other words give decision differences") {
@@ -108,5 +113,3 @@ TEST_CASE("bad inputs fail with a message and no figure") {
         if (result.status == 0 || !result.out.empty()) std::fprintf(stderr, "  accepted: %s\n", arguments.c_str());
     }
 }
-
-TEST_MAIN()

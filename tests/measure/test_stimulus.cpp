@@ -2,15 +2,19 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include "measure/bits.hpp"
 #include "measure/number.hpp"
 #include "measure/prbs.hpp"
 #include "measure/stimulus.hpp"
-#include "tests/check.hpp"
 #include "tests/measure/fixture.hpp"
 
 using namespace scrim::measure;
+using Catch::Matchers::WithinAbs;
 using fixture::work;
 
 namespace {
@@ -89,7 +93,7 @@ TEST_CASE("pwl refuses an edge as long as the period") {
     line.period = 10e-12;
     line.edge = 10e-12;
     std::ostringstream out;
-    CHECK_THROWS(write_pwl(out, line, {1, 0}));
+    CHECK_THROWS_AS(write_pwl(out, line, {1, 0}), std::exception);
 }
 
 TEST_CASE("parallel words: bit k of word w is serial bit 8w+k") {
@@ -106,9 +110,9 @@ TEST_CASE("parallel words: bit k of word w is serial bit 8w+k") {
         const Source& source = sources["vd" + std::to_string(k)];
         CHECK(source.node == "d" + std::to_string(k));
         CHECK(source.reference == "0");
-        CHECK_NEAR(source.at(0.5e-9), 0.0, 1e-12);
+        CHECK_THAT(source.at(0.5e-9), WithinAbs(0.0, 1e-12));
         for (int w = 0; w < 20; ++w)
-            CHECK_NEAR(source.at(1e-9 + (w + 0.5) * word), 0.7 * bits[8 * w + k], 1e-9);
+            CHECK_THAT(source.at(1e-9 + (w + 0.5) * word), WithinAbs(0.7 * bits[8 * w + k], 1e-9));
     }
 }
 
@@ -126,15 +130,15 @@ TEST_CASE("serial prbs31: levels, start and edge placement") {
     const Source& source = sources["vagg"];
     CHECK(source.node == "aggin");
     double period = 1 / 12e9;
-    CHECK_NEAR(source.at(40e-12), 0.0, 1e-12);
+    CHECK_THAT(source.at(40e-12), WithinAbs(0.0, 1e-12));
     int edges = 0;
     for (int i = 0; i < 300; ++i) {
         double begin = 50e-12 + i * period;
-        CHECK_NEAR(source.at(begin + 0.5 * period), bits[i] ? 0.24 : -0.24, 1e-9);
+        CHECK_THAT(source.at(begin + 0.5 * period), WithinAbs(bits[i] ? 0.24 : -0.24, 1e-9));
         if (i > 0 && bits[i] != bits[i - 1]) {
             ++edges;
-            CHECK_NEAR(source.at(begin + 7.5e-12), 0.0, 1e-9);
-            CHECK_NEAR(source.at(begin + 15e-12), bits[i] ? 0.24 : -0.24, 1e-9);
+            CHECK_THAT(source.at(begin + 7.5e-12), WithinAbs(0.0, 1e-9));
+            CHECK_THAT(source.at(begin + 15e-12), WithinAbs(bits[i] ? 0.24 : -0.24, 1e-9));
         }
     }
     CHECK(edges > 100);
@@ -147,5 +151,3 @@ TEST_CASE("stimulus tool fails on bad flags") {
     CHECK(run("sideways --count 4 --include " + work("bad.inc")) != 0);
     CHECK(run("serial --count 4 --pattern prbs9 --include " + work("bad.inc")) != 0);
 }
-
-TEST_MAIN()

@@ -1,9 +1,10 @@
 #include <string>
 #include <vector>
 
+#include <catch2/catch_test_macros.hpp>
+
 #include "measure/bits.hpp"
 #include "model/compare.hpp"
-#include "tests/check.hpp"
 #include "tests/model/common.hpp"
 
 using namespace scrim::model;
@@ -22,5 +23,3 @@ TEST_CASE("the model's aggressor bits are the lane's") {
     // Another seed gives other bits
     CHECK(lane_aggressor_bits(0x1234567, 700) != lane);
 }
-
-TEST_MAIN()

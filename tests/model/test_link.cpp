@@ -2,9 +2,10 @@
 #include <memory>
 #include <string>
 
+#include <catch2/catch_test_macros.hpp>
+
 #include "model/analog.hpp"
 #include "model/link.hpp"
-#include "tests/check.hpp"
 #include "tests/model/common.hpp"
 #include "tests/model/stand_in.hpp"
 
@@ -213,7 +214,5 @@ TEST_CASE("skews and offsets are drawn from their seeds, wire 0 has none") {
         spread += std::pow(first.slicer_offset(w, false) - p.slicer_offset, 2);
     }
     double rms = std::sqrt(spread / 15);
-    CHECK(rms > 7e-3 && rms < 25e-3);
+    CHECK((rms > 7e-3 && rms < 25e-3));
 }
-
-TEST_MAIN()

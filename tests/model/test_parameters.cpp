@@ -1,11 +1,14 @@
 #include <cmath>
 #include <string>
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "model/parameters.hpp"
-#include "tests/check.hpp"
 #include "tests/model/common.hpp"
 
 using namespace scrim::model;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -33,32 +36,32 @@ bool has(const std::string& text, const std::string& part) { return text.find(pa
 TEST_CASE("hand-written parameters read back") {
     Parameters p = common::hand();
     CHECK(p.corner == "hand");
-    CHECK_NEAR(p.ui, 83.3333e-12, 1e-16);
+    CHECK_THAT(p.ui, WithinAbs(83.3333e-12, 1e-16));
     CHECK(p.tx_pulse.size() == 1501);
-    CHECK_NEAR(p.tx_start, 5e-12, 1e-18);
+    CHECK_THAT(p.tx_start, WithinAbs(5e-12, 1e-18));
     CHECK(p.frequencies.size() == 81);
-    CHECK_NEAR(p.frontend_offset[15], 0.0045, 1e-9);
-    CHECK_NEAR(p.delay_odd[127], 124e-12, 1e-18);
+    CHECK_THAT(p.frontend_offset[15], WithinAbs(0.0045, 1e-9));
+    CHECK_THAT(p.delay_odd[127], WithinAbs(124e-12, 1e-18));
     CHECK(p.energy.size() == 1);
-    CHECK_NEAR(p.trim_threshold(10), 12e-3, 1e-9);
-    CHECK_NEAR(p.trim_threshold(-63), -75.6e-3, 1e-9);
+    CHECK_THAT(p.trim_threshold(10), WithinAbs(12e-3, 1e-9));
+    CHECK_THAT(p.trim_threshold(-63), WithinAbs(-75.6e-3, 1e-9));
 }
 
 TEST_CASE("a characterised file reads back") {
     Parameters p = read_parameters(std::string(MODEL_CASES) + "/characterised_ss.txt");
     CHECK(p.corner == "ss");
     CHECK(p.frequencies.size() >= 81);
-    CHECK(p.tx_level_one > 0 && p.tx_level_zero < 0);
+    CHECK((p.tx_level_one > 0 && p.tx_level_zero < 0));
     CHECK(p.trim_threshold(63) > p.trim_threshold(-63));
 }
 
 TEST_CASE("trim threshold interpolates between characterised codes") {
     Parameters p = common::hand();
     p.slicer_trim = {{-63, -0.08}, {0, 0.001}, {63, 0.07}};
-    CHECK_NEAR(p.trim_threshold(0), 0.001, 1e-12);
-    CHECK_NEAR(p.trim_threshold(21), 0.001 + 0.069 / 3, 1e-12);
-    CHECK_NEAR(p.trim_threshold(-21), 0.001 - 0.081 / 3, 1e-12);
-    CHECK_THROWS(p.trim_threshold(64));
+    CHECK_THAT(p.trim_threshold(0), WithinAbs(0.001, 1e-12));
+    CHECK_THAT(p.trim_threshold(21), WithinAbs(0.001 + 0.069 / 3, 1e-12));
+    CHECK_THAT(p.trim_threshold(-21), WithinAbs(0.001 - 0.081 / 3, 1e-12));
+    CHECK_THROWS_AS(p.trim_threshold(64), std::exception);
 }
 
 TEST_CASE("a garbled file fails on its line") {
@@ -123,5 +126,3 @@ TEST_CASE("scrim_model prints no figure from a bad file") {
     CHECK(common::run(std::string(SCRIM_MODEL) + " bench --params missing.txt", "tool") == 1);
     CHECK(common::run(std::string(SCRIM_MODEL) + " train --params " + common::hand_path() + " --channel medium", "tool") == 1);
 }
-
-TEST_MAIN()

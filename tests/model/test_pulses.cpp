@@ -1,14 +1,18 @@
 #include <cmath>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include "measure/eye.hpp"
 #include "measure/prbs.hpp"
 #include "model/analog.hpp"
 #include "model/compare.hpp"
 #include "model/statistical_eye.hpp"
-#include "tests/check.hpp"
 #include "tests/model/common.hpp"
 
 using namespace scrim::model;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -44,13 +48,13 @@ TEST_CASE("a two-cursor pulse through an ideal channel gives the hand-computed e
     double ui = p.ui;
     double sample = p.tx_start + delay + edge / 2 + ui / 2;
     const Pulse& pulse = analog.data(9);
-    CHECK_NEAR(pulse.at(sample), height * line * gain, 0.5e-3);
-    CHECK_NEAR(pulse.at(sample + ui), height * post * line * gain, 0.5e-3);
-    CHECK_NEAR(pulse.at(sample - ui), 0.0, 0.5e-3);
-    CHECK_NEAR(analog.packet(), 0.0, 1e-12);
+    CHECK_THAT(pulse.at(sample), WithinAbs(height * line * gain, 0.5e-3));
+    CHECK_THAT(pulse.at(sample + ui), WithinAbs(height * post * line * gain, 0.5e-3));
+    CHECK_THAT(pulse.at(sample - ui), WithinAbs(0.0, 0.5e-3));
+    CHECK_THAT(analog.packet(), WithinAbs(0.0, 1e-12));
 
     StatisticalEye eye(pulse, analog.packet(), analog.offset(9), nullptr, 0, ui, EyeSettings{});
-    CHECK_NEAR(eye.worst_height(sample), height * line * gain * (1 - post), 1e-3);
+    CHECK_THAT(eye.worst_height(sample), WithinAbs(height * line * gain * (1 - post), 1e-3));
 
     // The same pulses summed on PRBS7 and measured as the lane's eye
     std::vector<int> bits = scrim::measure::make_prbs("prbs7", 0x7f).bits(300);
@@ -61,9 +65,9 @@ TEST_CASE("a two-cursor pulse through an ideal channel gives the hand-computed e
     options.search_from = 0;
     options.search_to = 160 * ui;
     scrim::measure::Eye measured = scrim::measure::measure_eye(input, bits, options);
-    CHECK_NEAR(measured.height, 0.090, 1e-3);
+    CHECK_THAT(measured.height, WithinAbs(0.090, 1e-3));
     // The top is flat from 24 ps into the UI to its end, and ripple of the band limit picks the phase on it
-    CHECK_NEAR(std::remainder(measured.bit0_time - sample, ui) * 1e12, 0.0, 30.0);
+    CHECK_THAT(std::remainder(measured.bit0_time - sample, ui) * 1e12, WithinAbs(0.0, 30.0));
 }
 
 TEST_CASE("long runs settle at the DC product of the levels") {
@@ -74,7 +78,7 @@ TEST_CASE("long runs settle at the DC product of the levels") {
     for (int bit = 0; bit < 2; ++bit) {
         double level = analog.offset(9);
         for (double t = pulse.start + ui / 3; t < pulse.stop(); t += ui) level += (analog.packet() + bit - 0.5) * pulse.at(t);
-        CHECK_NEAR(level, analog.long_run(9, bit), 0.005 * std::fabs(analog.long_run(9, bit)));
+        CHECK_THAT(level, WithinAbs(analog.long_run(9, bit), 0.005 * std::fabs(analog.long_run(9, bit))));
     }
     CHECK(analog.long_run(9, 1) > analog.long_run(9, 0));
 
@@ -85,7 +89,7 @@ TEST_CASE("long runs settle at the DC product of the levels") {
             peak = pulse.value[k];
             when = pulse.start + static_cast<double>(k) * pulse.step;
         }
-    CHECK(when > 0.28e-9 && when < 0.40e-9);
+    CHECK((when > 0.28e-9 && when < 0.40e-9));
 }
 
 TEST_CASE("the aggressor's far-end crosstalk is negative-going") {
@@ -101,7 +105,7 @@ TEST_CASE("the aggressor's far-end crosstalk is negative-going") {
     }
     CHECK(lowest < -1e-3);
     CHECK(lowest_at < highest_at);
-    CHECK(lowest_at > 0.2e-9 && lowest_at < 0.45e-9);
+    CHECK((lowest_at > 0.2e-9 && lowest_at < 0.45e-9));
 
     Analog short_channel(p, package_channel(ChannelName::short_channel));
     CHECK(!short_channel.has_aggressor());
@@ -117,18 +121,18 @@ TEST_CASE("the forwarded clock is sampled on its rising crossing") {
     double delay = 150e-12;
     Analog analog(p, ideal_channel(0.8, delay));
     double expected = std::fmod(delay + p.tx_start + edge / 2, 2 * p.ui);
-    CHECK_NEAR(analog.clock_crossing(), expected, 1e-12);
+    CHECK_THAT(analog.clock_crossing(), WithinAbs(expected, 1e-12));
     CHECK(analog.clock_crossings() == 1);
 
     for (auto& value : p.clock_response) value = -1.0;
     Analog inverted(p, ideal_channel(0.8, delay));
-    CHECK_NEAR(inverted.clock_crossing(), std::fmod(expected + p.ui, 2 * p.ui), 1e-12);
+    CHECK_THAT(inverted.clock_crossing(), WithinAbs(std::fmod(expected + p.ui, 2 * p.ui), 1e-12));
 }
 
 TEST_CASE("an inverted or inconsistent transmitter is caught") {
     Parameters p = common::hand();
     for (double& v : p.tx_pulse) v = -v;
-    CHECK_THROWS(Analog(p, ideal_channel(1.0, 100e-12)));
+    CHECK_THROWS_AS(Analog(p, ideal_channel(1.0, 100e-12)), std::exception);
     p.tx_level_one = -0.140;
     p.tx_level_zero = 0.136;
     Analog inverted(p, ideal_channel(1.0, 100e-12));
@@ -137,7 +141,5 @@ TEST_CASE("an inverted or inconsistent transmitter is caught") {
     Parameters scaled = common::hand();
     scaled.tx_level_one *= 2;
     scaled.tx_level_zero *= 2;
-    CHECK_THROWS(Analog(scaled, ideal_channel(1.0, 100e-12)));
+    CHECK_THROWS_AS(Analog(scaled, ideal_channel(1.0, 100e-12)), std::exception);
 }
-
-TEST_MAIN()

@@ -1,9 +1,12 @@
 #include <cmath>
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include "model/statistical_eye.hpp"
-#include "tests/check.hpp"
 
 using namespace scrim::model;
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -36,15 +39,15 @@ TEST_CASE("one Gaussian noise term gives the erfc BER") {
     StatisticalEye eye(pulse, packet, offset, nullptr, 0, ui, settings);
     long centre = eye.index_of(ui / 2);
     double mean = offset + packet * 0.020;
-    CHECK_NEAR(eye.ber(centre, mean) / upper_tail(5.0), 1.0, 0.01);
+    CHECK_THAT(eye.ber(centre, mean) / upper_tail(5.0), WithinAbs(1.0, 0.01));
     double expected = 0.5 * (upper_tail(3.5) + upper_tail(6.5));
-    CHECK_NEAR(eye.ber(centre, mean + 3e-3) / expected, 1.0, 0.01);
-    CHECK_NEAR(eye.ber(centre, mean - 3e-3) / expected, 1.0, 0.01);
+    CHECK_THAT(eye.ber(centre, mean + 3e-3) / expected, WithinAbs(1.0, 0.01));
+    CHECK_THAT(eye.ber(centre, mean - 3e-3) / expected, WithinAbs(1.0, 0.01));
 
     // Half the noise: Q(10), far down the tail
     settings.noise_rms = 1e-3;
     StatisticalEye quiet(pulse, packet, offset, nullptr, 0, ui, settings);
-    CHECK_NEAR(quiet.ber(centre, mean) / upper_tail(10.0), 1.0, 0.02);
+    CHECK_THAT(quiet.ber(centre, mean) / upper_tail(10.0), WithinAbs(1.0, 0.02));
 }
 
 TEST_CASE("an inverted pulse decides every bit wrong") {
@@ -64,7 +67,7 @@ TEST_CASE("the opening follows the pulse edges") {
     StatisticalEye eye(pulse, 0, 0, nullptr, 0, ui, settings);
     double inside = edge / pi * std::acos(1 - 2 * 2 * 7.0345 * 1e-3 / 0.1);
     double expected = ui - 2 * inside;
-    CHECK_NEAR(eye.opening(ui / 2, 0), expected, 0.5e-12);
+    CHECK_THAT(eye.opening(ui / 2, 0), WithinAbs(expected, 0.5e-12));
 
     // An offset threshold narrows it
     CHECK(eye.opening(ui / 2, 20e-3) < expected - 2e-12);
@@ -85,14 +88,14 @@ TEST_CASE("worst-case height takes every cursor and the aggressor") {
         if (t >= ui && t < 2 * ui) pulse.value[k] = 0.02;
     }
     StatisticalEye eye(pulse, 0, 0, nullptr, 0, ui, EyeSettings{});
-    CHECK_NEAR(eye.worst_height(ui / 2), 0.08, 1e-6);
+    CHECK_THAT(eye.worst_height(ui / 2), WithinAbs(0.08, 1e-6));
 
     Pulse aggressor;
     aggressor.start = 0;
     aggressor.step = ui / 128;
     aggressor.value.assign(128 * 2, 0.005);
     StatisticalEye coupled(pulse, 0, 0, &aggressor, 0, ui, EyeSettings{});
-    CHECK_NEAR(coupled.worst_height(ui / 2), 0.08 - 4 * 0.005, 1e-6);
+    CHECK_THAT(coupled.worst_height(ui / 2), WithinAbs(0.08 - 4 * 0.005, 1e-6));
 }
 
 TEST_CASE("the worst aggressor phase lands on the victim's eye centre") {
@@ -113,8 +116,6 @@ TEST_CASE("the worst aggressor phase lands on the victim's eye centre") {
     }
     double height = 0;
     double phase = worst_aggressor_phase(victim, 0, 0, aggressor, ui, 1e-12, &height);
-    CHECK(phase > 24e-12 && phase < 30e-12);
-    CHECK(height > 0.0975 && height < 0.0988);
+    CHECK((phase > 24e-12 && phase < 30e-12));
+    CHECK((height > 0.0975 && height < 0.0988));
 }
-
-TEST_MAIN()

@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit e123b19 (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), from the schematic or the model as the Source column says. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), whose figures equal those of the CI run of commit e123b19 but for CPU time, from the schematic or the model as the Source column says. The 16 Gb/s row is from a run of its bench outside CI (`doc/lane.rst`), on the same circuits. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -36,8 +36,11 @@ The figures are from the CI run of commit e123b19 (`signoff run signoff/scrim.to
 | Model against transistors, eye height and width | within 20 % | 8.06 % and 1.24 % | ss, worst corner | model and schematic | met |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 8 cases, 0 outputs | | RTL around the model | met |
 | Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | eye 40 mV and 0.40 UI, offset 12 mV, both at ss; range 1 UI or more, step 4 ps or less | 175.9 mV, 0.923 UI, 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.767 UI or more (`doc/wire_loads.rst`) |
-| Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the flow script is not built |
-| Planted faults (circuit to model row, logic) | each caught | both caught | | | met; the circuit fault on a block bench and the layout fault are not written yet |
+| PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
+| Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the RX logic (74,356 cells) cannot be placed and routed in a bench's time yet (`signoff/pending`, design notes) |
+| Planted faults (circuit to model row, logic, circuit to block row) | each caught | 2 of 2 caught in the CI run of 7faa73e; the third (a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss) was run outside CI, 156.5 against 204.8 mVpp | | | the layout fault is not written yet, since the logic has no layout in CI |
+
+No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand, and none of them has the three recorded attempts that would let it stand at a release (design notes, Open items).
 
 Costs:
 
@@ -46,19 +49,20 @@ Costs:
 | Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.35 at tt, 4.46 at ss, 5.05 at ff, from each lane run's own CPU times in the CI run of commit e123b19 |
 | Block characterisation for the model, CPU-seconds a corner | 213.6 at tt, 195.7 at ss, 226.1 at ff, in the model bench runs of the CI run of commit e123b19 (`doc/characterisation.rst`) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Whole CI run (`.ci/run`), wall time | 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
+| Whole CI run (`.ci/run`), wall time | 80 minutes (4803 s) on 8 cores for commit 7faa73e, with other runs sharing the machine (the lane CPU-seconds a bit were 5.92, 6.08 and 7.19 there). 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
 
 ## Tools
 
-Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), Verilator 5 (the link model Verilates the logic as part of the C++ build), Icarus Verilog (the reset test), Yosys with `read_slang` built in (the logic bench synthesises both dies; Debian's `yosys` package lacks `read_slang`, so the one on this machine's PATH is used), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, part and fault not met or not built yet.
+Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), Eigen 3 (`libeigen3-dev`, the channel generator's linear algebra), Catch2 3 (`libcatch2-dev`, the unit tests), Verilator 5 (the link model Verilates the logic as part of the C++ build), Icarus Verilog (the reset test), Yosys with `read_slang` built in (the logic bench synthesises both dies; Debian's `yosys` package lacks `read_slang`, so the one on this machine's PATH is used), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, part and fault not met or not built yet.
 
 ## Running it
 
-On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install the packages with `apt-get install make cmake g++ pkgconf libfftw3-dev gnuplot-nox verilator iverilog yosys`, then from the repository root:
+On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install the packages with `apt-get install make cmake g++ pkgconf libfftw3-dev libeigen3-dev libcatch2-dev gnuplot-nox verilator iverilog yosys`, then from the repository root:
 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures |
+| `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
@@ -69,7 +73,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make wire-plot` | draws `doc/plots/wire_loads.png` from the study's figures in `doc/plots/wire_loads.txt` |
 | `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
 
-`make test` runs the C++ unit tests alone, `make channels` regenerates the channel netlists and `make plots` the channel plot.
+The C++ unit tests are written on Catch2 3 and run by ctest, in place of our own small harness, and the channel generator does its least squares, fit steps and ABCD cascade with Eigen 3 instead of its own Gauss-Jordan and matrix code, with the committed netlists byte for byte the same. `make test` runs the C++ unit tests alone, `make channels` regenerates the channel netlists and `make plots` the channel plot.
 
 ## The lane bench
 
