@@ -93,7 +93,7 @@ The command bench ``lane16`` (``bench/lane16.sh``) runs the same lane at the str
 
 The characterisation needs two changes above 12 Gb/s. The transmitter run uses a 1 ps largest step, because the driver's ripple edges reach about 20 mV/ps and a 2 ps step left 1.07 mV between two words of zeros, against the 0.5 mV of the zero reference check. Its word pattern also gets a second zero word on each side of the isolated one. The one before keeps the zero reference as long after reset as at 12 Gb/s, and the one after makes the pulse window, which ends 1.5 ns after the isolated one leaves, end before the run of ones starts. At 12 Gb/s one word on each side still serves.
 
-The row ``lane16_errors`` is met. The table gives the run ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` (schematic) on the circuits of commit 7faa73e, beside the 12 Gb/s figures at tt from the CI run of commit e123b19 in the Results table.
+The row ``lane16_errors`` is met, in the CI run of commit 47cac53 as in the run below. The table gives the run ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` (schematic) on the circuits of commit 7faa73e, beside the 12 Gb/s figures at tt from the CI run of commit e123b19 in the Results table.
 
 =======================================  ============  ============
 Figure                                   12 Gb/s       16 Gb/s

@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), whose figures equal those of the CI run of commit e123b19 but for CPU time, from the schematic or the model as the Source column says. The 16 Gb/s row is from a run of its bench outside CI (`doc/lane.rst`), on the same circuits. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), whose figures equal those of the CI run of commit e123b19 but for CPU time, from the schematic or the model as the Source column says. The 16 Gb/s row and the third fault are from the CI run of commit 47cac53, which added them, and every other figure of that run equals these. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.to
 | Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | eye 40 mV and 0.40 UI, offset 12 mV, both at ss; range 1 UI or more, step 4 ps or less | 175.9 mV, 0.923 UI, 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.767 UI or more (`doc/wire_loads.rst`) |
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
 | Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the RX logic (74,356 cells) cannot be placed and routed in a bench's time yet (`signoff/pending`, design notes) |
-| Planted faults (circuit to model row, logic, circuit to block row) | each caught | 2 of 2 caught in the CI run of 7faa73e; the third (a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss) was run outside CI, 156.5 against 204.8 mVpp | | | the layout fault is not written yet, since the logic has no layout in CI |
+| Planted faults (circuit to model row, logic, circuit to block row) | each caught | 3 of 3 caught in the CI run of 47cac53, the third being a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss (156.5 against 204.8 mVpp in a run outside CI) | | | the layout fault waits for the flow |
 
 No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand, and none of them has the three recorded attempts that would let it stand at a release (design notes, Open items).
 
@@ -49,7 +49,7 @@ Costs:
 | Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.35 at tt, 4.46 at ss, 5.05 at ff, from each lane run's own CPU times in the CI run of commit e123b19 |
 | Block characterisation for the model, CPU-seconds a corner | 213.6 at tt, 195.7 at ss, 226.1 at ff, in the model bench runs of the CI run of commit e123b19 (`doc/characterisation.rst`) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Whole CI run (`.ci/run`), wall time | 80 minutes (4803 s) on 8 cores for commit 7faa73e, with other runs sharing the machine (the lane CPU-seconds a bit were 5.92, 6.08 and 7.19 there). 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
+| Whole CI run (`.ci/run`), wall time | 78 minutes (4692 s) on 8 cores for commit 47cac53, with the machine to itself, five lanes among the benches and three faults. 80 minutes (4803 s) on 8 cores for commit 7faa73e, with other runs sharing the machine (the lane CPU-seconds a bit were 5.92, 6.08 and 7.19 there). 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
 
 ## Tools
 
