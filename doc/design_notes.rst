@@ -163,7 +163,7 @@ Logic and link model
 
 **Planted slips that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and the delay codes move a wire clock by less than a third of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. Taking a code as common to both slicers when either passes, rather than both, failed two cases (``two-eyes`` and ``rx-restart``) on one set of typical block parameters and none on the next, so it cannot serve as a planted fault either. The planted logic fault is the 8:16 stage that takes the demultiplexer bits as they come (``tests/faults/gearbox_pair_order.patch``), the slip of the pairing note above, which fails training with VERIFY in five of the eight cases.
 
-**The RX logic is too large for the flow's time.** A first configuration of the kit's stock ORFS flow (not committed) routed the TX die, 4,473 cells after synthesis and 5,874 after the flow's repairs, with no violation and +51 and +19 ps of worst setup and hold slack over the slow and fast corners. It met setup only after the gearbox and the swing register took each word on the clock_1p5 edge that starts the next word, because the word clock's tree lagged clock_1p5 by about 440 ps, and that RTL change has not landed. Its detailed routing alone took 3,097 CPU-s on one thread. The RX synthesises to 74,356 cells with 11,352 registers, 5,471 of them in the 32 slicer trainers with their checkers, 2,049 in the 16 word aligners, 1,568 in the wire trainers and 1,472 in the FIFOs, so at the TX's rate it needs about 14 CPU-hours of detailed routing. The per-wire logic must shrink, or one wire must be hardened as a macro and placed sixteen times, before the flow can run as a bench.
+**The RX logic is too large for the flow's time.** A first configuration of the kit's stock ORFS flow (on the branch flow-wip, not on main) routed the TX die, 4,473 cells after synthesis and 5,874 after the flow's repairs, with no violation and +51 and +19 ps of worst setup and hold slack over the slow and fast corners. It met setup only after the gearbox and the swing register took each word on the clock_1p5 edge that starts the next word, because the word clock's tree lagged clock_1p5 by about 440 ps, and that RTL change has not landed. Its detailed routing alone took 3,097 CPU-s on one thread. The RX synthesises to 74,356 cells with 11,352 registers, 5,471 of them in the 32 slicer trainers with their checkers, 2,049 in the 16 word aligners, 1,568 in the wire trainers and 1,472 in the FIFOs, so at the TX's rate it needs about 14 CPU-hours of detailed routing. The per-wire logic must shrink, or one wire must be hardened as a macro and placed sixteen times, before the flow can run as a bench.
 
 Open items
 ----------

@@ -46,8 +46,8 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.35 at tt, 4.46 at ss, 5.05 at ff, from each lane run's own CPU times in the CI run of commit e123b19 |
-| Block characterisation for the model, CPU-seconds a corner | 213.6 at tt, 195.7 at ss, 226.1 at ff, in the model bench runs of the CI run of commit e123b19 (`doc/characterisation.rst`) |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 6.74 at tt, 6.93 at ss, 7.84 at ff, 6.36 at ss with wire_x = 2 and 5.51 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit 47cac53, where CI ran its benches side by side on 8 cores; 4.35, 4.46 and 5.05 in the CI run of commit e123b19, which had three lanes fewer |
+| Block characterisation for the model, CPU-seconds a corner | 401.9 at tt, 375.8 at ss, 415.4 at ff (313 to 341 at wire_x = 2), in the model bench runs of the CI run of commit 47cac53; 213.6, 195.7 and 226.1 in that of commit e123b19 (`doc/characterisation.rst`). The figures of 47cac53 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
 | Whole CI run (`.ci/run`), wall time | 78 minutes (4692 s) on 8 cores for commit 47cac53, with the machine to itself, five lanes among the benches and three faults. 80 minutes (4803 s) on 8 cores for commit 7faa73e, with other runs sharing the machine (the lane CPU-seconds a bit were 5.92, 6.08 and 7.19 there). 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
 
