@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Doubled wire loads outside CI: the lane and the slicer at tt and ff with wire_x = 2
+# Doubled wire loads outside CI: the lane at tt, ss and ff and the slicer at tt and ff with wire_x = 2
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 out=$PWD/build/wires
-runs=(lane.tt lane.ff slicer.tt slicer.ff)
+runs=(${WIRES_RUNS:-lane.ss lane.tt lane.ff slicer.tt slicer.ff})
 jobs=${WIRES_JOBS:-4}
 
 if [ ! -x build/cmake/model/scrim_model ]; then

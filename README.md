@@ -69,7 +69,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
 | `make model-plots` | draws `doc/plots/training_trace.png` and `doc/plots/bathtub_long.png` from the typical model run of the last `make check` |
 | `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 20 CPU-minutes) |
-| `make wires` | runs the lane and the slicer at tt and ff with doubled wire loads (wire_x = 2), the cells of the wire-load study that CI does not run, each in its own copy of the tree under `build/wires` (outside CI, about 100 CPU-minutes, 45 minutes with its four jobs at once) |
+| `make wires` | runs the lane at ss, tt and ff and the slicer at tt and ff with doubled wire loads (wire_x = 2), the cells of the wire-load study that CI does not run, each in its own copy of the tree under `build/wires` (outside CI, about 140 CPU-minutes, 45 minutes with four jobs at once). `WIRES_RUNS="lane.ss"` runs a subset |
 | `make wire-plot` | draws `doc/plots/wire_loads.png` from the study's figures in `doc/plots/wire_loads.txt` |
 | `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
 
