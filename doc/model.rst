@@ -91,7 +91,7 @@ Each pulse is the inverse FFT of Delta's spectrum times the channel and the fron
 Clock and sampling
 ~~~~~~~~~~~~~~~~~~
 
-The clock driver sends 1 on rising bench edges and 0 on falling ones, in the same packets. We sum that 6 GHz pattern as a Fourier series through the clock line and ``clock_response`` and take the rising zero crossing at the restore input. The even slicer of wire w samples at that crossing plus ``clock_insertion``, ``delay_even(code)``, the wire's skew and any delay offset, and the odd slicer at ``delay_odd(code)`` plus half a 6 GHz period instead. The wire clock rises at every fourth even sampling edge, and the receiver's word clock at every eighth crossing plus ``clock_insertion``, with no code in its path. A dead clock wire gives no edges at all.
+The clock driver sends 1 on rising bench edges and 0 on falling ones, in the same packets. We sum that 6 GHz pattern as a Fourier series through the clock line and ``clock_response`` and take the rising zero crossing at the restore input. The even slicer of wire w samples at that crossing plus ``clock_insertion``, ``delay_even(code)``, the wire's skew and any delay offset, and the odd slicer at ``delay_odd(code)`` plus half a 6 GHz period instead. A wire can also carry an odd delay offset, added to its odd slicer alone, which stands for a skew between the wire's even and odd clocks. The wire clock rises at every fourth even sampling edge, and the receiver's word clock at every eighth crossing plus ``clock_insertion``, with no code in its path. A dead clock wire gives no edges at all.
 
 The logic
 ~~~~~~~~~
@@ -169,7 +169,7 @@ The logic bench builds on ``model/link.hpp``. A ``Link`` is made on an ``Analog`
 ===============================================  ====================================================================
 Call                                             Does
 ===============================================  ====================================================================
-``LinkOptions``                                  noise, jitter, skew and offset with their seeds, aggressor phase, dead data wire, dead clock, per-wire delay offsets, ``clock_local`` frequency
+``LinkOptions``                                  noise, jitter, skew and offset with their seeds, aggressor phase, dead data wire, dead clock, per-wire delay offsets of both slicers and of the odd slicer alone, ``clock_local`` frequency
 ``run_until(t)``, ``run_for(d)``                 runs every event up to a time
 ``run_until(t, done)``                           also stops when ``done()`` holds after a sampling of the receiver
 ``reset(die, d)``                                asserts a die's reset now, releases it after d; one die can restart alone
@@ -223,5 +223,6 @@ Tests
 - a pure delay and gain, on which every decision is the bit sent, and an inverted transmitter, on which every decision is inverted;
 - the rising crossing of the forwarded clock, which an inverted clock path moves by a UI;
 - the ss file of the characterisation (``tests/cases/model``) at the ends of the delay range, where the odd sample comes long after the wire clock's edge;
+- an odd delay offset, which moves the odd slicer of its own wire and nothing else;
 - register writes and reads on the Verilated dies;
 - the aggressor's bits against those of ``scrim_stimulus``.

@@ -385,7 +385,7 @@ void Link::prepare(Slicer& slicer, int wire, bool odd, int delay_code) {
     slicer.boost = boost_;
     slicer.code = delay_code;
     slicer.base = crossing_ + p.clock_insertion + (odd ? p.delay_odd[delay_code] + ui : p.delay_even[delay_code]) +
-                  skews_[wire] + options_.delay_offset[wire];
+                  skews_[wire] + options_.delay_offset[wire] + (odd ? options_.odd_delay_offset[wire] : 0.0);
 
     // Onsets and peak of the pulses at this boost, found once
     auto found = timing_.find(boost_);

@@ -34,6 +34,7 @@ struct LinkOptions {
     int dead_data_wire = -1;  // that wire's line stays at 0 V
     bool dead_clock = false;  // no wire or word clock edges at the receiver
     std::array<double, wires> delay_offset{};  // added to both slicers' sampling instants of a wire
+    std::array<double, wires> odd_delay_offset{};  // added to the odd slicer's alone, an even-to-odd skew
 
     double local_clock = 100e6;  // clock_local of the receiver
     bool record = false;         // keep every bit sent and decided, for the tests

@@ -216,3 +216,21 @@ TEST_CASE("skews and offsets are drawn from their seeds, wire 0 has none") {
     double rms = std::sqrt(spread / 15);
     CHECK((rms > 7e-3 && rms < 25e-3));
 }
+
+TEST_CASE("an odd delay offset moves the odd slicer of its wire alone") {
+    Parameters p = common::hand();
+    Analog analog(p, ideal_channel(0.7, 150e-12));
+    LinkOptions options = quiet_options();
+    Link plain(analog, options, std::make_unique<StandInTx>(), std::make_unique<StandInRx>(9, 64, 64));
+    options.odd_delay_offset[3] = 0.25 * p.ui;
+    Link skewed(analog, options, std::make_unique<StandInTx>(), std::make_unique<StandInRx>(9, 64, 64));
+    for (Link* link : {&plain, &skewed}) {
+        link->reset(Die::rx, 10e-9);
+        link->run_until(0.2e-6);
+    }
+    for (int w = 0; w < wires; ++w) {
+        CHECK(skewed.sampling_time(w, false) == plain.sampling_time(w, false));
+        double moved = skewed.sampling_time(w, true) - plain.sampling_time(w, true);
+        CHECK(std::fabs(moved - (w == 3 ? 0.25 * p.ui : 0.0)) < 1e-15);
+    }
+}
