@@ -37,17 +37,19 @@ failures = N (cases that failed) and cases = N.
   --params FILE   block parameters of the typical corner (required)
   --seed N        skew, offset, noise and jitter draws, as scrim_model's --seed [1]
   --case NAME     run only this case (repeatable): long-and-short, beyond-reach, dead-data-wire,
-                  dead-clock-wire, two-eyes, rx-restart, payload, fifo-sweep
+                  dead-clock-wire, two-eyes, rx-restart, payload, fifo-sweep, prbs31-restart
 )";
 
 const std::set<std::string> flags = {"params", "seed", "case"};
 
-const std::vector<std::string> case_names = {"long-and-short", "beyond-reach", "dead-data-wire", "dead-clock-wire",
-                                             "two-eyes",       "rx-restart",   "payload",        "fifo-sweep"};
+const std::vector<std::string> case_names = {"long-and-short", "beyond-reach", "dead-data-wire",
+                                             "dead-clock-wire", "two-eyes",     "rx-restart",
+                                             "payload",        "fifo-sweep",   "prbs31-restart"};
 
 // Register map and status encoding of the logic
 constexpr int tx_control = 0x0;
 constexpr int tx_line_state = 0x3;
+constexpr std::uint16_t tx_prbs31 = 0x2;
 constexpr std::uint16_t tx_hold_quiet = 0x4;
 constexpr std::uint16_t tx_payload_select = 0x8;
 constexpr int line_quiet = 0;
@@ -56,9 +58,12 @@ constexpr int line_prbs = 1;
 constexpr int rx_control = 0x00;
 constexpr int min_window_register = 0x06;
 constexpr std::uint16_t rx_restart_bit = 0x1;
+constexpr std::uint16_t rx_prbs31 = 0x2;
+constexpr std::uint16_t rx_checker_clear = 0x4;
 constexpr int trim_even_field = 0;
 constexpr int delay_even_field = 2;
 constexpr int window_even_field = 4;
+constexpr int errors_even_field = 6;
 
 constexpr int cause_timeout = 1;
 constexpr int cause_dead_stream = 3;
@@ -84,6 +89,7 @@ constexpr int payload_words = 256;
 constexpr int dead_wire = 5;
 constexpr double aggressor_step = 4e-12;
 constexpr int swept_wire = 3;
+constexpr double odd_skew = 0.15;  // of a UI
 
 std::string text(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 std::string text(const char* pattern, ...) {
@@ -751,7 +757,11 @@ void two_eyes(Context& context, Outcome& outcome) {
     double ui = p.ui;
     LinkOptions options = context.options(ChannelName::long_channel);
 
-    // Every odd-numbered wire gets its even slicer's eye at code 10 or 4, the next one a UI later.
+    // Every odd-numbered wire gets its even slicer's eye at code 10 or 4, the next one a UI later, and an
+    // odd clock later than the even one by odd_skew. With the clocks near half a period apart the two
+    // slicers' gaps between eyes nearly line up, and a phase step that took a code as common where either
+    // slicer passes still saw the eyes apart on some seeds. The skew lays the odd slicer's open codes
+    // across the even slicer's gap, so such a step sees one run over the whole sweep.
     std::array<int, wires> first_code;
     first_code.fill(-1);
     int shifted = 0;
@@ -767,6 +777,7 @@ void two_eyes(Context& context, Outcome& outcome) {
             double offset = std::fmod(middle - at_code, ui);
             if (offset < 0) offset += ui;
             options.delay_offset[w] = offset;
+            options.odd_delay_offset[w] = odd_skew * ui;
             smallest = std::min(smallest, offset);
             largest = std::max(largest, offset);
             first_code[w] = code;
@@ -782,8 +793,9 @@ void two_eyes(Context& context, Outcome& outcome) {
         while (next < delay_codes - 1 && p.delay_even[next] - p.delay_even[code] < ui) ++next;
         return next;
     };
-    outcome.figure(text("%d wires moved %.1f to %.1f ps to put an eye at code 4 or 10 and the next near code %d or %d",
-                        shifted, smallest * 1e12, largest * 1e12, next_eye(4), next_eye(10)));
+    outcome.figure(text("%d wires moved %.1f to %.1f ps to put an eye at code 4 or 10 and the next near code %d or %d, "
+                        "their odd clocks %.1f ps later still",
+                        shifted, smallest * 1e12, largest * 1e12, next_eye(4), next_eye(10), odd_skew * ui * 1e12));
 
     options.record = true;
     Link& link = outcome.open(analog, options);
@@ -799,6 +811,8 @@ void two_eyes(Context& context, Outcome& outcome) {
     link.run_for(100e-9);
     double worst = 0;
     int in_second = 0;
+    int shortest_shared = delay_codes;
+    int min_window = link.read_register(Die::rx, min_window_register);
     for (int w = 0; w < wires; ++w) {
         const auto& index = link.decided_index(w);
         std::size_t n = index.size() & ~std::size_t{1};
@@ -809,9 +823,24 @@ void two_eyes(Context& context, Outcome& outcome) {
             outcome.miss(text("wire %d: odd slicer samples %.1f ps after the even one (delays %d and %d)", w,
                               apart * 1e12, link.codes(w).delay_even, link.codes(w).delay_odd));
         if (first_code[w] >= 0 && 2 * link.codes(w).delay_even > first_code[w] + next_eye(first_code[w])) ++in_second;
+
+        // Both slicers' windows hold the common run
+        int first[2], last[2];
+        for (int odd = 0; odd < 2; ++odd) {
+            int window = link.read_register(Die::rx, wire_register(w, window_even_field + odd));
+            first[odd] = window & 0x7f;
+            last[odd] = (window >> 7) & 0x7f;
+        }
+        int shared = std::max(std::min(last[0], last[1]) - std::max(first[0], first[1]) + 1, 0);
+        shortest_shared = std::min(shortest_shared, shared);
+        if (shared < min_window)
+            outcome.miss(text("wire %d: the even window %d to %d and the odd window %d to %d share %d codes, fewer "
+                              "than min_window",
+                              w, first[0], last[0], first[1], last[1], shared));
     }
     outcome.figure(text("odd slicers %.1f ps at most from one UI after the even ones", worst * 1e12));
-    outcome.figure(text("%d of %d shifted wires trained on their second eye", in_second, shifted));
+    outcome.figure(text("%d of %d shifted wires trained beyond their first eye", in_second, shifted));
+    outcome.figure(text("even and odd windows share %d codes or more", shortest_shared));
 
     // Interleaved stream, noise left on
     auto from = record_positions(link);
@@ -1086,6 +1115,94 @@ void fifo_sweep(Context& context, Outcome& outcome) {
     }
 }
 
+// Case 9, PRBS31 selected on both dies after a training on PRBS7, then the restart procedure of case 6
+void prbs31_restart(Context& context, Outcome& outcome) {
+    LinkOptions options = context.options(ChannelName::long_channel);
+    options.record = true;
+    Link& link = outcome.open(context.analog(ChannelName::long_channel), options);
+    double time = train(link, train_limit);
+    if (!trained(link.status())) {
+        outcome.miss(text("training on PRBS7: %s at %.2f us", status_text(link.status()).c_str(), time * 1e6));
+        return;
+    }
+    outcome.figure(text("PRBS7 done in %.2f us", time * 1e6));
+
+    write_through(link, Die::tx, tx_control, tx_prbs31);
+    write_through(link, Die::rx, rx_control, rx_prbs31);
+
+    // Hold quiet, restart, release in state 2
+    write_through(link, Die::tx, tx_control, tx_prbs31 | tx_hold_quiet);
+    for (int k = 0; k < 8; ++k) next_word(link);
+    int line = link.read_register(Die::tx, tx_line_state);
+    if (line != line_quiet) outcome.miss(text("hold quiet left the TX line state at %d", line));
+    double started = link.now();
+    link.write_register(Die::rx, rx_control, rx_prbs31 | rx_restart_bit);
+    bool restarted = run_until_status(link, 1e-6, [](const Status& s) { return s.state <= state_offset && !ended(s); });
+    bool offset_done =
+        restarted && run_until_status(link, restart_limit, [](const Status& s) { return s.state >= state_activity || s.fail; });
+    if (!offset_done || link.status().fail) {
+        outcome.miss(text("restart with the TX quiet: %s, %.2f us after the restart", status_text(link.status()).c_str(),
+                          (link.now() - started) * 1e6));
+        return;
+    }
+    write_through(link, Die::tx, tx_control, tx_prbs31);
+    run_until_status(link, train_limit, ended);
+    Status status = link.status();
+    double taken = link.now() - started;
+    if (!trained(status)) {
+        outcome.miss(text("restart on PRBS31: %s at %.2f us", status_text(status).c_str(), taken * 1e6));
+        return;
+    }
+    outcome.figure(text("PRBS31 restart done in %.2f us", taken * 1e6));
+    if (!(link.read_register(Die::tx, tx_control) & tx_prbs31) || !(link.read_register(Die::rx, rx_control) & rx_prbs31))
+        outcome.miss("PRBS31 select did not hold on both dies");
+
+    // Interleaved stream against the bits sent, and the receiver's own checkers from a clear
+    write_through(link, Die::rx, rx_control, rx_prbs31 | rx_checker_clear);
+    auto from = record_positions(link);
+    link.run_for(static_cast<double>(slicer_bits + 2000) * 2 * link.analog().ui());
+    DecisionCount count = count_decisions(link, from);
+    long errors = 0, slips = 0, fewest = count.decisions[0][0] + count.decisions[0][1];
+    long checker_errors = 0, off_sequence = 0, prbs7_like = 0, checked = 0;
+    for (int w = 0; w < wires; ++w) {
+        long wire_errors = count.errors[w][0] + count.errors[w][1];
+        long decisions = count.decisions[w][0] + count.decisions[w][1];
+        errors += wire_errors;
+        slips += count.slips[w];
+        fewest = std::min(fewest, decisions);
+        if (wire_errors > 0 || count.slips[w] > 0)
+            outcome.miss(text("wire %d: %ld errors and %ld breaks in %ld interleaved bits", w, wire_errors, count.slips[w],
+                              decisions));
+
+        for (int odd = 0; odd < 2; ++odd) {
+            long counted = link.read_register(Die::rx, wire_register(w, errors_even_field + odd));
+            checker_errors += counted;
+            if (counted > 0)
+                outcome.miss(text("wire %d: the %s checker counted %ld errors", w, slicer_name(odd), counted));
+        }
+
+        // The bits decided must follow x^31 + x^28 + 1, and not x^7 + x^6 + 1
+        const auto& sent = link.sent_bits(w);
+        const auto& index = link.decided_index(w);
+        long wire_off = 0;
+        for (long n = index[from[w]]; n <= index.back(); ++n) {
+            if (n < 31 || sent[static_cast<std::size_t>(n - 31)] < 0) continue;
+            auto bit = [&](long k) { return sent[static_cast<std::size_t>(k)]; };
+            wire_off += bit(n) != (bit(n - 31) ^ bit(n - 28));
+            prbs7_like += bit(n) == (bit(n - 7) ^ bit(n - 6));
+            ++checked;
+        }
+        off_sequence += wire_off;
+        if (wire_off > 0) outcome.miss(text("wire %d: %ld bits sent off the PRBS31 sequence", w, wire_off));
+    }
+    if (fewest < 2 * slicer_bits) outcome.miss(text("only %ld interleaved bits on a wire", fewest));
+    if (checked > 0 && 4 * prbs7_like > 3 * checked)
+        outcome.miss(text("%ld of %ld bits sent also follow PRBS7", prbs7_like, checked));
+    outcome.figure(text("%ld errors and %ld breaks in at least %ld interleaved bits a wire", errors, slips, fewest));
+    outcome.figure(text("%ld of %ld bits sent off PRBS31, %ld following PRBS7", off_sequence, checked, prbs7_like));
+    outcome.figure(text("%ld errors on the receiver's 32 checkers", checker_errors));
+}
+
 using CaseFunction = void (*)(Context&, Outcome&);
 
 int run(int argc, char** argv) {
@@ -1121,7 +1238,7 @@ int run(int argc, char** argv) {
     std::map<std::string, CaseFunction> functions = {
         {"long-and-short", long_and_short}, {"beyond-reach", beyond_reach}, {"dead-data-wire", dead_data_wire},
         {"dead-clock-wire", dead_clock_wire}, {"two-eyes", two_eyes},       {"rx-restart", rx_restart},
-        {"payload", payload},                 {"fifo-sweep", fifo_sweep}};
+        {"payload", payload},                 {"fifo-sweep", fifo_sweep},   {"prbs31-restart", prbs31_restart}};
 
     int failures = 0;
     for (const auto& name : case_names) {
