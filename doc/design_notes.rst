@@ -165,6 +165,20 @@ Logic and link model
 
 **The RX logic is too large for the flow's time.** A first configuration of the kit's stock ORFS flow (on the branch flow-wip, not on main) routed the TX die, 4,473 cells after synthesis and 5,874 after the flow's repairs, with no violation and +51 and +19 ps of worst setup and hold slack over the slow and fast corners. It met setup only after the gearbox and the swing register took each word on the clock_1p5 edge that starts the next word, because the word clock's tree lagged clock_1p5 by about 440 ps, and that RTL change has not landed. Its detailed routing alone took 3,097 CPU-s on one thread. The RX synthesises to 74,356 cells with 11,352 registers, 5,471 of them in the 32 slicer trainers with their checkers, 2,049 in the 16 word aligners, 1,568 in the wire trainers and 1,472 in the FIFOs, so at the TX's rate it needs about 14 CPU-hours of detailed routing. The per-wire logic must shrink, or one wire must be hardened as a macro and placed sixteen times, before the flow can run as a bench.
 
+**The two-eyes case did not pin the one-eye rule.** The phase step takes a code as common only where both slicers pass. With that rule broken to either slicer (``slicer_pass[0] || slicer_pass[1]`` in ``wire_trainer``, a local build), the case still passed on the committed typical parameters at seed 1. The characterised odd clock lags half a period by 9 to 12 ps at tt, which puts the odd slicer's runs 6 to 9 codes below the even slicer's, and the gap between eyes at 64 words a code is about 7 of the 73 codes to a UI. The union of the two slicers' passing runs therefore only just spans the gap. At seed 1 it did, the common run covered the whole sweep, and both slicers were centred in the truncated eye at the top of the sweep (even windows 117 to 127 and 123 to 127), where verify happened to pass. At seed 2 the same build failed VERIFY. The model now takes a delay offset of the odd slicer alone, and the case gives its eight shifted wires an odd clock 0.15 UI (12.5 ps) late. Their odd runs then sit 16 to 22 codes below the even runs at tt and 14 to 18 at ss, against gaps of about 7 and 6 codes, and the two slicers still share at least 47 codes at tt and 31 at ss against a ``min_window`` of 14. The case also checks now that each wire's even and odd windows share ``min_window`` codes, since both hold the common run. With the skew the case gave these results.
+
+==========  ====  ====================================  ========================================
+Parameters  Seed  Both slicers pass (as committed)      Either slicer passes (local build)
+==========  ====  ====================================  ========================================
+tt          1     pass, done in 39.54 µs                fail, VERIFY at 39.32 µs
+tt          2     pass, done in 39.56 µs                fail, VERIFY at 39.31 µs
+tt          3     pass, done in 39.61 µs                fail, VERIFY at 39.36 µs
+ss          1     pass, done in 39.50 µs                fail, NO_WINDOW in state 4 at 32.12 µs
+ss          2     pass, done in 39.51 µs                fail, NO_WINDOW in state 4 at 32.13 µs
+==========  ====  ====================================  ========================================
+
+The tt file is ``tests/cases/logic/parameters_tt.txt`` and the ss file ``tests/cases/model/characterised_ss.txt``. The runs at ss are outside CI, which runs the logic bench at tt only.
+
 Open items
 ----------
 
@@ -181,6 +195,3 @@ Restore duty error at ff, 0 °C, with R and C at +15 %
 
 Swallowed clock pulse on a coarse code step
    Seen once, at ss, in the characterisation's code sweep (``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
-
-Two-eyes case of the logic bench
-   The case passes on the committed typical parameters when the phase step takes a code as common where either slicer passes instead of both. Both slicers' failing codes line up whenever their clocks are exactly half a period apart, so the case needs an even to odd skew of a fraction of a UI on some wires, which the model's options do not yet offer.

@@ -185,6 +185,29 @@ Call                                             Does
 ``sampling_time``, ``threshold``                 a slicer's phase after the launch of the bit it decides, and its threshold
 ===============================================  ====================================================================
 
+Logic bench
+-----------
+
+The logic bench (``scrim_logic_bench``, run by ``make logic``) closes the training loops of both dies around the link model on the typical corner's committed parameters (``tests/cases/logic/parameters_tt.txt``). Each case starts from a reset of both dies on the long channel with its aggressor at the worst phase, unless the table says otherwise, with 1 mV rms noise, 1 ps rms jitter and the draws of ``--seed`` (1 by default). A case fails on any miss, and the bench ends with ``failures = N`` and ``cases = 9``.
+
+===================  ==========================================================================================
+Case                 Checks
+===================  ==========================================================================================
+``long-and-short``   Training is done within 100 µs on the long and the short channel, with every trim short of the end of its range and every delay inside its reported window. The same link with noise and jitter off, strapped to those codes, makes no error in at least 10,000 decisions a slicer.
+``beyond-reach``     The 120 mm channel ends in fail with NO_WINDOW, DEAD_STREAM or VERIFY, never shows done, and the fail holds.
+``dead-data-wire``   Wire 5 held at 0 V fails with DEAD_STREAM, on the short channel and on the long one with the aggressor at every 4 ps over a UI.
+``dead-clock-wire``  With no forwarded clock from reset, and with the clock stopped in the phase step, status shows NO_CLOCK within 1 µs and keeps it.
+``two-eyes``         Eight wires hold two eyes in their sweep and carry an even-to-odd skew (below). Every wire trains with its odd slicer within a third of a UI of one UI after its even slicer, its even and odd windows share at least ``min_window`` codes, and the interleaved stream makes no error in at least 20,000 bits a wire.
+``rx-restart``       The restart procedure of the logic, by the restart bit and by a reset of the RX die, trains again with every trim within 3 codes of the first training. A restart on live PRBS ends in TIMEOUT in state 1.
+``payload``          Fixed and then counting user words arrive on every wire with none lost, repeated or rotated.
+``fifo-sweep``       Wire 3's delays walk over codes 0 to 127 and back during payload. Its words match its own decisions with no word lost or repeated, and the other wires stay clean.
+``prbs31-restart``   After a training on PRBS7, PRBS31 is selected on both dies and the RX is restarted by the procedure of ``rx-restart``. It must train again, and then every bit sent must follow PRBS31, the interleaved stream must make no error in at least 20,000 bits a wire, and the receiver's 32 checkers must count no error from a checker clear.
+===================  ==========================================================================================
+
+In ``two-eyes`` the odd-numbered wires are moved so that the even slicer's eye sits at code 4 or 10 at the start of the sweep and the next eye a UI later, and their odd clocks get an odd delay offset of 0.15 UI (12.5 ps). The phase step takes a code as common only where both slicers pass. Without the skew the two slicers' gaps between eyes nearly line up, so a phase step broken to take a code where either slicer passes still found the eyes apart on some seeds, and the case passed. With the skew the odd slicer's open codes lie across the even slicer's gap, the broken rule sees one run over the whole sweep and puts both slicers at its top end, and the case fails. The runs are in the design notes (Logic and link model).
+
+The ``prbs31-restart`` case covers finding F4 of the design review (third review), a tile whose slicer checkers know only PRBS7. With the slicer checkers tied to PRBS7 in a local build, the restart ended in NO_WINDOW in the phase step, as the finding expects.
+
 Results
 -------
 
