@@ -91,7 +91,7 @@ Each pulse is the inverse FFT of Delta's spectrum times the channel and the fron
 Clock and sampling
 ~~~~~~~~~~~~~~~~~~
 
-The clock driver sends 1 on rising bench edges and 0 on falling ones, in the same packets. We sum that 6 GHz pattern as a Fourier series through the clock line and ``clock_response`` and take the rising zero crossing at the restore input. The even slicer of wire w samples at that crossing plus ``clock_insertion``, ``delay_even(code)``, the wire's skew and any delay offset, and the odd slicer at ``delay_odd(code)`` plus half a 6 GHz period instead. The wire clock rises at every fourth even sampling edge, and the receiver's word clock at every eighth crossing plus ``clock_insertion``, with no code in its path. A dead clock wire gives no edges at all.
+The clock driver sends 1 on rising bench edges and 0 on falling ones, in the same packets. We sum that 6 GHz pattern as a Fourier series through the clock line and ``clock_response`` and take the rising zero crossing at the restore input. The even slicer of wire w samples at that crossing plus ``clock_insertion``, ``delay_even(code)``, the wire's skew and any delay offset, and the odd slicer at ``delay_odd(code)`` plus half a 6 GHz period instead. A wire can also carry an odd delay offset, added to its odd slicer alone, which stands for a skew between the wire's even and odd clocks. The wire clock rises at every fourth even sampling edge, and the receiver's word clock at every eighth crossing plus ``clock_insertion``, with no code in its path. A dead clock wire gives no edges at all.
 
 The logic
 ~~~~~~~~~
@@ -169,7 +169,7 @@ The logic bench builds on ``model/link.hpp``. A ``Link`` is made on an ``Analog`
 ===============================================  ====================================================================
 Call                                             Does
 ===============================================  ====================================================================
-``LinkOptions``                                  noise, jitter, skew and offset with their seeds, aggressor phase, dead data wire, dead clock, per-wire delay offsets, ``clock_local`` frequency
+``LinkOptions``                                  noise, jitter, skew and offset with their seeds, aggressor phase, dead data wire, dead clock, per-wire delay offsets of both slicers and of the odd slicer alone, ``clock_local`` frequency
 ``run_until(t)``, ``run_for(d)``                 runs every event up to a time
 ``run_until(t, done)``                           also stops when ``done()`` holds after a sampling of the receiver
 ``reset(die, d)``                                asserts a die's reset now, releases it after d; one die can restart alone
@@ -184,6 +184,29 @@ Call                                             Does
 ``set_delay_offset(w, s)``                       moves a wire's sampling instants from its next four periods
 ``sampling_time``, ``threshold``                 a slicer's phase after the launch of the bit it decides, and its threshold
 ===============================================  ====================================================================
+
+Logic bench
+-----------
+
+The logic bench (``scrim_logic_bench``, run by ``make logic``) closes the training loops of both dies around the link model on the typical corner's committed parameters (``tests/cases/logic/parameters_tt.txt``). Each case starts from a reset of both dies on the long channel with its aggressor at the worst phase, unless the table says otherwise, with 1 mV rms noise, 1 ps rms jitter and the draws of ``--seed`` (1 by default). A case fails on any miss, and the bench ends with ``failures = N`` and ``cases = 9``.
+
+===================  ==========================================================================================
+Case                 Checks
+===================  ==========================================================================================
+``long-and-short``   Training is done within 100 µs on the long and the short channel, with every trim short of the end of its range and every delay inside its reported window. The same link with noise and jitter off, strapped to those codes, makes no error in at least 10,000 decisions a slicer.
+``beyond-reach``     The 120 mm channel ends in fail with NO_WINDOW, DEAD_STREAM or VERIFY, never shows done, and the fail holds.
+``dead-data-wire``   Wire 5 held at 0 V fails with DEAD_STREAM, on the short channel and on the long one with the aggressor at every 4 ps over a UI.
+``dead-clock-wire``  With no forwarded clock from reset, and with the clock stopped in the phase step, status shows NO_CLOCK within 1 µs and keeps it.
+``two-eyes``         Eight wires hold two eyes in their sweep and carry an even-to-odd skew (below). Every wire trains with its odd slicer within a third of a UI of one UI after its even slicer, its even and odd windows share at least ``min_window`` codes, and the interleaved stream makes no error in at least 20,000 bits a wire.
+``rx-restart``       The restart procedure of the logic, by the restart bit and by a reset of the RX die, trains again with every trim within 3 codes of the first training. A restart on live PRBS ends in TIMEOUT in state 1.
+``payload``          Fixed and then counting user words arrive on every wire with none lost, repeated or rotated.
+``fifo-sweep``       Wire 3's delays walk over codes 0 to 127 and back during payload. Its words match its own decisions with no word lost or repeated, and the other wires stay clean.
+``prbs31-restart``   After a training on PRBS7, PRBS31 is selected on both dies and the RX is restarted by the procedure of ``rx-restart``. It must train again, and then every bit sent must follow PRBS31, the interleaved stream must make no error in at least 20,000 bits a wire, and the receiver's 32 checkers must count no error from a checker clear.
+===================  ==========================================================================================
+
+In ``two-eyes`` the odd-numbered wires are moved so that the even slicer's eye sits at code 4 or 10 at the start of the sweep and the next eye a UI later, and their odd clocks get an odd delay offset of 0.15 UI (12.5 ps). The phase step takes a code as common only where both slicers pass. Without the skew the two slicers' gaps between eyes nearly line up, so a phase step broken to take a code where either slicer passes still found the eyes apart on some seeds, and the case passed. With the skew the odd slicer's open codes lie across the even slicer's gap, the broken rule sees one run over the whole sweep and puts both slicers at its top end, and the case fails. The runs are in the design notes (Logic and link model).
+
+The ``prbs31-restart`` case covers finding F4 of the design review (third review), a tile whose slicer checkers know only PRBS7. With the slicer checkers tied to PRBS7 in a local build, the restart ended in NO_WINDOW in the phase step, as the finding expects.
 
 Results
 -------
@@ -223,5 +246,6 @@ Tests
 - a pure delay and gain, on which every decision is the bit sent, and an inverted transmitter, on which every decision is inverted;
 - the rising crossing of the forwarded clock, which an inverted clock path moves by a UI;
 - the ss file of the characterisation (``tests/cases/model``) at the ends of the delay range, where the odd sample comes long after the wire clock's edge;
+- an odd delay offset, which moves the odd slicer of its own wire and nothing else;
 - register writes and reads on the Verilated dies;
 - the aggressor's bits against those of ``scrim_stimulus``.
