@@ -205,3 +205,73 @@ The logic, the link model and the logic bench were read and run together once al
      - minor (model)
      - The table is taken as measured, and training shows the fault.
      - Planted fault ``slicer_trim_steering`` (train_time_long_us at every corner).
+
+Review of the logic's implementation and the flow
+-------------------------------------------------
+
+The built slice was measured first (its CI run, the stock flow on the TX die and on one wire of the RX logic as it then stood), and the change to the plan was then read with the specification. The plan carries each fix. Rows F3, F5 and F11 are the flow's, and the flow is not built yet, so they stand under ``flow`` in ``signoff/pending``. Rows F8 to F10 are open items of the receiver and the transmitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The RX logic was 74,356 cells with 11,352 registers after the flow's synthesis, most of it in the 32 slicer trainers, the 16 word aligners and the register read mux. At about 0.38 CPU-s a cell of routing that is hours, so the flow rows could never be met in CI.
+     - blocking
+     - One wire tile, ``rx_wire``, hardened once and placed sixteen times, and a common part with the sequencer and the registers. Budgets of 3,000 cells for each after the flow's synthesis.
+     - ``flow/synth_cells.sh``: TILE_CELLS cells for the tile and COMMON_CELLS for the common part (``rtl/README.md``). The flow bench's rows, once built.
+   * - F2
+     - A tile budget of 1,500 cells could not hold what stays per wire (8:16 stage, FIFO, interleaved checker and counter about 730 cells, a slicer's trainer about 980, the word aligner 677).
+     - serious
+     - Tile budget 3,000 cells, with the aligner kept in the tile.
+     - ``flow/synth_cells.sh``, the tile's cells and registers (``rtl/README.md``).
+   * - F3
+     - With CORNERS set, the flow's BLOCKS mechanism writes only the block's slow and fast Liberty while the parent reads the typical one, and ASAP7 defines no slow or fast library lists.
+     - serious
+     - The tile runs with CORNERS = slow fast typ and our own library lists, and the flow bench fails unless the RX die's slow scene read the tile's slow Liberty.
+     - The flow bench, not built yet (``flow`` in ``signoff/pending``).
+   * - F4
+     - With PRBS7-only checkers in the tile, a restart while PRBS31 is selected would make every slicer see errors at every code, and all 16 wires would end in NO_WINDOW.
+     - serious
+     - Every slicer's checker follows the PRBS select.
+     - Logic bench case ``prbs31-restart``: PRBS31 selected on both dies after training, the restart procedure trains to done with no error on the interleaved stream (model). With the checkers tied to PRBS7 in a local build the case ended in NO_WINDOW.
+   * - F5
+     - The CPU budget did not add up once the flow and a layout fault on the whole flow bench were counted, beyond what a 2-core machine runs in CI's 120 minutes.
+     - serious
+     - Flow budget of 90 CPU-minutes, the layout fault on the shortest flow run, CI at 360 CPU-minutes with the flow and then 240.
+     - CI's wall time and CPU-minutes in the README at every change. The flow bench's own CPU, once built.
+   * - F6
+     - With the doubled-wire lane out of CI, ``make wires`` ran only tt and ff, so the doubled-wire eye at the slow corner, where the eye rows bind, ran nowhere.
+     - serious
+     - ``make wires`` runs the lane at ss as well.
+     - ``bench/wire_loads.sh`` and its figures in ``doc/wire_loads.rst``.
+   * - F7
+     - The TX's generated word clock reaches its registers 440 to 770 ps after clock_1p5 once the tree is built, so the one-cycle word to clock_1p5 transfer failed setup by 185 ps at the slow corner.
+     - serious
+     - Words and the swing code cross into clock_1p5 on the edge that starts the next word, a two-cycle path.
+     - ``rtl/tx_gearbox.sv`` and the logic bench (model). The flow bench's setup slack with the two-cycle path in its SDC, once built.
+   * - F8
+     - A coarse delay-code step with the clock running swallowed a slicer clock pulse at ss in the characterisation's code sweep.
+     - serious
+     - Codes must reach the interpolator without a lost or extra edge at every corner.
+     - Open: ``interpolator-glitch`` in ``signoff/pending``. A code-step bench at every corner is to cover it.
+   * - F9
+     - At ss with R and C at -15 % the far-end swing is 159.3 mVpp against 200, because the charge pump's swing follows the terminations.
+     - serious
+     - More charge at full code, with the lane's own swing code set so the typical energy does not rise.
+     - Open: ``crossed-swing-ss-passive-low`` in ``signoff/pending``. A project row for the swing at that crossing is to cover it.
+   * - F10
+     - The slicer's trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ (L4 above), which no kit draws in a slicer's area.
+     - serious
+     - A trim that can be drawn, with no resistor above 200 kΩ in ``analog/``.
+     - Open: ``slicer-trim-resistors`` in ``signoff/pending``. The slicer bench at every corner on the new trim is to cover it.
+   * - F11
+     - A trial of BLOCKS here, sixteen tiles under a 20,000-cell top on a 240 µm die, took 180 CPU-minutes for the parent and 17.8 GB in detailed routing.
+     - serious
+     - The parent's own logic within 3,000 cells on a compact die, with tile inputs and outputs registered at the boundary. Flow budget 90 CPU-minutes and 10 GB.
+     - The flow bench's printed CPU and peak memory, not built yet (``flow`` in ``signoff/pending``).
