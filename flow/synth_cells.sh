@@ -3,6 +3,8 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
 designs=(${SCRIM_DESIGNS:-rx_wire rx tx})
 
 fail() {
