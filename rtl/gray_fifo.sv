@@ -38,7 +38,9 @@ module gray_fifo (
     end
   end
 
-  // read side
+  // Read side. The entry is read straight from memory, and the word domain samples it on the
+  // edge that moves the read pointer on.
+  assign read_data      = memory[read_pointer];
   assign synced_pointer = {gray_synced[1], gray_synced[1] ^ gray_synced[0]};
 
   always_ff @(posedge read_clock or negedge read_reset_n) begin
@@ -48,14 +50,12 @@ module gray_fifo (
       gray_previous <= '0;
       read_pointer  <= '0;
       started       <= 1'b0;
-      read_data     <= '0;
     end else begin
       gray_stage    <= write_gray;
       gray_synced   <= gray_stage;
       gray_previous <= gray_synced;
       if (started) begin
         read_pointer <= read_pointer + 2'd1;
-        read_data    <= memory[read_pointer];
       end else if (gray_synced != gray_previous) begin
         read_pointer <= synced_pointer + 2'd1;
         started      <= 1'b1;

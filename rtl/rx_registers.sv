@@ -2,23 +2,27 @@
 module rx_registers
   import scrim_pkg::*;
 (
-  input  logic                 clock,
-  input  logic                 reset_n,
-  input  logic                 reg_write,
-  input  logic [7:0]           reg_address,
-  input  logic [15:0]          reg_write_data,
-  output logic [15:0]          reg_read_data,
-  input  logic [7:0]           status,
-  input  logic [15:0]          train_time,
-  input  logic [WIRES*128-1:0] wire_registers,
-  output logic                 restart,
-  output logic                 prbs31,
-  output logic                 checker_clear,
-  output logic [3:0]           boost,
-  output logic [15:0]          quiet_time,
-  output logic [15:0]          cal_timeout,
-  output logic [15:0]          centre_timeout,
-  output logic [6:0]           min_window
+  input  logic              clock,
+  input  logic              reset_n,
+  input  logic              reg_write,
+  input  logic [7:0]        reg_address,
+  input  logic [15:0]       reg_write_data,
+  output logic [15:0]       reg_read_data,
+  input  logic [7:0]        status,
+  input  logic [15:0]       train_time,
+  input  logic [15:0]       wire_read_data,
+  output logic              restart,
+  output logic              prbs31,
+  output logic              checker_clear,
+  output logic [1:0]        error_select,
+  output logic [3:0]        boost,
+  output logic [15:0]       quiet_time,
+  output logic [15:0]       cal_timeout,
+  output logic [15:0]       centre_timeout,
+  output logic [6:0]        min_window,
+  output logic [WIRES-1:0]  wire_write,
+  output logic [2:0]        wire_field,
+  output logic [13:0]       wire_write_data
 );
 
   logic [7:0] control;
@@ -54,19 +58,26 @@ module rx_registers
     end
   end
 
-  assign prbs31 = control[RX_PRBS31];
+  assign prbs31       = control[RX_PRBS31];
+  assign error_select = control[RX_ERROR_SELECT +: 2];
 
-  logic        wire_space;
-  logic [6:0]  wire_offset;
-  logic [15:0] wire_read_data;
-
-  assign wire_space     = reg_address[7];
-  assign wire_offset    = reg_address[6:0];
-  assign wire_read_data = wire_registers[16*wire_offset +: 16];
+  // Writes reach the wire tiles a word cycle later, from flops, so the tiles see no
+  // logic between the die's ports and their own registers.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      wire_write      <= '0;
+      wire_field      <= '0;
+      wire_write_data <= '0;
+    end else begin
+      wire_write      <= (reg_write && reg_address[7]) ? WIRES'(1) << reg_address[6:3] : '0;
+      wire_field      <= reg_address[2:0];
+      wire_write_data <= reg_write_data[13:0];
+    end
+  end
 
   always_comb begin
     reg_read_data = '0;
-    if (wire_space) begin
+    if (reg_address[7]) begin
       reg_read_data = wire_read_data;
     end else begin
       case (reg_address)

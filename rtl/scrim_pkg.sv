@@ -60,6 +60,12 @@ package scrim_pkg;
   localparam int RX_RESTART       = 0;
   localparam int RX_PRBS31        = 1;
   localparam int RX_CHECKER_CLEAR = 2;
+  localparam int RX_ERROR_SELECT  = 3;
+
+  // stream counted by each wire's error counter, control bits 4:3
+  localparam logic [1:0] ERRORS_INTERLEAVED = 2'd0;
+  localparam logic [1:0] ERRORS_EVEN        = 2'd1;
+  localparam logic [1:0] ERRORS_ODD         = 2'd2;
 
   // RX register map, per wire at 8'h80 + 8 * wire + offset
   localparam logic [2:0] WIRE_TRIM_EVEN    = 3'd0;
@@ -68,8 +74,7 @@ package scrim_pkg;
   localparam logic [2:0] WIRE_DELAY_ODD    = 3'd3;
   localparam logic [2:0] WIRE_WINDOW_EVEN  = 3'd4;
   localparam logic [2:0] WIRE_WINDOW_ODD   = 3'd5;
-  localparam logic [2:0] WIRE_ERRORS_EVEN  = 3'd6;
-  localparam logic [2:0] WIRE_ERRORS_ODD   = 3'd7;
+  localparam logic [2:0] WIRE_ERRORS       = 3'd6;
 
   localparam logic [3:0]  RX_BOOST_RESET          = 4'd9;
   localparam logic [15:0] RX_QUIET_TIME_RESET     = 16'd12000;
@@ -87,6 +92,14 @@ package scrim_pkg;
   localparam int PHASE_WORDS     = 64;
   localparam int THRESHOLD_WORDS = 64;
   localparam int VERIFY_WORDS    = 1024;
+
+  // Density limits of 40 and 60 % as ones counts of one slicer, rounded inward, for 64-word
+  // and 1024-word points. An activity point needs this many ones, zeros and transitions.
+  localparam logic [13:0] SHORT_ONES_LOW     = 14'((2 * 8 * PHASE_WORDS + 4) / 5);
+  localparam logic [13:0] SHORT_ONES_HIGH    = 14'(3 * 8 * PHASE_WORDS / 5);
+  localparam logic [13:0] LONG_ONES_LOW      = 14'((2 * 8 * VERIFY_WORDS + 4) / 5);
+  localparam logic [13:0] LONG_ONES_HIGH     = 14'(3 * 8 * VERIFY_WORDS / 5);
+  localparam int          ACTIVITY_MINIMUM   = ACTIVITY_WORDS / 8;
 
   // training code offsets
   localparam int ACTIVITY_TRIM  = 16;
@@ -121,6 +134,38 @@ package scrim_pkg;
   localparam logic [3:0] EVAL_THRESHOLD_END   = 4'd12;
   localparam logic [3:0] EVAL_START_VERIFY    = 4'd13;
   localparam logic [3:0] EVAL_VERIFY          = 4'd14;
+
+  // one training command, broadcast to every wire tile
+  typedef struct packed {
+    logic [2:0]        trim_source;
+    logic signed [6:0] trim_step;
+    logic [1:0]        delay_source;
+    logic [6:0]        delay_code;
+    logic signed [1:0] delay_shift;
+    logic [6:0]        sar_mask;
+    logic              walk;
+    logic              count_clear;
+    logic              count_enable;
+    logic              mask_last;
+    logic              long_window;
+    logic              evaluate;
+    logic [3:0]        evaluate_kind;
+    logic              aligner_enable;
+    logic              tap_load;
+  } wire_command_t;
+
+  // results of one wire tile, each straight from a flop
+  typedef struct packed {
+    logic at_target;
+    logic quiet_ok;
+    logic range_fail;
+    logic active;
+    logic window_ok;
+    logic dead;
+    logic threshold_ok;
+    logic verify_error;
+    logic found;
+  } wire_flags_t;
 
   // word clock watchdog, clock_local cycles without a word clock edge
   localparam int WATCHDOG_CYCLES = 64;

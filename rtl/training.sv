@@ -1,51 +1,27 @@
 // Training sequencer in the RX word domain. It runs the offset, activity,
 // phase, threshold and verify steps for all wires at once by broadcasting a
-// measurement point (trim and delay sources, count length, result kind) and
-// reading back each wire's flags. Every point walks the codes one step per
-// WALK_WORDS words, waits SETTLE_WORDS, counts, then evaluates.
+// measurement point (trim and delay sources, count length, result kind) to the
+// wire tiles and reading back one flag of each kind from every tile. Every
+// point walks the codes one step per WALK_WORDS words, waits SETTLE_WORDS,
+// counts, then evaluates.
 module training
   import scrim_pkg::*;
 (
-  input  logic              clock,
-  input  logic              reset_n,
-  input  logic              restart,
-  input  logic              checker_clear,
-  input  logic              no_clock,
-  input  logic [15:0]       quiet_time,
-  input  logic [15:0]       cal_timeout,
-  input  logic [15:0]       centre_timeout,
+  input  logic                    clock,
+  input  logic                    reset_n,
+  input  logic                    restart,
+  input  logic                    checker_clear,
+  input  logic                    no_clock,
+  input  logic [15:0]             quiet_time,
+  input  logic [15:0]             cal_timeout,
+  input  logic [15:0]             centre_timeout,
 
-  // wire flags
-  input  logic [WIRES-1:0]  at_target,
-  input  logic [WIRES-1:0]  quiet_ok,
-  input  logic [WIRES-1:0]  range_fail,
-  input  logic [WIRES-1:0]  active,
-  input  logic [WIRES-1:0]  window_ok,
-  input  logic [WIRES-1:0]  dead,
-  input  logic [WIRES-1:0]  threshold_ok,
-  input  logic [WIRES-1:0]  verify_error,
-  input  logic [WIRES-1:0]  found,
+  input  wire_flags_t [WIRES-1:0] flags,
+  output wire_command_t           command,
+  output logic                    rx_word_valid,
 
-  // commands to the wires
-  output logic [2:0]        trim_source,
-  output logic signed [7:0] trim_step,
-  output logic [1:0]        delay_source,
-  output logic [6:0]        delay_code,
-  output logic signed [1:0] delay_shift,
-  output logic              walk,
-  output logic              count_clear,
-  output logic              count_enable,
-  output logic              mask_last,
-  output logic              long_window,
-  output logic              evaluate,
-  output logic [3:0]        evaluate_kind,
-  output logic [2:0]        sar_bit,
-  output logic              aligner_enable,
-  output logic              tap_load,
-  output logic              rx_word_valid,
-
-  output logic [7:0]        status,
-  output logic [15:0]       train_time
+  output logic [7:0]              status,
+  output logic [15:0]             train_time
 );
 
   typedef enum logic [3:0] {
@@ -80,6 +56,41 @@ module training
   localparam int WALK_MINIMUM = 5;
   localparam int WAIT_WORDS   = 3;
 
+  // command fields, each a flop
+  logic [2:0]        trim_source;
+  logic signed [6:0] trim_step;
+  logic [1:0]        delay_source;
+  logic [6:0]        delay_code;
+  logic signed [1:0] delay_shift;
+  logic [6:0]        sar_mask;
+  logic              walk;
+  logic              count_clear;
+  logic              count_enable;
+  logic              mask_last;
+  logic              long_window;
+  logic              evaluate;
+  logic [3:0]        evaluate_kind;
+  logic              aligner_enable;
+  logic              tap_load;
+
+  assign command = '{
+    trim_source:    trim_source,
+    trim_step:      trim_step,
+    delay_source:   delay_source,
+    delay_code:     delay_code,
+    delay_shift:    delay_shift,
+    sar_mask:       sar_mask,
+    walk:           walk,
+    count_clear:    count_clear,
+    count_enable:   count_enable,
+    mask_last:      mask_last,
+    long_window:    long_window,
+    evaluate:       evaluate,
+    evaluate_kind:  evaluate_kind,
+    aligner_enable: aligner_enable,
+    tap_load:       tap_load
+  };
+
   logic [2:0]  state;
   logic        done;
   logic        failed;
@@ -93,6 +104,28 @@ module training
   logic        valid_stage;
 
   // wire flags, registered once
+  logic [WIRES-1:0] at_target;
+  logic [WIRES-1:0] quiet_ok;
+  logic [WIRES-1:0] range_fail;
+  logic [WIRES-1:0] active;
+  logic [WIRES-1:0] window_ok;
+  logic [WIRES-1:0] dead;
+  logic [WIRES-1:0] threshold_ok;
+  logic [WIRES-1:0] verify_error;
+  logic [WIRES-1:0] found;
+
+  for (genvar w = 0; w < WIRES; w++) begin : wire_flags
+    assign at_target[w]    = flags[w].at_target;
+    assign quiet_ok[w]     = flags[w].quiet_ok;
+    assign range_fail[w]   = flags[w].range_fail;
+    assign active[w]       = flags[w].active;
+    assign window_ok[w]    = flags[w].window_ok;
+    assign dead[w]         = flags[w].dead;
+    assign threshold_ok[w] = flags[w].threshold_ok;
+    assign verify_error[w] = flags[w].verify_error;
+    assign found[w]        = flags[w].found;
+  end
+
   logic all_at_target;
   logic all_quiet;
   logic any_range_fail;
@@ -129,7 +162,7 @@ module training
 
   // plan of the current point
   logic [2:0]        plan_trim_source;
-  logic signed [7:0] plan_trim_step;
+  logic signed [6:0] plan_trim_step;
   logic [1:0]        plan_delay_source;
   logic signed [1:0] plan_delay_shift;
   logic [10:0]       plan_words;
@@ -172,13 +205,13 @@ module training
       end
       STEP_ACTIVITY_HIGH: begin
         plan_trim_source = TRIM_OFFSET;
-        plan_trim_step   = 8'(ACTIVITY_TRIM);
+        plan_trim_step   = 7'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_HIGH;
       end
       STEP_ACTIVITY_LOW: begin
         plan_trim_source = TRIM_OFFSET;
-        plan_trim_step   = -8'(ACTIVITY_TRIM);
+        plan_trim_step   = -7'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_LOW;
       end
@@ -217,8 +250,8 @@ module training
         plan_words        = 11'(VERIFY_WORDS);
         plan_kind         = (verify_point == 3'd0) ? EVAL_START_VERIFY : EVAL_VERIFY;
         case (verify_point)
-          3'd1:    plan_trim_step   = 8'(VERIFY_TRIM);
-          3'd2:    plan_trim_step   = -8'(VERIFY_TRIM);
+          3'd1:    plan_trim_step   = 7'(VERIFY_TRIM);
+          3'd2:    plan_trim_step   = -7'(VERIFY_TRIM);
           3'd3:    plan_delay_shift = 2'sd1;
           3'd4:    plan_delay_shift = -2'sd1;
           default: ;
@@ -278,7 +311,7 @@ module training
       long_window    <= 1'b0;
       evaluate       <= 1'b0;
       evaluate_kind  <= EVAL_START_OFFSET;
-      sar_bit        <= 3'd6;
+      sar_mask       <= 7'b1000000;
       aligner_enable <= 1'b0;
       tap_load       <= 1'b0;
       rx_word_valid  <= 1'b0;
@@ -397,16 +430,16 @@ module training
                   if (!all_quiet)       step <= STEP_START;
                   else if (second_pass) step <= STEP_OFFSET_END;
                   else begin
-                    step    <= STEP_SAR;
-                    sar_bit <= 3'd6;
+                    step     <= STEP_SAR;
+                    sar_mask <= 7'b1000000;
                   end
                 end
                 STEP_SAR: begin
-                  if (sar_bit == 3'd0) begin
+                  if (sar_mask[0]) begin
                     second_pass <= 1'b1;
                     step        <= STEP_QUIET_HIGH;
                   end else begin
-                    sar_bit <= sar_bit - 3'd1;
+                    sar_mask <= sar_mask >> 1;
                   end
                 end
                 STEP_OFFSET_END: begin
@@ -450,12 +483,12 @@ module training
                   end
                 end
                 STEP_THRESHOLD_START: begin
-                  trim_step <= -8'(THRESHOLD_SPAN);
+                  trim_step <= -7'(THRESHOLD_SPAN);
                   step      <= STEP_THRESHOLD;
                 end
                 STEP_THRESHOLD: begin
-                  if (trim_step == 8'(THRESHOLD_SPAN)) step <= STEP_THRESHOLD_END;
-                  else                                 trim_step <= trim_step + 8'sd1;
+                  if (trim_step == 7'(THRESHOLD_SPAN)) step <= STEP_THRESHOLD_END;
+                  else                                 trim_step <= trim_step + 7'sd1;
                 end
                 STEP_THRESHOLD_END: begin
                   if (all_threshold) begin

@@ -8,13 +8,13 @@ module word_aligner
   input  logic        clock,
   input  logic        reset_n,
   input  logic [15:0] word,
+  input  logic [15:0] previous,
   input  logic        enable,
   input  logic        tap_load,
   output logic        found,
   output logic [15:0] rx_word
 );
 
-  logic [15:0] previous;
   logic [31:0] window;
   logic [15:0] match;
   logic [3:0]  lowest_match;
@@ -23,12 +23,11 @@ module word_aligner
   logic        locked;
   logic [3:0]  rotation;
   logic [15:0] aligned;
-  logic [15:0] aligned_word;
   logic [2:0]  age;
   logic [1:0]  tap;
-  logic [15:0] line [ALIGN_TAPS];
+  logic [15:0] line [ALIGN_TAPS-1];
 
-  // the previous word holds the older bits
+  // the previous word, kept by the wire's checkers, holds the older bits
   assign window = {word, previous};
 
   always_comb begin
@@ -40,16 +39,6 @@ module word_aligner
   end
 
   assign aligned = window[{1'b0, rotation} +: 16];
-
-  always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n) begin
-      previous     <= '0;
-      aligned_word <= '0;
-    end else begin
-      previous     <= word;
-      aligned_word <= aligned;
-    end
-  end
 
   // rotation search, then the end word
   always_ff @(posedge clock or negedge reset_n) begin
@@ -96,13 +85,13 @@ module word_aligner
     if (!reset_n) begin
       tap     <= '0;
       rx_word <= '0;
-      for (int i = 0; i < ALIGN_TAPS; i++) line[i] <= '0;
+      for (int i = 0; i < ALIGN_TAPS - 1; i++) line[i] <= '0;
     end else begin
-      line[0] <= aligned_word;
-      for (int i = 1; i < ALIGN_TAPS; i++) line[i] <= line[i-1];
+      line[0] <= aligned;
+      for (int i = 1; i < ALIGN_TAPS - 1; i++) line[i] <= line[i-1];
       // the slowest wire is two words old when tap_load arrives
       if (tap_load) tap <= (age < 3'd2) ? 2'd0 : (age > 3'(ALIGN_TAPS + 1)) ? 2'(ALIGN_TAPS - 1) : 2'(age - 3'd2);
-      rx_word <= line[tap];
+      rx_word <= (tap == 2'd0) ? aligned : line[tap - 2'd1];
     end
   end
 

@@ -237,9 +237,9 @@ module training_test;
     initial for (int e = 0; e < 4; e++) begin written[e] = 0.0; writes[e] = 0; end
 
     always @(posedge wire_clock[w]) begin
-      if (rx.wire_rx[w].fifo.write_enable && rx.wire_rx[w].fifo.write_reset_n) begin
-        written[rx.wire_rx[w].fifo.write_pointer] = $realtime;
-        writes[rx.wire_rx[w].fifo.write_pointer]++;
+      if (rx.wire_rx[w].tile.fifo.write_enable && rx.wire_rx[w].tile.fifo.write_reset_n) begin
+        written[rx.wire_rx[w].tile.fifo.write_pointer] = $realtime;
+        writes[rx.wire_rx[w].tile.fifo.write_pointer]++;
       end
     end
 
@@ -249,8 +249,8 @@ module training_test;
     always @(posedge rx_word_clock) begin
       int e;
       real age;
-      if (rx.wire_rx[w].fifo.started && rx_reset_n) begin
-        e   = rx.wire_rx[w].fifo.read_pointer;
+      if (rx.wire_rx[w].tile.fifo.started && rx_reset_n) begin
+        e   = rx.wire_rx[w].tile.fifo.read_pointer;
         age = $realtime - written[e];
         reads++;
         if (writes[e] != 1 && reads > 4 && test_case != "clock_stop") begin
