@@ -121,28 +121,20 @@ module rx_wire
     end
   end
 
-  always_ff @(posedge word_clock or negedge word_reset_n) begin
-    if (!word_reset_n) begin
-      history                <= '0;
-      word_error             <= '0;
-      word_interleaved_error <= 1'b0;
-      word_errors            <= '0;
-      word_newest            <= '0;
-      for (int s = 0; s < 2; s++) begin
-        word_ones_lower[s]  <= '0;
-        word_transitions[s] <= '0;
-      end
-    end else begin
-      history                <= stream[77:16];
-      word_error             <= {|(slicer_flags & 16'haaaa), |(slicer_flags & 16'h5555)};
-      word_interleaved_error <= |interleaved_flags;
-      word_errors            <= 5'($countones(counted_flags));
-      for (int s = 0; s < 2; s++) begin
-        word_ones_lower[s]  <= 3'($countones(decisions[s][6:0]));
-        word_newest[s]      <= decisions[s][7];
-        word_transitions[s] <= 4'($countones(decisions[s] ^ {decisions[s][6:0], history[60+s]}));
-      end
+  always_comb begin
+    word_error             = {|(slicer_flags & 16'haaaa), |(slicer_flags & 16'h5555)};
+    word_interleaved_error = |interleaved_flags;
+    word_errors            = 5'($countones(counted_flags));
+    for (int s = 0; s < 2; s++) begin
+      word_ones_lower[s]  = 3'($countones(decisions[s][6:0]));
+      word_newest[s]      = decisions[s][7];
+      word_transitions[s] = 4'($countones(decisions[s] ^ {decisions[s][6:0], history[60+s]}));
     end
+  end
+
+  always_ff @(posedge word_clock or negedge word_reset_n) begin
+    if (!word_reset_n) history <= '0;
+    else               history <= stream[77:16];
   end
 
   // Counts of the current point. The newest decision is left out on a majority window's last
@@ -224,6 +216,7 @@ module rx_wire
   logic [6:0]        window_last [2];
   logic [6:0]        centre [2];
   logic [6:0]        quarter [2];
+  logic signed [8:0] shifted_quarter [2];
   logic signed [6:0] middle [2];
   logic              trim_write [2];
   logic              delay_write [2];
@@ -241,6 +234,11 @@ module rx_wire
       trained[s]   = clamp_trim(9'(offset[s]) + 9'(middle[s]));
       centre[s]    = 7'((8'(window_first[s]) + 8'(window_last[s])) >> 1);
       quarter[s]   = 7'((8'(window_last[s]) - 8'(window_first[s]) + 8'd1) >> 2);
+      case (command.delay_shift)
+        2'sd1:   shifted_quarter[s] = 9'(quarter[s]);
+        -2'sd1:  shifted_quarter[s] = -9'(quarter[s]);
+        default: shifted_quarter[s] = '0;
+      endcase
     end
   end
 
@@ -261,21 +259,25 @@ module rx_wire
       endcase
       case (command.delay_source)
         DELAY_SWEEP:  delay_target[s] = command.delay_code;
-        DELAY_CENTRE: begin
-          case (command.delay_shift)
-            2'sd1:   delay_target[s] = clamp_delay(9'(centre[s]) + 9'(quarter[s]));
-            -2'sd1:  delay_target[s] = clamp_delay(9'(centre[s]) - 9'(quarter[s]));
-            default: delay_target[s] = centre[s];
-          endcase
-        end
+        DELAY_CENTRE: delay_target[s] = clamp_delay(9'(centre[s]) + shifted_quarter[s]);
         default:      delay_target[s] = delay[s];
       endcase
     end
   end
 
-  // codes move one step a walk pulse
+  // Codes move one step a walk pulse. One difference a code gives the direction and the
+  // at-target flag.
+  logic [7:0] trim_gap [2];
+  logic [7:0] delay_gap [2];
   logic [1:0] slicer_at_target;
   logic       at_target;
+
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
+      trim_gap[s]  = 8'(trim_target[s]) - 8'(trim[s]);
+      delay_gap[s] = {1'b0, delay_target[s]} - {1'b0, delay[s]};
+    end
+  end
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
@@ -287,14 +289,12 @@ module rx_wire
       end
     end else begin
       at_target <= (slicer_at_target == 2'b11);
-      for (int s = 0; s < 2; s++) slicer_at_target[s] <= (trim[s] == trim_target[s]) && (delay[s] == delay_target[s]);
       for (int s = 0; s < 2; s++) begin
-        if (trim_write[s])                               trim[s] <= code_to_trim(write_data[6:0]);
-        else if (command.walk && trim[s] < trim_target[s]) trim[s] <= trim[s] + 7'sd1;
-        else if (command.walk && trim[s] > trim_target[s]) trim[s] <= trim[s] - 7'sd1;
-        if (delay_write[s])                                  delay[s] <= write_data[6:0];
-        else if (command.walk && delay[s] < delay_target[s]) delay[s] <= delay[s] + 7'd1;
-        else if (command.walk && delay[s] > delay_target[s]) delay[s] <= delay[s] - 7'd1;
+        slicer_at_target[s] <= (trim_gap[s] == 8'd0) && (delay_gap[s] == 8'd0);
+        if (trim_write[s])                                 trim[s] <= code_to_trim(write_data[6:0]);
+        else if (command.walk && trim_gap[s] != 8'd0)      trim[s] <= trim[s] + (trim_gap[s][7] ? -7'sd1 : 7'sd1);
+        if (delay_write[s])                                delay[s] <= write_data[6:0];
+        else if (command.walk && delay_gap[s] != 8'd0)     delay[s] <= delay[s] + (delay_gap[s][7] ? 7'h7f : 7'h01);
       end
     end
   end

@@ -18,7 +18,6 @@ module word_aligner
   logic [31:0] window;
   logic [15:0] match;
   logic [3:0]  lowest_match;
-  logic [3:0]  candidate;
   logic [2:0]  repeats;
   logic        locked;
   logic [3:0]  rotation;
@@ -38,12 +37,20 @@ module word_aligner
     end
   end
 
-  assign aligned = window[{1'b0, rotation} +: 16];
+  // rotation as a four-stage shifter, which maps far smaller than an indexed part-select
+  logic [22:0] shift_8;
+  logic [18:0] shift_4;
+  logic [16:0] shift_2;
 
-  // rotation search, then the end word
+  assign shift_8 = rotation[3] ? window[30:8]  : window[22:0];
+  assign shift_4 = rotation[2] ? shift_8[22:4] : shift_8[18:0];
+  assign shift_2 = rotation[1] ? shift_4[18:2] : shift_4[16:0];
+  assign aligned = rotation[0] ? shift_2[16:1] : shift_2[15:0];
+
+  // Rotation search, then the end word. The rotation under test is the one applied to the
+  // aligned word, so one compare serves the search and the lock.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      candidate <= '0;
       repeats   <= '0;
       locked    <= 1'b0;
       rotation  <= '0;
@@ -65,15 +72,12 @@ module word_aligner
         repeats <= '0;
       end
     end else if (match != 16'd0) begin
-      if (repeats != 3'd0 && match[candidate]) begin
+      if (repeats != 3'd0 && aligned == ALIGN_WORD) begin
         repeats <= repeats + 3'd1;
-        if (repeats == 3'(ALIGN_LOCK - 1)) begin
-          locked   <= 1'b1;
-          rotation <= candidate;
-        end
+        if (repeats == 3'(ALIGN_LOCK - 1)) locked <= 1'b1;
       end else begin
-        candidate <= lowest_match;
-        repeats   <= 3'd1;
+        rotation <= lowest_match;
+        repeats  <= 3'd1;
       end
     end else begin
       repeats <= '0;
