@@ -89,10 +89,10 @@ module scrim_tx
     else               quiet <= (word_select == SELECT_QUIET);
   end
 
-  // swing follows the first half of each word
+  // swing crosses with the first half of each word, on the same two-cycle path
   always_ff @(posedge clock_1p5 or negedge fast_reset_n) begin
     if (!fast_reset_n)   swing <= '0;
-    else if (divider)    swing <= quiet ? 4'd0 : swing_register;
+    else if (!divider)   swing <= quiet ? 4'd0 : swing_register;
   end
 
   // per wire source and 16:8 stage

@@ -1,6 +1,8 @@
-// 16:8 stage from the word domain to clock_1p5. The word domain is clock_1p5
-// divided by two inside this die, so its words are sampled here while the
-// divider is high, one clock_1p5 period after they change, with no synchroniser.
+// 16:8 stage from the word domain to clock_1p5. The word clock is generated from
+// clock_1p5 inside this die and reaches its flops late once the clock tree is
+// built, so each word is taken on the clock_1p5 edge that starts the next word,
+// two clock_1p5 periods after it was launched. The SDC must treat the transfer
+// as a two-cycle path.
 module tx_gearbox (
   input  logic        clock_1p5,
   input  logic        reset_n,
@@ -15,7 +17,7 @@ module tx_gearbox (
     if (!reset_n) begin
       tx_word <= '0;
       upper   <= '0;
-    end else if (divider) begin
+    end else if (!divider) begin
       tx_word <= word[7:0];
       upper   <= word[15:8];
     end else begin
