@@ -109,13 +109,12 @@ struct Training {
     Status status;
     double time = 0;  // from reset release
     double ended = 0;
-    long errors = -1;  // counted by the receiver's checkers after done, every wire and slicer
+    long errors = -1;  // counted by the receiver's error counters after done, every wire
 };
 
 constexpr double count_time = 5e-6;
 constexpr int wire_registers = 0x80;
-constexpr int errors_even = 6;
-constexpr int errors_odd = 7;
+constexpr int wire_errors = 6;  // the interleaved stream at the reset error select, so both slicers' errors
 
 struct TraceRow {
     double time;
@@ -155,9 +154,7 @@ Training train(Link& link, double limit, std::vector<TraceRow>* trace) {
     if (result.done) {
         link.run_for(count_time);
         result.errors = 0;
-        for (int w = 0; w < wires; ++w)
-            for (int offset : {errors_even, errors_odd})
-                result.errors += link.read_register(Die::rx, wire_registers + 8 * w + offset);
+        for (int w = 0; w < wires; ++w) result.errors += link.read_register(Die::rx, wire_registers + 8 * w + wire_errors);
     }
     return result;
 }
@@ -169,7 +166,7 @@ std::string status_text(const Training& training) {
          << state_name(s.state) << " at " << training.ended * 1e6 << " us";
     if (training.errors >= 0)
         text << ", then " << training.errors << " PRBS errors in " << count_time * 1e6
-             << " us counted by the receiver's checkers on all 32 slicers";
+             << " us counted by the receiver's error counters on the interleaved stream of all 16 wires";
     return text.str();
 }
 

@@ -464,17 +464,15 @@ module rx_wire
     end
   end
 
-  assign flags = '{
-    at_target:    at_target,
-    quiet_ok:     quiet_ok,
-    range_fail:   range_fail,
-    active:       active,
-    window_ok:    window_ok,
-    dead:         dead,
-    threshold_ok: threshold_ok,
-    verify_error: verify_error,
-    found:        found
-  };
+  assign flags.at_target    = at_target;
+  assign flags.quiet_ok     = quiet_ok;
+  assign flags.range_fail   = range_fail;
+  assign flags.active       = active;
+  assign flags.window_ok    = window_ok;
+  assign flags.dead         = dead;
+  assign flags.threshold_ok = threshold_ok;
+  assign flags.verify_error = verify_error;
+  assign flags.found        = found;
 
   // register field of this wire
   always_comb begin

@@ -73,23 +73,21 @@ module training
   logic              aligner_enable;
   logic              tap_load;
 
-  assign command = '{
-    trim_source:    trim_source,
-    trim_step:      trim_step,
-    delay_source:   delay_source,
-    delay_code:     delay_code,
-    delay_shift:    delay_shift,
-    sar_mask:       sar_mask,
-    walk:           walk,
-    count_clear:    count_clear,
-    count_enable:   count_enable,
-    mask_last:      mask_last,
-    long_window:    long_window,
-    evaluate:       evaluate,
-    evaluate_kind:  evaluate_kind,
-    aligner_enable: aligner_enable,
-    tap_load:       tap_load
-  };
+  assign command.trim_source    = trim_source;
+  assign command.trim_step      = trim_step;
+  assign command.delay_source   = delay_source;
+  assign command.delay_code     = delay_code;
+  assign command.delay_shift    = delay_shift;
+  assign command.sar_mask       = sar_mask;
+  assign command.walk           = walk;
+  assign command.count_clear    = count_clear;
+  assign command.count_enable   = count_enable;
+  assign command.mask_last      = mask_last;
+  assign command.long_window    = long_window;
+  assign command.evaluate       = evaluate;
+  assign command.evaluate_kind  = evaluate_kind;
+  assign command.aligner_enable = aligner_enable;
+  assign command.tap_load       = tap_load;
 
   logic [2:0]  state;
   logic        done;
