@@ -62,7 +62,8 @@ module rx_registers
   assign error_select = control[RX_ERROR_SELECT +: 2];
 
   // Writes reach the wire tiles a word cycle later, from flops, so the tiles see no
-  // logic between the die's ports and their own registers.
+  // logic between the die's ports and their own registers. Trims go out in two's
+  // complement, the tiles' own form.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       wire_write      <= '0;
@@ -72,6 +73,8 @@ module rx_registers
       wire_write      <= (reg_write && reg_address[7]) ? WIRES'(1) << reg_address[6:3] : '0;
       wire_field      <= reg_address[2:0];
       wire_write_data <= reg_write_data[13:0];
+      if (reg_address[2:0] == WIRE_TRIM_EVEN || reg_address[2:0] == WIRE_TRIM_ODD)
+        wire_write_data[6:0] <= code_to_trim(reg_write_data[6:0]);
     end
   end
 

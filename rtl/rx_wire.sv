@@ -208,10 +208,10 @@ module rx_wire
   logic [6:0]        delay [2];
   logic signed [6:0] trim_target [2];
   logic [6:0]        delay_target [2];
-  logic [6:0]        sar_value [2];
+  logic [6:0]        trim_base [2];
   logic [6:0]        sar_trial [2];
-  logic signed [6:0] offset [2];
-  logic signed [6:0] trained [2];
+  logic signed [6:0] base [2];
+  logic signed [6:0] base_sum [2];
   logic [6:0]        window_first [2];
   logic [6:0]        window_last [2];
   logic [6:0]        centre [2];
@@ -224,14 +224,14 @@ module rx_wire
 
   assign trim_step = command.trim_step;
 
-  // The offset and the trained trim follow from registers that hold still while they are
-  // used, so they need no flops of their own. A successive approximation result of 0 is
-  // clamped to -63 and fails the range check anyway.
+  // The trim base holds the offset step's successive approximation in offset binary, and from
+  // the end of the threshold step the trained trim, so the offset and the trained trim share
+  // one adder. A result of 0 is clamped to -63 and fails the range check anyway.
   always_comb begin
     for (int s = 0; s < 2; s++) begin
-      sar_trial[s] = sar_value[s] | command.sar_mask;
-      offset[s]    = (sar_value[s] == 7'd0) ? -7'sd63 : $signed({~sar_value[s][6], sar_value[s][5:0]});
-      trained[s]   = clamp_trim(9'(offset[s]) + 9'(middle[s]));
+      sar_trial[s] = trim_base[s] | command.sar_mask;
+      base[s]      = (trim_base[s] == 7'd0) ? -7'sd63 : $signed({~trim_base[s][6], trim_base[s][5:0]});
+      base_sum[s]  = clamp_trim(9'(base[s]) + 9'(command.evaluate[EVAL_THRESHOLD_END] ? middle[s] : trim_step));
       centre[s]    = 7'((8'(window_first[s]) + 8'(window_last[s])) >> 1);
       quarter[s]   = 7'((8'(window_last[s]) - 8'(window_first[s]) + 8'd1) >> 2);
       case (command.delay_shift)
@@ -253,8 +253,8 @@ module rx_wire
         TRIM_HIGH:    trim_target[s] = 7'sd63;
         TRIM_LOW:     trim_target[s] = -7'sd63;
         TRIM_SAR:     trim_target[s] = $signed({~sar_trial[s][6], sar_trial[s][5:0]});
-        TRIM_OFFSET:  trim_target[s] = clamp_trim(9'(offset[s]) + 9'(trim_step));
-        TRIM_TRAINED: trim_target[s] = clamp_trim(9'(trained[s]) + 9'(trim_step));
+        TRIM_OFFSET,
+        TRIM_TRAINED: trim_target[s] = base_sum[s];
         default:      trim_target[s] = trim[s];
       endcase
       case (command.delay_source)
@@ -291,7 +291,7 @@ module rx_wire
       at_target <= (slicer_at_target == 2'b11);
       for (int s = 0; s < 2; s++) begin
         slicer_at_target[s] <= (trim_gap[s] == 8'd0) && (delay_gap[s] == 8'd0);
-        if (trim_write[s])                                 trim[s] <= code_to_trim(write_data[6:0]);
+        if (trim_write[s])                                 trim[s] <= write_data[6:0];
         else if (command.walk && trim_gap[s] != 8'd0)      trim[s] <= trim[s] + (trim_gap[s][7] ? -7'sd1 : 7'sd1);
         if (delay_write[s])                                delay[s] <= write_data[6:0];
         else if (command.walk && delay_gap[s] != 8'd0)     delay[s] <= delay[s] + (delay_gap[s][7] ? 7'h7f : 7'h01);
@@ -330,51 +330,53 @@ module rx_wire
       active            <= 1'b0;
       threshold_ok      <= 1'b0;
       for (int s = 0; s < 2; s++) begin
-        sar_value[s]        <= '0;
+        trim_base[s]        <= '0;
         run_length[s]       <= '0;
         threshold_length[s] <= '0;
         middle[s]           <= '0;
       end
-    end else if (command.evaluate) begin
-      case (command.evaluate_kind)
-        EVAL_START_OFFSET: begin
-          quiet_high <= 1'b0;
-          quiet_ok   <= 1'b0;
-          range_fail <= 1'b0;
-          for (int s = 0; s < 2; s++) sar_value[s] <= '0;
+    end else begin
+      if (command.evaluate[EVAL_START_OFFSET]) begin
+        quiet_high <= 1'b0;
+        quiet_ok   <= 1'b0;
+        range_fail <= 1'b0;
+        for (int s = 0; s < 2; s++) trim_base[s] <= '0;
+      end
+      if (command.evaluate[EVAL_QUIET_HIGH]) quiet_high <= (ones[0] == 14'd0) && (ones[1] == 14'd0);
+      if (command.evaluate[EVAL_QUIET_LOW])
+        quiet_ok <= quiet_high && (ones[0] == 14'(8 * QUIET_WORDS)) && (ones[1] == 14'(8 * QUIET_WORDS));
+      if (command.evaluate[EVAL_SAR]) begin
+        for (int s = 0; s < 2; s++)
+          if (ones[s] >= 14'd16) trim_base[s] <= sar_trial[s];
+      end
+      if (command.evaluate[EVAL_OFFSET_END]) begin
+        range_fail <= (trim_base[0] <= 7'd1) || (trim_base[0] == 7'd127)
+                      || (trim_base[1] <= 7'd1) || (trim_base[1] == 7'd127);
+      end
+      if (command.evaluate[EVAL_ACTIVITY_HIGH]) active_high <= (activity_ok == 2'b11);
+      if (command.evaluate[EVAL_ACTIVITY_LOW])  active      <= active_high && (activity_ok == 2'b11);
+      if (command.evaluate[EVAL_START_THRESHOLD]) begin
+        threshold_ok <= 1'b0;
+        for (int s = 0; s < 2; s++) begin
+          run_length[s]       <= '0;
+          threshold_length[s] <= '0;
         end
-        EVAL_QUIET_HIGH: quiet_high <= (ones[0] == 14'd0) && (ones[1] == 14'd0);
-        EVAL_QUIET_LOW:  quiet_ok   <= quiet_high && (ones[0] == 14'(8 * QUIET_WORDS))
-                                       && (ones[1] == 14'(8 * QUIET_WORDS));
-        EVAL_SAR: begin
-          for (int s = 0; s < 2; s++)
-            if (ones[s] >= 14'd16) sar_value[s] <= sar_trial[s];
-        end
-        EVAL_OFFSET_END: begin
-          range_fail <= (sar_value[0] <= 7'd1) || (sar_value[0] == 7'd127)
-                        || (sar_value[1] <= 7'd1) || (sar_value[1] == 7'd127);
-        end
-        EVAL_ACTIVITY_HIGH: active_high <= (activity_ok == 2'b11);
-        EVAL_ACTIVITY_LOW:  active      <= active_high && (activity_ok == 2'b11);
-        EVAL_START_THRESHOLD: begin
-          threshold_ok <= 1'b0;
-          for (int s = 0; s < 2; s++) begin
-            run_length[s]       <= '0;
-            threshold_length[s] <= '0;
+      end
+      if (command.evaluate[EVAL_THRESHOLD]) begin
+        for (int s = 0; s < 2; s++) begin
+          run_length[s] <= pass[s] ? run_next[s] : 7'd0;
+          if (pass[s] && run_next[s] > threshold_length[s]) begin
+            threshold_length[s] <= run_next[s];
+            middle[s]           <= trim_step - $signed({1'b0, run_next[s][6:1]});
           end
         end
-        EVAL_THRESHOLD: begin
-          for (int s = 0; s < 2; s++) begin
-            run_length[s] <= pass[s] ? run_next[s] : 7'd0;
-            if (pass[s] && run_next[s] > threshold_length[s]) begin
-              threshold_length[s] <= run_next[s];
-              middle[s]           <= trim_step - $signed({1'b0, run_next[s][6:1]});
-            end
-          end
-        end
-        EVAL_THRESHOLD_END: threshold_ok <= (threshold_length[0] != 7'd0) && (threshold_length[1] != 7'd0);
-        default: ;
-      endcase
+      end
+      // the trained trim replaces the offset as the base of every later trim
+      if (command.evaluate[EVAL_THRESHOLD_END]) begin
+        threshold_ok <= (threshold_length[0] != 7'd0) && (threshold_length[1] != 7'd0);
+        for (int s = 0; s < 2; s++)
+          if (threshold_length[s] != 7'd0) trim_base[s] <= {~base_sum[s][6], base_sum[s][5:0]};
+      end
     end
   end
 
@@ -409,7 +411,7 @@ module rx_wire
         window_first[s] <= '0;
         window_last[s]  <= '0;
       end
-    end else if (command.evaluate && command.evaluate_kind == EVAL_START_PHASE) begin
+    end else if (command.evaluate[EVAL_START_PHASE]) begin
       common_run       <= '0;
       best_length      <= '0;
       slicer_running   <= '0;
@@ -421,7 +423,7 @@ module rx_wire
         window_first[s] <= '0;
         window_last[s]  <= '0;
       end
-    end else if (command.evaluate && command.evaluate_kind == EVAL_PHASE) begin
+    end else if (command.evaluate[EVAL_PHASE]) begin
       common_run <= both_pass ? common_length : 8'd0;
       for (int s = 0; s < 2; s++) begin
         slicer_running[s] <= pass[s];
@@ -439,7 +441,7 @@ module rx_wire
           extending[s]    <= 1'b1;
         end
       end
-    end else if (command.evaluate && command.evaluate_kind == EVAL_PHASE_END) begin
+    end else if (command.evaluate[EVAL_PHASE_END]) begin
       window_ok <= (best_length != 8'd0) && (best_length >= 8'(min_window));
       dead      <= ((best_length == 8'd0) || (best_length < 8'(min_window))) && (zero_errors_seen != 2'b00);
     end else if (write && write_field == WIRE_WINDOW_EVEN) begin
@@ -457,9 +459,9 @@ module rx_wire
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
       verify_error <= 1'b0;
-    end else if (command.evaluate && command.evaluate_kind == EVAL_START_VERIFY) begin
+    end else if (command.evaluate[EVAL_START_VERIFY]) begin
       verify_error <= 1'b0;
-    end else if (command.evaluate && command.evaluate_kind == EVAL_VERIFY) begin
+    end else if (command.evaluate[EVAL_VERIFY]) begin
       verify_error <= verify_error || interleaved_error_seen || (density_ok != 2'b11);
     end
   end

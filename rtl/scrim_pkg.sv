@@ -135,7 +135,8 @@ package scrim_pkg;
   localparam logic [3:0] EVAL_START_VERIFY    = 4'd13;
   localparam logic [3:0] EVAL_VERIFY          = 4'd14;
 
-  // one training command, broadcast to every wire tile
+  // One training command, broadcast to every wire tile. The evaluate field is one-hot, one bit
+  // for each EVAL_ kind.
   typedef struct packed {
     logic [2:0]        trim_source;
     logic signed [6:0] trim_step;
@@ -148,8 +149,7 @@ package scrim_pkg;
     logic              count_enable;
     logic              mask_last;
     logic              long_window;
-    logic              evaluate;
-    logic [3:0]        evaluate_kind;
+    logic [14:0]       evaluate;
     logic              aligner_enable;
     logic              tap_load;
   } wire_command_t;

@@ -68,8 +68,7 @@ module training
   logic              count_enable;
   logic              mask_last;
   logic              long_window;
-  logic              evaluate;
-  logic [3:0]        evaluate_kind;
+  logic [14:0]       evaluate;
   logic              aligner_enable;
   logic              tap_load;
 
@@ -85,7 +84,6 @@ module training
   assign command.mask_last      = mask_last;
   assign command.long_window    = long_window;
   assign command.evaluate       = evaluate;
-  assign command.evaluate_kind  = evaluate_kind;
   assign command.aligner_enable = aligner_enable;
   assign command.tap_load       = tap_load;
 
@@ -307,8 +305,7 @@ module training
       count_enable   <= 1'b0;
       mask_last      <= 1'b0;
       long_window    <= 1'b0;
-      evaluate       <= 1'b0;
-      evaluate_kind  <= EVAL_START_OFFSET;
+      evaluate       <= '0;
       sar_mask       <= 7'b1000000;
       aligner_enable <= 1'b0;
       tap_load       <= 1'b0;
@@ -317,7 +314,7 @@ module training
     end else begin
       walk        <= 1'b0;
       count_clear <= checker_clear;
-      evaluate    <= 1'b0;
+      evaluate    <= '0;
       tap_load    <= 1'b0;
       mask_last   <= 1'b0;
 
@@ -373,7 +370,6 @@ module training
             trim_step     <= plan_trim_step;
             delay_source  <= plan_delay_source;
             delay_shift   <= plan_delay_shift;
-            evaluate_kind <= plan_kind;
             long_window   <= (step == STEP_VERIFY);
             timer         <= '0;
             if (plan_walk) point <= POINT_WALK;
@@ -410,7 +406,7 @@ module training
             end
           end
           POINT_EVALUATE: begin
-            evaluate <= 1'b1;
+            evaluate <= 15'(1) << plan_kind;
             timer    <= '0;
             point    <= POINT_WAIT;
           end
