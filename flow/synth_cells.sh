@@ -22,8 +22,9 @@ for design in "${designs[@]}"; do
   home=$work/$design
   rm -rf "$home"
   mkdir -p "$home"
+  # Yosys steps only: the RX die's tiles have no LEF to load into OpenROAD until they are hardened
   if ! make -C "$home" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/$design/config.mk" \
-       WORK_HOME="$home" synth > "$home/synth.log" 2>&1; then
+       WORK_HOME="$home" do-yosys-canonicalize do-yosys > "$home/synth.log" 2>&1; then
     tail -n 20 "$home/synth.log" >&2
     fail "synthesis of $design failed, see $home/synth.log"
   fi
