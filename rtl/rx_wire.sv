@@ -220,18 +220,19 @@ module rx_wire
   logic signed [6:0] middle [2];
   logic              trim_write [2];
   logic              delay_write [2];
-  logic signed [6:0] trim_step;
+  logic signed [7:0] trim_step;
 
   assign trim_step = command.trim_step;
 
-  // The trim base holds the offset step's successive approximation in offset binary, and from
-  // the end of the threshold step the trained trim, so the offset and the trained trim share
-  // one adder. A result of 0 is clamped to -63 and fails the range check anyway.
+  // Every trim target is a base plus a step, clamped. The trim base holds the offset step's
+  // successive approximation in offset binary, with the trial bit of the SAR mask, and from
+  // the end of the threshold step the trained trim. The quiet checks reach full scale with a
+  // step of TRIM_REACH. A base of 0 is clamped to -63 and fails the range check anyway.
   always_comb begin
     for (int s = 0; s < 2; s++) begin
       sar_trial[s] = trim_base[s] | command.sar_mask;
-      base[s]      = (trim_base[s] == 7'd0) ? -7'sd63 : $signed({~trim_base[s][6], trim_base[s][5:0]});
-      base_sum[s]  = clamp_trim(9'(base[s]) + 9'(command.evaluate[EVAL_THRESHOLD_END] ? middle[s] : trim_step));
+      base[s]      = (sar_trial[s] == 7'd0) ? -7'sd63 : $signed({~sar_trial[s][6], sar_trial[s][5:0]});
+      base_sum[s]  = clamp_trim(9'(base[s]) + (command.evaluate[EVAL_THRESHOLD_END] ? 9'(middle[s]) : 9'(trim_step)));
       centre[s]    = 7'((8'(window_first[s]) + 8'(window_last[s])) >> 1);
       quarter[s]   = 7'((8'(window_last[s]) - 8'(window_first[s]) + 8'd1) >> 2);
       case (command.delay_shift)
@@ -249,14 +250,7 @@ module rx_wire
 
   always_comb begin
     for (int s = 0; s < 2; s++) begin
-      case (command.trim_source)
-        TRIM_HIGH:    trim_target[s] = 7'sd63;
-        TRIM_LOW:     trim_target[s] = -7'sd63;
-        TRIM_SAR:     trim_target[s] = $signed({~sar_trial[s][6], sar_trial[s][5:0]});
-        TRIM_OFFSET,
-        TRIM_TRAINED: trim_target[s] = base_sum[s];
-        default:      trim_target[s] = trim[s];
-      endcase
+      trim_target[s] = command.trim_hold ? trim[s] : base_sum[s];
       case (command.delay_source)
         DELAY_SWEEP:  delay_target[s] = command.delay_code;
         DELAY_CENTRE: delay_target[s] = clamp_delay(9'(centre[s]) + shifted_quarter[s]);
@@ -367,7 +361,7 @@ module rx_wire
           run_length[s] <= pass[s] ? run_next[s] : 7'd0;
           if (pass[s] && run_next[s] > threshold_length[s]) begin
             threshold_length[s] <= run_next[s];
-            middle[s]           <= trim_step - $signed({1'b0, run_next[s][6:1]});
+            middle[s]           <= 7'(trim_step) - $signed({1'b0, run_next[s][6:1]});
           end
         end
       end

@@ -107,14 +107,10 @@ package scrim_pkg;
   localparam int VERIFY_TRIM    = 2;
   localparam int TRIM_FULL      = 63;
 
-  // training commands to the wires
-  localparam logic [2:0] TRIM_HOLD    = 3'd0;
-  localparam logic [2:0] TRIM_HIGH    = 3'd1;
-  localparam logic [2:0] TRIM_LOW     = 3'd2;
-  localparam logic [2:0] TRIM_SAR     = 3'd3;
-  localparam logic [2:0] TRIM_OFFSET  = 3'd4;
-  localparam logic [2:0] TRIM_TRAINED = 3'd5;
+  // A trim step that takes any trim base to full scale, for the quiet checks
+  localparam int TRIM_REACH = 2 * TRIM_FULL;
 
+  // delay sources of a training command
   localparam logic [1:0] DELAY_HOLD   = 2'd0;
   localparam logic [1:0] DELAY_SWEEP  = 2'd1;
   localparam logic [1:0] DELAY_CENTRE = 2'd2;
@@ -138,8 +134,8 @@ package scrim_pkg;
   // One training command, broadcast to every wire tile. The evaluate field is one-hot, one bit
   // for each EVAL_ kind.
   typedef struct packed {
-    logic [2:0]        trim_source;
-    logic signed [6:0] trim_step;
+    logic              trim_hold;
+    logic signed [7:0] trim_step;
     logic [1:0]        delay_source;
     logic [6:0]        delay_code;
     logic signed [1:0] delay_shift;

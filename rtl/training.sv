@@ -57,8 +57,8 @@ module training
   localparam int WAIT_WORDS   = 3;
 
   // command fields, each a flop
-  logic [2:0]        trim_source;
-  logic signed [6:0] trim_step;
+  logic              trim_hold;
+  logic signed [7:0] trim_step;
   logic [1:0]        delay_source;
   logic [6:0]        delay_code;
   logic signed [1:0] delay_shift;
@@ -72,7 +72,7 @@ module training
   logic              aligner_enable;
   logic              tap_load;
 
-  assign command.trim_source    = trim_source;
+  assign command.trim_hold      = trim_hold;
   assign command.trim_step      = trim_step;
   assign command.delay_source   = delay_source;
   assign command.delay_code     = delay_code;
@@ -157,8 +157,8 @@ module training
   end
 
   // plan of the current point
-  logic [2:0]        plan_trim_source;
-  logic signed [6:0] plan_trim_step;
+  logic              plan_trim_hold;
+  logic signed [7:0] plan_trim_step;
   logic [1:0]        plan_delay_source;
   logic signed [1:0] plan_delay_shift;
   logic [10:0]       plan_words;
@@ -167,7 +167,7 @@ module training
   logic              plan_evaluate;
 
   always_comb begin
-    plan_trim_source  = TRIM_HOLD;
+    plan_trim_hold    = 1'b1;
     plan_trim_step    = '0;
     plan_delay_source = DELAY_HOLD;
     plan_delay_shift  = '0;
@@ -181,17 +181,19 @@ module training
         plan_kind = EVAL_START_OFFSET;
       end
       STEP_QUIET_HIGH: begin
-        plan_trim_source = TRIM_HIGH;
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = 8'(TRIM_REACH);
         plan_words       = 11'(QUIET_WORDS);
         plan_kind        = EVAL_QUIET_HIGH;
       end
       STEP_QUIET_LOW: begin
-        plan_trim_source = TRIM_LOW;
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = -8'(TRIM_REACH);
         plan_words       = 11'(QUIET_WORDS);
         plan_kind        = EVAL_QUIET_LOW;
       end
       STEP_SAR: begin
-        plan_trim_source = TRIM_SAR;
+        plan_trim_hold   = 1'b0;
         plan_words       = 11'(MAJORITY_WORDS);
         plan_kind        = EVAL_SAR;
       end
@@ -200,14 +202,14 @@ module training
         plan_kind = EVAL_OFFSET_END;
       end
       STEP_ACTIVITY_HIGH: begin
-        plan_trim_source = TRIM_OFFSET;
-        plan_trim_step   = 7'(ACTIVITY_TRIM);
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = 8'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_HIGH;
       end
       STEP_ACTIVITY_LOW: begin
-        plan_trim_source = TRIM_OFFSET;
-        plan_trim_step   = -7'(ACTIVITY_TRIM);
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = -8'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_LOW;
       end
@@ -216,7 +218,7 @@ module training
         plan_kind = EVAL_START_PHASE;
       end
       STEP_PHASE: begin
-        plan_trim_source  = TRIM_OFFSET;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_SWEEP;
         plan_words        = 11'(PHASE_WORDS);
         plan_kind         = EVAL_PHASE;
@@ -230,7 +232,7 @@ module training
         plan_kind = EVAL_START_THRESHOLD;
       end
       STEP_THRESHOLD: begin
-        plan_trim_source  = TRIM_OFFSET;
+        plan_trim_hold    = 1'b0;
         plan_trim_step    = trim_step;
         plan_delay_source = DELAY_CENTRE;
         plan_words        = 11'(THRESHOLD_WORDS);
@@ -241,20 +243,20 @@ module training
         plan_kind = EVAL_THRESHOLD_END;
       end
       STEP_VERIFY: begin
-        plan_trim_source  = TRIM_TRAINED;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_CENTRE;
         plan_words        = 11'(VERIFY_WORDS);
         plan_kind         = (verify_point == 3'd0) ? EVAL_START_VERIFY : EVAL_VERIFY;
         case (verify_point)
-          3'd1:    plan_trim_step   = 7'(VERIFY_TRIM);
-          3'd2:    plan_trim_step   = -7'(VERIFY_TRIM);
+          3'd1:    plan_trim_step   = 8'(VERIFY_TRIM);
+          3'd2:    plan_trim_step   = -8'(VERIFY_TRIM);
           3'd3:    plan_delay_shift = 2'sd1;
           3'd4:    plan_delay_shift = -2'sd1;
           default: ;
         endcase
       end
       STEP_RETURN: begin
-        plan_trim_source  = TRIM_TRAINED;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_CENTRE;
         plan_evaluate     = 1'b0;
       end
@@ -295,7 +297,7 @@ module training
       second_pass    <= 1'b0;
       verify_point   <= '0;
       train_time     <= '0;
-      trim_source    <= TRIM_HOLD;
+      trim_hold      <= 1'b1;
       trim_step      <= '0;
       delay_source   <= DELAY_HOLD;
       delay_code     <= '0;
@@ -306,7 +308,7 @@ module training
       mask_last      <= 1'b0;
       long_window    <= 1'b0;
       evaluate       <= '0;
-      sar_mask       <= 7'b1000000;
+      sar_mask       <= '0;
       aligner_enable <= 1'b0;
       tap_load       <= 1'b0;
       rx_word_valid  <= 1'b0;
@@ -330,6 +332,7 @@ module training
         point          <= POINT_SETUP;
         timeout_count  <= '0;
         train_time     <= '0;
+        sar_mask       <= '0;
         count_enable   <= 1'b0;
         aligner_enable <= 1'b0;
         rx_word_valid  <= 1'b0;
@@ -339,7 +342,7 @@ module training
         done           <= 1'b0;
         cause          <= CAUSE_NO_CLOCK;
         step           <= STEP_IDLE;
-        trim_source    <= TRIM_HOLD;
+        trim_hold      <= 1'b1;
         delay_source   <= DELAY_HOLD;
         count_enable   <= 1'b1;
         aligner_enable <= 1'b0;
@@ -351,7 +354,7 @@ module training
         // channel beyond reach can leave no swing above the activity trims.
         cause        <= (state == STATE_ACTIVITY) ? CAUSE_DEAD_STREAM : CAUSE_TIMEOUT;
         step         <= STEP_IDLE;
-        trim_source  <= TRIM_HOLD;
+        trim_hold    <= 1'b1;
         delay_source <= DELAY_HOLD;
         count_enable <= 1'b1;
       end else if (step == STEP_IDLE) begin
@@ -366,7 +369,7 @@ module training
       end else begin
         case (point)
           POINT_SETUP: begin
-            trim_source   <= plan_trim_source;
+            trim_hold     <= plan_trim_hold;
             trim_step     <= plan_trim_step;
             delay_source  <= plan_delay_source;
             delay_shift   <= plan_delay_shift;
@@ -430,6 +433,7 @@ module training
                 end
                 STEP_SAR: begin
                   if (sar_mask[0]) begin
+                    sar_mask    <= '0;
                     second_pass <= 1'b1;
                     step        <= STEP_QUIET_HIGH;
                   end else begin
@@ -477,12 +481,12 @@ module training
                   end
                 end
                 STEP_THRESHOLD_START: begin
-                  trim_step <= -7'(THRESHOLD_SPAN);
+                  trim_step <= -8'(THRESHOLD_SPAN);
                   step      <= STEP_THRESHOLD;
                 end
                 STEP_THRESHOLD: begin
-                  if (trim_step == 7'(THRESHOLD_SPAN)) step <= STEP_THRESHOLD_END;
-                  else                                 trim_step <= trim_step + 7'sd1;
+                  if (trim_step == 8'(THRESHOLD_SPAN)) step <= STEP_THRESHOLD_END;
+                  else                                 trim_step <= trim_step + 8'sd1;
                 end
                 STEP_THRESHOLD_END: begin
                   if (all_threshold) begin
@@ -521,13 +525,13 @@ module training
 
       // hold the codes and keep counting once training has stopped
       if (failed && !restart) begin
-        trim_source    <= TRIM_HOLD;
+        trim_hold      <= 1'b1;
         delay_source   <= DELAY_HOLD;
         count_enable   <= 1'b1;
         aligner_enable <= 1'b0;
       end
       if (step == STEP_IDLE && !failed && state >= STATE_ALIGNMENT) begin
-        trim_source  <= TRIM_HOLD;
+        trim_hold    <= 1'b1;
         delay_source <= DELAY_HOLD;
         count_enable <= 1'b1;
       end
