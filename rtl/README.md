@@ -4,7 +4,28 @@ The logic is one SystemVerilog design in two halves, `scrim_tx` for the TX die a
 
 The TX divides `clock_1p5` by two for its 750 MHz word clock. Every wire has a PRBS7 or PRBS31 generator with its own fixed seed and a 16:8 stage into `clock_1p5`. After reset, after a restart and while hold quiet is set, the TX holds `swing` at 0 for `quiet_time` word cycles, and then sends PRBS. Note that all-zero words are not quiet, since the charge-pump driver sends a packet for every bit.
 
-Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2i from the even slicer and bit 2i+1 from the odd one, oldest slot first. The transistor demultiplexers pair each even decision with the odd decision made one UI before it (the odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock), so the 8:16 stage holds the even stream back one slot to give pairs in time order, even then odd. On the RX each wire's 8:16 stage runs on the wire's own clock, and its words cross into the common word clock through a four-entry FIFO with Gray pointers. The read side starts one entry ahead of the first write pointer it sees, so every word is read one to two words after it was written (two to three if the synchroniser resolves late). The delay codes move the wire clock by at most 0.3 of its period, which stays inside that margin. In the training testbench, with the delay codes sweeping, the reads came 1269 to 2742 ps after their writes and no word was lost or repeated. All training runs in the word domain. Each slicer has its own self-synchronising checker, since every second bit of PRBS7 (or PRBS31) is the same sequence again, and verify adds one checker on the interleaved stream.
+Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2i from the even slicer and bit 2i+1 from the odd one, oldest slot first. The transistor demultiplexers pair each even decision with the odd decision made one UI before it (the odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock), so the 8:16 stage holds the even stream back one slot to give pairs in time order, even then odd. On the RX each wire's 8:16 stage runs on the wire's own clock, and its words cross into the common word clock through a four-entry FIFO with Gray pointers. The read side starts one entry ahead of the first write pointer it sees, so every word is read one to two words after it was written (two to three if the synchroniser resolves late). The delay codes move the wire clock by at most 0.3 of its period, which stays inside that margin. In the training testbench, with the delay codes sweeping, the reads came 1269 to 2742 ps after their writes and no word was lost or repeated. All training runs in the word domain. Each slicer has its own self-synchronising checker, since every second bit of PRBS7 (or PRBS31) is the same sequence again, and a checker on the interleaved stream serves verify and the error counter. All three follow the PRBS31 select and read their taps from one 62-bit history of the interleaved stream, the slicer taps twice as far back.
+
+## RX wire tile and common part
+
+The RX die is built as one wire tile, `rx_wire`, placed sixteen times, around a common part. The tile holds everything that differs from wire to wire: the wire's reset synchroniser, the 8:16 stage and the FIFO on the wire clock, the word aligner, the four codes, and for each slicer its checker, an error flag, a 14-bit ones count and the running and best bounds of the current sweep. One 16-bit error counter a wire serves as the mission monitor. The common part holds the training sequencer with the sweep code, the successive approximation's trial bit, the trim steps and the time-outs, the register block and the watchdog.
+
+The sequencer drives every tile with one command, the packed struct `wire_command_t` in `scrim_pkg.sv`, and every tile answers with one flag of each kind in `wire_flags_t`, which the sequencer ANDs (or ORs) over the sixteen wires. Evaluation strobes are one-hot, one bit for each kind of result, and the trial bit of the offset step is a one-hot mask. A trim target is always the slicer's trim base plus the command's trim step, clamped to ±63. The trim base holds the successive approximation's result, and from the end of the threshold step the trained trim, so verify steps around the trained trim with the same adder. The quiet checks use a step of ±126, which takes any base to full scale.
+
+Every tile input comes straight from a flop in the common part, and every tile output leaves from a flop in the tile, with one exception. The register field follows `reg_address[2:0]` without a register, because the link model and the testbenches read registers in the same evaluation in which they set the address. The common part then picks the addressed wire's field with a 16-way mux. Register writes reach the tiles one word cycle late, with trims already in two's complement.
+
+| Tile port | Width | Direction | Use |
+|---|---|---|---|
+| `reset_n`, `word_reset_n` | 1 each | in | die reset for the wire clock's synchroniser, word domain reset |
+| `wire_clock`, `word_clock` | 1 each | in | clocks |
+| `wire_data` | 8 | in | decisions, as at the die's ports |
+| `command` | 49 | in | training command |
+| `prbs31`, `error_select`, `min_window` | 1, 2, 7 | in | from the control and min_window registers |
+| `write`, `write_field`, `write_data` | 1, 3, 14 | in | register write to this wire |
+| `read_field`, `read_data` | 3, 16 | in, out | register read |
+| `trim_even`, `trim_odd`, `delay_even`, `delay_odd` | 7 each | out | codes, as at the die's ports |
+| `flags` | 9 | out | results of the last point, and the aligner's found |
+| `rx_word` | 16 | out | aligned payload word |
 
 ## TX registers
 
@@ -19,7 +40,7 @@ Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2
 
 | Address | Register | Width | Reset | Use |
 |---|---|---|---|---|
-| 0x00 | control | 8 | 0 | bit 0 restart and bit 2 checker clear (both read 0), bit 1 PRBS31 select |
+| 0x00 | control | 8 | 0 | bit 0 restart and bit 2 checker clear (both read 0), bit 1 PRBS31 select, bits 4:3 error select |
 | 0x01 | boost | 4 | 9 | CTLE code of every wire |
 | 0x02 | quiet_time | 16 | 12000 | time-out of state 1, word cycles |
 | 0x03 | cal_timeout | 16 | 12000 | time-out of states 2 and 4 |
@@ -33,10 +54,18 @@ Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2
 | 0x83 + 8w | delay_odd | 7 | 64 | |
 | 0x84 + 8w | window_even | 14 | 0 | first passing code in bits 6:0, last in bits 13:7 |
 | 0x85 + 8w | window_odd | 14 | 0 | |
-| 0x86 + 8w | errors_even | 16 | 0 | saturating |
-| 0x87 + 8w | errors_odd | 16 | 0 | saturating |
+| 0x86 + 8w | errors | 16 | 0 | read only, saturating count of the stream chosen by the error select |
+| 0x87 + 8w | | | | reads 0 |
 
-Trims, delays and windows can also be written, as a strap for test. Training overwrites them. The error counters hold the count of the last training point, and once training stops (done or fail) they count without a break until checker clear. They count PRBS errors, so they mean something only while the TX sends PRBS.
+Trims, delays and windows can also be written, as a strap for test. Training overwrites them. Each wire's error counter counts the checker flags of one stream, chosen by the error select for every wire at once.
+
+| Error select | Stream counted |
+|---|---|
+| 0 (reset), 3 | interleaved stream, so every error of both slicers |
+| 1 | even slicer |
+| 2 | odd slicer |
+
+The counters hold the count of the last training point, and once training stops (done or fail) they count without a break until checker clear. They count PRBS errors, so they mean something only while the TX sends PRBS.
 
 ## Status
 
@@ -76,11 +105,11 @@ In the training testbench (see below) the steps took the following times after a
 | State | Word cycles | µs at 750 MHz |
 |---|---|---|
 | 1 | 1611 | 2.15 |
-| 2 | 4739 | 6.32, mostly the rest of the TX quiet time |
+| 2 | 4713 | 6.28, mostly the rest of the TX quiet time |
 | 3 | 11739 | 15.65 |
 | 4 | 6130 | 8.17 |
 | 5 | 5366 | 7.16 |
-| total (train_time) | 29704 | 39.6 |
+| total (train_time) | 29678 | 39.6 |
 
 ## Time-outs
 
@@ -125,7 +154,19 @@ The training time-outs count on the word clock, so they stop with it. A heartbea
 | RX word | `word_clock` | FIFO read side, checkers, training, alignment, registers |
 | RX local | `clock_local` | watchdog |
 
-Every domain has its own reset synchroniser (asynchronous assert, release after two edges). The TX word clock is generated inside the die from `clock_1p5`, so the word to `clock_1p5` transfer in `tx_gearbox` is an ordinary one-cycle path at 1.5 GHz with no synchroniser. On the RX the FIFO memory is written on the wire clock and read one or more word cycles later, and it should be constrained with a maximum delay of one word period. The only other crossings are the Gray write pointers, the heartbeat and the dead flag, each through two flops, and the dead flag's mux onto `status`.
+Every domain has its own reset synchroniser (asynchronous assert, release after two edges). The TX word clock is generated inside the die from `clock_1p5` and reaches its flops late once the clock tree is built, so `tx_gearbox` takes each word on the `clock_1p5` edge that starts the next word, and `swing` crosses on the same edge as the first half of the word it enables. The transfer has no synchroniser, and the SDC must take it as a two-cycle path from the word clock to `clock_1p5`. On the RX the FIFO memory is written on the wire clock and read one or more word cycles later, and it should be constrained with a maximum delay of one word period. The only other crossings are the Gray write pointers, the heartbeat and the dead flag, each through two flops, and the dead flag's mux onto `status`.
+
+## Cells
+
+The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit abfc0a3. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
+
+| Design | Cells | Registers | Budget |
+|---|---|---|---|
+| `rx_wire` | 3,489 | 451 | 3,000 |
+| `rx` (common part) | 1,996 | 248 | 3,000 |
+| `tx` | 4,473 | 1,194 | 5,000 |
+
+The tile does not yet meet its budget. Removing parts from the tile one at a time showed the largest to be the word aligner and the codes with their targets and walk (about 550 cells each), then the FIFO and the phase sweep's tracking (about 370 each).
 
 ## Tests
 
