@@ -2,9 +2,9 @@
 // differs from wire to wire: the 8:16 stage and FIFO on the wire clock, the checkers and
 // counts of both slicers, their codes, the window tracking of the phase and threshold
 // sweeps, the error counter and the word aligner. The common part broadcasts one command
-// and reads back one flag of each kind, and every output comes straight from a flop except
-// the register field, which follows the field address because register reads are
-// combinational at the die's ports.
+// and reads back one flag of each kind. Every output comes from a flop, the trims through
+// their sign-magnitude conversion, except the register field, which follows the field
+// address because register reads are combinational at the die's ports.
 module rx_wire
   import scrim_pkg::*;
 (

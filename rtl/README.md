@@ -12,7 +12,7 @@ The RX die is built as one wire tile, `rx_wire`, placed sixteen times, around a 
 
 The sequencer drives every tile with one command, the packed struct `wire_command_t` in `scrim_pkg.sv`, and every tile answers with one flag of each kind in `wire_flags_t`, which the sequencer ANDs (or ORs) over the sixteen wires. Evaluation strobes are one-hot, one bit for each kind of result, and the trial bit of the offset step is a one-hot mask. A trim target is always the slicer's trim base plus the command's trim step, clamped to ±63. The trim base holds the successive approximation's result, and from the end of the threshold step the trained trim, so verify steps around the trained trim with the same adder. The quiet checks use a step of ±126, which takes any base to full scale.
 
-Every tile input comes straight from a flop in the common part, and every tile output leaves from a flop in the tile, with one exception. The register field follows `reg_address[2:0]` without a register, because the link model and the testbenches read registers in the same evaluation in which they set the address. The common part then picks the addressed wire's field with a 16-way mux. Register writes reach the tiles one word cycle late, with trims already in two's complement.
+Every tile input comes straight from a flop in the common part, and every tile output leaves from a flop in the tile (the trims through their conversion to sign-magnitude), with one exception. The register field follows `reg_address[2:0]` without a register, because the link model and the testbenches read registers in the same evaluation in which they set the address. The common part then picks the addressed wire's field with a 16-way mux. Register writes reach the tiles one word cycle late, with trims already in two's complement.
 
 | Tile port | Width | Direction | Use |
 |---|---|---|---|
