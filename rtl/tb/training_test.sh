@@ -23,7 +23,7 @@ if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O2 --Mdir "$wo
 fi
 
 status=0
-for name in normal unreachable dead_clock clock_stop restart; do
+for name in normal unreachable dead_clock clock_stop restart prbs31; do
   if ! "$work/obj/Vtraining_test" "+case=$name" >"$work/$name.log" 2>&1; then
     status=1
   fi

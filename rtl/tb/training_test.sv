@@ -411,6 +411,17 @@ module training_test;
           expect_true(status[7] && !status[6], $sformatf("restart procedure ended with status %b", status));
           check_codes();
         end
+        if (test_case == "prbs31") begin
+          // the restart procedure with PRBS31 selected on both dies
+          tx_register(TX_CONTROL, 16'h0006);
+          rx_register(RX_CONTROL, 16'h0003);
+          while (status[2:0] < STATE_ACTIVITY && !status[6]) #(WORD_PERIOD);
+          tx_register(TX_CONTROL, 16'h0002);
+          wait_training(100.0, trained_us, words);
+          $display("prbs31: status %b, %0d word cycles", status, words);
+          expect_true(status[7] && !status[6], $sformatf("restart with PRBS31 ended with status %b", status));
+          check_codes();
+        end
       end
     end
     $display("training_test %s: %0d failures", test_case, failures);

@@ -184,6 +184,9 @@ The behavioural link of `training_test.sv` launches bit j at `clock_1p5` time pl
 | dead_clock | no word clock at all, status shows NO_CLOCK |
 | clock_stop | word clock stopped in state 3, status shows NO_CLOCK and keeps it when the clock returns |
 | restart | after training, an RX restart on live PRBS ends with TIMEOUT in state 1, and the restart procedure trains again |
+| prbs31 | after training, the restart procedure with PRBS31 selected on both dies trains again, with the codes checked as in normal |
+
+The prbs31 case is a listed miss. It ends in done, so the checkers follow the PRBS select, but four of the 32 trims end 5 to 10 codes from the middle of their eye against the 3 allowed (wires 0 and 5 odd, wires 8 and 15 even). The cause is not yet known. Every other case passes.
 
 Lint and synthesis are run from the repository root:
 
