@@ -1,51 +1,27 @@
 // Training sequencer in the RX word domain. It runs the offset, activity,
 // phase, threshold and verify steps for all wires at once by broadcasting a
-// measurement point (trim and delay sources, count length, result kind) and
-// reading back each wire's flags. Every point walks the codes one step per
-// WALK_WORDS words, waits SETTLE_WORDS, counts, then evaluates.
+// measurement point (trim and delay sources, count length, result kind) to the
+// wire tiles and reading back one flag of each kind from every tile. Every
+// point walks the codes one step per WALK_WORDS words, waits SETTLE_WORDS,
+// counts, then evaluates.
 module training
   import scrim_pkg::*;
 (
-  input  logic              clock,
-  input  logic              reset_n,
-  input  logic              restart,
-  input  logic              checker_clear,
-  input  logic              no_clock,
-  input  logic [15:0]       quiet_time,
-  input  logic [15:0]       cal_timeout,
-  input  logic [15:0]       centre_timeout,
+  input  logic                    clock,
+  input  logic                    reset_n,
+  input  logic                    restart,
+  input  logic                    checker_clear,
+  input  logic                    no_clock,
+  input  logic [15:0]             quiet_time,
+  input  logic [15:0]             cal_timeout,
+  input  logic [15:0]             centre_timeout,
 
-  // wire flags
-  input  logic [WIRES-1:0]  at_target,
-  input  logic [WIRES-1:0]  quiet_ok,
-  input  logic [WIRES-1:0]  range_fail,
-  input  logic [WIRES-1:0]  active,
-  input  logic [WIRES-1:0]  window_ok,
-  input  logic [WIRES-1:0]  dead,
-  input  logic [WIRES-1:0]  threshold_ok,
-  input  logic [WIRES-1:0]  verify_error,
-  input  logic [WIRES-1:0]  found,
+  input  wire_flags_t [WIRES-1:0] flags,
+  output wire_command_t           command,
+  output logic                    rx_word_valid,
 
-  // commands to the wires
-  output logic [2:0]        trim_source,
-  output logic signed [7:0] trim_step,
-  output logic [1:0]        delay_source,
-  output logic [6:0]        delay_code,
-  output logic signed [1:0] delay_shift,
-  output logic              walk,
-  output logic              count_clear,
-  output logic              count_enable,
-  output logic              mask_last,
-  output logic              long_window,
-  output logic              evaluate,
-  output logic [3:0]        evaluate_kind,
-  output logic [2:0]        sar_bit,
-  output logic              aligner_enable,
-  output logic              tap_load,
-  output logic              rx_word_valid,
-
-  output logic [7:0]        status,
-  output logic [15:0]       train_time
+  output logic [7:0]              status,
+  output logic [15:0]             train_time
 );
 
   typedef enum logic [3:0] {
@@ -80,6 +56,37 @@ module training
   localparam int WALK_MINIMUM = 5;
   localparam int WAIT_WORDS   = 3;
 
+  // command fields, each a flop
+  logic              trim_hold;
+  logic signed [7:0] trim_step;
+  logic [1:0]        delay_source;
+  logic [6:0]        delay_code;
+  logic signed [1:0] delay_shift;
+  logic [6:0]        sar_mask;
+  logic              walk;
+  logic              count_clear;
+  logic              count_enable;
+  logic              mask_last;
+  logic              long_window;
+  logic [14:0]       evaluate;
+  logic              aligner_enable;
+  logic              tap_load;
+
+  assign command.trim_hold      = trim_hold;
+  assign command.trim_step      = trim_step;
+  assign command.delay_source   = delay_source;
+  assign command.delay_code     = delay_code;
+  assign command.delay_shift    = delay_shift;
+  assign command.sar_mask       = sar_mask;
+  assign command.walk           = walk;
+  assign command.count_clear    = count_clear;
+  assign command.count_enable   = count_enable;
+  assign command.mask_last      = mask_last;
+  assign command.long_window    = long_window;
+  assign command.evaluate       = evaluate;
+  assign command.aligner_enable = aligner_enable;
+  assign command.tap_load       = tap_load;
+
   logic [2:0]  state;
   logic        done;
   logic        failed;
@@ -93,6 +100,28 @@ module training
   logic        valid_stage;
 
   // wire flags, registered once
+  logic [WIRES-1:0] at_target;
+  logic [WIRES-1:0] quiet_ok;
+  logic [WIRES-1:0] range_fail;
+  logic [WIRES-1:0] active;
+  logic [WIRES-1:0] window_ok;
+  logic [WIRES-1:0] dead;
+  logic [WIRES-1:0] threshold_ok;
+  logic [WIRES-1:0] verify_error;
+  logic [WIRES-1:0] found;
+
+  for (genvar w = 0; w < WIRES; w++) begin : wire_flags
+    assign at_target[w]    = flags[w].at_target;
+    assign quiet_ok[w]     = flags[w].quiet_ok;
+    assign range_fail[w]   = flags[w].range_fail;
+    assign active[w]       = flags[w].active;
+    assign window_ok[w]    = flags[w].window_ok;
+    assign dead[w]         = flags[w].dead;
+    assign threshold_ok[w] = flags[w].threshold_ok;
+    assign verify_error[w] = flags[w].verify_error;
+    assign found[w]        = flags[w].found;
+  end
+
   logic all_at_target;
   logic all_quiet;
   logic any_range_fail;
@@ -128,7 +157,7 @@ module training
   end
 
   // plan of the current point
-  logic [2:0]        plan_trim_source;
+  logic              plan_trim_hold;
   logic signed [7:0] plan_trim_step;
   logic [1:0]        plan_delay_source;
   logic signed [1:0] plan_delay_shift;
@@ -138,7 +167,7 @@ module training
   logic              plan_evaluate;
 
   always_comb begin
-    plan_trim_source  = TRIM_HOLD;
+    plan_trim_hold    = 1'b1;
     plan_trim_step    = '0;
     plan_delay_source = DELAY_HOLD;
     plan_delay_shift  = '0;
@@ -152,17 +181,19 @@ module training
         plan_kind = EVAL_START_OFFSET;
       end
       STEP_QUIET_HIGH: begin
-        plan_trim_source = TRIM_HIGH;
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = 8'(TRIM_REACH);
         plan_words       = 11'(QUIET_WORDS);
         plan_kind        = EVAL_QUIET_HIGH;
       end
       STEP_QUIET_LOW: begin
-        plan_trim_source = TRIM_LOW;
+        plan_trim_hold   = 1'b0;
+        plan_trim_step   = -8'(TRIM_REACH);
         plan_words       = 11'(QUIET_WORDS);
         plan_kind        = EVAL_QUIET_LOW;
       end
       STEP_SAR: begin
-        plan_trim_source = TRIM_SAR;
+        plan_trim_hold   = 1'b0;
         plan_words       = 11'(MAJORITY_WORDS);
         plan_kind        = EVAL_SAR;
       end
@@ -171,13 +202,13 @@ module training
         plan_kind = EVAL_OFFSET_END;
       end
       STEP_ACTIVITY_HIGH: begin
-        plan_trim_source = TRIM_OFFSET;
+        plan_trim_hold   = 1'b0;
         plan_trim_step   = 8'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_HIGH;
       end
       STEP_ACTIVITY_LOW: begin
-        plan_trim_source = TRIM_OFFSET;
+        plan_trim_hold   = 1'b0;
         plan_trim_step   = -8'(ACTIVITY_TRIM);
         plan_words       = 11'(ACTIVITY_WORDS);
         plan_kind        = EVAL_ACTIVITY_LOW;
@@ -187,7 +218,7 @@ module training
         plan_kind = EVAL_START_PHASE;
       end
       STEP_PHASE: begin
-        plan_trim_source  = TRIM_OFFSET;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_SWEEP;
         plan_words        = 11'(PHASE_WORDS);
         plan_kind         = EVAL_PHASE;
@@ -201,7 +232,7 @@ module training
         plan_kind = EVAL_START_THRESHOLD;
       end
       STEP_THRESHOLD: begin
-        plan_trim_source  = TRIM_OFFSET;
+        plan_trim_hold    = 1'b0;
         plan_trim_step    = trim_step;
         plan_delay_source = DELAY_CENTRE;
         plan_words        = 11'(THRESHOLD_WORDS);
@@ -212,7 +243,7 @@ module training
         plan_kind = EVAL_THRESHOLD_END;
       end
       STEP_VERIFY: begin
-        plan_trim_source  = TRIM_TRAINED;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_CENTRE;
         plan_words        = 11'(VERIFY_WORDS);
         plan_kind         = (verify_point == 3'd0) ? EVAL_START_VERIFY : EVAL_VERIFY;
@@ -225,7 +256,7 @@ module training
         endcase
       end
       STEP_RETURN: begin
-        plan_trim_source  = TRIM_TRAINED;
+        plan_trim_hold    = 1'b0;
         plan_delay_source = DELAY_CENTRE;
         plan_evaluate     = 1'b0;
       end
@@ -266,7 +297,7 @@ module training
       second_pass    <= 1'b0;
       verify_point   <= '0;
       train_time     <= '0;
-      trim_source    <= TRIM_HOLD;
+      trim_hold      <= 1'b1;
       trim_step      <= '0;
       delay_source   <= DELAY_HOLD;
       delay_code     <= '0;
@@ -276,9 +307,8 @@ module training
       count_enable   <= 1'b0;
       mask_last      <= 1'b0;
       long_window    <= 1'b0;
-      evaluate       <= 1'b0;
-      evaluate_kind  <= EVAL_START_OFFSET;
-      sar_bit        <= 3'd6;
+      evaluate       <= '0;
+      sar_mask       <= '0;
       aligner_enable <= 1'b0;
       tap_load       <= 1'b0;
       rx_word_valid  <= 1'b0;
@@ -286,7 +316,7 @@ module training
     end else begin
       walk        <= 1'b0;
       count_clear <= checker_clear;
-      evaluate    <= 1'b0;
+      evaluate    <= '0;
       tap_load    <= 1'b0;
       mask_last   <= 1'b0;
 
@@ -302,6 +332,7 @@ module training
         point          <= POINT_SETUP;
         timeout_count  <= '0;
         train_time     <= '0;
+        sar_mask       <= '0;
         count_enable   <= 1'b0;
         aligner_enable <= 1'b0;
         rx_word_valid  <= 1'b0;
@@ -311,7 +342,7 @@ module training
         done           <= 1'b0;
         cause          <= CAUSE_NO_CLOCK;
         step           <= STEP_IDLE;
-        trim_source    <= TRIM_HOLD;
+        trim_hold      <= 1'b1;
         delay_source   <= DELAY_HOLD;
         count_enable   <= 1'b1;
         aligner_enable <= 1'b0;
@@ -323,7 +354,7 @@ module training
         // channel beyond reach can leave no swing above the activity trims.
         cause        <= (state == STATE_ACTIVITY) ? CAUSE_DEAD_STREAM : CAUSE_TIMEOUT;
         step         <= STEP_IDLE;
-        trim_source  <= TRIM_HOLD;
+        trim_hold    <= 1'b1;
         delay_source <= DELAY_HOLD;
         count_enable <= 1'b1;
       end else if (step == STEP_IDLE) begin
@@ -338,11 +369,10 @@ module training
       end else begin
         case (point)
           POINT_SETUP: begin
-            trim_source   <= plan_trim_source;
+            trim_hold     <= plan_trim_hold;
             trim_step     <= plan_trim_step;
             delay_source  <= plan_delay_source;
             delay_shift   <= plan_delay_shift;
-            evaluate_kind <= plan_kind;
             long_window   <= (step == STEP_VERIFY);
             timer         <= '0;
             if (plan_walk) point <= POINT_WALK;
@@ -379,7 +409,7 @@ module training
             end
           end
           POINT_EVALUATE: begin
-            evaluate <= 1'b1;
+            evaluate <= 15'(1) << plan_kind;
             timer    <= '0;
             point    <= POINT_WAIT;
           end
@@ -397,16 +427,17 @@ module training
                   if (!all_quiet)       step <= STEP_START;
                   else if (second_pass) step <= STEP_OFFSET_END;
                   else begin
-                    step    <= STEP_SAR;
-                    sar_bit <= 3'd6;
+                    step     <= STEP_SAR;
+                    sar_mask <= 7'b1000000;
                   end
                 end
                 STEP_SAR: begin
-                  if (sar_bit == 3'd0) begin
+                  if (sar_mask[0]) begin
+                    sar_mask    <= '0;
                     second_pass <= 1'b1;
                     step        <= STEP_QUIET_HIGH;
                   end else begin
-                    sar_bit <= sar_bit - 3'd1;
+                    sar_mask <= sar_mask >> 1;
                   end
                 end
                 STEP_OFFSET_END: begin
@@ -494,13 +525,13 @@ module training
 
       // hold the codes and keep counting once training has stopped
       if (failed && !restart) begin
-        trim_source    <= TRIM_HOLD;
+        trim_hold      <= 1'b1;
         delay_source   <= DELAY_HOLD;
         count_enable   <= 1'b1;
         aligner_enable <= 1'b0;
       end
       if (step == STEP_IDLE && !failed && state >= STATE_ALIGNMENT) begin
-        trim_source  <= TRIM_HOLD;
+        trim_hold    <= 1'b1;
         delay_source <= DELAY_HOLD;
         count_enable <= 1'b1;
       end
