@@ -201,7 +201,7 @@ Case                 Checks
 ``rx-restart``       The restart procedure of the logic, by the restart bit and by a reset of the RX die, trains again with every trim within 3 codes of the first training. A restart on live PRBS ends in TIMEOUT in state 1.
 ``payload``          Fixed and then counting user words arrive on every wire with none lost, repeated or rotated.
 ``fifo-sweep``       Wire 3's delays walk over codes 0 to 127 and back during payload. Its words match its own decisions with no word lost or repeated, and the other wires stay clean.
-``prbs31-restart``   After a training on PRBS7, PRBS31 is selected on both dies and the RX is restarted by the procedure of ``rx-restart``. It must train again, and then every bit sent must follow PRBS31, the interleaved stream must make no error in at least 20,000 bits a wire, and the receiver's 32 checkers must count no error from a checker clear.
+``prbs31-restart``   After a training on PRBS7, PRBS31 is selected on both dies and the RX is restarted by the procedure of ``rx-restart``. It must train again, and then every bit sent must follow PRBS31, the interleaved stream must make no error in at least 20,000 bits a wire, and the receiver's error counters (the interleaved stream of every wire) must count no error from a checker clear.
 ===================  ==========================================================================================
 
 In ``two-eyes`` the odd-numbered wires are moved so that the even slicer's eye sits at code 4 or 10 at the start of the sweep and the next eye a UI later, and their odd clocks get an odd delay offset of 0.15 UI (12.5 ps). The phase step takes a code as common only where both slicers pass. Without the skew the two slicers' gaps between eyes nearly line up, so a phase step broken to take a code where either slicer passes still found the eyes apart on some seeds, and the case passed. With the skew the odd slicer's open codes lie across the even slicer's gap, the broken rule sees one run over the whole sweep and puts both slicers at its top end, and the case fails. The runs are in the design notes (Logic and link model).
@@ -224,7 +224,7 @@ unreachable_fail_reported   1       1       1       1
 aggressor_phase_ps          2       22      74
 ==========================  ======  ======  ======  ============
 
-On the long channel wire 0 trained to boost 9 with delay codes 55, 66 and 95 (even) and 49, 58 and 93 (odd) at tt, ss and ff, and trims within one code of 0. After training, the receiver's checkers counted no PRBS error on any of the 32 slicers in 5 µs on each channel. The lane then ran on those codes, and the model's eye on the lane's own bits came within 8.06 % of the transistors' in height and 1.24 % in width at every corner (``doc/lane.rst``).
+On the long channel wire 0 trained to boost 9 with delay codes 55, 66 and 95 (even) and 49, 58 and 93 (odd) at tt, ss and ff, and trims within one code of 0. After training, the receiver's error counters counted no PRBS error on the interleaved stream of any wire in 5 µs on each channel. The lane then ran on those codes, and the model's eye on the lane's own bits came within 8.06 % of the transistors' in height and 1.24 % in width at every corner (``doc/lane.rst``).
 
 The training trace of wire 0 on the long channel at tt (``doc/plots/training_trace.png``) and the estimated BER of its even slicer against phase (``doc/plots/bathtub_long.png``, an estimate with 1 mV rms of noise and 1 ps rms of jitter) are drawn from that run's typical model bench by ``make model-plots``.
 

@@ -63,7 +63,7 @@ constexpr std::uint16_t rx_checker_clear = 0x4;
 constexpr int trim_even_field = 0;
 constexpr int delay_even_field = 2;
 constexpr int window_even_field = 4;
-constexpr int errors_even_field = 6;
+constexpr int errors_field = 6;  // the interleaved stream at the error select's reset value
 
 constexpr int cause_timeout = 1;
 constexpr int cause_dead_stream = 3;
@@ -1174,12 +1174,9 @@ void prbs31_restart(Context& context, Outcome& outcome) {
             outcome.miss(text("wire %d: %ld errors and %ld breaks in %ld interleaved bits", w, wire_errors, count.slips[w],
                               decisions));
 
-        for (int odd = 0; odd < 2; ++odd) {
-            long counted = link.read_register(Die::rx, wire_register(w, errors_even_field + odd));
-            checker_errors += counted;
-            if (counted > 0)
-                outcome.miss(text("wire %d: the %s checker counted %ld errors", w, slicer_name(odd), counted));
-        }
+        long counted = link.read_register(Die::rx, wire_register(w, errors_field));
+        checker_errors += counted;
+        if (counted > 0) outcome.miss(text("wire %d: the receiver's error counter counted %ld errors", w, counted));
 
         // The bits decided must follow x^31 + x^28 + 1, and not x^7 + x^6 + 1
         const auto& sent = link.sent_bits(w);
@@ -1200,7 +1197,7 @@ void prbs31_restart(Context& context, Outcome& outcome) {
         outcome.miss(text("%ld of %ld bits sent also follow PRBS7", prbs7_like, checked));
     outcome.figure(text("%ld errors and %ld breaks in at least %ld interleaved bits a wire", errors, slips, fewest));
     outcome.figure(text("%ld of %ld bits sent off PRBS31, %ld following PRBS7", off_sequence, checked, prbs7_like));
-    outcome.figure(text("%ld errors on the receiver's 32 checkers", checker_errors));
+    outcome.figure(text("%ld errors on the receiver's 16 error counters", checker_errors));
 }
 
 using CaseFunction = void (*)(Context&, Outcome&);
