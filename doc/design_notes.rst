@@ -177,7 +177,7 @@ ss          1     pass, done in 39.50 µs                fail, NO_WINDOW in stat
 ss          2     pass, done in 39.51 µs                fail, NO_WINDOW in state 4 at 32.13 µs
 ==========  ====  ====================================  ========================================
 
-The tt file is ``tests/cases/logic/parameters_tt.txt`` and the ss file ``tests/cases/model/characterised_ss.txt``. The runs at ss are outside CI, which runs the logic bench at tt only.
+The tt file is ``tests/cases/logic/parameters_tt.txt`` and the ss file ``tests/cases/model/characterised_ss.txt``. The runs at ss are outside CI, which runs the logic bench at tt only. These runs were made on the logic before it was rebuilt as a wire tile. On the tile (``rx_wire``), with ``both_pass`` taken where either slicer passes in a local build, the case failed again at seed 1 with VERIFY at 39.31 µs on the tt file and NO_WINDOW in state 4 at 32.12 µs on the ss file.
 
 Open items
 ----------

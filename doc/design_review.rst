@@ -84,7 +84,7 @@ A second reading of the plan worked five more cases by hand. Each held for the p
      - At ss the 128 codes span about 2.2 UI, so a sweep can hold two eyes. If the even slicer takes one and the odd slicer the other, the odd slicer samples a whole UI late and the output repeats every other bit. PRBS7 decimated by two is still PRBS7, so separate even and odd checkers pass.
      - blocking
      - Choose one eye per wire from the codes where both slicers are error-free and centre each slicer in it. Verify checks the interleaved stream.
-     - Logic bench case ``two-eyes``: eight wires moved so that the sweep holds two eyes, every one trained on a single eye with the odd slicer one UI after the even one and no error on the interleaved stream (model). The case still passes with the rule broken to either slicer, so it does not pin the rule, and that weak spot stands in ``signoff/pending``.
+     - Logic bench case ``two-eyes``: eight wires moved so that the sweep holds two eyes, their odd clocks 0.15 UI late, every one trained on a single eye with the odd slicer one UI after the even one, even and odd windows sharing ``min_window`` codes, and no error on the interleaved stream (model). With the rule broken to either slicer in a local build the case fails at tt (VERIFY) and at ss (NO_WINDOW), on the wire tile and on the logic before it (design notes, Logic and link model).
    * - C2
      - The training loops count time-outs in the word domain, which is divided from the forwarded clock. A dead or unreachable clock wire stops the time-outs, so status stays at zero with neither done nor fail.
      - blocking
