@@ -68,8 +68,8 @@ module rx_wire
   // Checkers. Every second bit of PRBS7 or PRBS31 is the same sequence again, so each slicer's
   // own self-synchronising checker and the interleaved one read taps from one history of the
   // interleaved stream, the slicer taps twice as far back.
-  logic [61:0] history;
-  logic [77:0] stream;
+  logic [63:0] history;
+  logic [79:0] stream;
   logic [15:0] interleaved_flags;
   logic [15:0] slicer_flags;
   logic [15:0] counted_flags;
@@ -78,8 +78,8 @@ module rx_wire
 
   always_comb begin
     for (int j = 0; j < 16; j++) begin
-      interleaved_flags[j] = stream[62+j] ^ (prbs31 ? stream[34+j] ^ stream[31+j] : stream[56+j] ^ stream[55+j]);
-      slicer_flags[j]      = stream[62+j] ^ (prbs31 ? stream[6+j] ^ stream[j] : stream[50+j] ^ stream[48+j]);
+      interleaved_flags[j] = stream[64+j] ^ (prbs31 ? stream[36+j] ^ stream[33+j] : stream[58+j] ^ stream[57+j]);
+      slicer_flags[j]      = stream[64+j] ^ (prbs31 ? stream[8+j] ^ stream[2+j] : stream[52+j] ^ stream[50+j]);
     end
   end
 
@@ -98,7 +98,7 @@ module rx_wire
     .clock    (word_clock),
     .reset_n  (word_reset_n),
     .word     (word),
-    .previous (history[61:46]),
+    .history  (history),
     .enable   (command.aligner_enable),
     .tap_load (command.tap_load),
     .found    (found),
@@ -128,13 +128,13 @@ module rx_wire
     for (int s = 0; s < 2; s++) begin
       word_ones_lower[s]  = 3'($countones(decisions[s][6:0]));
       word_newest[s]      = decisions[s][7];
-      word_transitions[s] = 4'($countones(decisions[s] ^ {decisions[s][6:0], history[60+s]}));
+      word_transitions[s] = 4'($countones(decisions[s] ^ {decisions[s][6:0], history[62+s]}));
     end
   end
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) history <= '0;
-    else               history <= stream[77:16];
+    else               history <= stream[79:16];
   end
 
   // Counts of the current point. The newest decision is left out on a majority window's last

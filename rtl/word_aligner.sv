@@ -2,20 +2,22 @@
 // ALIGN_WORD at the same one of 16 rotations in ALIGN_LOCK words in a row,
 // then waits for ALIGN_END at that rotation. The words after it are user
 // words, and a tap of up to three words lines them up with the slowest wire.
+// The tap reads older words straight from the checkers' history, so the
+// aligner keeps no line of its own.
 module word_aligner
   import scrim_pkg::*;
 (
   input  logic        clock,
   input  logic        reset_n,
   input  logic [15:0] word,
-  input  logic [15:0] previous,
+  input  logic [63:0] history,
   input  logic        enable,
   input  logic        tap_load,
   output logic        found,
   output logic [15:0] rx_word
 );
 
-  logic [31:0] window;
+  logic [79:0] window;
   logic [15:0] match;
   logic [3:0]  lowest_match;
   logic [2:0]  repeats;
@@ -24,31 +26,38 @@ module word_aligner
   logic [15:0] aligned;
   logic [2:0]  age;
   logic [1:0]  tap;
-  logic [15:0] line [ALIGN_TAPS-1];
+  logic [5:0]  offset;
 
-  // the previous word, kept by the wire's checkers, holds the older bits
-  assign window = {word, previous};
+  // the last four words, kept by the wire's checkers, hold the older bits
+  assign window = {word, history};
 
   always_comb begin
     lowest_match = '0;
     for (int r = 15; r >= 0; r--) begin
-      match[r] = (window[r +: 16] == ALIGN_WORD);
+      match[r] = (window[48 + r +: 16] == ALIGN_WORD);
       if (match[r]) lowest_match = 4'(r);
     end
   end
 
-  // rotation as a four-stage shifter, which maps far smaller than an indexed part-select
+  // Tap and rotation as one six-stage shifter, which maps far smaller than an indexed
+  // part-select. A tap of t words takes the word t back, at the same rotation.
+  logic [46:0] shift_32;
+  logic [30:0] shift_16;
   logic [22:0] shift_8;
   logic [18:0] shift_4;
   logic [16:0] shift_2;
 
-  assign shift_8 = rotation[3] ? window[30:8]  : window[22:0];
-  assign shift_4 = rotation[2] ? shift_8[22:4] : shift_8[18:0];
-  assign shift_2 = rotation[1] ? shift_4[18:2] : shift_4[16:0];
-  assign aligned = rotation[0] ? shift_2[16:1] : shift_2[15:0];
+  assign offset   = {~tap, rotation};
+  assign shift_32 = offset[5] ? window[78:32]   : window[46:0];
+  assign shift_16 = offset[4] ? shift_32[46:16] : shift_32[30:0];
+  assign shift_8  = offset[3] ? shift_16[30:8]  : shift_16[22:0];
+  assign shift_4  = offset[2] ? shift_8[22:4]   : shift_8[18:0];
+  assign shift_2  = offset[1] ? shift_4[18:2]   : shift_4[16:0];
+  assign aligned  = offset[0] ? shift_2[16:1]   : shift_2[15:0];
 
   // Rotation search, then the end word. The rotation under test is the one applied to the
-  // aligned word, so one compare serves the search and the lock.
+  // aligned word, so one compare serves the search and the lock. The tap stays 0 until the
+  // search is over.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       repeats   <= '0;
@@ -89,13 +98,11 @@ module word_aligner
     if (!reset_n) begin
       tap     <= '0;
       rx_word <= '0;
-      for (int i = 0; i < ALIGN_TAPS - 1; i++) line[i] <= '0;
     end else begin
-      line[0] <= aligned;
-      for (int i = 1; i < ALIGN_TAPS - 1; i++) line[i] <= line[i-1];
       // the slowest wire is two words old when tap_load arrives
-      if (tap_load) tap <= (age < 3'd2) ? 2'd0 : (age > 3'(ALIGN_TAPS + 1)) ? 2'(ALIGN_TAPS - 1) : 2'(age - 3'd2);
-      rx_word <= (tap == 2'd0) ? aligned : line[tap - 2'd1];
+      if (!enable)       tap <= '0;
+      else if (tap_load) tap <= (age < 3'd2) ? 2'd0 : (age > 3'(ALIGN_TAPS + 1)) ? 2'(ALIGN_TAPS - 1) : 2'(age - 3'd2);
+      rx_word <= aligned;
     end
   end
 

@@ -4,7 +4,7 @@ The logic is one SystemVerilog design in two halves, `scrim_tx` for the TX die a
 
 The TX divides `clock_1p5` by two for its 750 MHz word clock. Every wire has a PRBS7 or PRBS31 generator with its own fixed seed and a 16:8 stage into `clock_1p5`. After reset, after a restart and while hold quiet is set, the TX holds `swing` at 0 for `quiet_time` word cycles, and then sends PRBS. Note that all-zero words are not quiet, since the charge-pump driver sends a packet for every bit.
 
-Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2i from the even slicer and bit 2i+1 from the odd one, oldest slot first. The transistor demultiplexers pair each even decision with the odd decision made one UI before it (the odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock), so the 8:16 stage holds the even stream back one slot to give pairs in time order, even then odd. On the RX each wire's 8:16 stage runs on the wire's own clock, and its words cross into the common word clock through a four-entry FIFO with Gray pointers. The read side starts one entry ahead of the first write pointer it sees, so every word is read one to two words after it was written (two to three if the synchroniser resolves late). The delay codes move the wire clock by at most 0.3 of its period, which stays inside that margin. In the training testbench, with the delay codes sweeping, the reads came 1269 to 2742 ps after their writes and no word was lost or repeated. All training runs in the word domain. Each slicer has its own self-synchronising checker, since every second bit of PRBS7 (or PRBS31) is the same sequence again, and a checker on the interleaved stream serves verify and the error counter. All three follow the PRBS31 select and read their taps from one 62-bit history of the interleaved stream, the slicer taps twice as far back.
+Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2i from the even slicer and bit 2i+1 from the odd one, oldest slot first. The transistor demultiplexers pair each even decision with the odd decision made one UI before it (the odd slicer samples half a clock period after the even one, and its decision is retimed on the next even clock), so the 8:16 stage holds the even stream back one slot to give pairs in time order, even then odd. On the RX each wire's 8:16 stage runs on the wire's own clock, and its words cross into the common word clock through a four-entry FIFO with Gray pointers. The read side starts one entry ahead of the first write pointer it sees, so every word is read one to two words after it was written (two to three if the synchroniser resolves late). The delay codes move the wire clock by at most 0.3 of its period, which stays inside that margin. In the training testbench, with the delay codes sweeping, the reads came 1269 to 2742 ps after their writes and no word was lost or repeated. All training runs in the word domain. Each slicer has its own self-synchronising checker, since every second bit of PRBS7 (or PRBS31) is the same sequence again, and a checker on the interleaved stream serves verify and the error counter. All three follow the PRBS31 select and read their taps from one 64-bit history of the interleaved stream, the slicer taps twice as far back. The word aligner reads the same history for its word taps.
 
 ## RX wire tile and common part
 
