@@ -305,14 +305,19 @@ module rx_wire
   logic              active_high;
   logic              active;
   logic              threshold_ok;
-  logic [6:0]        run_length [2];
   logic [6:0]        run_next [2];
-  logic [6:0]        threshold_length [2];
+
+  // The phase and threshold sweeps never overlap, so they share their run registers. In the
+  // phase step run_mark holds the first code of each slicer's passing run, and best[0] and
+  // best[1] the common run and the longest one so far. In the threshold step run_mark holds
+  // each slicer's run length and best its longest run.
+  logic [6:0]        run_mark [2];
+  logic [7:0]        best [2];
 
   // A run ending at the current step with length L has its middle L/2 steps back, rounded
   // toward the start.
   always_comb begin
-    for (int s = 0; s < 2; s++) run_next[s] = run_length[s] + 7'd1;
+    for (int s = 0; s < 2; s++) run_next[s] = run_mark[s] + 7'd1;
   end
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
@@ -324,10 +329,8 @@ module rx_wire
       active            <= 1'b0;
       threshold_ok      <= 1'b0;
       for (int s = 0; s < 2; s++) begin
-        trim_base[s]        <= '0;
-        run_length[s]       <= '0;
-        threshold_length[s] <= '0;
-        middle[s]           <= '0;
+        trim_base[s] <= '0;
+        middle[s]    <= '0;
       end
     end else begin
       if (command.evaluate[EVAL_START_OFFSET]) begin
@@ -349,27 +352,16 @@ module rx_wire
       end
       if (command.evaluate[EVAL_ACTIVITY_HIGH]) active_high <= (activity_ok == 2'b11);
       if (command.evaluate[EVAL_ACTIVITY_LOW])  active      <= active_high && (activity_ok == 2'b11);
-      if (command.evaluate[EVAL_START_THRESHOLD]) begin
-        threshold_ok <= 1'b0;
-        for (int s = 0; s < 2; s++) begin
-          run_length[s]       <= '0;
-          threshold_length[s] <= '0;
-        end
-      end
+      if (command.evaluate[EVAL_START_THRESHOLD]) threshold_ok <= 1'b0;
       if (command.evaluate[EVAL_THRESHOLD]) begin
-        for (int s = 0; s < 2; s++) begin
-          run_length[s] <= pass[s] ? run_next[s] : 7'd0;
-          if (pass[s] && run_next[s] > threshold_length[s]) begin
-            threshold_length[s] <= run_next[s];
-            middle[s]           <= 7'(trim_step) - $signed({1'b0, run_next[s][6:1]});
-          end
-        end
+        for (int s = 0; s < 2; s++)
+          if (pass[s] && run_next[s] > best[s][6:0]) middle[s] <= 7'(trim_step) - $signed({1'b0, run_next[s][6:1]});
       end
       // the trained trim replaces the offset as the base of every later trim
       if (command.evaluate[EVAL_THRESHOLD_END]) begin
-        threshold_ok <= (threshold_length[0] != 7'd0) && (threshold_length[1] != 7'd0);
+        threshold_ok <= (best[0] != 8'd0) && (best[1] != 8'd0);
         for (int s = 0; s < 2; s++)
-          if (threshold_length[s] != 7'd0) trim_base[s] <= {~base_sum[s][6], base_sum[s][5:0]};
+          if (best[s] != 8'd0) trim_base[s] <= {~base_sum[s][6], base_sum[s][5:0]};
       end
     end
   end
@@ -378,10 +370,7 @@ module rx_wire
   // slicers pass, and each slicer's window is its own passing run around that eye, kept in
   // the window registers as the sweep goes.
   logic       both_pass;
-  logic [7:0] common_run;
   logic [7:0] common_length;
-  logic [7:0] best_length;
-  logic [6:0] run_first [2];
   logic [1:0] slicer_running;
   logic [1:0] extending;
   logic [1:0] zero_errors_seen;
@@ -389,61 +378,75 @@ module rx_wire
   logic       dead;
 
   assign both_pass     = (pass == 2'b11);
-  assign common_length = common_run + 8'd1;
+  assign common_length = best[0] + 8'd1;
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
-      common_run       <= '0;
-      best_length      <= '0;
       slicer_running   <= '0;
       extending        <= '0;
       zero_errors_seen <= '0;
       window_ok        <= 1'b0;
       dead             <= 1'b0;
       for (int s = 0; s < 2; s++) begin
-        run_first[s]    <= '0;
+        best[s]         <= '0;
+        run_mark[s]     <= '0;
         window_first[s] <= '0;
         window_last[s]  <= '0;
       end
-    end else if (command.evaluate[EVAL_START_PHASE]) begin
-      common_run       <= '0;
-      best_length      <= '0;
-      slicer_running   <= '0;
-      extending        <= '0;
-      zero_errors_seen <= '0;
-      window_ok        <= 1'b0;
-      dead             <= 1'b0;
-      for (int s = 0; s < 2; s++) begin
-        window_first[s] <= '0;
-        window_last[s]  <= '0;
-      end
-    end else if (command.evaluate[EVAL_PHASE]) begin
-      common_run <= both_pass ? common_length : 8'd0;
-      for (int s = 0; s < 2; s++) begin
-        slicer_running[s] <= pass[s];
-        if (pass[s] && !slicer_running[s]) run_first[s] <= command.delay_code;
-        if (!error_seen[s] && !density_ok[s]) zero_errors_seen[s] <= 1'b1;
-        if (extending[s] && pass[s]) window_last[s] <= command.delay_code;
-        else                         extending[s]   <= 1'b0;
-      end
-      // a longer common run restarts both slicers' windows around it
-      if (both_pass && common_length > best_length) begin
-        best_length <= common_length;
+    end else begin
+      if (command.evaluate[EVAL_START_PHASE]) begin
+        slicer_running   <= '0;
+        extending        <= '0;
+        zero_errors_seen <= '0;
+        window_ok        <= 1'b0;
+        dead             <= 1'b0;
         for (int s = 0; s < 2; s++) begin
-          window_first[s] <= slicer_running[s] ? run_first[s] : command.delay_code;
-          window_last[s]  <= command.delay_code;
-          extending[s]    <= 1'b1;
+          best[s]         <= '0;
+          window_first[s] <= '0;
+          window_last[s]  <= '0;
+        end
+      end else if (command.evaluate[EVAL_PHASE]) begin
+        best[0] <= both_pass ? common_length : 8'd0;
+        for (int s = 0; s < 2; s++) begin
+          slicer_running[s] <= pass[s];
+          if (pass[s] && !slicer_running[s]) run_mark[s] <= command.delay_code;
+          if (!error_seen[s] && !density_ok[s]) zero_errors_seen[s] <= 1'b1;
+          if (extending[s] && pass[s]) window_last[s] <= command.delay_code;
+          else                         extending[s]   <= 1'b0;
+        end
+        // a longer common run restarts both slicers' windows around it
+        if (both_pass && common_length > best[1]) begin
+          best[1] <= common_length;
+          for (int s = 0; s < 2; s++) begin
+            window_first[s] <= slicer_running[s] ? run_mark[s] : command.delay_code;
+            window_last[s]  <= command.delay_code;
+            extending[s]    <= 1'b1;
+          end
+        end
+      end else if (command.evaluate[EVAL_PHASE_END]) begin
+        window_ok <= (best[1] != 8'd0) && (best[1] >= 8'(min_window));
+        dead      <= ((best[1] == 8'd0) || (best[1] < 8'(min_window))) && (zero_errors_seen != 2'b00);
+      end else if (write && write_field == WIRE_WINDOW_EVEN) begin
+        window_first[0] <= write_data[6:0];
+        window_last[0]  <= write_data[13:7];
+      end else if (write && write_field == WIRE_WINDOW_ODD) begin
+        window_first[1] <= write_data[6:0];
+        window_last[1]  <= write_data[13:7];
+      end
+
+      // threshold sweep, each slicer on its own
+      if (command.evaluate[EVAL_START_THRESHOLD]) begin
+        for (int s = 0; s < 2; s++) begin
+          run_mark[s] <= '0;
+          best[s]     <= '0;
         end
       end
-    end else if (command.evaluate[EVAL_PHASE_END]) begin
-      window_ok <= (best_length != 8'd0) && (best_length >= 8'(min_window));
-      dead      <= ((best_length == 8'd0) || (best_length < 8'(min_window))) && (zero_errors_seen != 2'b00);
-    end else if (write && write_field == WIRE_WINDOW_EVEN) begin
-      window_first[0] <= write_data[6:0];
-      window_last[0]  <= write_data[13:7];
-    end else if (write && write_field == WIRE_WINDOW_ODD) begin
-      window_first[1] <= write_data[6:0];
-      window_last[1]  <= write_data[13:7];
+      if (command.evaluate[EVAL_THRESHOLD]) begin
+        for (int s = 0; s < 2; s++) begin
+          run_mark[s] <= pass[s] ? run_next[s] : 7'd0;
+          if (pass[s] && run_next[s] > best[s][6:0]) best[s] <= 8'(run_next[s]);
+        end
+      end
     end
   end
 
