@@ -248,14 +248,27 @@ module rx_wire
   assign delay_write[0] = write && (write_field == WIRE_DELAY_EVEN);
   assign delay_write[1] = write && (write_field == WIRE_DELAY_ODD);
 
-  always_comb begin
-    for (int s = 0; s < 2; s++) begin
-      trim_target[s] = command.trim_hold ? trim[s] : base_sum[s];
-      case (command.delay_source)
-        DELAY_SWEEP:  delay_target[s] = command.delay_code;
-        DELAY_CENTRE: delay_target[s] = clamp_delay(9'(centre[s]) + shifted_quarter[s]);
-        default:      delay_target[s] = delay[s];
-      endcase
+  // The targets change only from one point to the next, so we register them, which takes the
+  // adders and clamps off the walk's path. A held code counts as at its target whatever the
+  // target reads.
+  logic trim_move;
+  logic delay_move;
+
+  assign trim_move  = !command.trim_hold;
+  assign delay_move = (command.delay_source != DELAY_HOLD);
+
+  always_ff @(posedge word_clock or negedge word_reset_n) begin
+    if (!word_reset_n) begin
+      for (int s = 0; s < 2; s++) begin
+        trim_target[s]  <= '0;
+        delay_target[s] <= DELAY_RESET;
+      end
+    end else begin
+      for (int s = 0; s < 2; s++) begin
+        trim_target[s]  <= base_sum[s];
+        delay_target[s] <= (command.delay_source == DELAY_SWEEP) ? command.delay_code
+                                                                  : clamp_delay(9'(centre[s]) + shifted_quarter[s]);
+      end
     end
   end
 
@@ -284,11 +297,11 @@ module rx_wire
     end else begin
       at_target <= (slicer_at_target == 2'b11);
       for (int s = 0; s < 2; s++) begin
-        slicer_at_target[s] <= (trim_gap[s] == 8'd0) && (delay_gap[s] == 8'd0);
-        if (trim_write[s])                                 trim[s] <= write_data[6:0];
-        else if (command.walk && trim_gap[s] != 8'd0)      trim[s] <= trim[s] + (trim_gap[s][7] ? -7'sd1 : 7'sd1);
-        if (delay_write[s])                                delay[s] <= write_data[6:0];
-        else if (command.walk && delay_gap[s] != 8'd0)     delay[s] <= delay[s] + (delay_gap[s][7] ? 7'h7f : 7'h01);
+        slicer_at_target[s] <= (!trim_move || trim_gap[s] == 8'd0) && (!delay_move || delay_gap[s] == 8'd0);
+        if (trim_write[s])                                           trim[s] <= write_data[6:0];
+        else if (command.walk && trim_move && trim_gap[s] != 8'd0)   trim[s] <= trim[s] + (trim_gap[s][7] ? -7'sd1 : 7'sd1);
+        if (delay_write[s])                                          delay[s] <= write_data[6:0];
+        else if (command.walk && delay_move && delay_gap[s] != 8'd0) delay[s] <= delay[s] + (delay_gap[s][7] ? 7'h7f : 7'h01);
       end
     end
   end
