@@ -248,24 +248,26 @@ module rx_wire
   assign delay_write[0] = write && (write_field == WIRE_DELAY_EVEN);
   assign delay_write[1] = write && (write_field == WIRE_DELAY_ODD);
 
-  // The targets change only from one point to the next, so we register them, which takes the
-  // adders and clamps off the walk's path. A held code counts as at its target whatever the
-  // target reads.
+  // The targets change only from one point to the next. We register the delay targets, which
+  // takes the window arithmetic and its clamp off the walk's path. A held code counts as at
+  // its target whatever the target reads.
   logic trim_move;
   logic delay_move;
 
   assign trim_move  = !command.trim_hold;
   assign delay_move = (command.delay_source != DELAY_HOLD);
 
+  always_comb begin
+    for (int s = 0; s < 2; s++) trim_target[s] = base_sum[s];
+  end
+
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
       for (int s = 0; s < 2; s++) begin
-        trim_target[s]  <= '0;
         delay_target[s] <= DELAY_RESET;
       end
     end else begin
       for (int s = 0; s < 2; s++) begin
-        trim_target[s]  <= base_sum[s];
         delay_target[s] <= (command.delay_source == DELAY_SWEEP) ? command.delay_code
                                                                   : clamp_delay(9'(centre[s]) + shifted_quarter[s]);
       end
