@@ -10,7 +10,7 @@ Each wire's demultiplexers deliver 8 decisions at every rising wire clock, bit 2
 
 The RX die is built as one wire tile, `rx_wire`, placed sixteen times, around a common part. The tile holds everything that differs from wire to wire: the wire's reset synchroniser, the 8:16 stage and the FIFO on the wire clock, the word aligner, the four codes, and for each slicer its checker, an error flag, a 14-bit ones count and the running and best bounds of the current sweep. One 16-bit error counter a wire serves as the mission monitor. The common part holds the training sequencer with the sweep code, the successive approximation's trial bit, the trim steps and the time-outs, the register block and the watchdog.
 
-The sequencer drives every tile with one command, the packed struct `wire_command_t` in `scrim_pkg.sv`, and every tile answers with one flag of each kind in `wire_flags_t`, which the sequencer ANDs (or ORs) over the sixteen wires. Evaluation strobes are one-hot, one bit for each kind of result, and the trial bit of the offset step is a one-hot mask. A trim target is always the slicer's trim base plus the command's trim step, clamped to ±63. The targets of all four codes are registered, since they change only from one point to the next, and a held code is taken as at its target. The trim base holds the successive approximation's result, and from the end of the threshold step the trained trim, so verify steps around the trained trim with the same adder. The quiet checks use a step of ±126, which takes any base to full scale.
+The sequencer drives every tile with one command, the packed struct `wire_command_t` in `scrim_pkg.sv`, and every tile answers with one flag of each kind in `wire_flags_t`, which the sequencer ANDs (or ORs) over the sixteen wires. Evaluation strobes are one-hot, one bit for each kind of result, and the trial bit of the offset step is a one-hot mask. A trim target is always the slicer's trim base plus the command's trim step, clamped to ±63. The delay targets are registered, since they change only from one point to the next, and a held code is taken as at its target. The trim base holds the successive approximation's result, and from the end of the threshold step the trained trim, so verify steps around the trained trim with the same adder. The quiet checks use a step of ±126, which takes any base to full scale.
 
 Every tile input comes straight from a flop in the common part, and every tile output leaves from a flop in the tile (the trims through their conversion to sign-magnitude), with one exception. The register field follows `reg_address[2:0]` without a register, because the link model and the testbenches read registers in the same evaluation in which they set the address. The common part then picks the addressed wire's field with a 16-way mux. Register writes reach the tiles one word cycle late, with trims already in two's complement.
 
@@ -160,15 +160,15 @@ Every domain has its own reset synchroniser (asynchronous assert, release after 
 
 ## Cells
 
-The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 8c53d99. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
+The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 88bca69. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
 
 | Design | Cells | Registers | Budget |
 |---|---|---|---|
-| `rx_wire` | 3,383 | 405 | 3,000 |
+| `rx_wire` | 3,379 | 391 | 3,000 |
 | `rx` (common part) | 1,996 | 248 | 3,000 |
 | `tx` | 4,473 | 1,194 | 5,000 |
 
-The tile does not yet meet its budget. Removing parts from the tile one at a time showed the largest to be the word aligner and the codes with their targets and walk (about 550 cells each), then the FIFO and the phase sweep's tracking (about 370 each). Since then the aligner's line and the threshold sweep's own run registers have gone, and the code targets are registered. The count moves by up to about 100 cells with small changes of structure, because ABC maps the whole tile for the wire clock's 666 ps, which the word domain's deepest paths cannot meet (the error counter's is about 1.7 ns in the synthesized netlist without wires). We therefore judge a change by its count and not by the flops it removes.
+The tile does not yet meet its budget. Removing parts from the tile one at a time showed the largest to be the word aligner and the codes with their targets and walk (about 550 cells each), then the FIFO and the phase sweep's tracking (about 370 each). Since then the aligner's line and the threshold sweep's own run registers have gone, and the delay targets are registered. The count moves by up to about 100 cells with small changes of structure, because ABC maps the whole tile for the wire clock's 666 ps, which the word domain's deepest paths cannot meet (the error counter's is about 1.7 ns in the synthesized netlist without wires). We therefore judge a change by its count and not by the flops it removes.
 
 ## Tests
 
