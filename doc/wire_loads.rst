@@ -21,6 +21,8 @@ Runs
 
 Every figure below is from the schematic or from the model, as marked. The figures at ``wire_x = 1`` and the transistor figures at ss with ``wire_x = 2`` (lane, slicer and delay line) are from the CI run of commit e123b19, where the stretch rows print them. The model at ``wire_x = 2`` is ``signoff sim signoff/scrim.toml model --corner C --at wire_x=2``, run here at each corner on the circuits of that commit, and CI now prints it as four stretch rows. The lane and the slicer at tt and ff with ``wire_x = 2`` are not in CI. ``make wires`` (``bench/wire_loads.sh``) runs them, each in its own copy of the tree, and the figures below come from one such run on the same circuits. It took 2232 and 2646 CPU-seconds for the lane at tt and ff, and 447 and 474 for the slicer, with its four jobs running at once beside the model runs.
 
+The transistor eye at ss with ``wire_x = 2`` was a stretch row of CI until the lock moved it out, and ``make wires`` now runs the lane at ss as well as tt and ff. Its first run at ss (``WIRES_RUNS=lane.ss make wires`` on commit df9fde9 with uncommitted edits to the logic bench and the model notes only, after the logic was rebuilt as a wire tile) did not finish. The model trained wire 0 there to delays 45 and 43 and trims 0 and -1 (44 and 44 before), and the lane's transient operating point failed after gmin and source stepping, although the two partial operating points it starts from had converged. A rerun of that deck's operating point with the odd trim at +1 also failed dynamic gmin stepping and was stopped during true gmin stepping, so whether the trim's sign matters is not known. The cause is not found yet, the run stands open in ``signoff/pending`` (``wires-lane-ss``), and the ss ×2 transistor figures below stay those of the CI run that last printed them.
+
 The lane at ``wire_x = 2`` runs on the codes that the logic trained on the model at ``wire_x = 2``, with the model's worst aggressor phase there. The characterisation behind the model is taken again at ``wire_x = 2``, so the model's delay per code, insertion delay and front-end response all carry the doubled loads.
 
 Margins
