@@ -354,12 +354,12 @@ module rx_wire
         range_fail <= 1'b0;
         for (int s = 0; s < 2; s++) trim_base[s] <= '0;
       end
-      if (command.evaluate[EVAL_QUIET_HIGH]) quiet_high <= (ones[0] == 14'd0) && (ones[1] == 14'd0);
+      if (command.evaluate[EVAL_QUIET_HIGH]) quiet_high <= !(|ones[0] || |ones[1]);
       if (command.evaluate[EVAL_QUIET_LOW])
         quiet_ok <= quiet_high && (ones[0] == 14'(8 * QUIET_WORDS)) && (ones[1] == 14'(8 * QUIET_WORDS));
       if (command.evaluate[EVAL_SAR]) begin
         for (int s = 0; s < 2; s++)
-          if (ones[s] >= 14'd16) trim_base[s] <= sar_trial[s];
+          if (|ones[s][13:4]) trim_base[s] <= sar_trial[s];
       end
       if (command.evaluate[EVAL_OFFSET_END]) begin
         range_fail <= (trim_base[0] <= 7'd1) || (trim_base[0] == 7'd127)
