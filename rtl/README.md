@@ -160,15 +160,60 @@ Every domain has its own reset synchroniser (asynchronous assert, release after 
 
 ## Cells
 
-The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 88bca69. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
+The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 44ce312. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
 
 | Design | Cells | Registers | Budget |
 |---|---|---|---|
-| `rx_wire` | 3,379 | 391 | 3,000 |
+| `rx_wire` | 3,333 | 391 | 3,000 |
 | `rx` (common part) | 1,996 | 248 | 3,000 |
 | `tx` | 4,473 | 1,194 | 5,000 |
 
-The tile does not yet meet its budget. Removing parts from the tile one at a time showed the largest to be the word aligner and the codes with their targets and walk (about 550 cells each), then the FIFO and the phase sweep's tracking (about 370 each). Since then the aligner's line and the threshold sweep's own run registers have gone, and the delay targets are registered. The count moves by up to about 100 cells with small changes of structure, because ABC maps the whole tile for the wire clock's 666 ps, which the word domain's deepest paths cannot meet (the error counter's is about 1.7 ns in the synthesized netlist without wires). We therefore judge a change by its count and not by the flops it removes.
+The tile does not yet meet its budget. The count moves by up to about 150 cells with small changes of structure, even with changes that are exactly equivalent, because ABC maps the whole tile for the wire clock's 666 ps, which the word domain's deepest paths cannot meet (the error counter's is about 1.7 ns in the synthesized netlist without wires). We therefore judge a change by its count and not by the flops it removes.
+
+### Where the cells are
+
+At 1b8cd34 (3,379 cells) the tile's mapped netlist held 391 flops, 563 inverters and 184 buffers. Of the inverters, 252 follow flop outputs, since the flow maps every flop to DFFASRHQNx1, whose output is inverted, and 191 follow the full and half adders (102 and 167) that the flow maps outside ABC. Synthesis with `SYNTH_HIERARCHICAL=1` and `SYNTH_MINIMUM_KEEP_SIZE=0` keeps each submodule, at a cost of about 220 cells from the lost optimisation across its boundaries.
+
+| Part | Cells | Registers |
+|---|---|---|
+| reset synchroniser | 5 | 2 |
+| 8:16 stage | 55 | 18 |
+| FIFO | 395 | 76 |
+| word aligner | 725 | 30 |
+| rest of the tile | 2,416 | 265 |
+| total | 3,596 | 391 |
+
+For the rest of the tile we removed one part at a time from the flat synthesis and took the drop in cells. The figures carry the mapping's noise, and removing some parts (the quiet flags, the aligner's sixteen compares) raised the count.
+
+| Part removed | Cells saved |
+|---|---|
+| word aligner, enable tied low | 487 |
+| aligner's tap, tied to 0 | 121 |
+| threshold sweep tracking | 175 |
+| phase sweep tracking | 147 |
+| error counter | 123 |
+| delay target arithmetic | 115 |
+| activity flags and transition counts | 92 |
+| PRBS31 select of the checkers | 36 |
+| code walk steps | 35 |
+
+### Record of reductions
+
+The tile came down from 4,511 cells in three passes. The first (7173ba2 to abfc0a3, 3,489 cells) read the FIFO straight from memory, put the checkers and aligner on one history, replaced the rotation mux by a shifter and made every trim target a base plus a step. The second (e8cc669 to 88bca69, 3,379 cells) took the aligner's tapped words from the history, shared the run registers of the two sweeps and registered the delay targets. The third (44ce312, 3,333 cells) started from the breakdown above. Its only kept change tests the bits of the ones counts for the quiet check and the successive approximation, which saved 46 cells. The changes below were measured in the third pass on 1b8cd34 or on 44ce312. Each is exactly equivalent to the design it was tried on, and none was kept.
+
+| Change tried | Cells |
+|---|---|
+| rotation of the alignment word encoded by OR, which is exact because no shift of 0xF4C2 overlaps itself | +51, +170 |
+| FIFO read through a one-hot select (2 more flops), alone and with the kept change | -17, -2 |
+| error counter saturated from its adder's carry | +54 |
+| one popcount of 8 bits, or a 4-bit word sum, into each ones count | +56, +54 |
+| delay target as centre plus or minus the quarter with a carry-in | +86 |
+| one eye test shared by the window and dead flags | +18 |
+| walk direction and at-target from compares instead of the difference | +39 to +92 |
+| activity, transition and range checks as bit tests | +10 to +153 |
+| error counter saturated on its top 11 bits | +106 |
+
+The FIFO's one-hot select saved 2 cells for 2 flops on top of the kept change, so it was left out.
 
 ## Tests
 
