@@ -161,9 +161,11 @@ Logic and link model
 
 **A pulse that seemed to arrive before it was sent.** The model builds each pulse with an FFT, and the long tail of a lossy channel wraps round the window. On the 120 mm channel at ss the wrapped tail stood above 1e-4 of the small peak ahead of the launch, so the model took it as the pulse's onset and a slicer asked for bits not yet sent. A pulse's onset is now never taken before the launch edge.
 
-**Planted slips that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and the delay codes move a wire clock by less than a third of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. Taking a code as common to both slicers when either passes, rather than both, failed two cases (``two-eyes`` and ``rx-restart``) on one set of typical block parameters and none on the next, so it cannot serve as a planted fault either. The planted logic fault is the 8:16 stage that takes the demultiplexer bits as they come (``tests/faults/gearbox_pair_order.patch``), the slip of the pairing note above, which fails training with VERIFY in five of the eight cases.
+**Planted slips that the logic bench does not catch.** Encoding the FIFO's Gray pointer with a left shift instead of a right one starts the read side one entry off. In the model the synchroniser never resolves late and the delay codes move a wire clock by less than a third of its period, so a word of margin remains and every case of the logic bench passes. It shows the limit of a bench without metastability. Taking a code as common to both slicers when either passes, rather than both, failed two cases (``two-eyes`` and ``rx-restart``) on one set of typical block parameters and none on the next, before ``two-eyes`` gained its odd clock skew (below). The planted logic fault is the 8:16 stage that takes the demultiplexer bits as they come (``tests/faults/gearbox_pair_order.patch``), the slip of the pairing note above, which failed training with VERIFY in five of the eight cases. On the wire tile it failed five of the first eight cases again (long-and-short, two-eyes, rx-restart, payload and fifo-sweep), in a run made before ``prbs31-restart`` was added.
 
 **The RX logic is too large for the flow's time.** A first configuration of the kit's stock ORFS flow (on the branch flow-wip, not on main) routed the TX die, 4,473 cells after synthesis and 5,874 after the flow's repairs, with no violation and +51 and +19 ps of worst setup and hold slack over the slow and fast corners. It met setup only after the gearbox and the swing register took each word on the clock_1p5 edge that starts the next word, because the word clock's tree lagged clock_1p5 by about 440 ps, and that RTL change has not landed. Its detailed routing alone took 3,097 CPU-s on one thread. The RX synthesises to 74,356 cells with 11,352 registers, 5,471 of them in the 32 slicer trainers with their checkers, 2,049 in the 16 word aligners, 1,568 in the wire trainers and 1,472 in the FIFOs, so at the TX's rate it needs about 14 CPU-hours of detailed routing. The per-wire logic must shrink, or one wire must be hardened as a macro and placed sixteen times, before the flow can run as a bench.
+
+**The wire tile.** The RX logic is now one tile, ``rx_wire``, placed sixteen times around a common part (``rtl/README.md``). After the stock flow's synthesis at CORNER = WC (``flow/synth_cells.sh``) the tile is 3,333 cells with 391 registers, the common part 1,996 cells and the TX die 4,473, against budgets of 3,000, 3,000 and 5,000. The per-slicer 16-bit error counters became error flags and one counter a wire, the density limits became constant compares, the checkers and the aligner read one history of the interleaved stream, and the phase and threshold sweeps share their run registers. That took the wire from 4,511 cells to 3,489 in a first attempt, 3,379 in a second and 3,333 in a third, which started from a breakdown by part. The count moves by up to about 100 cells with small rewrites that ABC maps differently, and ABC's area script, a longer ABC clock target and a dozen exactly equivalent rewrites gave nothing (``rtl/README.md`` lists them). The rest must come from a structural cut in the aligner, the FIFO or the two sweeps' tracking. The tile stays over its budget and stands in ``signoff/pending`` as ``rx-wire-cells``.
 
 **The two-eyes case did not pin the one-eye rule.** The phase step takes a code as common only where both slicers pass. With that rule broken to either slicer (``slicer_pass[0] || slicer_pass[1]`` in ``wire_trainer``, a local build), the case still passed on the committed typical parameters at seed 1. The characterised odd clock lags half a period by 9 to 12 ps at tt, which puts the odd slicer's runs 6 to 9 codes below the even slicer's, and the gap between eyes at 64 words a code is about 7 of the 73 codes to a UI. The union of the two slicers' passing runs therefore only just spans the gap. At seed 1 it did, the common run covered the whole sweep, and both slicers were centred in the truncated eye at the top of the sweep (even windows 117 to 127 and 123 to 127), where verify happened to pass. At seed 2 the same build failed VERIFY. The model now takes a delay offset of the odd slicer alone, and the case gives its eight shifted wires an odd clock 0.15 UI (12.5 ps) late. Their odd runs then sit 16 to 22 codes below the even runs at tt and 14 to 18 at ss, against gaps of about 7 and 6 codes, and the two slicers still share at least 47 codes at tt and 31 at ss against a ``min_window`` of 14. The case also checks now that each wire's even and odd windows share ``min_window`` codes, since both hold the common run. With the skew the case gave these results.
 

@@ -224,12 +224,12 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - The RX logic was 74,356 cells with 11,352 registers after the flow's synthesis, most of it in the 32 slicer trainers, the 16 word aligners and the register read mux. At about 0.38 CPU-s a cell of routing that is hours, so the flow rows could never be met in CI.
      - blocking
      - One wire tile, ``rx_wire``, hardened once and placed sixteen times, and a common part with the sequencer and the registers. Budgets of 3,000 cells for each after the flow's synthesis.
-     - ``flow/synth_cells.sh``: TILE_CELLS cells for the tile and COMMON_CELLS for the common part (``rtl/README.md``). The flow bench's rows, once built.
+     - ``flow/synth_cells.sh``: 3,333 cells for the tile after three recorded attempts, over its budget and open as ``rx-wire-cells`` in ``signoff/pending``, and 1,996 for the common part (``rtl/README.md``). The flow bench's rows, once built.
    * - F2
      - A tile budget of 1,500 cells could not hold what stays per wire (8:16 stage, FIFO, interleaved checker and counter about 730 cells, a slicer's trainer about 980, the word aligner 677).
      - serious
      - Tile budget 3,000 cells, with the aligner kept in the tile.
-     - ``flow/synth_cells.sh``, the tile's cells and registers (``rtl/README.md``).
+     - ``flow/synth_cells.sh``, the tile's cells and registers (3,333 and 391, ``rtl/README.md``).
    * - F3
      - With CORNERS set, the flow's BLOCKS mechanism writes only the block's slow and fast Liberty while the parent reads the typical one, and ASAP7 defines no slow or fast library lists.
      - serious
