@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane lane16 model logic check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
+.PHONY: all cpp test lane lane16 model logic cells check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
 
 all: cpp
 
@@ -24,6 +24,10 @@ model: cpp
 
 logic: cpp
 	signoff sim signoff/scrim.toml logic
+
+# cells of the RX wire tile, the RX common part and the TX die after the stock flow's synthesis
+cells:
+	flow/synth_cells.sh build/flow
 
 # studies outside CI, their results recorded in doc/
 stepcheck: cpp

@@ -267,25 +267,30 @@ Logic and training
 
 Both dies' logic is SystemVerilog in ``rtl/``, and ``rtl/README.md`` holds its register maps, status codes, clock domains and restart procedure. After reset the TX holds every line quiet for 8 µs and then sends PRBS7 (or PRBS31). The RX trims all 32 slicers' offsets on the quiet line, confirms that the lines are live, sweeps both delay codes of every wire over all 128 codes, centres each slicer's threshold at its trained phase, and verifies the result over 1024 words at five points. The host then selects payload on the TX, and the RX aligns every wire's words on the alignment word and reports trained. A failure sets fail with one of the causes TIMEOUT, OFFSET_RANGE, DEAD_STREAM, NO_WINDOW, VERIFY or NO_CLOCK in the status register.
 
-==============================================  ================  ====================
-Figure                                          Value             Source
-==============================================  ================  ====================
-Reset to trained codes, worst of both channels  39.61 µs (ff)     model
-Logic bench cases failed                        0 of 8            RTL around the model
-Outputs unknown after reset                     0                 RTL, Icarus
-Lint warnings, both dies                        0                 Verilator -Wall
-Cells after synthesis, RX and TX                68,629 and 4,104  Yosys, generic gates
-==============================================  ================  ====================
+==============================================  ======================  ==============================
+Figure                                          Value                   Source
+==============================================  ======================  ==============================
+Reset to trained codes, worst of both channels  39.61 µs (ff)           model
+Logic bench cases failed                        0 of 9                  RTL around the model
+Outputs unknown after reset                     0                       RTL, Icarus
+Lint warnings, both dies                        0                       Verilator -Wall
+Cells of the RX wire tile (budget 3,000)        3,333, 391 registers    stock flow's synthesis, WC
+Cells of the RX common part (budget 3,000)      1,996, 248 registers    stock flow's synthesis, WC
+Cells of the TX die (budget 5,000)              4,473, 1,194 registers  stock flow's synthesis, WC
+==============================================  ======================  ==============================
+
+The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The cell counts are from ``flow/synth_cells.sh`` at commit 44ce312. The tile is over its budget after three recorded attempts (``rtl/README.md``).
 
 Open items
 ----------
 
 The following stand open in ``signoff/pending`` and are printed by every CI run.
 
-* The logic has not been placed and routed. The RX logic, 74,356 cells after the flow's synthesis, does not yet fit the flow's time, so the flow's slack and routing rows have no figure.
+* The logic has not been placed and routed, so the flow's slack and routing rows have no figure. The RX wire tile is 3,333 cells against its budget of 3,000.
 * The three crossed-corner misses above.
 * A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
-* The logic bench's two-eyes case does not pin the rule that a phase code counts as common only where both slicers pass.
+* The slicer's trim DAC is a ladder of ideal resistors up to 102 MΩ, which no kit draws in a slicer's area.
+* The lane at ss with doubled wire loads stopped at its operating point in its first run by ``make wires`` (``doc/wire_loads.rst``).
 
 Channels
 --------

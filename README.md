@@ -65,6 +65,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
+| `make cells` | counts the cells and registers of the RX wire tile, the RX common part and the TX die after the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh`, about 2 minutes) |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
 | `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
 | `make model-plots` | draws `doc/plots/training_trace.png` and `doc/plots/bathtub_long.png` from the typical model run of the last `make check` |
@@ -87,7 +88,8 @@ The lane bench (`bench/lane.sh`) simulates the whole slice on transistors at eac
 | bench | ngspice decks and bench scripts (block characterisation, model, logic and lane among them) and stimulus includes |
 | channel | channel generator, its netlists and plot script |
 | measure | raw-file reader, PRBS stimulus, bit comparison, eye and supply energy |
-| rtl | the logic of both dies in SystemVerilog, its reset test and its own training testbench (`rtl/README.md`) |
+| rtl | the logic of both dies in SystemVerilog (the RX die as one wire tile placed sixteen times around a common part), its reset test and its own training testbench (`rtl/README.md`) |
+| flow | the stock flow's configuration of each logic design and the script that counts their cells |
 | model | the link model around the Verilated logic, and the logic bench |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | tests | unit tests, tests/cases (inputs written here), tests/faults (the planted faults) |
