@@ -184,7 +184,7 @@ The tt file is ``tests/cases/logic/parameters_tt.txt`` and the ss file ``tests/c
 Open items
 ----------
 
-Each item still in ``signoff/pending`` besides the flow (above), with its best figure and what has been tried. None of them has the three recorded attempts that would let it stand at a release, so the slice is not ready for one.
+Each item still in ``signoff/pending`` besides the flow (above), with its best figure and what has been tried. Only the tile's cells have three recorded attempts, and that is a budget of the architecture, not a row, so the slice is not ready for a release.
 
 Far-end swing at ss with R and C at -15 %
    Best figure 159.3 mVpp against 200 (``make crossed`` on commit a84c0f3, schematic). The charge-pump driver's swing is its packet charge into the two 50 Ω terminations, so it falls with them, and the driver would need about 30 % more charge at full code there. No attempt has been made yet. A larger segment costs energy at every corner, where the data transmitter is already above its budget, so the first attempt should be a ninth segment enabled only by the swing code.
@@ -197,3 +197,15 @@ Restore duty error at ff, 0 °C, with R and C at +15 %
 
 Swallowed clock pulse on a coarse code step
    Seen once, at ss, in the characterisation's code sweep (``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
+
+Cells of the RX wire tile
+   Best figure 3,333 cells against the architecture's 3,000, after the stock flow's synthesis at CORNER = WC (``flow/synth_cells.sh`` at commit 44ce312). Three attempts are recorded in ``rtl/README.md`` (3,489, 3,379 and 3,333 cells), the third with a breakdown by part. Small exact rewrites move the count by up to about 170 cells either way, so the remaining 333 cells need a structural cut in the aligner, the FIFO or the two sweeps' tracking.
+
+Doubled-wire lane at ss
+   The first run of ``make wires`` at ss stopped at the lane's transient operating point on the codes that the model trained there (``doc/wire_loads.rst``). No attempt has been made yet.
+
+Slicer trim ladder
+   The trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ, kept as a stand-in for switched current sources (design review, L4 and F10). No attempt has been made yet.
+
+PRBS31 trims in the training testbench
+   The training testbench's ``prbs31`` case trains to done, but four of the 32 trims end 5 to 10 codes from the middle of their eye in its behavioural link, against 3 allowed. The logic before the wire tile gave three of the same misses. The logic bench's ``prbs31-restart`` case, on the link model, trains with no error on the interleaved stream. The cause is not known yet.
