@@ -3,7 +3,7 @@ Scrim data slice datasheet
 
 Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C, for chiplets on an organic package that reach a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB) from the same bump map. The transmitter is a ground-referenced charge-pump driver, the receiver a common-gate termination with one CTLE stage and two half-rate StrongARM slicers with trimmed offsets, and a 6 GHz clock is forwarded beside the data and delayed per slicer. Logic on both dies trains the slicers' offsets, thresholds and phases from one reset.
 
-It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit 7faa73e (``signoff run signoff/scrim.toml`` in a fresh clone, on 8 cores), whose figures equal those of the earlier CI runs of commits 981a506 and e123b19 but for CPU time. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 No error rate is claimed from a transistor run. Every error figure gives the count of bits compared, and every BER figure is an estimate from the model's statistical eye with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant.
 
@@ -18,7 +18,7 @@ Supply, temperature                           0.665 to 0.735 V, 0 to 105 °C    
 Channels                                      10 mm (2.0 dB) and 40 mm (8.0 dB)  2 dB and 8 dB at 6 GHz          every corner      model
 PRBS7 errors, long channel with aggressor     0 in 288 bits at each corner       0                               tt, ss, ff        schematic
 Eye at the slicer input, long channel         175.5 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
-Opening at an estimated BER of 1e-12          0.768 UI long, 0.789 UI short      0.25 UI or more                 ss, worst         model
+Opening at an estimated BER of 1e-12          0.768 UI long, 0.788 UI short      0.25 UI or more                 ss, worst         model
 Reset to trained codes                        39.61 µs                           100 µs or less                  ff, worst         model
 Far-end swing into 50 Ω                       204.8 mVpp                         200 mVpp or more                ss                schematic
 CTLE boost at 6 GHz, codes 0 and 15           0.41 and 7.97 dB                   1.0 or less, 6.0 or more        ss                schematic
@@ -37,19 +37,19 @@ Figure                                       tt      ss      ff      Specificati
 ===========================================  ======  ======  ======  ========================
 PRBS7 errors                                 0       0       0       0 at every corner
 Bits compared                                288     288     288     254 or more
-Eye height at the slicer input (mV)          256.6   175.5   295.2   40 or more at ss
+Eye height at the slicer input (mV)          256.6   175.5   295.0   40 or more at ss
 Eye width at the slicer input (UI)           0.957   0.925   0.962   0.40 or more at ss
-Trained delay codes, even and odd            55, 49  66, 58  95, 93
-Trained trims, even and odd                  +1, 0   0, +1   0, 0
+Trained delay codes, even and odd            55, 49  66, 58  94, 92
+Trained trims, even and odd                  -1, 0   0, -1   0, +1
 Aggressor phase from the model (ps)          2       22      74
-Even clock after the eye's peak (ps)         +1.6    +1.0    +2.4
-Odd clock after the eye's peak (ps)          +4.0    +7.9    +5.9
+Even clock after the eye's peak (ps)         +1.6    +1.0    +3.4
+Odd clock after the eye's peak (ps)          +4.0    +7.9    +6.5
 Model eye height, same bits (mV)             271.4   189.7   296.8
 Model eye width, same bits (UI)              0.953   0.936   0.958
-Model against transistors, height (%)        5.74    8.06    0.55    within 20
+Model against transistors, height (%)        5.74    8.06    0.60    within 20
 Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   5.92    6.08    7.19
+CPU-seconds a compared bit                   5.21    4.73    6.09
 ===========================================  ======  ======  ======  ========================
 
 The CPU figures are from a machine shared with other runs. In the CI run of commit e123b19, which had the machine alone, they were 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
@@ -202,11 +202,11 @@ These figures come from the model bench (``scrim_model bench``, ``doc/model.rst`
 Figure (model)                               tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
 Reset to trained codes, long channel (µs)    39.55   39.47   39.61   100 or less
-Reset to trained codes, short channel (µs)   39.54   39.46   39.61   100 or less
-Opening at 1e-12, long channel (UI)          0.791   0.768   0.786   0.25 or more
-Opening at 1e-12, short channel (UI)         0.820   0.789   0.835   0.25 or more
+Reset to trained codes, short channel (µs)   39.55   39.46   39.61   100 or less
+Opening at 1e-12, long channel (UI)          0.790   0.768   0.785   0.25 or more
+Opening at 1e-12, short channel (UI)         0.820   0.788   0.835   0.25 or more
 Worst-case eye height, long, wire 0 (mV)     229.7   163.9   243.1
-80 mm channel, trains, opening (UI)          0.410   0.438   0.261
+80 mm channel, trains, opening (UI)          0.409   0.423   0.261
 120 mm channel, ends in                      fail    fail    fail    a reported failure
 ===========================================  ======  ======  ======  ========================
 
@@ -215,7 +215,7 @@ The openings are the smallest of the 32 slicers, each taken around its trained p
 Doubled wire loads
 ------------------
 
-The stated loads on the CTLE outputs (4 fF a side) and the delay-line taps (2 fF each) are doubled by the corner parameter wire_x = 2, and the margins are taken again (``doc/wire_loads.rst``). The figures at wire_x = 1 are those above. At wire_x = 2 the transistor figures at ss and the delay line at every corner are from the same CI run, where the stretch rows print them. The model at wire_x = 2 is the model bench run at each corner with its blocks characterised again at wire_x = 2, and the lane and slicer at tt and ff at wire_x = 2 are from ``make wires`` (outside CI), all on the circuits of commit e123b19. The lane runs on codes trained on the model at wire_x = 2. Each lane figure is from 288 compared bits, and the openings are estimates with 1 mV rms of noise and 1 ps rms of jitter.
+The stated loads on the CTLE outputs (4 fF a side) and the delay-line taps (2 fF each) are doubled by the corner parameter wire_x = 2, and the margins are taken again (``doc/wire_loads.rst``). The figures at wire_x = 1 in this table are from the CI run of commit 7faa73e, beside the wire_x = 2 figures of the same circuits. At wire_x = 2 the transistor figures at ss and the delay line at every corner are from that CI run, where stretch rows printed them. The transistor eye at wire_x = 2 has since left CI for ``make wires``, whose first run at ss stopped at its operating point (``doc/wire_loads.rst``). The model at wire_x = 2 is the model bench run at each corner with its blocks characterised again at wire_x = 2, and the lane and slicer at tt and ff at wire_x = 2 are from ``make wires`` (outside CI), all on the circuits of commit e123b19. The lane runs on codes trained on the model at wire_x = 2. Each lane figure is from 288 compared bits, and the openings are estimates with 1 mV rms of noise and 1 ps rms of jitter.
 
 =========================================  ======  ======  ======  ======  ======  ======  ===================  =================
 Margin                                     tt ×1   tt ×2   ss ×1   ss ×2   ff ×1   ff ×2   Source               Limit

@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.toml` in a fresh clone, 8 cores), whose figures equal those of the CI run of commit e123b19 but for CPU time, from the schematic or the model as the Source column says. The 16 Gb/s row and the third fault are from the CI run of commit 47cac53, which added them, and every other figure of that run equals these. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit cfaa173 (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic or the model as the Source column says. That commit rebuilt the RX logic as one wire tile and moves each TX word into `clock_1p5` on the edge that starts the next word. Every transistor and model figure of the rows below equals that of the CI run of commit 7faa73e to the digits shown but the short channel's opening at ss (0.788 against 0.789 UI), although the model trained some trims one or two codes apart and wire 0's delays one code lower at ff (94 and 92). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -31,25 +31,26 @@ The figures are from the CI run of commit 7faa73e (`signoff run signoff/scrim.to
 | Delay line monotonic (smallest step) | 0 ps or more | 0.49 ps | tt, worst corner | schematic | met |
 | Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | 0.771 pJ/bit | tt | schematic | met |
 | Reset to trained codes, long and short channel | 100 µs or less | 39.61 and 39.61 µs | ff, worst corner | model | met |
-| Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.768 and 0.789 UI | ss, worst corner | model | met |
+| Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.768 and 0.788 UI | ss, worst corner | model | met |
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
 | Model against transistors, eye height and width | within 20 % | 8.06 % and 1.24 % | ss, worst corner | model and schematic | met |
-| Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 8 cases, 0 outputs | | RTL around the model | met |
-| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | eye 40 mV and 0.40 UI, offset 12 mV, both at ss; range 1 UI or more, step 4 ps or less | 175.9 mV, 0.923 UI, 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.767 UI or more (`doc/wire_loads.rst`) |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 9 cases, 0 outputs | | RTL around the model | met, with the cases `prbs31-restart` (a restart with PRBS31 on both dies trains) and `two-eyes` failing when the one-eye rule is broken to either slicer (design notes) |
+| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
-| Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the RX logic (74,356 cells) cannot be placed and routed in a bench's time yet (`signoff/pending`, design notes) |
-| Planted faults (circuit to model row, logic, circuit to block row) | each caught | 3 of 3 caught in the CI run of 47cac53, the third being a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss (156.5 against 204.8 mVpp in a run outside CI) | | | the layout fault waits for the flow |
+| Flow slack and routing | no negative slack, 0 violations | no figure | | layout | open: the flow is not built. After the stock flow's synthesis the RX wire tile is 3,333 cells (budget 3,000, open after three attempts), the RX common part 1,996 and the TX die 4,473 (`make cells` at commit 44ce312, `rtl/README.md`) |
+| Planted faults (circuit to model row, logic, circuit to block row) | each caught | 3 of 3 caught in the CI run of cfaa173, in 499 s (the logic fault on the wire tile, the trim steering, and a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss) | | | the layout fault waits for the flow |
 
-No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand, and none of them has the three recorded attempts that would let it stand at a release (design notes, Open items).
+No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand. Only the wire tile's cell budget has three recorded attempts, and the flow rows still have no figure (design notes, Open items).
 
 Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 6.74 at tt, 6.93 at ss, 7.84 at ff, 6.36 at ss with wire_x = 2 and 5.51 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit 47cac53, where CI ran its benches side by side on 8 cores; 4.35, 4.46 and 5.05 in the CI run of commit e123b19, which had three lanes fewer |
-| Block characterisation for the model, CPU-seconds a corner | 401.9 at tt, 375.8 at ss, 415.4 at ff (313 to 341 at wire_x = 2), in the model bench runs of the CI run of commit 47cac53; 213.6, 195.7 and 226.1 in that of commit e123b19 (`doc/characterisation.rst`). The figures of 47cac53 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 5.21 at tt, 4.73 at ss, 6.09 at ff and 4.38 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit cfaa173, where CI ran its benches side by side on 8 cores. A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
+| Block characterisation for the model, CPU-seconds a corner | 275.4 at tt, 262.0 at ss, 299.6 at ff in the model bench runs of the CI run of commit cfaa173, and 283.8, 257.9 and 313.0 in its lane runs (`doc/characterisation.rst`). These exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Whole CI run (`.ci/run`), wall time | 78 minutes (4692 s) on 8 cores for commit 47cac53, with the machine to itself, five lanes among the benches and three faults. 80 minutes (4803 s) on 8 cores for commit 7faa73e, with other runs sharing the machine (the lane CPU-seconds a bit were 5.92, 6.08 and 7.19 there). 41 minutes (2458 s) on 8 cores for commit e123b19, which changed only test helpers after commit 981a506 (2497 s, the same figures but for CPU time). The run of commit 7fad9be took 2559 s and gave the same figures but for CPU time; it failed only its faults check, whose logic fault (an eye-choice slip) the logic bench did not catch and which was replaced |
+| Logic bench | 258 s of wall time run alone (`make logic`), most of it the generic synthesis of both dies, with 120 CPU-s in the nine cases |
+| Whole CI run (`.ci/run`) | 47.5 minutes (2849 s) of wall time and 298 CPU-minutes (17,878 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit cfaa173, with the machine to itself, three lanes and the 16 Gb/s lane among the benches and three faults. A 2-core machine would need about 150 minutes for it, beyond CI's 120. Earlier runs: 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2; 41 minutes (2458 s) for commit e123b19 |
 
 ## Tools
 
