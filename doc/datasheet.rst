@@ -49,7 +49,7 @@ Model eye width, same bits (UI)              0.953   0.936   0.958
 Model against transistors, height (%)        5.74    8.06    0.60    within 20
 Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   5.21    4.73    6.09
+CPU-seconds a compared bit                   4.26    3.89    5.12
 ===========================================  ======  ======  ======  ========================
 
 The CPU figures are from a machine shared with other runs. In the CI run of commit e123b19, which had the machine alone, they were 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).

@@ -46,11 +46,11 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 5.21 at tt, 4.73 at ss, 6.09 at ff and 4.38 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit cfaa173, where CI ran its benches side by side on 8 cores. A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
-| Block characterisation for the model, CPU-seconds a corner | 275.4 at tt, 262.0 at ss, 299.6 at ff in the model bench runs of the CI run of commit cfaa173, and 283.8, 257.9 and 313.0 in its lane runs (`doc/characterisation.rst`). These exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.26 at tt, 3.89 at ss, 5.12 at ff and 3.94 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit c5a3501, where CI ran its benches side by side on 8 cores (5.21, 4.73, 6.09 and 4.38 in the CI run of commit cfaa173, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
+| Block characterisation for the model, CPU-seconds a corner | 217.2 at tt, 202.8 at ss, 249.5 at ff in the model bench runs of the CI run of commit c5a3501, and 246.9, 215.2 and 251.8 in its lane runs (`doc/characterisation.rst`). Those above 240 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
 | Logic bench | 258 s of wall time run alone (`signoff sim signoff/scrim.toml logic`, as `make logic`, on commit 7aba6b6), most of it the generic synthesis of both dies, with 120 CPU-s in the nine cases |
-| Whole CI run (`.ci/run`) | 47.5 minutes (2849 s) of wall time and 298 CPU-minutes (17,878 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit cfaa173, with the machine to itself, three lanes and the 16 Gb/s lane among the benches and three faults. A 2-core machine would need about 150 minutes for it, beyond CI's 120. Earlier runs: 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2; 41 minutes (2458 s) for commit e123b19 |
+| Whole CI run (`.ci/run`) | 42 minutes (2515 s) of wall time and 251 CPU-minutes (15,038 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit c5a3501, with the machine to itself, three lanes and the 16 Gb/s lane among the benches and three faults; every figure equals that of the CI run of commit cfaa173, which took 47.5 minutes (2849 s) and 298 CPU-minutes. A 2-core machine would need about 125 to 150 minutes, beyond CI's 120. Earlier runs: 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2; 41 minutes (2458 s) for commit e123b19 |
 
 ## Tools
 
