@@ -3,7 +3,7 @@ Scrim data slice datasheet
 
 Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C, for chiplets on an organic package that reach a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB) from the same bump map. The transmitter is a ground-referenced charge-pump driver, the receiver a common-gate termination with one CTLE stage and two half-rate StrongARM slicers with trimmed offsets, and a 6 GHz clock is forwarded beside the data and delayed per slicer. Logic on both dies trains the slicers' offsets, thresholds and phases from one reset.
 
-It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). The CI run of commit c5a3501, which changed only documents, gave the same figures, and the lane's CPU-seconds a bit are from that run. Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 No error rate is claimed from a transistor run. Every error figure gives the count of bits compared, and every BER figure is an estimate from the model's statistical eye with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant.
 
