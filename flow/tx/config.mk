@@ -13,6 +13,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.72
 
+# M6 and M7 carried almost no signal wire, and every layer left out makes each
+# detailed routing pass cheaper
+export MAX_ROUTING_LAYER = M5
+
 # One free site beside every cell, because pin access on abutting ASAP7 cells
 # costs minutes of CPU in global and again in detailed routing
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -15,6 +15,11 @@ set_multicycle_path -hold -end 1 -from [get_clocks word_clock] -to [get_clocks c
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# The resets reach a thousand flops. Branches of at most 32 loads (above the
+# clock tree's leaves) leave the detailed router less to repair than the 60 to
+# 95 loads it gets without a limit.
+set_max_fanout 32 [current_design]
+
 # Ports
 # 30 % of each period is left outside the die. The core runs on the word clock
 # from this die's pin, through a clock tree like ours (170 ps at the slow
