@@ -34,3 +34,9 @@ $(TILE_LOGS)/fast_view.log: $(TILE_RESULTS)/rx_wire_typ.lib
 $(or $(WORK_HOME),.)/results/$(PLATFORM)/$(DESIGN_NICKNAME)/$(or $(FLOW_VARIANT),base)/1_1_yosys_canonicalize.rtlil: \
   $(TILE_LOGS)/fast_view.log
 endif
+
+# One free site beside every cell, for pin access in the channel
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Hooks
+export FASTROUTE_TCL = $(DESIGN_HOME)/rx/fastroute.tcl
