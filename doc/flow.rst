@@ -8,7 +8,7 @@ RX die
 
 The RX wire tile (``flow/rx/rx_wire``) is hardened once through the flow's BLOCKS mechanism and its abstract is placed sixteen times in the RX die (``flow/rx``), two rows of eight with the common part in a 13 µm channel between them (``flow/rx/tiles.tcl``). The upper row is mirrored so that every tile's top-edge pins face the channel. The tile is 25.9 by 45.9 µm and routes on M2 to M5 under the block grid strategy of the platform, which leaves M6 and up to the die. The die is 221.4 by 111.2 µm.
 
-Two things of the flow had to be worked round. The die reads the tile's typical Liberty, which a run with CORNERS writes only for a corner named typ, so the tile runs with CORNERS = slow fast typ and its own three library lists. And the flow writes the tile's Liberty in one session with every scene loaded, in which the fast view carries the slow scene's delays (a clock to output of 359 ps against 177 ps with the fast scene alone). The RX die's configuration therefore writes the fast view again in a session of its own (``flow/rx/rx_wire/fast_view.tcl``) before the die is synthesised. The flow bench stops unless the die's slow and fast scenes read the tile's own slow and fast Liberty (the ``read_liberty -corner`` lines of the die's final report log).
+Two things of the flow had to be worked round. The die reads the tile's typical Liberty, which a run with CORNERS writes only for a corner named typ, so the tile runs with CORNERS = slow fast typ and its own three library lists. And the flow writes the tile's Liberty in one session with every scene loaded, in which the fast view carries the slow scene's delays (a clock to output of 359 ps against 177 ps with the fast scene alone). The RX die's configuration therefore writes the fast view again in a session of its own (``flow/rx/rx_wire/fast_view.tcl``) before the die is synthesised. The typical view has the same fault (a read_field to read_data arc of 157.2 ps against 106.6 ps with the typical scene alone, written from the routed tile of run tile/t1). No scene of the die times with it, so it is left as the flow writes it for now. The flow bench stops unless the die's slow and fast scenes read the tile's own slow and fast Liberty (the ``read_liberty -corner`` lines of the die's final report log).
 
 The register read crosses the tiles without a register (``rtl/README.md``), from ``reg_address`` through a tile's field mux and the 16-way wire mux to ``reg_read_data``. It took about 840 ps at the slow corner and missed setup by 170 ps as a one-cycle path, so the host holds the address two word cycles before it samples, and the RX die's SDC takes the read as a two-cycle path.
 
