@@ -279,15 +279,15 @@ Cells of the RX common part (budget 3,000)      1,996, 248 registers    stock fl
 Cells of the TX die (budget 5,000)              4,493, 1,195 registers  stock flow's synthesis, WC
 ==============================================  ======================  ==============================
 
-The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow run below, and it is over its budget (``rtl/README.md``). The layout figures below are from the last whole runs of the stock flow (```doc/flow.rst```), made outside CI, on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate. The RX die's figures are from a run before its register read became a two-cycle path, so its setup miss is open.
+The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow run below, and it is over its budget (``rtl/README.md``). The layout figures below are from the last run of each design through the stock flow (``doc/flow.rst``), made outside CI, on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate: the tile from run flow-rx/die2, the RX die from run rx-die/r1 with its register read as a two-cycle path, and the TX die from run lead/tx1.
 
 ============================  ==============  ==================  ==============
 Figure                        RX wire tile    RX die              TX die
 ============================  ==============  ==================  ==============
-Instances after the flow      4,543           2,708 and 16 tiles  6,608
+Instances after the flow      4,543           2,659 and 16 tiles  6,635
 Die area (µm²)                1,190           24,629              1,748
-Worst setup slack (ps)        +12.2 (slow)    -178.7 (slow)       +89.0 (slow)
-Worst hold slack (ps)         +7.2 (fast)     +16.5 (fast)        +18.3 (fast)
+Worst setup slack (ps)        +12.2 (slow)    +64.4 (slow)        +76.3 (slow)
+Worst hold slack (ps)         +7.2 (fast)     +11.0 (fast)        +19.9 (fast)
 Violations after routing      0               0                   0
 ============================  ==============  ==================  ==============
 
@@ -296,7 +296,7 @@ Open items
 
 The following stand open in ``signoff/pending`` and are printed by every CI run.
 
-* The flow bench runs outside CI, because it took about 162 CPU-minutes against its 90, so the flow's slack and routing rows are open (``doc/flow.rst``). The RX wire tile is 3,485 cells against its budget of 3,000.
+* The flow bench runs outside CI, because it takes about 158 CPU-minutes against its 90, so the flow's slack and routing rows are open (``doc/flow.rst``). The RX wire tile is 3,485 cells against its budget of 3,000.
 * The three crossed-corner misses above.
 * A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
 * The slicer's trim DAC is a ladder of ideal resistors up to 102 MΩ, which no kit draws in a slicer's area.

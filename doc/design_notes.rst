@@ -212,7 +212,7 @@ Cells of the RX wire tile
    Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), and 3,485 today, since a register stage let the word domain meet its period at the slow corner (above). The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
 
 The flow bench's time
-   Best figure about 154 CPU-minutes against 90, from the last run of each design: the tile 24.8 (run tile/t1), the RX die 101.0 (run rx-die/r1) and the TX die 28.2 (run lead/tx1). The flow bench runs outside CI until it fits, so its three rows stay open. Three tile footprints took 31.3, 34.9 and 28.5 CPU-minutes, since detailed routing of about 4,500 instances costs 17 to 25 minutes whatever the footprint. In run tile/t1, one free site beside each tile cell, global routes kept mostly off M2 and M3, and typ loaded only for the abstract brought the tile from 28.5 to 24.8 CPU-minutes. Those tile settings are not in the repository yet. The TX die went from about 50 to 28 CPU-minutes with the same two routing settings and routes up to M5. In the RX die the same two settings saved only 4 CPU-minutes (105.1 to 101.0, 94 of them in detailed routing), and its first iteration still left 1,333 violations, most of them V4 cut spacing where the die's vias land on the tiles' M5 edge pins three tracks apart. Those markers have not been classified by location yet. The next attempts are wider tile pin spacing and keeping the channel's access to the tile pins off V4.
+   Best figure about 158 CPU-minutes against 90 with the committed configurations, from the last run of each design: the tile 28.5 (run flow-rx/die2), the RX die 101.0 (run rx-die/r1) and the TX die 28.2 (run lead/tx1). The flow bench runs outside CI until it fits, so its three rows stay open. Three tile footprints took 31.3, 34.9 and 28.5 CPU-minutes, since detailed routing of about 4,500 instances costs 17 to 25 minutes whatever the footprint. In run tile/t1, one free site beside each tile cell, global routes kept mostly off M2 and M3, and typ loaded only for the abstract brought the tile from 28.5 to 24.8 CPU-minutes. Those tile settings are not in the repository yet. The TX die went from about 50 to 28 CPU-minutes with the same two routing settings and routes up to M5. In the RX die the same two settings saved only 4 CPU-minutes (105.1 to 101.0, 94 of them in detailed routing), and its first iteration still left 1,333 violations. In the earlier run flow-rx/die4 most of them were V4 cut spacing, which we take to be the die's vias onto the tiles' M5 edge pins three tracks apart, but the markers have not been classified by location yet. The next attempts are wider tile pin spacing and keeping the channel's access to the tile pins off V4.
 
 Doubled-wire lane at ss
    The first run of ``make wires`` at ss stopped at the lane's transient operating point on the codes that the model trained there (``doc/wire_loads.rst``). No attempt has been made yet.

@@ -39,7 +39,7 @@ Peak memory (GB)              2.4                 3.7                 2.8
 
 The tile and the RX die are from the RX die's configuration with its 15 ps hold margin, before the register read became a two-cycle path (the die from one run, and the tile from the run before it, whose results it reused). The TX die is from a run of its final configuration. CPU is the user and system time of every step, on three threads a step, with other runs sharing the machine. The RX die's setup miss is the register read alone, on its 16 ``reg_read_data`` outputs, which is the change made after that run. Later runs of the RX die with the two-cycle read (run rx-die/r1, 101.0 CPU-minutes) and of the TX die (run lead/tx1, 28.2 CPU-minutes) met setup with +64.4 and +76.3 ps at slow, and hold with +11.0 and +19.9 ps at fast, with 0 violations (design notes, Open items).
 
-The flow takes about 162 CPU-minutes against its budget of 90, and the RX die alone takes 105, 97 of them in detailed routing. In an earlier run of the same die its first two iterations left 1,485 and 558 violations around the tiles' edge pins and took 29 and 33 CPU-minutes. The flow bench therefore runs outside CI (``make flow``) until it fits, and its three rows of the specification stay in ``signoff/pending``.
+The flow takes about 158 CPU-minutes against its budget of 90 with the committed configurations (tile 28.5, RX die 101.0, TX die 28.2, the runs named above), and the RX die alone takes 101, 94 of them in detailed routing. In an earlier run of the same die its first two iterations left 1,485 and 558 violations around the tiles' edge pins and took 29 and 33 CPU-minutes. The flow bench therefore runs outside CI (``make flow``) until it fits, and its three rows of the specification stay in ``signoff/pending``.
 
 The shortest flow run
 ---------------------

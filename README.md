@@ -37,7 +37,7 @@ The figures are from the CI run of commit cfaa173 (`bash .ci/run` in a fresh clo
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 9 cases, 0 outputs | | RTL around the model | met, with the cases `prbs31-restart` (a restart with PRBS31 on both dies trains) and `two-eyes` failing when the one-eye rule is broken to either slicer (design notes) |
 | Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
-| Flow slack and routing | no negative slack, 0 violations | tile +12.2 and +7.2 ps, TX die +89.0 and +18.3 ps (worst setup and hold over slow and fast), RX die -178.7 ps on its register read and +16.5 ps; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | open: the flow bench runs outside CI (`make flow`) because it took about 162 CPU-minutes against its 90; the RX die's register read is now a two-cycle path, and the merged configuration has not run whole yet |
+| Flow slack and routing | no negative slack, 0 violations | tile +12.2 and +7.2 ps (run flow-rx/die2), RX die +64.4 and +11.0 ps (run rx-die/r1, with the register read as a two-cycle path), TX die +76.3 and +19.9 ps (run lead/tx1), worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | open: the flow bench runs outside CI (`make flow`), because the committed configurations took about 158 CPU-minutes against its 90 |
 | Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught in the CI run of 7cbbe2e, in 531 s (the logic fault on the wire tile, the trim steering, a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss, and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.354 ns against +0.013 ns) | | | met |
 
 No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand. Only the wire tile's cell budget has three recorded attempts, and the flow rows still have no figure (design notes, Open items).
@@ -46,12 +46,12 @@ Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.67 at tt, 4.12 at ss, 5.34 at ff and 4.06 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit 7cbbe2e, where CI ran its benches side by side on 8 cores (4.26, 3.89, 5.12 and 3.94 in the CI run of commit c5a3501, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.95 at tt, 4.48 at ss, 5.61 at ff and 4.03 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit b60ca35 (4.67, 4.12, 5.34 and 4.06 in that of commit 7cbbe2e), where CI ran its benches side by side on 8 cores (4.26, 3.89, 5.12 and 3.94 in the CI run of commit c5a3501, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
 | Block characterisation for the model, CPU-seconds a corner | 217.2 at tt, 202.8 at ss, 249.5 at ff in the model bench runs of the CI run of commit c5a3501, and 246.9, 215.2 and 251.8 in its lane runs (`doc/characterisation.rst`). Those above 240 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Tile flow bench (`flow_tile`) | 1.2 CPU-minutes and 0.41 GB in the CI run of commit 7cbbe2e, and once more in its fault |
+| Tile flow bench (`flow_tile`) | 1.3 CPU-minutes and 0.41 GB in the CI run of commit b60ca35, and once more in its fault |
 | Logic bench | 258 s of wall time run alone (`signoff sim signoff/scrim.toml logic`, as `make logic`, on commit 7aba6b6), most of it the generic synthesis of both dies, with 120 CPU-s in the nine cases |
-| Whole CI run (`.ci/run`) | 51 minutes (3045 s) of wall time and 268 CPU-minutes (16,057 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit 7cbbe2e, with the tile's flow bench and four faults, while a flow run of the TX die shared the machine; every figure of the slice equals that of the CI run of commit c5a3501, which took 42 minutes (2515 s) and 251 CPU-minutes. The flow bench (`make flow`, about 162 CPU-minutes) is not in CI. A 2-core machine would need about 135 to 150 minutes, beyond CI's 120. Earlier runs: 47.5 minutes and 298 CPU-minutes for commit cfaa173; 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2 |
+| Whole CI run (`.ci/run`) | 49 minutes (2930 s) of wall time and 275 CPU-minutes (16,508 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit b60ca35, with the tile's flow bench and four faults, while a flow run of the RX die to global routing shared the machine in its first two minutes; 51 minutes and 268 CPU-minutes for commit 7cbbe2e; every figure of the slice equals that of the CI run of commit c5a3501, which took 42 minutes (2515 s) and 251 CPU-minutes. The flow bench (`make flow`, about 158 CPU-minutes) is not in CI. A 2-core machine would need about 135 to 150 minutes, beyond CI's 120. Earlier runs: 47.5 minutes and 298 CPU-minutes for commit cfaa173; 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2 |
 
 ## Tools
 
@@ -67,7 +67,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
-| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (outside CI, about 162 CPU-minutes in the runs of `doc/flow.rst`) |
+| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (outside CI, about 158 CPU-minutes in the runs of `doc/flow.rst`) |
 | `make layout-plot` | draws `doc/plots/logic_layout.png` from the routed dies of a flow run (`FLOW_RUN`, default `build/flow_run`) |
 | `make cells` | counts the cells and registers of the RX wire tile, the RX common part and the TX die after the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh`, about 2 minutes) |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
