@@ -5,7 +5,11 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 scope=${1:-dies}
 out=${SIGNOFF_DIR:-$root/build/flow_run}
-cores=${FLOW_CORES:-$(nproc)}
+# The two dies run side by side, so each takes half the machine's threads. signoff sets
+# OMP_NUM_THREADS=1 for every bench, which nproc obeys, and on one thread a die the RX die
+# alone took 70 minutes of wall time, so the count is taken without it.
+threads=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+cores=${FLOW_CORES:-$(( threads > 1 ? threads / 2 : 1 ))}
 
 fail() {
   echo "flow: $*" >&2
