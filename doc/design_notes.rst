@@ -191,6 +191,16 @@ ss          2     pass, done in 39.51 µs                fail, NO_WINDOW in stat
 
 The tt file is ``tests/cases/logic/parameters_tt.txt`` and the ss file ``tests/cases/model/characterised_ss.txt``. The runs at ss are outside CI, which runs the logic bench at tt only. These runs were made on the logic before it was rebuilt as a wire tile. On the tile (``rx_wire``), with ``both_pass`` taken where either slicer passes in a local build, the case failed again at seed 1 with VERIFY at 39.31 µs on the tt file and NO_WINDOW in state 4 at 32.12 µs on the ss file.
 
+**The density rule split PRBS31 eyes.** A slicer passed a sweep point only with 40 to 60 % ones in its 512 decisions (205 to 307). PRBS7 always gives 256 to 260, but one slicer's 512 decisions of PRBS31 hold anywhere from 84 to 325 ones, and about 1 window in 880 holds fewer than 205 (a count over one whole period of the sequence, run folder logic/density). An error-free point inside an eye then failed, and the threshold or phase step centred the slicer on the longer half of its run. This was the cause of the training testbench's ``prbs31`` misses, where four trims ended 5 to 10 codes from the middle of their eye (wire 8 even at 33 against 23.3, for example). The rule only has to reject a stuck or dead stream, because any other wrong stream makes checker errors, so both point lengths now take 1/8 to 7/8 of their decisions as ones (64 to 448 of 512, 1,024 to 7,168 of 8,192). Verify's 1,024-word points used the same 40 % limit and would have failed a good PRBS31 link about once in a million points, since the sparsest window of 8,192 bits holds 3,212 ones. The activity step keeps its own rule. The tile came out of the stock flow's synthesis at 3,427 cells against 3,485 before (``flow/synth_cells.sh``, run folders logic/cells_new and logic/cells_old).
+
+The logic bench's new case ``prbs31-centres`` checks every trained delay and trim of a PRBS31 training against the middle of its eye in the model (``doc/model.rst``). In a local build of the RTL of commit 6460a5e with the present bench (run folder logic/old), it failed at seed 1 on the tt file, with five delays 2.5 to 12.5 codes and five trims 4 to 12 codes from their middles against 2 allowed (for example wire 11 odd at delay 66 against 53.5, and wire 0 even at trim -13 against -1). On the same build the training testbench's ``prbs31`` case failed as before. With the new limits the logic bench's case passes with every delay within 1 code and every trim at its middle, and the ``prbs31`` case passes its 3-code trim check.
+
+**Verify never judged its first point.** Verify counts 1,024 words at the trained codes as its first point, but the evaluation of that point only cleared the verify flag, so four of its five points were judged and the trained codes themselves never were. The first evaluation now sets the flag from its own counts, as every later point adds to it. The training testbench's ``verify_first`` case flips 7 even decisions of wire 4 from word 256 of that count and nowhere else. On the RTL of commit 6460a5e (run folder logic/old) training ended done, and now it ends in fail with VERIFY in state 5.
+
+**The logic bench named the slicers the wrong way round.** The link records each slot's odd decision, made a UI earlier, ahead of its even one, but the bench's decision count took even record positions as the even slicer. Only the slicer names in the misses of ``long-and-short`` were affected, since the other cases add both slicers. The first run of ``prbs31-centres`` measured each slicer against the other one's eye and missed every delay by 6 to 8 codes. The count now takes even positions as the odd slicer.
+
+The training testbench now runs inside the logic bench (``bench/logic.sh``), so its cases count in the logic row (``rtl/README.md``, Tests).
+
 Open items
 ----------
 
@@ -209,7 +219,7 @@ Swallowed clock pulse on a coarse code step
    Seen once, at ss, in the characterisation's code sweep (``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
 
 Cells of the RX wire tile
-   Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), and 3,485 today, since a register stage let the word domain meet its period at the slow corner (above). The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
+   Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), 3,485 once a register stage let the word domain meet its period at the slow corner, and 3,427 today with the wider density limits (both above), a drop within the mapping's noise. The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
 
 The flow bench's time
    Best figure about 158 CPU-minutes against 90 with the committed configurations, from the last run of each design: the tile 28.5 (run flow-rx/die2), the RX die 101.0 (run rx-die/r1) and the TX die 28.2 (run lead/tx1). The flow bench runs outside CI until it fits, so its three rows stay open. Three tile footprints took 31.3, 34.9 and 28.5 CPU-minutes, since detailed routing of about 4,500 instances costs 17 to 25 minutes whatever the footprint. In run tile/t1, one free site beside each tile cell, global routes kept mostly off M2 and M3, and typ loaded only for the abstract brought the tile from 28.5 to 24.8 CPU-minutes. Those tile settings are not in the repository yet. The TX die went from about 50 to 28 CPU-minutes with the same two routing settings and routes up to M5. In the RX die the same two settings saved only 4 CPU-minutes (105.1 to 101.0, 94 of them in detailed routing), and its first iteration still left 1,333 violations. In the earlier run flow-rx/die4 most of them were V4 cut spacing, which we take to be the die's vias onto the tiles' M5 edge pins three tracks apart, but the markers have not been classified by location yet. The next attempts are wider tile pin spacing and keeping the channel's access to the tile pins off V4.
@@ -220,5 +230,3 @@ Doubled-wire lane at ss
 Slicer trim ladder
    The trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ, kept as a stand-in for switched current sources (design review, L4 and F10). No attempt has been made yet.
 
-PRBS31 trims in the training testbench
-   The training testbench's ``prbs31`` case trains to done, but four of the 32 trims end 5 to 10 codes from the middle of their eye in its behavioural link, against 3 allowed. The logic before the wire tile gave three of the same misses. The logic bench's ``prbs31-restart`` case, on the link model, trains with no error on the interleaved stream. The cause is not known yet.

@@ -188,7 +188,7 @@ Call                                             Does
 Logic bench
 -----------
 
-The logic bench (``scrim_logic_bench``, run by ``make logic``) closes the training loops of both dies around the link model on the typical corner's committed parameters (``tests/cases/logic/parameters_tt.txt``). Each case starts from a reset of both dies on the long channel with its aggressor at the worst phase, unless the table says otherwise, with 1 mV rms noise, 1 ps rms jitter and the draws of ``--seed`` (1 by default). A case fails on any miss, and the bench ends with ``failures = N`` and ``cases = 9``.
+The logic bench (``scrim_logic_bench``, run by ``make logic``) closes the training loops of both dies around the link model on the typical corner's committed parameters (``tests/cases/logic/parameters_tt.txt``). Each case starts from a reset of both dies on the long channel with its aggressor at the worst phase, unless the table says otherwise, with 1 mV rms noise, 1 ps rms jitter and the draws of ``--seed`` (1 by default). A case fails on any miss, and the bench ends with ``failures = N`` and ``cases = 10``. ``bench/logic.sh`` runs the training testbench of the logic after it (``rtl/README.md``, Tests) and adds its seven cases to both figures, so the logic row counts 17 cases.
 
 ===================  ==========================================================================================
 Case                 Checks
@@ -202,9 +202,12 @@ Case                 Checks
 ``payload``          Fixed and then counting user words arrive on every wire with none lost, repeated or rotated.
 ``fifo-sweep``       Wire 3's delays walk over codes 0 to 127 and back during payload. Its words match its own decisions with no word lost or repeated, and the other wires stay clean.
 ``prbs31-restart``   After a training on PRBS7, PRBS31 is selected on both dies and the RX is restarted by the procedure of ``rx-restart``. It must train again, and then every bit sent must follow PRBS31, the interleaved stream must make no error in at least 20,000 bits a wire, and the receiver's error counters (the interleaved stream of every wire) must count no error from a checker clear.
+``prbs31-centres``   Both dies train from reset with PRBS31 selected during the TX's quiet time. The same link with noise and jitter off then takes 1,024 decisions a slicer at each delay code from 0 to 127 at the trained trims, and at each trim from -63 to 63 at the trained delays. Every trained delay must lie within 2 codes of the middle of its error-free run of codes, and every trained trim within 2 codes of the middle of its error-free run over the threshold step's own span (its offset result ±32), because the model's eye is taller than that span.
 ===================  ==========================================================================================
 
 In ``two-eyes`` the odd-numbered wires are moved so that the even slicer's eye sits at code 4 or 10 at the start of the sweep and the next eye a UI later, and their odd clocks get an odd delay offset of 0.15 UI (12.5 ps). The phase step takes a code as common only where both slicers pass. Without the skew the two slicers' gaps between eyes nearly line up, so a phase step broken to take a code where either slicer passes still found the eyes apart on some seeds, and the case passed. With the skew the odd slicer's open codes lie across the even slicer's gap, the broken rule sees one run over the whole sweep and puts both slicers at its top end, and the case fails. The runs are in the design notes (Logic and link model).
+
+The tolerance of ``prbs31-centres`` follows from the sweeps' step of one code. Each end of a passing run can move a code against the noise-free eye, and the centre rounds down by half a code. A failed point inside an eye moves the centre by half its distance from the nearer end, up to a quarter of the eye, which is about 17 codes of a 67-code delay eye at tt and 16 of the threshold step's 65 trims. A split more than 4 codes inside an eye is therefore caught. At seed 1 the trained delays lay at most 1 code and the trims 0 codes from their middles. The case covers the density limits of the sweeps (design notes, Logic and link model), and with the earlier limits of 40 and 60 % ones it failed.
 
 The ``prbs31-restart`` case covers finding F4 of the design review (third review), a tile whose slicer checkers know only PRBS7. With the slicer checkers tied to PRBS7 in a local build, the restart ended in NO_WINDOW in the phase step, as the finding expects.
 

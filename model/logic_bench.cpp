@@ -37,14 +37,16 @@ failures = N (cases that failed) and cases = N.
   --params FILE   block parameters of the typical corner (required)
   --seed N        skew, offset, noise and jitter draws, as scrim_model's --seed [1]
   --case NAME     run only this case (repeatable): long-and-short, beyond-reach, dead-data-wire,
-                  dead-clock-wire, two-eyes, rx-restart, payload, fifo-sweep, prbs31-restart
+                  dead-clock-wire, two-eyes, rx-restart, payload, fifo-sweep, prbs31-restart,
+                  prbs31-centres
 )";
 
 const std::set<std::string> flags = {"params", "seed", "case"};
 
 const std::vector<std::string> case_names = {"long-and-short", "beyond-reach", "dead-data-wire",
                                              "dead-clock-wire", "two-eyes",     "rx-restart",
-                                             "payload",        "fifo-sweep",   "prbs31-restart"};
+                                             "payload",        "fifo-sweep",   "prbs31-restart",
+                                             "prbs31-centres"};
 
 // Register map and status encoding of the logic
 constexpr int tx_control = 0x0;
@@ -73,6 +75,7 @@ constexpr int cause_no_clock = 6;
 constexpr int state_offset = 1;
 constexpr int state_activity = 2;
 constexpr int state_phase = 3;
+constexpr int state_threshold = 4;
 
 int wire_register(int wire, int field) { return 0x80 + 8 * wire + field; }
 
@@ -90,6 +93,16 @@ constexpr int dead_wire = 5;
 constexpr double aggressor_step = 4e-12;
 constexpr int swept_wire = 3;
 constexpr double odd_skew = 0.15;  // of a UI
+constexpr int threshold_span = 32;  // the threshold step's trims, offset result -32 to +32
+constexpr long eye_decisions = 1024;  // a slicer's decisions at each code of the eyes measured
+
+// A trained code may lie this many codes from the middle of its eye. Both sweeps step one code, and
+// each end of a passing run can move a code against the noise-free eye (noise, jitter and 512
+// decisions against none and 1024), and the centre rounds down by half a code. A failed point inside
+// an eye moves the centre by half its distance from the nearer end, up to a quarter of the eye (about
+// 17 codes of a 67-code delay eye, 16 of the threshold step's 65 trims), so any split more than 4
+// codes inside an eye is caught.
+constexpr double centre_tolerance = 2;
 
 std::string text(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 std::string text(const char* pattern, ...) {
@@ -510,7 +523,9 @@ bool same_codes(const WireCodes& a, const WireCodes& b) {
 
 const char* slicer_name(int odd) { return odd ? "odd" : "even"; }
 
-// Decisions of each slicer against the bits sent, from a record position (even) of each wire on
+// Decisions of each slicer against the bits sent, from a record position (even) of each wire on.
+// The link records each slot's odd decision, made a UI earlier, ahead of its even one, so even
+// record positions hold the odd slicer.
 struct DecisionCount {
     std::array<std::array<long, 2>, wires> decisions{};
     std::array<std::array<long, 2>, wires> errors{};
@@ -530,7 +545,7 @@ DecisionCount count_decisions(const Link& link, const std::array<std::size_t, wi
         const auto& decided = link.decided_bits(w);
         const auto& index = link.decided_index(w);
         for (std::size_t k = from[w]; k < decided.size(); ++k) {
-            int odd = static_cast<int>(k & 1);
+            int odd = static_cast<int>((k & 1) == 0);
             long bit = index[k];
             if (bit < 0 || bit >= static_cast<long>(sent.size()) || sent[static_cast<std::size_t>(bit)] < 0)
                 throw std::runtime_error(text("wire %d decided bit %ld, which was never sent", w, bit));
@@ -1200,6 +1215,154 @@ void prbs31_restart(Context& context, Outcome& outcome) {
     outcome.figure(text("%ld errors on the receiver's 16 error counters", checker_errors));
 }
 
+// Both dies from reset with PRBS31 selected during the TX's quiet time, so that every step of the
+// training sees PRBS31. Returns the time from reset release, or a negative time if the select came late.
+double train_prbs31(Link& link, double limit) {
+    link.reset(Die::tx, reset_time);
+    link.reset(Die::rx, reset_time);
+    double released = link.now() + reset_time;
+    link.run_until(released + 100e-9);
+    write_through(link, Die::tx, tx_control, tx_prbs31);
+    write_through(link, Die::rx, rx_control, rx_prbs31);
+    if (link.read_register(Die::tx, tx_line_state) != line_quiet) return -1;
+    link.run_until(released + limit, [&link] { return ended(link.status()); });
+    return link.now() - released;
+}
+
+// Errors of every slicer in eye_decisions decisions at the codes strapped
+std::array<std::array<long, 2>, wires> errors_at(Link& link, const std::array<WireCodes, wires>& codes) {
+    strap(link, codes);
+    for (int k = 0; k < 8; ++k) next_word(link);
+    for (int w = 0; w < wires; ++w)
+        if (!same_codes(link.codes(w), codes[w]))
+            throw std::runtime_error(text("wire %d did not take its strapped codes", w));
+    auto from = record_positions(link);
+    link.run_for(static_cast<double>(eye_decisions + 8) * 2 * link.analog().ui());
+    DecisionCount count = count_decisions(link, from);
+    for (int w = 0; w < wires; ++w)
+        for (int odd = 0; odd < 2; ++odd)
+            if (count.decisions[w][odd] < eye_decisions)
+                throw std::runtime_error(text("only %ld decisions of wire %d %s", count.decisions[w][odd], w,
+                                              slicer_name(odd)));
+    return count.errors;
+}
+
+// Passing run of a sweep around one of its points, as first and last point
+std::pair<int, int> run_around(const std::vector<bool>& pass, int at) {
+    int first = at, last = at;
+    while (first > 0 && pass[first - 1]) --first;
+    while (last + 1 < static_cast<int>(pass.size()) && pass[last + 1]) ++last;
+    return {first, last};
+}
+
+// Case 10, every trained delay and trim of a PRBS31 training against the middle of its eye in the same
+// link with noise and jitter off. The delay's eye is the error-free run of codes 0 to 127 around it at
+// the trained trim. The trim's eye is taken over the threshold step's own span around the offset result,
+// at the trained delay, because in the model it is taller than that span.
+void prbs31_centres(Context& context, Outcome& outcome) {
+    LinkOptions options = context.options(ChannelName::long_channel);
+    Link& link = outcome.open(context.analog(ChannelName::long_channel), options);
+    std::array<WireCodes, wires> offsets{};
+    bool offsets_seen = false;
+    link.on_sample([&](Link& l) {
+        if (offsets_seen || l.status().state != state_threshold) return;
+        offsets = all_codes(l);
+        offsets_seen = true;
+    });
+    double time = train_prbs31(link, train_limit);
+    if (time < 0) {
+        outcome.miss("the TX had left its quiet time before PRBS31 was selected");
+        return;
+    }
+    if (!trained(link.status()) || !offsets_seen) {
+        outcome.miss(text("training on PRBS31: %s at %.2f us", status_text(link.status()).c_str(), time * 1e6));
+        return;
+    }
+    outcome.figure(text("PRBS31 done in %.2f us", time * 1e6));
+    std::array<WireCodes, wires> trained_codes = all_codes(link);
+
+    LinkOptions quiet = options;
+    quiet.noise_rms = 0;
+    quiet.jitter_rms = 0;
+    quiet.record = true;
+    Link& check = outcome.open(context.analog(ChannelName::long_channel), quiet);
+    if (train_prbs31(check, fail_limit) < 0 || !ended(check.status())) {
+        outcome.miss("the link without noise did not stop training, so no codes could be strapped");
+        return;
+    }
+
+    // Delay eyes, both slicers of every wire at each code
+    std::array<std::array<std::vector<bool>, 2>, wires> delay_pass;
+    for (int code = 0; code < delay_codes; ++code) {
+        std::array<WireCodes, wires> codes = trained_codes;
+        for (auto& c : codes) c.delay_even = c.delay_odd = code;
+        auto errors = errors_at(check, codes);
+        for (int w = 0; w < wires; ++w)
+            for (int odd = 0; odd < 2; ++odd) delay_pass[w][odd].push_back(errors[w][odd] == 0);
+    }
+
+    // Trim eyes over every trim code, read through the threshold step's steps below
+    std::array<std::array<std::vector<bool>, 2>, wires> trim_pass;
+    for (int trim = -trim_limit; trim <= trim_limit; ++trim) {
+        std::array<WireCodes, wires> codes = trained_codes;
+        for (auto& c : codes) c.trim_even = c.trim_odd = trim;
+        auto errors = errors_at(check, codes);
+        for (int w = 0; w < wires; ++w)
+            for (int odd = 0; odd < 2; ++odd) trim_pass[w][odd].push_back(errors[w][odd] == 0);
+    }
+
+    double worst_delay = 0, worst_trim = 0;
+    int narrowest = delay_codes;
+    for (int w = 0; w < wires; ++w) {
+        for (int odd = 0; odd < 2; ++odd) {
+            std::string slicer = text("wire %d %s", w, slicer_name(odd));
+            int delay = odd ? trained_codes[w].delay_odd : trained_codes[w].delay_even;
+            int trim = odd ? trained_codes[w].trim_odd : trained_codes[w].trim_even;
+            int offset = odd ? offsets[w].trim_odd : offsets[w].trim_even;
+
+            if (!delay_pass[w][odd][delay]) {
+                outcome.miss(slicer + text(": delay %d makes errors in the model at trim %d", delay, trim));
+            } else {
+                auto [first, last] = run_around(delay_pass[w][odd], delay);
+                double middle = 0.5 * (first + last);
+                narrowest = std::min(narrowest, last - first + 1);
+                worst_delay = std::max(worst_delay, std::fabs(delay - middle));
+                if (std::fabs(delay - middle) > centre_tolerance)
+                    outcome.miss(slicer + text(": delay %d, its eye %d to %d at trim %d, middle %.1f", delay, first,
+                                               last, trim, middle));
+            }
+
+            // Steps of the threshold step, each at its clamped trim
+            std::vector<bool> step_pass;
+            int trained_step = -1;
+            for (int step = -threshold_span; step <= threshold_span; ++step) {
+                int code = std::clamp(offset + step, -trim_limit, trim_limit);
+                step_pass.push_back(trim_pass[w][odd][code + trim_limit]);
+                if (code == trim && trained_step < 0) trained_step = step + threshold_span;
+            }
+            if (trained_step < 0) {
+                outcome.miss(slicer + text(": trim %d outside the threshold step's span around its offset result %d",
+                                           trim, offset));
+            } else if (!step_pass[trained_step]) {
+                outcome.miss(slicer + text(": trim %d makes errors in the model at delay %d", trim, delay));
+            } else {
+                auto [first, last] = run_around(step_pass, trained_step);
+                double middle = std::clamp(offset - threshold_span + 0.5 * (first + last), -1.0 * trim_limit,
+                                           1.0 * trim_limit);
+                worst_trim = std::max(worst_trim, std::fabs(trim - middle));
+                if (std::fabs(trim - middle) > centre_tolerance)
+                    outcome.miss(slicer + text(": trim %d, its eye over steps %d to %d of the threshold step around "
+                                               "offset %d, middle %.1f",
+                                               trim, first - threshold_span, last - threshold_span, offset, middle));
+            }
+        }
+    }
+    outcome.figure(text("delays at most %.1f codes and trims at most %.1f codes from the middle of their eyes "
+                        "(tolerance %.0f)",
+                        worst_delay, worst_trim, centre_tolerance));
+    outcome.figure(text("narrowest delay eye %d codes", narrowest));
+}
+
 using CaseFunction = void (*)(Context&, Outcome&);
 
 int run(int argc, char** argv) {
@@ -1235,7 +1398,8 @@ int run(int argc, char** argv) {
     std::map<std::string, CaseFunction> functions = {
         {"long-and-short", long_and_short}, {"beyond-reach", beyond_reach}, {"dead-data-wire", dead_data_wire},
         {"dead-clock-wire", dead_clock_wire}, {"two-eyes", two_eyes},       {"rx-restart", rx_restart},
-        {"payload", payload},                 {"fifo-sweep", fifo_sweep},   {"prbs31-restart", prbs31_restart}};
+        {"payload", payload},                 {"fifo-sweep", fifo_sweep},   {"prbs31-restart", prbs31_restart},
+        {"prbs31-centres", prbs31_centres}};
 
     int failures = 0;
     for (const auto& name : case_names) {

@@ -502,16 +502,20 @@ module rx_wire
     end
   end
 
-  // verify on the interleaved stream
+  // Verify on the interleaved stream. Its first point, at the trained codes, restarts the flag
+  // and is judged like every later point.
   logic verify_error;
+  logic verify_point_error;
+
+  assign verify_point_error = interleaved_error_seen || (density_ok != 2'b11);
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
       verify_error <= 1'b0;
     end else if (command.evaluate[EVAL_START_VERIFY]) begin
-      verify_error <= 1'b0;
+      verify_error <= verify_point_error;
     end else if (command.evaluate[EVAL_VERIFY]) begin
-      verify_error <= verify_error || interleaved_error_seen || (density_ok != 2'b11);
+      verify_error <= verify_error || verify_point_error;
     end
   end
 

@@ -93,13 +93,19 @@ package scrim_pkg;
   localparam int THRESHOLD_WORDS = 64;
   localparam int VERIFY_WORDS    = 1024;
 
-  // Density limits of 40 and 60 % as ones counts of one slicer, rounded inward, for 64-word
-  // and 1024-word points. An activity point needs this many ones, zeros and transitions.
-  localparam logic [13:0] SHORT_ONES_LOW     = 14'((2 * 8 * PHASE_WORDS + 4) / 5);
-  localparam logic [13:0] SHORT_ONES_HIGH    = 14'(3 * 8 * PHASE_WORDS / 5);
-  localparam logic [13:0] LONG_ONES_LOW      = 14'((2 * 8 * VERIFY_WORDS + 4) / 5);
-  localparam logic [13:0] LONG_ONES_HIGH     = 14'(3 * 8 * VERIFY_WORDS / 5);
-  localparam int          ACTIVITY_MINIMUM   = ACTIVITY_WORDS / 8;
+  // Density limits of 1/8 and 7/8 ones as ones counts of one slicer, for 64-word and 1024-word
+  // points. They only have to reject a stuck or dead stream, because any other wrong stream makes
+  // checker errors. Limits of 40 and 60 % split PRBS31 eyes, since one slicer's 512 decisions of
+  // PRBS31 hold anywhere from 84 to 325 ones.
+  localparam int          SHORT_DECISIONS  = 8 * PHASE_WORDS;
+  localparam int          LONG_DECISIONS   = 8 * VERIFY_WORDS;
+  localparam logic [13:0] SHORT_ONES_LOW   = 14'(SHORT_DECISIONS / 8);
+  localparam logic [13:0] SHORT_ONES_HIGH  = 14'(7 * SHORT_DECISIONS / 8);
+  localparam logic [13:0] LONG_ONES_LOW    = 14'(LONG_DECISIONS / 8);
+  localparam logic [13:0] LONG_ONES_HIGH   = 14'(7 * LONG_DECISIONS / 8);
+
+  // An activity point needs this many ones, zeros and transitions
+  localparam int          ACTIVITY_MINIMUM = ACTIVITY_WORDS / 8;
 
   // training code offsets
   localparam int ACTIVITY_TRIM  = 16;

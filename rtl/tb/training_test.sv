@@ -22,6 +22,11 @@ module training_test;
 
   localparam int BUFFER_BITS = 4096;
 
+  // verify_first: even decisions of one wire flipped inside verify's first count
+  localparam int FLIPPED_WIRE = 4;
+  localparam int FLIPS        = 7;
+  localparam int FLIP_START   = 256;
+
   string       test_case;
   logic        unreachable = 1'b0;
   logic        word_clock_running = 1'b1;
@@ -189,6 +194,18 @@ module training_test;
     return (v - offset_mv[w][s] - TRIM_MV * trim_value(trim_code)) > 0.0;
   endfunction
 
+  // Words counted so far in verify's first point, at the trained codes
+  int first_point_words = 0;
+  int flips           = 0;
+  int flips_elsewhere = 0;
+  logic flipping;
+
+  always @(posedge rx_word_clock)
+    if (rx.sequencer.state == STATE_VERIFY && rx.sequencer.verify_point == 3'd0 && rx.sequencer.count_enable)
+      first_point_words++;
+
+  assign flipping = (test_case == "verify_first") && (first_point_words >= FLIP_START) && (flips < FLIPS);
+
   // wire clocks and decisions
   int odd_minus_even [WIRES];
 
@@ -215,6 +232,11 @@ module training_test;
           decisions[2*i]   = decide(w, 0, even_position, trim_even[7*w +: 7], uniform);
           uniform          = real'($random(seed) & 32'h7fffffff) / 2147483648.0;
           decisions[2*i+1] = decide(w, 1, odd_position, trim_odd[7*w +: 7], uniform);
+        end
+        if (w == FLIPPED_WIRE && flipping) begin
+          decisions[0] = !decisions[0];
+          flips++;
+          if (!(rx.sequencer.verify_point == 3'd0 && rx.sequencer.count_enable)) flips_elsewhere++;
         end
         // the odd decision of a slot is the one made a period before the slot's even one
         odd_minus_even[w] = $rtoi($floor(odd_position)) + 2 - $rtoi($floor(even_position));
@@ -385,6 +407,13 @@ module training_test;
         expect_true(status[6] && (status[5:3] == CAUSE_NO_WINDOW || status[5:3] == CAUSE_DEAD_STREAM
                                   || status[5:3] == CAUSE_VERIFY),
                     $sformatf("unreachable channel ended with status %b", status));
+      end else if (test_case == "verify_first") begin
+        // errors at the trained codes alone must fail verify
+        $display("verify_first: %0d even decisions of wire %0d flipped from word %0d of verify's first count, %0d outside it",
+                 flips, FLIPPED_WIRE, FLIP_START, flips_elsewhere);
+        expect_true(flips == FLIPS && flips_elsewhere == 0, "the flips did not all land in verify's first count");
+        expect_true(status[6] && status[5:3] == CAUSE_VERIFY && status[2:0] == STATE_VERIFY,
+                    $sformatf("errors in verify's first point ended with status %b", status));
       end else begin
         expect_true(status[7] && !status[6], $sformatf("training ended with status %b", status));
         check_codes();

@@ -82,7 +82,7 @@ On a failure the state field keeps the step that failed, and the codes stay wher
 
 ## Training
 
-Every wire trains at once. A training point walks all trims and delays toward their targets one code every 2 word cycles, waits 12 word cycles for the new decisions to reach the counters, counts, and then hands the counts to each slicer. A slicer passes a point when its checker saw no error and its ones lie within 40 to 60 %. The density rule is there because an all-zero stream passes a self-synchronising checker.
+Every wire trains at once. A training point walks all trims and delays toward their targets one code every 2 word cycles, waits 12 word cycles for the new decisions to reach the counters, counts, and then hands the counts to each slicer. A slicer passes a point when its checker saw no error and between 1/8 and 7/8 of its decisions were ones, that is 64 to 448 of the 512 decisions of a 64-word point and 1,024 to 7,168 of the 8,192 of a 1,024-word point. The density rule is there because an all-zero stream passes a self-synchronising checker. Any other wrong stream makes checker errors, so the rule only has to reject a stuck or dead stream, and it must pass every window of PRBS31. One slicer's 512 decisions of PRBS31 hold 84 to 325 ones (a count over one whole period of the sequence, run folder logic/density). Our first limits of 40 and 60 % (205 to 307 ones) failed about 1 window in 880, which split error-free eyes (see Tests below).
 
 | State | Step | Points | Words a point | Fails with |
 |---|---|---|---|---|
@@ -98,9 +98,9 @@ The quiet check passes when no slicer decides 1 with its trim at +63 and none de
 
 The activity step confirms that the TX has left its quiet time before the sweep. A trimmed slicer on a quiet line toggles on noise, so we move every trim 16 codes (about 20 mV) away from its offset result. A quiet line gives no toggles there, and neither does crosstalk from the neighbouring aggressor (about 20 mVpp at the slicer), which toggled a dead wire at 8 codes in the logic bench. Each slicer must then see at least 8 ones, 8 zeros and 8 transitions in 512 decisions on both sides. If the time-out comes before every slicer is live, the cause is DEAD_STREAM, whether some wires are live or none (a TX that never leaves its quiet time, or a channel beyond reach that leaves too little swing).
 
-In the phase step, the 128 codes span up to about 2.2 UI, so a sweep can hold two eyes. We therefore take the eye of each wire from the codes where both slicers pass, as the longest such run, and then centre each slicer in its own passing run around that eye. At equal codes the odd slicer samples one UI after the even one, so both slicers end up on the same eye. A wire whose longest common run is shorter than `min_window` fails with NO_WINDOW, or with DEAD_STREAM if one of its slicers had a code with no errors but a density outside 40 to 60 %. The runs are tracked as the sweep goes, with no memory of counts per code.
+In the phase step, the 128 codes span up to about 2.2 UI, so a sweep can hold two eyes. We therefore take the eye of each wire from the codes where both slicers pass, as the longest such run, and then centre each slicer in its own passing run around that eye. At equal codes the odd slicer samples one UI after the even one, so both slicers end up on the same eye. A wire whose longest common run is shorter than `min_window` fails with NO_WINDOW, or with DEAD_STREAM if one of its slicers had a code with no errors but a density outside 1/8 to 7/8. The runs are tracked as the sweep goes, with no memory of counts per code.
 
-The threshold step sweeps each trim ±32 codes around its offset result with the delays at their centres and sets it to the middle of its longest passing run. This removes what a quiet line cannot show, which is the transmitter's offset and the compression of the chain. Verify counts 1024 words at each of five points on the interleaved stream of each wire, and any error or a density outside 40 to 60 % fails the link.
+The threshold step sweeps each trim ±32 codes around its offset result with the delays at their centres and sets it to the middle of its longest passing run. This removes what a quiet line cannot show, which is the transmitter's offset and the compression of the chain. Verify counts 1024 words at each of five points on the interleaved stream of each wire, the first at the trained codes, and any error or a density outside 1/8 to 7/8 at any of the five fails the link. The first point clears the verify flag of the last training and sets it from its own counts, so it is judged like the other four. The activity step keeps its own rule of 8 ones, 8 zeros and 8 transitions, which every window of PRBS7 or PRBS31 meets.
 
 In the training testbench (see below) the steps took the following times after a reset of both dies.
 
@@ -162,7 +162,7 @@ Every domain has its own reset synchroniser (asynchronous assert, release after 
 
 ## Cells
 
-The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 44ce312, before the tile's register stage (above). With that stage the tile is 3,485 cells with 431 registers (the synthesis of the flow runs in `doc/flow.rst`), and the TX die 4,493 cells with 1,195 registers once its word clock had a divider register of its own. The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
+The counts below are from the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh build/flow`), at commit 44ce312, before the tile's register stage (above). With that stage the tile was 3,485 cells with 431 registers (the synthesis of the flow runs in `doc/flow.rst`), and the TX die 4,493 cells with 1,195 registers once its word clock had a divider register of its own. With the density limits at 1/8 and 7/8 the tile is 3,427 cells with 431 registers (run folders logic/cells_old and logic/cells_new, the same script on 6460a5e and on the change). The RX common part is `scrim_rx` with `rx_wire` as a black box, and its count includes the sixteen tile instances.
 
 | Design | Cells | Registers | Budget |
 |---|---|---|---|
@@ -222,7 +222,7 @@ The FIFO's one-hot select saved 2 cells for 2 flops on top of the kept change, s
 | Script | What it runs | Result |
 |---|---|---|
 | `tb/reset_test.sh` | Icarus, both dies, reset with every clock running, then 300 `clock_local` cycles with `wire_data` constant and every read address in turn | `reset_unknown_outputs = N`, the number of output bits that were ever x or z after reset |
-| `tb/training_test.sh` | Verilator, both dies joined by a behavioural link, cases below | one summary line a case, exit 1 on any failure |
+| `tb/training_test.sh` | Verilator, both dies joined by a behavioural link, cases below | one summary line a case, exit 1 when a case failed a check and 2 when the testbench did not build or a case stopped before its summary line |
 
 The behavioural link of `training_test.sv` launches bit j at `clock_1p5` time plus j UI (83 ps) and delays each wire by a stated channel delay. A delay code moves a clock by 1.43 ps, about 58 codes to the UI. A slicer decides correctly only when its sampling point lies within 0.45 UI around the middle of a bit, with an eye height of ±24 mV on top of its stated offset (±30 mV) and the TX offset (±5 mV). Outside the eye its decisions are random, and a quiet line gives ±0.5 mV of noise around 0 V. Wires 1 and 2 are placed so that the odd slicer's longest eye lies one UI after the even slicer's.
 
@@ -234,8 +234,16 @@ The behavioural link of `training_test.sv` launches bit j at `clock_1p5` time pl
 | clock_stop | word clock stopped in state 3, status shows NO_CLOCK and keeps it when the clock returns |
 | restart | after training, an RX restart on live PRBS ends with TIMEOUT in state 1, and the restart procedure trains again |
 | prbs31 | after training, the restart procedure with PRBS31 selected on both dies trains again, with the codes checked as in normal |
+| verify_first | 7 even decisions of wire 4 flipped from word 256 of the 1,024-word count of verify's first point, and no decision anywhere else. It must end in fail with VERIFY in state 5 |
 
-The prbs31 case is a listed miss. It ends in done, so the checkers follow the PRBS select, but four of the 32 trims end 5 to 10 codes from the middle of their eye against the 3 allowed (wires 0 and 5 odd, wires 8 and 15 even). The cause is not yet known. Every other case passes.
+The logic bench (`bench/logic.sh`) builds and runs every case, counts them in its `cases` figure and counts each failed case in its `failures` figure. The bench fails if the testbench does not build or a case prints no summary line. The seven cases took 90 s of wall time and 90 CPU-s in run folder logic/new1, 45 s of it the Verilator build, which runs on one thread.
+
+Every case passes. Two failed before their faults were mended, each in a local build of commit 6460a5e's RTL with the present testbench (run folder logic/old):
+
+| Case | With the RTL of 6460a5e | Fault |
+|---|---|---|
+| prbs31 | done, but four trims 5 to 10 codes from the middle of their eye (wires 0 and 5 odd, wires 8 and 15 even) | density limits of 40 and 60 % failed error-free points of PRBS31 inside the eye, and the threshold step centred on the longer half |
+| verify_first | done, status 0x86 | verify cleared its flag at its first point without judging that point |
 
 Lint and synthesis are run from the repository root:
 
