@@ -199,7 +199,7 @@ The logic bench's new case ``prbs31-centres`` checks every trained delay and tri
 
 **The logic bench named the slicers the wrong way round.** The link records each slot's odd decision, made a UI earlier, ahead of its even one, but the bench's decision count took even record positions as the even slicer. Only the slicer names in the misses of ``long-and-short`` were affected, since the other cases add both slicers. The first run of ``prbs31-centres`` measured each slicer against the other one's eye and missed every delay by 6 to 8 codes. The count now takes even positions as the odd slicer.
 
-The training testbench now runs inside the logic bench (``bench/logic.sh``), so its cases count in the logic row (``rtl/README.md``, Tests).
+The training testbench now runs inside the logic bench (``bench/logic.sh``), so its cases count in the logic row (``rtl/README.md``, Tests). On commit 88c67e6 every one of the 17 cases passed, and with the planted logic fault (``tests/faults/gearbox_pair_order.patch``) applied to a copy, 10 failed: seven of the bench's and the testbench's ``normal``, ``restart`` and ``prbs31`` (run folders logic/final and logic/fault).
 
 Open items
 ----------

@@ -236,7 +236,7 @@ The behavioural link of `training_test.sv` launches bit j at `clock_1p5` time pl
 | prbs31 | after training, the restart procedure with PRBS31 selected on both dies trains again, with the codes checked as in normal |
 | verify_first | 7 even decisions of wire 4 flipped from word 256 of the 1,024-word count of verify's first point, and no decision anywhere else. It must end in fail with VERIFY in state 5 |
 
-The logic bench (`bench/logic.sh`) builds and runs every case, counts them in its `cases` figure and counts each failed case in its `failures` figure. The bench fails if the testbench does not build or a case prints no summary line. The seven cases took 90 s of wall time and 90 CPU-s in run folder logic/new1, 45 s of it the Verilator build, which runs on one thread.
+The logic bench (`bench/logic.sh`) builds and runs every case, counts them in its `cases` figure and counts each failed case in its `failures` figure. The bench fails if the testbench does not build or a case prints no summary line. In the logic bench's run on commit 88c67e6 (run folder logic/final) the seven cases took 92.6 s of wall time and 92.5 CPU-s, about 45 s of it the Verilator build, which runs on one thread.
 
 Every case passes. Two failed before their faults were mended, each in a local build of commit 6460a5e's RTL with the present testbench (run folder logic/old):
 
