@@ -275,3 +275,33 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - serious
      - The parent's own logic within 3,000 cells on a compact die, with tile inputs and outputs registered at the boundary. Flow budget 90 CPU-minutes and 10 GB.
      - The RX die's own logic is 1,996 cells on a 221 by 111 µm die and peaked at 3.7 GB, but took 105 CPU-minutes, 97 of them in detailed routing around the tiles' edge pins (``doc/flow.rst``). Open under ``flow`` in ``signoff/pending``.
+
+Review of the wire tile's training and the flow bench
+-----------------------------------------------------
+
+The landed slice of commit 6460a5e was measured first (its CI run and one whole run of the flow bench), and the wire tile and the sequencer were then read and run in the training testbench with monitors and injected errors. Three faults of the logic's training and the transmitter's supply claim were found, and the flow bench's cost was read again. IDs T1 to T4 stand for that review's R1 to R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every sweep point needed 40 to 60 % ones in one slicer's 512 decisions, but 512 bits of one slicer's PRBS31 hold 84 to 325 ones, and about one window in 880 holds fewer than 205. An error-free point inside an eye then failed and split the run, so the step centred on the longer half. In the training testbench's ``prbs31`` case four trims ended 5 to 10 codes from the middle of their eye. On verify's 8,192 decisions the same limits would have failed a good PRBS31 link about once in a million points.
+     - serious
+     - Density limits of 1/8 and 7/8 ones at both point lengths. They reject a stuck or dead stream, and any other wrong stream makes checker errors.
+     - Logic bench case ``prbs31-centres`` (model), which holds every trained delay and trim of a PRBS31 training within 2 codes of the middle of its eye. With the old limits it failed at seed 1 with ten codes 2.5 to 12.5 codes off (local build). The training testbench's ``prbs31`` case, now run inside the logic bench.
+   * - T2
+     - Verify counted its first point at the trained codes but only cleared its error flag there, so the trained codes themselves were never judged. Seven flipped decisions on one slicer during that point still ended done.
+     - serious
+     - The start of verify sets the flag from its own point's counts, as every later point does.
+     - Training testbench case ``verify_first``, run inside the logic bench. It flips 7 even decisions of wire 4 in the first point alone and expects VERIFY. On the old RTL training ended done (local build).
+   * - T3
+     - The flow bench stayed out of CI on about 158 CPU-minutes measured on slower or busier days. On commit 6460a5e it took 77.1 CPU-minutes and 6.8 GB with a CI run sharing the machine and met every flow row.
+     - moderate
+     - The flow bench runs in CI, and every cost names its run.
+     - The ``flow`` bench in CI, with its three rows of the specification (``doc/flow.rst``).
