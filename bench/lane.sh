@@ -323,7 +323,7 @@ fi
   --slicer-p xslice.xdata.ctle_p --slicer-n xslice.xdata.ctle_n --eye-trace eye.txt \
   --phase-of even=xslice.xdata.clock_even --phase-of odd=xslice.xdata.clock_odd_b \
   --supply "vtx:$vdd" --supply "vrx:$vdd" --supply "vclock:$vdd:1/16" \
-  --energy-from "$energy_from" --energy-to "$energy_to" | tee measure.txt
+  --energy-from "$energy_from" --energy-to "$energy_to" --data-charge tx=vtx --launch "$launch" | tee measure.txt
 
 # Model against transistors: wire 0 alone on the same bits and aggressor, noise and jitter off
 height=$(awk '$1 == "eye_height_mv" { print $3 }' measure.txt)

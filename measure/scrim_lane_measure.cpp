@@ -1,4 +1,4 @@
-// Errors, eye and energy of a transistor lane run from its ngspice raw file
+// Errors, eye, energy and data-dependent supply charge of a transistor lane run from its ngspice raw file
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "measure/bits.hpp"
+#include "measure/charge.hpp"
 #include "measure/compare.hpp"
 #include "measure/energy.hpp"
 #include "measure/eye.hpp"
@@ -71,6 +72,15 @@ Energy (prints energy_pj_per_bit)
   --energy-from S, --energy-to S
                         window [whole run]; bits in it are its length over the UI
 
+Data-dependent supply charge (prints NAME_charge_per_one_pct, NAME_charge_period_fc,
+NAME_charge_first_bit_fc, NAME_charge_second_bit_fc, NAME_charge_residual_fc)
+  --data-charge NAME=SUPPLY
+                        a voltage source by name (or i(SUPPLY)) whose charge over
+                        each period of two UI is fitted to the period's two bits;
+                        repeat for each
+  --launch S            time at which sent bit 0 leaves (required with
+                        --data-charge)
+
 The eye height is taken at the sampling phase where it is greatest, as the lowest
 sample of a one less the highest sample of a zero (negative when closed). The widths
 are the phase range around that phase, contiguous, where the height stays above zero
@@ -79,14 +89,23 @@ are the phase range around that phase, contiguous, where the height stays above 
 current as negative, weighted and summed. A supply that takes in energy over the
 window is an error, as it is most likely written the wrong way round.
 
+The data-dependent charge takes the periods wholly inside the energy window. Period k
+carries sent bits 2k and 2k + 1 and is integrated from 1.5 to 3.5 UI after bit 2k
+leaves, where a charge-pump driver refills the capacitors that drove them. Its
+charge is fitted as a + b1 * first bit + b2 * second bit by least squares. The figures
+are the mean charge a period, b1 and b2 (negative when a one draws less), the rms
+residual, and per_one_pct, the mean of b1 and b2 as a share of the mean charge. Fewer
+than 4 periods of any of the bit pairs 00, 01, 10 and 11 is an error.
+
 Figures print in the order errors, bits, latency, eye_height_mv, eye_width_ui,
-eye_width_ui_threshold, the clock offsets in the order given, energy_pj_per_bit.
+eye_width_ui_threshold, the clock offsets in the order given, energy_pj_per_bit and
+the charge figures of each supply in the order given.
 )";
 
 const std::set<std::string> flags = {
     "raw", "bits", "ui", "settle", "sample", "vdd", "clock-edge", "sample-delay", "latency-min",
     "latency-max", "compare-min-bits", "slicer-p", "slicer-n", "eye-from", "eye-to", "eye-threshold-mv", "eye-steps",
-    "eye-trace", "phase-of", "supply", "energy-from", "energy-to"};
+    "eye-trace", "phase-of", "supply", "energy-from", "energy-to", "data-charge", "launch"};
 
 std::vector<std::string> split(const std::string& text, char separator) {
     std::vector<std::string> parts;
@@ -236,7 +255,35 @@ int run(int argc, char** argv) {
         figures.push_back({"energy_pj_per_bit", total * 1e12 / bits, false});
     }
 
-    if (!any) throw std::invalid_argument("nothing to measure: give --sample, --slicer-p/--slicer-n or --supply");
+    // Data-dependent supply charge
+    if (options.has("data-charge")) {
+        any = true;
+        DataChargeOptions charge_options;
+        charge_options.launch = options.require_number("launch");
+        charge_options.ui = ui;
+        charge_options.from = options.number("energy-from", time.front());
+        charge_options.to = options.number("energy-to", time.back());
+        for (const auto& spec : options.all("data-charge")) {
+            auto equals = spec.find('=');
+            if (equals == std::string::npos || equals == 0 || equals + 1 == spec.size())
+                throw std::invalid_argument("--data-charge '" + spec + "' is not NAME=SUPPLY");
+            std::string name = spec.substr(0, equals), supply = spec.substr(equals + 1);
+            bool current_given = supply.size() > 2 && (supply[0] == 'i' || supply[0] == 'I') && supply[1] == '(';
+            DataCharge charge =
+                data_charge(waveform_of(plot, current_given ? supply : "i(" + supply + ")"), sent, charge_options);
+            std::fprintf(stderr, "scrim_lane_measure: charge of %s over %zu periods\n", supply.c_str(), charge.periods);
+            figures.push_back({name + "_charge_per_one_pct", 100 * charge.per_one_share(), false});
+            figures.push_back({name + "_charge_period_fc", charge.mean * 1e15, false});
+            figures.push_back({name + "_charge_first_bit_fc", charge.first_bit * 1e15, false});
+            figures.push_back({name + "_charge_second_bit_fc", charge.second_bit * 1e15, false});
+            figures.push_back({name + "_charge_residual_fc", charge.residual * 1e15, false});
+        }
+    } else if (options.has("launch")) {
+        throw std::invalid_argument("--launch needs --data-charge");
+    }
+
+    if (!any)
+        throw std::invalid_argument("nothing to measure: give --sample, --slicer-p/--slicer-n, --supply or --data-charge");
 
     for (const auto& figure : figures) {
         if (!std::isfinite(figure.value)) throw std::runtime_error(figure.name + " is not finite");

@@ -48,7 +48,8 @@ const std::string base = "--raw lane_fixture.raw --bits sent.bits --settle 16";
 TEST_CASE("help names every figure") {
     Result result = measure("--help");
     CHECK(result.status == 0);
-    for (const char* name : {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"})
+    for (const char* name : {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                             "_charge_per_one_pct", "_charge_period_fc", "_charge_residual_fc"})
         CHECK(result.out.find(name) != std::string::npos);
 }
 
@@ -150,6 +151,21 @@ TEST_CASE("a reversed supply fails") {
     CHECK(result.err.find("orientation") != std::string::npos);
 }
 
+TEST_CASE("a resistive supply draws the same charge whatever the bits") {
+    simulate_once();
+    Result result = measure(base + " --data-charge data=vdd_data --data-charge 'clock=i(vdd_clock)' --launch 100p"
+                                   " --energy-from 1n --energy-to 25n");
+    CHECK(result.status == 0);
+    CHECK(result.figures.size() == 10);
+    CHECK_THAT(result.figures["data_charge_period_fc"], WithinAbs(10e-3 * 2e-9 / 12 * 1e15, 0.01));
+    CHECK_THAT(result.figures["clock_charge_period_fc"], WithinAbs(20e-3 * 2e-9 / 12 * 1e15, 0.01));
+    for (const char* name : {"data_charge_per_one_pct", "data_charge_first_bit_fc", "data_charge_second_bit_fc",
+                             "data_charge_residual_fc"})
+        CHECK_THAT(result.figures[name], WithinAbs(0, 1e-3));
+    CHECK(result.out.find("data_charge_per_one_pct") < result.out.find("clock_charge_per_one_pct"));
+    CHECK(result.err.find("over 143 periods") != std::string::npos);
+}
+
 TEST_CASE("bad inputs fail with a message and no figure") {
     simulate_once();
     std::string raw = read_text(work("lane_fixture.raw"));
@@ -157,6 +173,9 @@ TEST_CASE("bad inputs fail with a message and no figure") {
     std::string garbled = raw;
     garbled.replace(garbled.find("No. Variables:"), 14, "No. Varables:");
     write_text(work("garbled.raw"), garbled);
+    std::string alternating;
+    for (int k = 0; k < 300; ++k) alternating += k % 2 ? "0" : "1";
+    write_text(work("alternating.bits"), alternating + "\n");
 
     const std::string all = words + " --slicer-p slicer_p --slicer-n slicer_n --supply vdd_data:0.7";
     const std::string cases[] = {
@@ -173,6 +192,12 @@ TEST_CASE("bad inputs fail with a message and no figure") {
         "--raw lane_fixture.raw --bits sent.bits",
         "--raw lane_fixture.raw --bits sent.bits --bogus 1" + all,
         "--raw lane_fixture.raw --bits sent.bits --settle 400" + words,
+        "--raw lane_fixture.raw --bits sent.bits --data-charge data=vdd_nothere --launch 100p",
+        "--raw lane_fixture.raw --bits sent.bits --data-charge data=vdd_data",
+        "--raw lane_fixture.raw --bits sent.bits --data-charge vdd_data --launch 100p",
+        "--raw lane_fixture.raw --bits sent.bits --supply vdd_data:0.7 --launch 100p",
+        "--raw lane_fixture.raw --bits sent.bits --data-charge data=vdd_data --launch 100p --energy-from 1n --energy-to 3n",
+        "--raw lane_fixture.raw --bits alternating.bits --data-charge data=vdd_data --launch 100p",
     };
     for (const auto& arguments : cases) {
         Result result = measure(arguments);
