@@ -2,7 +2,7 @@
 BUILD := build/cmake
 JOBS ?= $(shell nproc)
 
-.PHONY: all cpp test lane lane16 model logic cells flow layout-plot check channels plots eyes model-plots wire-plot stepcheck crossed wires clean
+.PHONY: all cpp test lane lane16 model logic cells flow layout-plot check channels plots eyes model-plots wire-plot stepcheck crossed wires txcharge clean
 
 all: cpp
 
@@ -47,6 +47,9 @@ crossed: cpp
 
 wires: cpp
 	bench/wire_loads.sh
+
+txcharge: cpp
+	bench/tx_charge.sh
 
 check: test
 	signoff run signoff/scrim.toml
