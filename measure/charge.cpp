@@ -2,33 +2,14 @@
 
 #include <array>
 #include <cmath>
+
+#include <Eigen/Dense>
 #include <stdexcept>
 #include <string>
 
 #include "measure/energy.hpp"
 
 namespace scrim::measure {
-
-namespace {
-
-// Solves the 3 x 3 system by Gaussian elimination with partial pivoting
-std::array<double, 3> solve(std::array<std::array<double, 4>, 3> rows) {
-    for (int column = 0; column < 3; ++column) {
-        int pivot = column;
-        for (int row = column + 1; row < 3; ++row)
-            if (std::fabs(rows[row][column]) > std::fabs(rows[pivot][column])) pivot = row;
-        std::swap(rows[column], rows[pivot]);
-        if (std::fabs(rows[column][column]) < 1e-12) throw std::runtime_error("data charge: the bit pattern is degenerate");
-        for (int row = 0; row < 3; ++row) {
-            if (row == column) continue;
-            double factor = rows[row][column] / rows[column][column];
-            for (int k = column; k < 4; ++k) rows[row][k] -= factor * rows[column][k];
-        }
-    }
-    return {rows[0][3] / rows[0][0], rows[1][3] / rows[1][1], rows[2][3] / rows[2][2]};
-}
-
-}  // namespace
 
 DataCharge data_charge(const Waveform& supply_current, const std::vector<int>& bits, const DataChargeOptions& options) {
     if (!(options.ui > 0)) throw std::invalid_argument("data charge: the UI must be positive");
@@ -66,19 +47,17 @@ DataCharge data_charge(const Waveform& supply_current, const std::vector<int>& b
                                      " occurs in " + std::to_string(pairs[pair]) + " periods, fewer than " +
                                      std::to_string(options.min_each_pair));
 
-    // Normal equations on charges in fC, which keeps the pivots near the bit counts
-    std::array<std::array<double, 4>, 3> rows{};
+    // Least squares on charges in fC. Every bit pair occurs, so the columns are independent.
+    Eigen::MatrixXd design(periods, 3);
+    Eigen::VectorXd measured(periods);
     double sum = 0;
     for (std::size_t k = 0; k < periods; ++k) {
-        std::array<double, 3> x = {1.0, static_cast<double>(first[k]), static_cast<double>(second[k])};
-        double y = charge[k] * 1e15;
-        for (int i = 0; i < 3; ++i) {
-            for (int j = 0; j < 3; ++j) rows[i][j] += x[i] * x[j];
-            rows[i][3] += x[i] * y;
-        }
+        Eigen::Index row = static_cast<Eigen::Index>(k);
+        design.row(row) << 1.0, first[k], second[k];
+        measured(row) = charge[k] * 1e15;
         sum += charge[k];
     }
-    std::array<double, 3> fit = solve(rows);
+    Eigen::Vector3d fit = design.colPivHouseholderQr().solve(measured);
 
     DataCharge result;
     result.periods = periods;
@@ -87,12 +66,8 @@ DataCharge data_charge(const Waveform& supply_current, const std::vector<int>& b
         throw std::runtime_error("data charge: the supply takes in charge over the window; check its orientation");
     result.first_bit = fit[1] * 1e-15;
     result.second_bit = fit[2] * 1e-15;
-    double squares = 0;
-    for (std::size_t k = 0; k < periods; ++k) {
-        double error = charge[k] * 1e15 - (fit[0] + fit[1] * first[k] + fit[2] * second[k]);
-        squares += error * error;
-    }
-    result.residual = std::sqrt(squares / static_cast<double>(periods)) * 1e-15;
+    double residual = (design * fit - measured).norm();
+    result.residual = residual / std::sqrt(static_cast<double>(periods)) * 1e-15;
     return result;
 }
 
