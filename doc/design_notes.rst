@@ -93,6 +93,43 @@ Transmitter too costly to simulate
 Transmitter clock run without a length
    The clock buffer carried 8 fF a side as a clock-tree share, and the segment, serializer and buffer counted 0.15 fF of local load a second time on top of the shunt on every node. ``clock_6`` and ``clock_6_b`` now carry 16 fF each for an 80 µm run along both rows of eight segments, and the extra local capacitors are gone. The edges stay at 18 to 21 ps (20 to 80 %) at ss, and the far-end swing at ss is 204.8 mVpp.
 
+Supply charge that follows the data
+   The driver was expected to draw the same charge whatever the data, but a zero costs more than a one. In the lane run at tt on commit b81f249 (schematic), the transmitter's supply ``vtx`` draws 1766.5 fC a 6 GHz period, and each one in the period lowers that by 149.1 fC as its first bit and 156.5 fC as its second, -8.65 % a one (Transistor lane, Data-dependent supply charge). Sixteen wires sending ones would draw about 29 mA less than sixteen sending zeros.
+
+   The ``tx_charge`` study (``bench/tx_charge.sp``, ``make txcharge``, outside CI) places the transmitter part by part with the data driver alone on a supply of its own, sends 24 PRBS7 words into the long channel at tt and fits each period's charge as the lane does. On commit ae76089 (schematic) the driver drew 1601.5 fC a period, and a one lowered it by 134.2 fC as the first bit and 135.1 fC as the second (-8.41 % a one). The serializer, clock buffer, dividers and pad drew 169.6 fC a period on their own supply, with +7.0 and -0.2 fC for a one. The study also traces one segment's charge (group 1, whose devices have a multiplicity of one) from its switches' currents and terminal charges, over the drive and refill of each of 172 bits. The plate charges include the 0.15 fF shunt.
+
+   =================================================  =======  =======
+   One segment, mean a bit                            One      Zero
+   =================================================  =======  =======
+   Refill of the flying and trim capacitors (fC)      68.6     83.3
+   Delivered to or drawn from the line (fC)           68.1     70.2
+   Drawn from ground into the bottom plate (fC)       0.5      9.8
+   Top plate's parasitic charge, end of drive (fC)    3.3      4.1
+   Bottom plate's parasitic charge (fC)               0.4      1.2
+   Top plate at the end of the drive (mV)             312      98
+   Bottom plate at the end of the drive (mV)          -49      -197
+   Bottom plate at its lowest (mV)                    -60      -267
+   =================================================  =======  =======
+
+   The cause is the bottom plate, not the top one. A zero grounds the top plate and pulls the bottom plate below ground, to -267 mV at its lowest. The bottom plate's two off switches, ``Nhi_bottom`` (80 LVT fins) and ``Nprecharge_bottom`` (112 LVT fins), have their gates at ground, so they conduct from ground into the plate in weak inversion. That 9.8 fC discharges the flying capacitor without reaching the line. The zero's drive, balanced against the one's on the line, makes up for it by discharging the capacitor deeper (to about 295 mV across, against 360 mV after a one), and the refill pays for it.
+
+   The top plate's parasitic capacitance, which was suspected first, is about 7 fF after a zero and 8.5 fF after a one, taken from its charge over the plate's swing. It is left at 98 mV after a zero and 312 mV after a one, so its own refill differs by only 0.8 fC a segment. Four runs of the study, one after the other in the same deck, separate the causes. The driver's figure is the mean of the fit's two coefficients, and the other columns are one segment's zero less its one.
+
+   ==============================================  ========  =======  ===========  ==========  =============
+   Run                                             Driver,   Per one  Refill (fC)  Line (fC)   Leak of a
+                                                   a one                                        zero (fC)
+                                                   (fC)
+   ==============================================  ========  =======  ===========  ==========  =============
+   As drawn                                        -134.7    -8.41 %  14.8         2.1         9.8
+   5 fF more on every top plate (a segment)        -144.5    -8.93 %  16.0         1.2         9.7
+   Bottom plate's off switches 0.1 V higher        -118.1    -7.48 %  12.2         7.9         1.1
+   Those and the zero's top switch 0.1 V higher    -40.8     -2.73 %  2.7          -0.9        0.5
+   ==============================================  ========  =======  ===========  ==========  =============
+
+   The thresholds were raised with the devices' ``delvtrand`` (``Nhi_bottom`` and ``Nprecharge_bottom``, then ``Nlo_top``, in every segment). The added 5 fF raised the refill difference by 1.3 fC a segment, near the 1.1 fC that 5 fF across the top plate's two end levels of that run predicts (320 and 103 mV). The top plate therefore acts as suspected, but its own 7 to 8.5 fF account for 0.8 to 2.2 fC of the 14.8 (5 to 15 %), by its charge or by that slope. With the bottom plate's off switches 0.1 V higher, the leak fell from 9.8 to 1.1 fC, but the zero then gave 6.0 fC more to the line and its refill fell by only 2.1 fC, because the zero's switches set how deep the capacitor discharges. With the zero's top switch 0.1 V higher as well, the zero's line charge came back to within 0.9 fC of the one's, and the refill difference fell to 2.7 fC a segment and the driver's figure to -2.73 % a one. Counting the line charges' own difference out (2.1 fC before, -0.9 fC after), the leak accounts for about 70 % of the data-dependent charge at equal swing, and the rest is of the size of the plates' parasitic charges, which a zero discharges to ground while a one passes its top plate's to the line.
+
+   The threshold changes were experiments and are not in the design. No mend has been made, and the study ran at tt only, so their effect on the swing and offset at ss was not checked.
+
 Clock path
 ----------
 

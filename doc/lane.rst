@@ -50,7 +50,40 @@ The aggressor runs at the model's worst phase, the launch phase within a UI that
 Measurement
 -----------
 
-``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the instant of the eye's greatest height, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of the three ngspice runs of the lane itself (both partial operating points and the transient), taken by the shell, over the bits compared. It leaves out the characterisation and the model, which cost about 4 CPU-minutes more.
+``scrim_lane_measure`` reads the raw file. It samples the demultiplexer outputs on the rising edge of the wire clock, half a word period after they change, and searches for the latency at which the received bits match those sent. It folds the CTLE outputs (the slicer input) on the bit clock for the eye height and width, gives each slicer clock's offset from the instant of the eye's greatest height, and integrates the three supply currents over the steady words for the energy per bit. The first 24 bits sent are left out of the comparison and the eye. The bench prints ``errors``, ``bits``, ``latency``, ``eye_height_mv``, ``eye_width_ui``, ``even_offset_ps``, ``odd_offset_ps``, ``energy_pj_per_bit``, the data transmitter's supply charge figures below, ``cpu_seconds`` and ``cpu_seconds_per_bit``. The CPU time is the user and system time of the three ngspice runs of the lane itself (both partial operating points and the transient), taken by the shell, over the bits compared. It leaves out the characterisation and the model, which cost about 4 CPU-minutes more.
+
+Data-dependent supply charge
+----------------------------
+
+The charge-pump transmitter refills each flying capacitor in the UI after it drives, and a zero costs it more charge than a one (design notes, Transmitter). The lane measures this on ``vtx``, which feeds the data driver, the serializer, the clock buffer and both dividers. The supply charge is integrated over each 6 GHz period inside the energy window, and each period is fitted to the two bits sent in it by least squares, as charge = a + b1 · first bit + b2 · second bit.
+
+Period k carries sent bits 2k and 2k + 1 and runs from 1.5 to 3.5 UI after bit 2k leaves its bench clock edge (1.6075 ns + 2k UI at 12 Gb/s). The driver switches about 0.6 UI after that edge at tt, so the period holds the refills of both of its bits, and its ends fall where one refill has ended and the next has not begun. In the ``tx_charge`` study at tt (design notes, Transmitter), moving every period by 0.1 UI either way changed the per-one figure by under 1.5 % of itself and by 0.2 UI under 4 %, while a whole UI, which pairs each period with the wrong bits, halved it and tripled the residual. The energy window holds 95 periods at 12 Gb/s.
+
+===============================  ======================================================================
+Figure                           Meaning
+===============================  ======================================================================
+``tx_charge_per_one_pct``        mean of b1 and b2 as a share of the mean charge a period, negative when a one draws less
+``tx_charge_period_fc``          mean supply charge a period (fC)
+``tx_charge_first_bit_fc``       b1, the change for a one as the period's first (even) bit (fC)
+``tx_charge_second_bit_fc``      b2, the same for its second (odd) bit (fC)
+``tx_charge_residual_fc``        rms of the fit's residual over the periods (fC)
+===============================  ======================================================================
+
+The residual holds what the period's own bits leave unexplained. The fit fails with fewer than four periods of any of the bit pairs 00, 01, 10 and 11, or on a supply that takes in charge.
+
+The project row ``tx_charge_per_one_pct`` reports the first figure at every corner and has no limit. The run ``signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1`` on commit b81f249 (schematic) gave the figures below, and every other figure of that run but its CPU time equals the CI figures at tt in the Results table. The lane was not run at ss and ff with this measurement.
+
+==========================  =========
+Figure                      tt
+==========================  =========
+Charge a period             1766.5 fC
+First bit, a one            -149.1 fC
+Second bit, a one           -156.5 fC
+Per one                     -8.65 %
+Residual, rms               24.9 fC
+==========================  =========
+
+The ``lane16`` run at tt on the same measurement gave -8.89 % of 1475.9 fC a period at 16 Gb/s. There the UI is 62.5 ps and the driver's delay a larger share of it, and the windows were not checked at that rate.
 
 Model against transistors
 -------------------------
