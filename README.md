@@ -1,6 +1,6 @@
 # Scrim
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus for chiplets on an organic package, built at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. The transmitter is a ground-referenced charge-pump driver: flying capacitors of FinFET gates are precharged to the supply on one half of the 6 GHz clock and flipped onto the line on the other, so the line swings about ground and the supply current does not depend on the data. The receiver terminates the line in a common-gate amplifier against a replica leg, equalises it with one source-degenerated CTLE stage, and samples it with two half-rate StrongARM slicers whose offsets are trimmed. A 6 GHz clock is forwarded on its own wire, restored, and delayed per slicer by a coded delay line with an interpolated fine step. The slice reaches a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB). It is a pre-layout design: circuits are hand-written SPICE for ngspice, the logic is SystemVerilog and the channel, measurement and link-model code is C++.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus for chiplets on an organic package, built at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. The transmitter is a ground-referenced charge-pump driver: flying capacitors of FinFET gates are precharged to the supply on one half of the 6 GHz clock and flipped onto the line on the other, so the line swings about ground and the supply charge follows the data far less than a terminated voltage-mode driver's. It is not independent of the data: in the lane run at tt on commit b81f249 (schematic), each one sent lowers the transmitter's supply charge by 149 to 156 fC of the 1,766 fC that a 6 GHz period draws (-8.65 % a one), mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). The receiver terminates the line in a common-gate amplifier against a replica leg, equalises it with one source-degenerated CTLE stage, and samples it with two half-rate StrongARM slicers whose offsets are trimmed. A 6 GHz clock is forwarded on its own wire, restored, and delayed per slicer by a coded delay line with an interpolated fine step. The slice reaches a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB). It is a pre-layout design: circuits are hand-written SPICE for ngspice, the logic is SystemVerilog and the channel, measurement and link-model code is C++.
 
 ## Block diagram
 
