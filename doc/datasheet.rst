@@ -3,7 +3,7 @@ Scrim data slice datasheet
 
 Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C, for chiplets on an organic package that reach a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB) from the same bump map. The transmitter is a ground-referenced charge-pump driver, the receiver a common-gate termination with one CTLE stage and two half-rate StrongARM slicers with trimmed offsets, and a 6 GHz clock is forwarded beside the data and delayed per slicer. Logic on both dies trains the slicers' offsets, thresholds and phases from one reset.
 
-It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure comes from an extracted layout, since none exists. Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). The CI run of commit c5a3501, which changed only documents, gave the same figures, and the lane's CPU-seconds a bit are from that run. Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure of the circuits comes from an extracted layout, since none exists. The logic's timing figures are from the stock flow's routed layouts with their extracted parasitics (Logic and training). Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). The CI run of commit c5a3501, which changed only documents, gave the same figures, and the lane's CPU-seconds a bit are from that run. Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The CI run of commit 9fd650a, the first with the flow bench, gave the same figures for every row of the specification, and the transmitter's supply charge, the lane's CPU-seconds a bit, the logic's figures and the layout figures are from it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 No error rate is claimed from a transistor run. Every error figure gives the count of bits compared, and every BER figure is an estimate from the model's statistical eye with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant.
 
@@ -49,10 +49,14 @@ Model eye width, same bits (UI)              0.953   0.936   0.958
 Model against transistors, height (%)        5.74    8.06    0.60    within 20
 Model against transistors, width (%)         0.42    1.24    0.45    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-CPU-seconds a compared bit                   4.26    3.89    5.12
+TX supply charge a 6 GHz period (fC)         1766.5  1353.1  2296.1
+TX charge, a one as first bit (fC)           -149.1  -93.3   -220.3
+TX charge, a one as second bit (fC)          -156.5  -98.1   -229.1
+TX charge for each one (% a period)          -8.65   -7.07   -9.79   reported (project)
+CPU-seconds a compared bit                   3.06    2.71    3.56
 ===========================================  ======  ======  ======  ========================
 
-The CPU figures are from a machine shared with other runs. In the CI run of commit e123b19, which had the machine alone, they were 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
+The supply charge and CPU rows are from the CI run of commit 9fd650a. The transmitter's supply charge is that of ``vtx`` (data driver, serializer, clock buffer and dividers) in each 6 GHz period, fitted on the period's two bits (``doc/lane.rst``, Data-dependent supply charge). It is not independent of the data: a one draws less than a zero, mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). Sixteen wires sending ones would draw about 29 mA less at tt than sixteen sending zeros. The CPU figures are from a machine shared with CI's other benches. In the CI run of commit c5a3501 they were 4.26, 3.89 and 5.12, and in that of commit e123b19, which had the machine alone, 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
 Transmitter
 -----------
@@ -191,7 +195,7 @@ Forwarded-clock receiver and trunk, 1/16         0.006  0.006  0.007  lane, by d
 Total, as the lane measures it                   0.771  0.570  1.040  lane                 9.25 mW
 ===============================================  =====  =====  =====  ===================  =========
 
-The charge-pump driver dominates, because every bit pumps both flying capacitors of every enabled segment whatever the data. At tt the data transmitter is above the 0.54 pJ/bit that the architecture budgets for it, and the receiver is well under its budget, so the total stays inside the 1.2 pJ/bit of the specification.
+The charge-pump driver dominates, because every bit pumps both flying capacitors of every enabled segment, a one or a zero. A zero costs more than a one, by 8.65 % of a period's charge at tt for each one in the period (Lane, above). At tt the data transmitter is above the 0.54 pJ/bit that the architecture budgets for it, and the receiver is well under its budget, so the total stays inside the 1.2 pJ/bit of the specification.
 
 Link model and margins
 ----------------------
@@ -271,23 +275,23 @@ Both dies' logic is SystemVerilog in ``rtl/``, and ``rtl/README.md`` holds its r
 Figure                                          Value                   Source
 ==============================================  ======================  ==============================
 Reset to trained codes, worst of both channels  39.61 µs (ff)           model
-Logic bench cases failed                        0 of 9                  RTL around the model
+Logic bench cases failed                        0 of 17                 RTL around the model
 Outputs unknown after reset                     0                       RTL, Icarus
 Lint warnings, both dies                        0                       Verilator -Wall
-Cells of the RX wire tile (budget 3,000)        3,485, 431 registers    stock flow's synthesis, WC
+Cells of the RX wire tile (budget 3,000)        3,427, 431 registers    stock flow's synthesis, WC
 Cells of the RX common part (budget 3,000)      1,996, 248 registers    stock flow's synthesis, WC
 Cells of the TX die (budget 5,000)              4,493, 1,195 registers  stock flow's synthesis, WC
 ==============================================  ======================  ==============================
 
-The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow run below, and it is over its budget (``rtl/README.md``). The layout figures below are from the last run of each design through the stock flow (``doc/flow.rst``), made outside CI, on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate: the tile from run flow-rx/die2, the RX die from run rx-die/r1 with its register read as a two-cycle path, and the TX die from run lead/tx1.
+The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow bench of the CI run of commit 9fd650a, and it is over its budget (``rtl/README.md``). The logic bench's 17 cases are the ten around the model and the seven of the logic's own training testbench. The layout figures below are from the same run's flow bench (``doc/flow.rst``), on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate, with the RX die's register read as a two-cycle path.
 
 ============================  ==============  ==================  ==============
 Figure                        RX wire tile    RX die              TX die
 ============================  ==============  ==================  ==============
-Instances after the flow      4,543           2,659 and 16 tiles  6,635
+Instances after the flow      4,491           2,643 and 16 tiles  6,635
 Die area (µm²)                1,190           24,629              1,748
-Worst setup slack (ps)        +12.2 (slow)    +64.4 (slow)        +76.3 (slow)
-Worst hold slack (ps)         +7.2 (fast)     +11.0 (fast)        +19.9 (fast)
+Worst setup slack (ps)        +8.8 (slow)     +59.8 (slow)        +76.3 (slow)
+Worst hold slack (ps)         +7.3 (fast)     +15.3 (fast)        +19.9 (fast)
 Violations after routing      0               0                   0
 ============================  ==============  ==================  ==============
 
@@ -296,7 +300,7 @@ Open items
 
 The following stand open in ``signoff/pending`` and are printed by every CI run.
 
-* The flow bench runs outside CI, because it takes about 158 CPU-minutes against its 90, so the flow's slack and routing rows are open (``doc/flow.rst``). The RX wire tile is 3,485 cells against its budget of 3,000.
+* The RX wire tile is 3,427 cells against its budget of 3,000.
 * The three crossed-corner misses above.
 * A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
 * The slicer's trim DAC is a ladder of ideal resistors up to 102 MΩ, which no kit draws in a slicer's area.

@@ -212,9 +212,9 @@ Logic and link model
 
 **The TX die in the flow.** The tree builder crashed on a generated clock at the divider register's output, so the word clock now comes from a divider register of its own through a kit buffer, with the generated clock on the buffer. The timing-driven global placer then aborted in OpenSTA's required-time search, so placement is driven by wire length. Pin access on abutting ASAP7 cells cost most of the routing time (detailed routing 2,442 CPU-s in one run), and one free site beside each cell with global routes kept mostly off M2 and M3 took the whole TX run from about 50 to 29 CPU-minutes.
 
-**The RX die's detailed routing.** Sixteen tiles with the common part in a channel routed with no violation, but the die's detailed routing took 90 to 97 CPU-minutes, because its first two iterations left 1,485 and 558 violations around the tiles' edge pins. The flow then took about 162 CPU-minutes against its 90 and ran outside CI. The TX die's free sites and routing settings later brought the RX die to 101.0 CPU-minutes (run rx-die/r1), and wider pin spacing on the tile's edges has not been tried.
+**The RX die's detailed routing.** Sixteen tiles with the common part in a channel routed with no violation, but the die's detailed routing took 90 to 97 CPU-minutes, because its first two iterations left 1,485 and 558 violations around the tiles' edge pins. The flow then took about 162 CPU-minutes against its 90 and ran outside CI. The TX die's free sites and routing settings later brought the RX die to 101.0 CPU-minutes (run rx-die/r1), and wider pin spacing on the tile's edges has not been tried. In the CI run of commit 9fd650a, on four threads, the same die's detailed routing took 43.0 CPU-minutes and the whole die 46.7, on the same die configuration; the run did not separate what of the difference is the machine and what the thread count.
 
-**The flow bench on one thread.** The flow bench entered CI once a whole run of commit 6460a5e, on four threads a die with a CI run sharing the machine, took 77.1 CPU-minutes and met every flow row. The first run of it under ``signoff sim`` (run lead/flow_sim, commit 60d8b6e) met the same rows with the same slacks but took 70 minutes of wall time and 85.9 CPU-minutes, because signoff sets OMP_NUM_THREADS=1 for every bench and ``nproc`` obeys it, so each die ran on one thread. The RX die's detailed routing alone took about 45 minutes there, and with the flow starting behind CI's first benches that would have made it CI's longest run and put it near its own time-out. The script now counts the machine's threads without that variable and gives each die half of them. The earlier runs that took about 158 CPU-minutes were made on slower or busier days, and the same committed configuration has since taken 77.1 and 85.9.
+**The flow bench on one thread.** The flow bench entered CI once a whole run of commit 6460a5e, on four threads a die with a CI run sharing the machine, took 77.1 CPU-minutes and met every flow row. The first run of it under ``signoff sim`` (run lead/flow_sim, commit 60d8b6e) met the same rows with the same slacks but took 70 minutes of wall time and 85.9 CPU-minutes, because signoff sets OMP_NUM_THREADS=1 for every bench and ``nproc`` obeys it, so each die ran on one thread. The RX die's detailed routing alone took about 45 minutes there, and with the flow starting behind CI's first benches that would have made it CI's longest run and put it near its own time-out. The script now counts the machine's threads without that variable and gives each die half of them. The earlier runs that took about 158 CPU-minutes were made on slower or busier days, and the same committed configuration has since taken 77.1 and 85.9. In the CI run of commit 9fd650a, on four threads a die, the bench took 26.6 minutes of wall time, 80.2 CPU-minutes and a peak of 7.18 GB with CI's other benches sharing the machine, and met every flow row (``doc/flow.rst``).
 
 **The two-eyes case did not pin the one-eye rule.** The phase step takes a code as common only where both slicers pass. With that rule broken to either slicer (``slicer_pass[0] || slicer_pass[1]`` in ``wire_trainer``, a local build), the case still passed on the committed typical parameters at seed 1. The characterised odd clock lags half a period by 9 to 12 ps at tt, which puts the odd slicer's runs 6 to 9 codes below the even slicer's, and the gap between eyes at 64 words a code is about 7 of the 73 codes to a UI. The union of the two slicers' passing runs therefore only just spans the gap. At seed 1 it did, the common run covered the whole sweep, and both slicers were centred in the truncated eye at the top of the sweep (even windows 117 to 127 and 123 to 127), where verify happened to pass. At seed 2 the same build failed VERIFY. The model now takes a delay offset of the odd slicer alone, and the case gives its eight shifted wires an odd clock 0.15 UI (12.5 ps) late. Their odd runs then sit 16 to 22 codes below the even runs at tt and 14 to 18 at ss, against gaps of about 7 and 6 codes, and the two slicers still share at least 47 codes at tt and 31 at ss against a ``min_window`` of 14. The case also checks now that each wire's even and odd windows share ``min_window`` codes, since both hold the common run. With the skew the case gave these results.
 

@@ -209,7 +209,7 @@ The logic, the link model and the logic bench were read and run together once al
 Review of the logic's implementation and the flow
 -------------------------------------------------
 
-The built slice was measured first (its CI run, the stock flow on the TX die and on one wire of the RX logic as it then stood), and the change to the plan was then read with the specification. The plan carries each fix. Rows F3, F5 and F11 are the flow's. The flow bench is built but runs outside CI until it fits its budget, so they stand under ``flow`` in ``signoff/pending`` (``doc/flow.rst``). Rows F8 to F10 are open items of the receiver and the transmitter.
+The built slice was measured first (its CI run, the stock flow on the TX die and on one wire of the RX logic as it then stood), and the change to the plan was then read with the specification. The plan carries each fix. Rows F3, F5 and F11 are the flow's. The flow bench ran outside CI until the review of the wire tile's training (T3 below), and is in CI from commit 60d8b6e, first run there in the CI run of commit 9fd650a (``doc/flow.rst``). Rows F8 to F10 are open items of the receiver and the transmitter.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - With CORNERS set, the flow's BLOCKS mechanism writes only the block's slow and fast Liberty while the parent reads the typical one, and ASAP7 defines no slow or fast library lists.
      - serious
      - The tile runs with CORNERS = slow fast typ and our own library lists, and the flow bench fails unless the RX die's slow scene read the tile's slow Liberty.
-     - ``flow/run.sh`` stops unless the RX die's slow and fast scenes read the tile's own slow and fast Liberty. It also found that the flow's fast view of the tile carried the slow scene's delays, so the fast view is written again alone (``doc/flow.rst``). Outside CI until the flow bench fits its budget.
+     - ``flow/run.sh`` stops unless the RX die's slow and fast scenes read the tile's own slow and fast Liberty. It also found that the flow's fast view of the tile carried the slow scene's delays, so the fast view is written again alone (``doc/flow.rst``). In CI as the ``flow`` bench.
    * - F4
      - With PRBS7-only checkers in the tile, a restart while PRBS31 is selected would make every slicer see errors at every code, and all 16 wires would end in NO_WINDOW.
      - serious
@@ -244,7 +244,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - The CPU budget did not add up once the flow and a layout fault on the whole flow bench were counted, beyond what a 2-core machine runs in CI's 120 minutes.
      - serious
      - Flow budget of 90 CPU-minutes, the layout fault on the shortest flow run, CI at 360 CPU-minutes with the flow and then 240.
-     - CI's wall time and CPU-minutes in the README at every change. The layout fault reruns only the tile's synthesis and floorplan (``flow_tile``, about 2 CPU-minutes). The flow bench took about 162 CPU-minutes in its last runs, so it is outside CI and ``flow`` stays open.
+     - CI's wall time and CPU-minutes in the README at every change. The layout fault reruns only the tile's synthesis and floorplan (``flow_tile``, about 2 CPU-minutes). The flow bench took about 162 CPU-minutes in its runs of that time, and 80.2 in the CI run of commit 9fd650a, where CI took 250 CPU-minutes in all, still above the 240 allowed.
    * - F6
      - With the doubled-wire lane out of CI, ``make wires`` ran only tt and ff, so the doubled-wire eye at the slow corner, where the eye rows bind, ran nowhere.
      - serious
@@ -254,7 +254,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - The TX's generated word clock reaches its registers 440 to 770 ps after clock_1p5 once the tree is built, so the one-cycle word to clock_1p5 transfer failed setup by 185 ps at the slow corner.
      - serious
      - Words and the swing code cross into clock_1p5 on the edge that starts the next word, a two-cycle path.
-     - ``rtl/tx_gearbox.sv`` and the logic bench (model). The TX die routed with +89 ps of setup slack at slow with the two-cycle path in its SDC (``doc/flow.rst``, outside CI).
+     - ``rtl/tx_gearbox.sv`` and the logic bench (model). The TX die routed with +76.3 ps of setup slack at slow with the two-cycle path in its SDC, in the ``flow`` bench of the CI run of commit 9fd650a (``doc/flow.rst``).
    * - F8
      - A coarse delay-code step with the clock running swallowed a slicer clock pulse at ss in the characterisation's code sweep.
      - serious
@@ -274,7 +274,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - A trial of BLOCKS here, sixteen tiles under a 20,000-cell top on a 240 µm die, took 180 CPU-minutes for the parent and 17.8 GB in detailed routing.
      - serious
      - The parent's own logic within 3,000 cells on a compact die, with tile inputs and outputs registered at the boundary. Flow budget 90 CPU-minutes and 10 GB.
-     - The RX die's own logic is 1,996 cells on a 221 by 111 µm die and peaked at 3.7 GB, but took 105 CPU-minutes, 97 of them in detailed routing around the tiles' edge pins (``doc/flow.rst``). Open under ``flow`` in ``signoff/pending``.
+     - The RX die's own logic is 1,996 cells on a 221 by 111 µm die and peaked at 3.7 GB, and took 105 CPU-minutes in run flow-rx/die4, 97 of them in detailed routing around the tiles' edge pins. In the CI run of commit 9fd650a it took 46.7 CPU-minutes and peaked at 3.9 GB, and the whole flow bench 80.2 CPU-minutes and 7.2 GB (``doc/flow.rst``).
 
 Review of the wire tile's training and the flow bench
 -----------------------------------------------------
@@ -304,4 +304,9 @@ The landed slice of commit 6460a5e was measured first (its CI run and one whole 
      - The flow bench stayed out of CI on about 158 CPU-minutes measured on slower or busier days. On commit 6460a5e it took 77.1 CPU-minutes and 6.8 GB with a CI run sharing the machine and met every flow row.
      - moderate
      - The flow bench runs in CI, and every cost names its run.
-     - The ``flow`` bench in CI, with its three rows of the specification (``doc/flow.rst``).
+     - The ``flow`` bench in CI, with its three rows of the specification (``doc/flow.rst``). In the CI run of commit 9fd650a it took 80.2 CPU-minutes and 7.2 GB and met every flow row.
+   * - T4
+     - The README said that the charge-pump driver's supply current does not depend on the data. The supply charge of each 6 GHz period, fitted on that period's two bits, falls for each one it holds: by 149.1 and 156.5 fC of 1,766.5 fC at tt in the lane run on commit b81f249, -8.65 % a one, so sixteen wires sending ones draw about 29 mA less than sixteen sending zeros. The review's first guess at the cause, the top plate's parasitic capacitance, explains only 5 to 15 % of it.
+     - moderate
+     - The claim is stated as measured in the README and the datasheet. The cause was found with the data driver on a supply of its own: a zero pulls each flying capacitor's bottom plate below ground, to -267 mV at its lowest, where its two off switches conduct and draw 9.8 fC a bit a segment from ground, against 0.5 fC after a one, and precharge refills that charge from the supply. Raising those switches' thresholds by 0.1 V cut the leak to 1.1 fC, and about 70 % of the data-dependent charge at equal swing is that leak (design notes, Transmitter). A mend is later work.
+     - Lane row ``tx_charge_per_one_pct`` at tt, ss and ff, reported with no limit (schematic). The study deck ``bench/tx_charge.sp`` (``make txcharge``, tt, outside CI) for the driver alone and one segment's charge. The unit test of the charge fit (``tests/measure/test_charge.cpp``).

@@ -20,30 +20,38 @@ The TX die (``flow/tx``) goes flat. Its word clock comes from a divider register
 Results
 -------
 
-The flow bench has not yet run whole on the merged configuration. The figures below are from the last whole runs of each design, made with the same configuration except where the table says otherwise. All are from the routed layout with its extracted parasitics.
+The table is from the flow bench of the CI run of commit 9fd650a (``bash .ci/run`` in a fresh clone with HOME unset, 8 cores), all from the routed layout with its extracted parasitics. The bench ran both dies side by side on four threads each, with CI's other benches sharing the machine, and took 26.6 minutes of wall time. It printed cpu_minutes = 80.2 and peak_memory_gb = 7.175, within the flow's budget of 90 CPU-minutes and 10 GB. The peak is the two dies' peaks added, since they run at once. The CPU-minutes a design below are the user and system time of its steps, from the flow's step logs.
 
 ============================  ==================  ==================  ==================
 Figure                        RX wire tile        RX die              TX die
 ============================  ==================  ==================  ==================
-Cells after synthesis (WC)    3,485               1,996               4,493
-Instances after the flow      4,543               2,708 and 16 tiles  6,608
+Cells after synthesis (WC)    3,427               1,996               4,493
+Instances after the flow      4,491               2,643 and 16 tiles  6,635
 Die area (µm²)                1,190               24,629              1,748
-Setup slack, slow (ps)        +12.2               -178.7              +89.0
-Setup slack, fast (ps)        +151.7              +228.5              +228.6
-Hold slack, slow (ps)         +14.2               +22.3               +41.7
-Hold slack, fast (ps)         +7.2                +16.5               +18.3
+Setup slack, slow (ps)        +8.8                +59.8               +76.3
+Setup slack, fast (ps)        +151.0              +361.5              +226.7
+Hold slack, slow (ps)         +12.1               +16.5               +43.1
+Hold slack, fast (ps)         +7.3                +15.3               +19.9
 Violations after routing      0                   0                   0
-CPU-minutes                   28.5                104.6               29.1
-Peak memory (GB)              2.4                 3.7                 2.8
+CPU-minutes                   17.9                46.7                14.7
+Peak memory (GB)              4.2                 3.9                 3.0
 ============================  ==================  ==================  ==================
 
-The tile and the RX die are from the RX die's configuration with its 15 ps hold margin, before the register read became a two-cycle path (the die from one run, and the tile from the run before it, whose results it reused). The TX die is from a run of its final configuration. CPU is the user and system time of every step, on three threads a step, with other runs sharing the machine. The RX die's setup miss is the register read alone, on its 16 ``reg_read_data`` outputs, which is the change made after that run. Later runs of the RX die with the two-cycle read (run rx-die/r1, 101.0 CPU-minutes) and of the TX die (run lead/tx1, 28.2 CPU-minutes) met setup with +64.4 and +76.3 ps at slow, and hold with +11.0 and +19.9 ps at fast, with 0 violations (design notes, Open items).
+The RX die's detailed routing took 12.1 minutes of wall time and 43.0 CPU-minutes, and the tile's 6.0 minutes and 12.1 CPU-minutes. The RX die's setup slack at slow is on the register read, a two-cycle path.
 
-The flow takes about 158 CPU-minutes against its budget of 90 with the committed configurations (tile 28.5, RX die 101.0, TX die 28.2, the runs named above), and the RX die alone takes 101, 94 of them in detailed routing. In an earlier run of the same die its first two iterations left 1,485 and 558 violations around the tiles' edge pins and took 29 and 33 CPU-minutes. The flow bench therefore runs outside CI (``make flow``) until it fits, and its three rows of the specification stay in ``signoff/pending``.
+History
+~~~~~~~
+
+Earlier whole runs, each of one design or one commit:
+
+* Commit 60d8b6e under ``signoff sim`` (run lead/flow_sim), before the bench set its own thread count, so that each die ran on one thread: the same rows met, tile setup +12.2 ps and hold +7.2 ps, RX die +64.4 and +11.0 ps, TX die +76.3 and +19.9 ps, 0 violations, 85.9 CPU-minutes, 5.21 GB and 70 minutes of wall time (design notes, Logic and link model).
+* Commit 6460a5e, ``make flow`` in a fresh clone with FLOW_CORES=4 and a CI run sharing the machine: the same slacks, 77.1 CPU-minutes, 6.84 GB, 30.5 minutes of wall time.
+* The RX die with the two-cycle read (run rx-die/r1, 101.0 CPU-minutes, 94 of them in detailed routing, whose first iterations left 1,333, 456 and 395 violations) and the TX die (run lead/tx1, 28.2 CPU-minutes) met setup with +64.4 and +76.3 ps at slow and hold with +11.0 and +19.9 ps at fast, with 0 violations. Those and the tile's run flow-rx/die2 (28.5 CPU-minutes) added up to about 158 CPU-minutes, on three threads a step with other runs sharing the machine, which kept the bench out of CI until the run of commit 6460a5e.
+* Before the register read became a two-cycle path, the RX die (run flow-rx/die4, 104.6 CPU-minutes) missed setup at slow by 178.7 ps on its 16 ``reg_read_data`` outputs alone.
 
 The shortest flow run
 ---------------------
 
 CI runs the tile alone through synthesis and floorplan (``flow/run.sh tile``, the ``flow_tile`` bench), which takes about 2 CPU-minutes. Its project row asks for no negative setup slack after the floorplan's own timing repair, with ideal clocks and the port budgets of the tile's SDC. The planted layout fault writes the tile's wire clock period in ns (``tests/faults/tile_period_in_ns.patch``), and the row then fails.
 
-The plot ``doc/plots/logic_layout.png`` shows the routed RX die (left) and TX die (right), M1 to M7, drawn by ``flow/plot_layout.py`` (``make layout-plot``) from the TX die's run in the table above and the earlier RX die run, whose placement differs from the last only in its hold buffers.
+The plot ``doc/plots/logic_layout.png`` shows the routed RX die (left) and TX die (right), M1 to M7, drawn by ``flow/plot_layout.py`` (``make layout-plot``) from earlier runs: the TX die from run flow-tx/f1 and an RX die run made before run flow-rx/die4, whose placement differed from that run's only in its hold buffers. It was not drawn again from the CI run, whose layouts CI does not keep.

@@ -71,19 +71,21 @@ Figure                           Meaning
 
 The residual holds what the period's own bits leave unexplained. The fit fails with fewer than four periods of any of the bit pairs 00, 01, 10 and 11, or on a supply that takes in charge.
 
-The project row ``tx_charge_per_one_pct`` reports the first figure at every corner and has no limit. The run ``signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1`` on commit b81f249 (schematic) gave the figures below, and every other figure of that run but its CPU time equals the CI figures at tt in the Results table. The lane was not run at ss and ff with this measurement.
+The project row ``tx_charge_per_one_pct`` reports the first figure at every corner and has no limit. The lane runs of the CI run of commit 9fd650a (schematic) gave the figures below. At tt they equal those of the first run of this measurement (``signoff sim signoff/scrim.toml lane --corner tt --at wire_x=1`` on commit b81f249) to the digits shown.
 
-==========================  =========
-Figure                      tt
-==========================  =========
-Charge a period             1766.5 fC
-First bit, a one            -149.1 fC
-Second bit, a one           -156.5 fC
-Per one                     -8.65 %
-Residual, rms               24.9 fC
-==========================  =========
+==========================  =========  =========  =========
+Figure                      tt         ss         ff
+==========================  =========  =========  =========
+Charge a period (fC)        1766.5     1353.1     2296.1
+First bit, a one (fC)       -149.1     -93.3      -220.3
+Second bit, a one (fC)      -156.5     -98.1      -229.1
+Per one                     -8.65 %    -7.07 %    -9.79 %
+Residual, rms (fC)          24.9       20.5       31.9
+==========================  =========  =========  =========
 
-The ``lane16`` run at tt on the same measurement gave -8.89 % of 1475.9 fC a period at 16 Gb/s. There the UI is 62.5 ps and the driver's delay a larger share of it, and the windows were not checked at that rate.
+The share grows from ss to ff, as the off switches' leakage in weak inversion would with faster transistors, but the bench does not separate the causes at ss and ff; the ``tx_charge`` study that does ran at tt alone.
+
+The ``lane16`` run at tt in the same CI run gave -8.89 % of 1475.9 fC a period at 16 Gb/s. There the UI is 62.5 ps and the driver's delay a larger share of it, and the windows were not checked at that rate.
 
 Model against transistors
 -------------------------

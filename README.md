@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit cfaa173 (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic or the model as the Source column says. That commit rebuilt the RX logic as one wire tile and moves each TX word into `clock_1p5` on the edge that starts the next word. Every transistor and model figure of the rows below equals that of the CI run of commit 7faa73e to the digits shown but the short channel's opening at ss (0.788 against 0.789 UI), although the model trained some trims one or two codes apart and wire 0's delays one code lower at ff (94 and 92). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit 9fd650a (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic, the model or the routed layout as the Source column says. That run is the first with the flow bench in CI. Every transistor and model figure of the rows below equals that of the CI run of commit cfaa173 to the digits shown, and that of commit 7faa73e but the short channel's opening at ss (0.788 against 0.789 UI). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -34,28 +34,30 @@ The figures are from the CI run of commit cfaa173 (`bash .ci/run` in a fresh clo
 | Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.768 and 0.788 UI | ss, worst corner | model | met |
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
 | Model against transistors, eye height and width | within 20 % | 8.06 % and 1.24 % | ss, worst corner | model and schematic | met |
-| Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 9 cases, 0 outputs | | RTL around the model | met, with the cases `prbs31-restart` (a restart with PRBS31 on both dies trains) and `two-eyes` failing when the one-eye rule is broken to either slicer (design notes) |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 17 cases, 0 outputs | | RTL around the model | met. The 17 cases are the ten around the model and the seven of the logic's own training testbench. Among them `prbs31-centres` (every delay and trim of a PRBS31 training within 2 codes of the middle of its eye; it failed with the density rule of 40 to 60 % ones, ten codes 2.5 to 12.5 off) and `verify_first` (errors in verify's first point alone end in VERIFY; the RTL before the mend ended done), both recorded failing on the old RTL in a local build, and `prbs31-restart` and `two-eyes` (design notes) |
 | Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
-| Flow slack and routing | no negative slack, 0 violations | tile +12.2 and +7.2 ps (run flow-rx/die2), RX die +64.4 and +11.0 ps (run rx-die/r1, with the register read as a two-cycle path), TX die +76.3 and +19.9 ps (run lead/tx1), worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | open: the flow bench runs outside CI (`make flow`), because the committed configurations took about 158 CPU-minutes against its 90 |
-| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught in the CI run of 7cbbe2e, in 531 s (the logic fault on the wire tile, the trim steering, a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss, and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.354 ns against +0.013 ns) | | | met |
+| Flow slack and routing | no negative slack, 0 violations | tile +8.8 and +7.3 ps, RX die +59.8 and +15.3 ps (the register read a two-cycle path), TX die +76.3 and +19.9 ps, worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | met, by the `flow` bench in CI |
+| Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,766 fC at tt, -7.07 % of 1,353 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
+| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 358 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the trim steering, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
-No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, because the flow rows and the open items in `signoff/pending` stand. Only the wire tile's cell budget has three recorded attempts, and the flow rows still have no figure (design notes, Open items).
+The CI run of commit 9fd650a ended in SIGNOFF PASS: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
 
 Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 4.95 at tt, 4.48 at ss, 5.61 at ff and 4.03 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit b60ca35 (4.67, 4.12, 5.34 and 4.06 in that of commit 7cbbe2e), where CI ran its benches side by side on 8 cores (4.26, 3.89, 5.12 and 3.94 in the CI run of commit c5a3501, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
-| Block characterisation for the model, CPU-seconds a corner | 217.2 at tt, 202.8 at ss, 249.5 at ff in the model bench runs of the CI run of commit c5a3501, and 246.9, 215.2 and 251.8 in its lane runs (`doc/characterisation.rst`). Those above 240 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 3.06 at tt, 2.71 at ss, 3.56 at ff and 2.50 for the 16 Gb/s lane at tt in the CI run of commit 9fd650a, with the same lane circuits and steps as the runs below, so the fall is the machine's. Earlier: 4.95 at tt, 4.48 at ss, 5.61 at ff and 4.03 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit b60ca35 (4.67, 4.12, 5.34 and 4.06 in that of commit 7cbbe2e), where CI ran its benches side by side on 8 cores (4.26, 3.89, 5.12 and 3.94 in the CI run of commit c5a3501, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
+| Block characterisation for the model, CPU-seconds a corner | 170.6 at tt, 150.2 at ss and 187.6 at ff in the lane runs of the CI run of commit 9fd650a, and 148.4 at tt in its model bench. Earlier: 217.2 at tt, 202.8 at ss, 249.5 at ff in the model bench runs of the CI run of commit c5a3501, and 246.9, 215.2 and 251.8 in its lane runs (`doc/characterisation.rst`). Those above 240 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Tile flow bench (`flow_tile`) | 1.3 CPU-minutes and 0.41 GB in the CI run of commit b60ca35, and once more in its fault |
-| Logic bench | 258 s of wall time run alone (`signoff sim signoff/scrim.toml logic`, as `make logic`, on commit 7aba6b6), most of it the generic synthesis of both dies, with 120 CPU-s in the nine cases |
-| Whole CI run (`.ci/run`) | 49 minutes (2930 s) of wall time and 275 CPU-minutes (16,508 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit b60ca35, with the tile's flow bench and four faults, while a flow run of the RX die to global routing shared the machine in its first two minutes; 51 minutes and 268 CPU-minutes for commit 7cbbe2e; every figure of the slice equals that of the CI run of commit c5a3501, which took 42 minutes (2515 s) and 251 CPU-minutes. The flow bench (`make flow`, about 158 CPU-minutes) is not in CI. A 2-core machine would need about 135 to 150 minutes, beyond CI's 120. Earlier runs: 47.5 minutes and 298 CPU-minutes for commit cfaa173; 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2 |
+| Tile flow bench (`flow_tile`) | 0.7 CPU-minutes and 0.41 GB in the CI run of commit 9fd650a (1.3 CPU-minutes in that of commit b60ca35), and once more in its fault |
+| Flow bench (`flow`, both dies, four threads a die on 8 cores) | 80.2 CPU-minutes and a peak of 7.18 GB, 26.6 minutes of wall time, in the CI run of commit 9fd650a with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
+| Logic bench | 5.7 minutes of wall time in the CI run of commit 9fd650a, the training testbench's seven cases 117.4 s of wall time and 71.0 CPU-s of it. Run alone (`signoff sim signoff/scrim.toml logic`, run logic/final, commit 88c67e6): 5.1 minutes and about 310 CPU-s, 93 of them in the ten cases around the model and 92.5 in the testbench; most of the rest is the generic synthesis of both dies |
+| Whole CI run (`.ci/run`) | 40 minutes (2399 s) of wall time and 250 CPU-minutes (15,012 CPU-s: user 14,523 s and system 489 s, from `/usr/bin/time -v`) on 8 cores for commit 9fd650a, with the flow bench, the tile's flow bench and four faults (358 s), and nothing else on the machine. That is above the architecture's CPU budget of 240 CPU-minutes for CI with the flow, and a 2-core machine would need about 125 minutes, beyond CI's 120. Earlier runs, without the flow bench: 49 minutes (2930 s) of wall time and 275 CPU-minutes (16,508 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit b60ca35, with the tile's flow bench and four faults, while a flow run of the RX die to global routing shared the machine in its first two minutes; 51 minutes and 268 CPU-minutes for commit 7cbbe2e; every figure of the slice equals that of the CI run of commit c5a3501, which took 42 minutes (2515 s) and 251 CPU-minutes. Earlier still: 47.5 minutes and 298 CPU-minutes for commit cfaa173; 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2 |
 
 ## Tools
 
-Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), Eigen 3 (`libeigen3-dev`, the channel generator's linear algebra), Catch2 3 (`libcatch2-dev`, the unit tests), Verilator 5 (the link model Verilates the logic as part of the C++ build), Icarus Verilog (the reset test), Yosys with `read_slang` built in (the logic bench synthesises both dies; Debian's `yosys` package lacks `read_slang`, so the one on this machine's PATH is used), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, part and fault not met or not built yet.
+Scrim needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, CMake, a C++17 compiler, FFTW 3 (`libfftw3-dev`), Eigen 3 (`libeigen3-dev`, the channel generator's linear algebra), Catch2 3 (`libcatch2-dev`, the unit tests), Verilator 5 (the link model Verilates the logic as part of the C++ build), Icarus Verilog (the reset test), Yosys with `read_slang` built in (the logic bench synthesises both dies; Debian's `yosys` package lacks `read_slang`, so the one on this machine's PATH is used), gnuplot (`gnuplot-nox`, for the plots only) and the sign-off command `signoff`. `signoff run signoff/scrim.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. That list also holds the project's own open items (keys with no colon: budgets, crossed corners and parts not built yet), which CI prints after the verdict and which a `SIGNOFF PASS` does not clear.
 
 ## Running it
 
@@ -67,7 +69,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
-| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (outside CI, about 158 CPU-minutes in the runs of `doc/flow.rst`) |
+| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (in CI as the `flow` bench, 80.2 CPU-minutes in the CI run of commit 9fd650a) |
 | `make layout-plot` | draws `doc/plots/logic_layout.png` from the routed dies of a flow run (`FLOW_RUN`, default `build/flow_run`) |
 | `make cells` | counts the cells and registers of the RX wire tile, the RX common part and the TX die after the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh`, about 2 minutes) |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
