@@ -41,6 +41,7 @@ rfar far 0 {50*rscale}
 rclock_far clock_near 0 {50*rscale}
 
 .tran 1p 7.8n
+.option klu
 
 .control
 set num_threads=1
