@@ -40,8 +40,8 @@ rfar far 0 {50*rscale}
 * clock wire into 50 ohm
 rclock_far clock_near 0 {50*rscale}
 
-* The largest step is 1.5 ps. Against a 1 ps step that moves the swings by 0.05 mV and the
-* clock edges by 0.02 ps, about as much as a 0.5 ps step moves them the other way.
+* The largest step is 1.5 ps. Against a 1 ps step it moves the swings by at most 0.05 mV and
+* the clock edges by at most 0.05 ps, the size of the 1 ps step's own error.
 .tran 1p 7.8n 0 1.5p
 .option klu
 

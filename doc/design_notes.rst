@@ -72,6 +72,32 @@ Time step and threshold
 Odd stream retimed on its deciding edge
    The odd demultiplexer retimed the odd latch output on the falling edge of ``clock_odd``, the edge on which the odd slicer decides, so its hold margin was only the slicer, latch and four-inverter delay less two clock inverters (23.9 ps at ff in the ``demux`` bench). The four inverters also cut the even setup to 34.9 ps at ss_cold. The odd decision is now taken on the rising edge of ``clock_odd``, half a period after it is made, and both demultiplexers retime on the falling edge of ``clock_even``. The ``demux`` bench now gives at least 51 ps of setup and hold at every step at tt, ss, ff, ss_cold and ff_hot_low, with the odd clock 0.3 UI either side of half a period after the even one.
 
+Bench costs
+   The ``demux`` bench runs two 6.4 ns transients, one for each odd clock offset, and about 90 % of its CPU goes into the device models. It already used KLU and Gear, and at its 1 ps largest step the second transient at tt took 7,535 time points and 24,271 Newton iterations. Only fewer time points could cut that, so the largest step is now 2 ps, which takes that transient to 4,238 points and 15,161 iterations. The CPU below is user plus system time of ``signoff sim`` running the bench alone at one corner, in CPU-seconds, on a machine shared with other runs (a load of 6 to 8 on its 8 cores), where the same deck varied by up to 20 % from run to run.
+
+   ======  ==============  ==============
+   Corner  1 ps (before)   2 ps (in use)
+   ======  ==============  ==============
+   tt      111.4           70.1, 79.5
+   ss      128.4           67.3, 80.9
+   ff      124.2           84.6, 82.6
+   ======  ==============  ==============
+
+   The runs before are in run folders ``txdemux/demux_tt_base`` (and ``_ss``, ``_ff``) on commit 363a5a0, whose bench is that of commit 9fd650a, and they gave the figures of that commit's CI run exactly. The runs in use are ``txdemux/demux_*_after`` on commit d94cc66 and ``txdemux/demux_*_final`` on commit 24893cd, the same deck but for a comment, and both gave the same figures (schematic).
+
+   ======  ==========  ==========  ==========  ==========  ==========================
+   Corner  Setup (ps)  Setup (ps)  Hold (ps)   Hold (ps)   Largest change of any
+           at 1 ps     at 2 ps     at 1 ps     at 2 ps     stage's setup or hold (ps)
+   ======  ==========  ==========  ==========  ==========  ==========================
+   tt      54.033      53.688      58.568      58.736      0.35
+   ss      51.206      50.945      60.324      60.471      0.39
+   ff      55.724      55.373      57.517      57.768      0.50
+   ======  ==========  ==========  ==========  ==========  ==========================
+
+   Every corner gave 0 errors in 96 bits and 0 failed measures before and after. The change is the integration error of the step. In scratch decks at tt (run folder ``txdemux/scratch``, the bench's deck of commit 363a5a0 with only the step changed), the least setup came to 54.128, 54.033, 53.877 and 53.688 ps at largest steps of 0.5, 1, 1.5 and 2 ps, and the least hold to 58.522, 58.568, 58.662 and 58.736 ps. The setup moves 0.095 ps from 1 to 0.5 ps and 0.345 ps from 1 to 2 ps, about as the square of the step, as Gear's second-order error does, so the 2 ps figures lie within about 0.5 ps of the converged ones. A 1.5 ps step would have moved the figures half as much but cut only 23 % of the Newton iterations, against 38 % at 2 ps, which leaves too little room for the day-to-day spread of CI's CPU.
+
+   The slicers decide on ±50 mV here, far from their thresholds, so the 1 ps step of the note on time step and threshold does not bind this bench. At ss the least setup is now 50.9 ps, just under the 51 ps of the note on the odd stream, which was taken at 1 ps. The run cannot end sooner without changing what is measured, because every stage is checked up to one clock period and 50 ps before the end of the run.
+
 Transmitter
 -----------
 
@@ -129,6 +155,36 @@ Supply charge that follows the data
    The thresholds were raised with the devices' ``delvtrand`` (``Nhi_bottom`` and ``Nprecharge_bottom``, then ``Nlo_top``, in every segment). The added 5 fF raised the refill difference by 1.3 fC a segment, near the 1.1 fC that 5 fF across the top plate's two end levels of that run predicts (320 and 103 mV). The top plate therefore acts as suspected, but its own 7 to 8.5 fF account for 0.8 to 2.2 fC of the 14.8 (5 to 15 %), by its charge or by that slope. With the bottom plate's off switches 0.1 V higher, the leak fell from 9.8 to 1.1 fC, but the zero then gave 6.0 fC more to the line and its refill fell by only 2.1 fC, because the zero's switches set how deep the capacitor discharges. With the zero's top switch 0.1 V higher as well, the zero's line charge came back to within 0.9 fC of the one's, and the refill difference fell to 2.7 fC a segment and the driver's figure to -2.73 % a one. Counting the line charges' own difference out (2.1 fC before, -0.9 fC after), the leak accounts for about 70 % of the data-dependent charge at equal swing, and the rest is of the size of the plates' parasitic charges, which a zero discharges to ground while a one passes its top plate's to the line.
 
    The threshold changes were experiments and are not in the design. No mend has been made, and the study ran at tt only, so their effect on the swing and offset at ss was not checked.
+
+Bench costs
+   The ``tx`` bench spends about 90 % of its CPU in the device models, with about 3.2 Newton iterations at each of 8,419 time points on its 1 ps largest step. In the runs below KLU took 12 to 28 % less CPU than ngspice's default Sparse solver, so the bench now runs with KLU, which gave every figure of the CI run of commit 9fd650a again to within 5e-7 of its value (run folders ``txdemux/tx_*_after``, commit d94cc66). The largest step is now 1.5 ps as well, which cuts the Newton iterations at tt from 26,729 to 19,811. The CPU below is user plus system time of ``signoff sim`` running the bench alone at one corner, in CPU-seconds, on a machine shared with other runs (a load of 6 to 8 on its 8 cores), where the same deck varied by up to 20 % from run to run.
+
+   ======  ===============  ==========  ======================
+   Corner  Sparse, 1 ps     KLU, 1 ps   KLU, 1.5 ps (in use)
+           (before)
+   ======  ===============  ==========  ======================
+   tt      121.5            105.4       87.5
+   ss      139.7            100.4       86.2
+   ff      137.9            121.4       87.6
+   ======  ===============  ==========  ======================
+
+   The runs before are in run folders ``txdemux/tx_tt_base`` (and ``_ss``, ``_ff``) on commit 363a5a0, whose bench is that of commit 9fd650a, and they gave the figures of that commit's CI run exactly. The runs in use are ``txdemux/tx_*_final`` on commit 24893cd (schematic).
+
+   ===================================  ========  ========  ========  ========  ========  ========
+   Figure                               tt,       tt,       ss,       ss,       ff,       ff,
+                                        1 ps      1.5 ps    1 ps      1.5 ps    1 ps      1.5 ps
+   ===================================  ========  ========  ========  ========  ========  ========
+   Far-end swing (mVpp)                 242.821   242.773   204.832   204.805   258.650   258.644
+   Near-end swing (mVpp)                343.663   343.618   274.198   274.175   398.890   398.861
+   Offset (% of swing)                  0.1615    0.1636    -0.6572   -0.6567   1.6460    1.6466
+   Data transmitter (pJ/bit)            0.61826   0.61840   0.45090   0.45098   0.84243   0.84258
+   Clock driver and TX clocks (pJ/bit)  0.56404   0.56413   0.39979   0.39985   0.78491   0.78498
+   Bit errors in 64                     0         0         0         0         0         0
+   ===================================  ========  ========  ========  ========  ========  ========
+
+   The four edges of ``clock_6`` and ``clock_6_b`` moved by at most 0.015, 0.025 and 0.048 ps at tt, ss and ff. The change is the integration error of the step. In scratch decks at tt (run folder ``txdemux/scratch``, the bench's deck of commit 363a5a0 with only the step or the solver changed), the far-end swing came to 242.850, 242.821, 242.773 and 242.686 mVpp at largest steps of 0.5, 1, 1.5 and 2 ps, and the fall of ``clock_6_b`` to 14.357, 14.379, 14.394 and 14.474 ps. The change grows about as the square of the step, as the trapezoidal rule's error does, so the 1 ps figures themselves sit about 0.04 mV and 0.03 ps from the converged ones, and the 1.5 ps step moves the figures by about that much again. With the planted capacitor fault applied to a copy of commit 24893cd, the far-end swing at ss came to 156.50 mVpp (156.51 in the CI run's fault check), so ``far_end_swing_mvpp`` still fails there (run folder ``txdemux/fault_tx_ss``).
+
+   A 2 ps step with KLU took 69.8 CPU-seconds at tt in a scratch deck, but it moved the far-end swing by 0.14 mV and the clock edges by up to 0.10 ps, three to six times the change at 1.5 ps, so we took 1.5 ps. Gear at 2 ps moved the far-end swing by 0.71 mV and the clock edges by up to 0.30 ps, so the bench keeps the trapezoidal rule. Saving only the nine vectors that the measures read cut ngspice's memory from 173 to 32 MB but not its CPU (105.1 against 103.4 CPU-seconds side by side), so every vector is still saved. The run cannot be made much shorter either, because the extremes of the running means fall between 5.1 and 6.4 ns at tt but the 64 checked bits run to 7.4 ns.
 
 Clock path
 ----------
