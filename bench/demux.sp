@@ -134,8 +134,8 @@ foreach offset -25e-12 25e-12
   alterparam delta = $offset
   reset
   * The largest step is 2 ps, which moves the margins by at most 0.5 ps from a 1 ps step and
-  * saves a third of the CPU. The slicers see 50 mV of overdrive, so their thresholds do not
-  * need the 1 ps step of the trim benches.
+  * saves a third of the CPU. The slicer inputs sit 50 mV a side from the common mode, so the
+  * thresholds do not need the 1 ps step of the trim benches.
   tran 0.5p 6.4n 0 2p uic
   let half = v(vdd)[length(time)-1]/2
 

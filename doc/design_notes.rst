@@ -96,7 +96,7 @@ Bench costs
 
    Every corner gave 0 errors in 96 bits and 0 failed measures before and after. The change is the integration error of the step. In scratch decks at tt (run folder ``txdemux/scratch``, the bench's deck of commit 363a5a0 with only the step changed), the least setup came to 54.128, 54.033, 53.877 and 53.688 ps at largest steps of 0.5, 1, 1.5 and 2 ps, and the least hold to 58.522, 58.568, 58.662 and 58.736 ps. The setup moves 0.095 ps from 1 to 0.5 ps and 0.345 ps from 1 to 2 ps, about as the square of the step, as Gear's second-order error does, so the 2 ps figures lie within about 0.5 ps of the converged ones. A 1.5 ps step would have moved the figures half as much but cut only 23 % of the Newton iterations, against 38 % at 2 ps, which leaves too little room for the day-to-day spread of CI's CPU.
 
-   The slicers decide on ±50 mV here, far from their thresholds, so the 1 ps step of the note on time step and threshold does not bind this bench. At ss the least setup is now 50.9 ps, just under the 51 ps of the note on the odd stream, which was taken at 1 ps. The run cannot end sooner without changing what is measured, because every stage is checked up to one clock period and 50 ps before the end of the run.
+   The slicers decide on ±50 mV a side (100 mV between the inputs) here, far from their thresholds, so the 1 ps step of the note on time step and threshold does not bind this bench. At ss the least setup is now 50.9 ps, just under the 51 ps of the note on the odd stream, which was taken at 1 ps. The run cannot end sooner without changing what is measured, because every stage is checked up to one clock period and 50 ps before the end of the run.
 
 Transmitter
 -----------
