@@ -6,8 +6,9 @@ if [ $# -ne 1 ]; then
   exit 2
 fi
 root=$(pwd)
-trim_code_control=$root/bench/set_trim_code.ctl
-[ -r "$trim_code_control" ] || { echo "characterise: $trim_code_control is missing" >&2; exit 1; }
+decks=$root/bench/characterise
+[ -d "$decks" ] && [ -r "$root/bench/set_trim_code.ctl" ] ||
+  { echo "characterise: the decks in $decks or bench/set_trim_code.ctl are missing" >&2; exit 1; }
 output=$1
 case $output in /*) ;; *) output=$root/$output ;; esac
 corner=${SIGNOFF_CORNER:?}
@@ -28,6 +29,7 @@ mkdir -p "$work"
 cd "$work"
 "$root/bench/kit_buffer.sh" kit_buffer.sp
 
+
 # Line rate in Gb/s, 12 unless the bench sets another. The bench clock runs at half of it.
 rate=${SCRIM_RATE_GBPS:-12}
 [[ $rate =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v r="$rate" 'BEGIN { exit !(r >= 4 && r <= 24) }' ||
@@ -45,6 +47,12 @@ fail() {
   exit 1
 }
 
+
+# step: one line on stderr as each step starts
+step() {
+  echo "characterise: $1 (corner $corner, wire_x $SIGNOFF_WIRE_X)" >&2
+}
+
 # CPU time of each ngspice run, user and system, from the shell
 TIMEFORMAT='%U %S'
 : > cpu.txt
@@ -55,7 +63,7 @@ TIMEFORMAT='%U %S'
 # because they would break the lines of results.
 simulate() {
   local name=$1 status=0 faults
-  { time ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; } 2>> cpu.txt || status=$?
+  { time ngspice -b "$decks/$name.sp" > "$name.log" 2> "$name.err"; } 2>> cpu.txt || status=$?
   if [ $status -ne 0 ]; then
     fail "ngspice failed on $name (exit $status), see $work/$name.log and $name.err"
   fi
@@ -76,14 +84,6 @@ result() {
   echo "$value"
 }
 
-# code bits as DC levels, most significant first
-bits() {
-  local value=$1 width=$2 out="" k
-  for ((k = width - 1; k >= 0; k--)); do
-    if (( (value >> k) & 1 )); then out+=" $vdd"; else out+=" 0"; fi
-  done
-  echo "$out"
-}
 
 # Transmitter
 # The bench clock's rising crossings (vdd/2) are at 107.5 ps + k T. Reset is released on
@@ -111,7 +111,6 @@ reset_from=$(awk -v t=$period 'BEGIN { printf "%.6gn", (100e-12 + 1.5 * t) * 1e9
 reset_to=$(awk -v t=$period 'BEGIN { printf "%.6gn", (115e-12 + 1.5 * t) * 1e9 }')
 lead=$(awk -v f=$first_launch -v w=$word_period -v t=$period 'BEGIN { n = 1; while (f + n * w - (107.5e-12 + 1.5 * t) < 1.2e-9) n++; print n }')
 gap=$(awk -v w=$word_period -v u=$unit 'BEGIN { n = 1; while ((n + 1) * w + 3 * u < 1.55e-9) n++; print n }')
-words="$(printf '00000000 %.0s' $(seq "$lead"))10000000 $(printf '00000000 %.0s' $(seq "$gap"))00011111 11100000"
 pulse_launch=$(awk -v f=$first_launch -v w=$word_period -v n=$lead 'BEGIN { printf "%.10g", f + n * w }')
 ones_launch=$(awk -v f=$first_launch -v w=$word_period -v u=$unit -v n=$lead -v g=$gap 'BEGIN { printf "%.10g", f + (n + g + 1) * w + 3 * u }')
 pulse_start=-200e-12
@@ -123,70 +122,45 @@ reference_start=$(awk -v p=$pulse_launch -v s=$pulse_start -v w=$word_period 'BE
 tx_step=$(awk -v r="$rate" 'BEGIN { print (r > 12 ? "1p" : "2p") }')
 tx_stop=$(awk -v o=$ones_launch -v u=$unit 'BEGIN { x = (o + 6 * u + 70e-12) / 10e-12; n = int(x); if (n < x) n++; printf "%.6ge-9", n * 10e-12 * 1e9 }')
 
-word_sources=$(awk -v bits="${words// /}" -v start=$word_start -v step=$word_period '
-  BEGIN {
-    count = length(bits) / 8
-    for (k = 0; k < 8; k++) {
-      line = sprintf("vword%d word%d 0 pwl(0 0", k, k); level = 0
-      for (w = 0; w < count; w++) {
-        bit = substr(bits, 8 * w + k + 1, 1) + 0
-        if (bit != level) {
-          t = start + w * step
-          line = line sprintf(" %.6g %s %.6g %s", t, level ? "{vdd}" : "0", t + 15e-12, bit ? "{vdd}" : "0")
-          level = bit
-        }
-      }
-      print line ")"
-    }
-  }')
+# Word changes: the isolated one, the zeros after it, 00011111 and 11100000
+word_change() {
+  awk -v s=$word_start -v w=$word_period -v n=$1 'BEGIN { printf "%.6g %.6g", s + n * w, s + n * w + 15e-12 }'
+}
+read -r word_one word_one_edge <<< "$(word_change "$lead")"
+read -r word_gap word_gap_edge <<< "$(word_change $((lead + 1)))"
+read -r word_run word_run_edge <<< "$(word_change $((lead + gap + 1)))"
+read -r word_last word_last_edge <<< "$(word_change $((lead + gap + 2)))"
 
-cat > tx.sp <<EOF
-* transmitter pulse and levels, corner $corner
+# Slicer timing: each decision is read 66.7 ps after its sampling edge (150 ps at
+# 12 Gb/s), before the next precharge at every rate up to 16 Gb/s. In the sensitivity
+# run the input moves 34 ps after each sampling edge, which leaves it 130 ps (about 20
+# time constants) to settle at 12 Gb/s and 91 ps at 16 Gb/s, and the latch is read 3.3 ps
+# before the middle of the next period.
+read_time=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 200 / 3 }')
+decisions=20
+input_move=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 46.6666667 }')
+latch_read=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 - 3.3333333 }')
+sensitivity_stop=$(awk -v n=$decisions -v p=$period 'BEGIN { printf "%.6g", (n + 1) * p }')
+
+# Clock path input: corners of its 15 ps edges, crossing at 0, T, 2T ...
+input_corners=$(picoseconds 1 %.9g | awk '{ printf "%.5gp %.5gp %.6gp %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
+read -r input_fall input_low input_rise input_period <<< "$input_corners"
+
+cat > bench.inc <<EOF
+* sign-off header and cells of this run, and the bench timing at $rate Gb/s (bench/characterise.sh)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/analog/tx_driver.sp
-.include $root/analog/tx_slice.sp
-.include kit_buffer.sp
-
-* supplies, one each for energy
-vdd_data vdd_data 0 {vdd}
-vdd_clock vdd_clock 0 {vdd}
-vbench vdd_bench 0 {vdd}
-vhigh high 0 {vdd}
-
-* bench clock through 50 ohm, reset released between its rising edges
-vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p $clock_high $clock_period)
-rclock_in clock_source clock_in 50
-vreset reset 0 pwl(0 {vdd} $reset_from {vdd} $reset_to 0)
-
-* words through kit buffers
-$word_sources
-xword7 word7 vdd_bench 0 d7 BUFx2_ASAP7_75t_L
-xword6 word6 vdd_bench 0 d6 BUFx2_ASAP7_75t_L
-xword5 word5 vdd_bench 0 d5 BUFx2_ASAP7_75t_L
-xword4 word4 vdd_bench 0 d4 BUFx2_ASAP7_75t_L
-xword3 word3 vdd_bench 0 d3 BUFx2_ASAP7_75t_L
-xword2 word2 vdd_bench 0 d2 BUFx2_ASAP7_75t_L
-xword1 word1 vdd_bench 0 d1 BUFx2_ASAP7_75t_L
-xword0 word0 vdd_bench 0 d0 BUFx2_ASAP7_75t_L
-
-* full swing, both pads into a matched line
-xtx clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 high high high high tx_data tx_clock clock_1p5
-+ vdd_data vdd_clock 0 tx_slice
-rdata tx_data 0 {50*rscale}
-rclock tx_clock 0 {50*rscale}
-xload clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
-
-* 1 Gohm on every node halves the operating point's gmin stepping on the flying capacitors.
-.options klu method=gear rshunt=1e9
-.control
-set num_threads=1
-save v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
-tran 1p $tx_stop 0 $tx_step
-wrdata tx_wave.txt v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
-.endc
-.end
+.param clock_high=$clock_high clock_period=$clock_period period=$period
+.param reset_from=$reset_from reset_to=$reset_to tx_stop=$tx_stop tx_step=$tx_step
+.param word_one=$word_one word_one_edge=$word_one_edge word_gap=$word_gap word_gap_edge=$word_gap_edge
+.param word_run=$word_run word_run_edge=$word_run_edge word_last=$word_last word_last_edge=$word_last_edge
+.param read_time=$read_time input_move=$input_move sensitivity_stop=$sensitivity_stop
+.param input_fall=$input_fall input_low=$input_low input_rise=$input_rise input_period=$input_period
 EOF
+echo "* levels handed from one step to the next (bench/characterise.sh)" > levels.inc
+
+# Transmitter
+step "transmitter"
 simulate tx
 [ -s tx_wave.txt ] || fail "no waveform in $work/tx_wave.txt, see $work/tx.log"
 
@@ -280,93 +254,11 @@ awk -v launch=$pulse_launch -v start=$pulse_start -v points=$pulse_points \
 # channel's 3.2 ohm, and in AC from an ideal source at its pad. The clock lane follows in
 # AC on its own. Every AC source sits at the pad's DC level from the first copy, so each
 # circuit is linearised where the link runs.
-frequencies="dec 40 10e6 100e9"
-cat > frontend.sp <<EOF2
-* data front end over the boost codes, corner $corner
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-vboost3 boost3 0 0
-vboost2 boost2 0 0
-vboost1 boost1 0 0
-vboost0 boost0 0 0
-
-* DC environment
-xbias_dc bias_cg_dc bias_tail_dc vdd 0 rx_bias
-rline line_dc 0 {50*rscale + 3.2}
-xpad_dc line_dc core_dc vdd 0 pad_esd
-xterm_dc core_dc bias_cg_dc term_dc ref_dc vdd 0 rx_termination
-xctle_dc term_dc ref_dc bias_tail_dc boost3 boost2 boost1 boost0 ctle_p_dc ctle_n_dc vdd 0 rx_ctle
-cslicer_p_dc ctle_p_dc 0 {3f*cscale}
-cslicer_n_dc ctle_n_dc 0 {3f*cscale}
-
-* AC, two slicer inputs on each output
-xbias bias_cg bias_tail vdd 0 rx_bias
-vpad pad 0 dc 0 ac 1
-xpad pad core vdd 0 pad_esd
-xterm core bias_cg term ref vdd 0 rx_termination
-xctle term ref bias_tail boost3 boost2 boost1 boost0 ctle_p ctle_n vdd 0 rx_ctle
-cslicer_p ctle_p 0 {3f*cscale}
-cslicer_n ctle_n 0 {3f*cscale}
-
-.control
-set num_threads=1
-$(for ((code = 0; code < 16; code++)); do
-  read -r b3 b2 b1 b0 <<< "$(bits $code 4)"
-  cat <<EOF3
-alter vboost3 dc = $b3
-alter vboost2 dc = $b2
-alter vboost1 dc = $b1
-alter vboost0 dc = $b0
-op
-let offset = v(ctle_p_dc) - v(ctle_n_dc)
-let pad_level = v(line_dc)
-let common = (v(ctle_p_dc) + v(ctle_n_dc))/2
-echo "result offset_$code \$&offset"
-echo "result common_$code \$&common"
-echo "result pad_$code \$&pad_level"
-set pad_text = "\$&pad_level"
-alter vpad dc = \$pad_text
-ac $frequencies
-let response = (v(ctle_p) - v(ctle_n))/v(pad)
-wrdata frontend_$code.txt response
-EOF3
-  if [ $code -eq 9 ]; then
-    cat <<EOF3
-let input = v(pad)/(-i(vpad))
-wrdata frontend_input.txt input
-EOF3
-  fi
-done)
-.endc
-.end
-EOF2
+step "front ends"
 simulate frontend
 pad_level=$(result frontend pad_9)
-
-cat > clock_frontend.sp <<EOF2
-* clock lane front end, corner $corner
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/analog/rx_clock_lane.sp
-vdd vdd 0 {vdd}
-
-* dividers held in reset, this wire's clock buffer on the trunk
-xbias bias_cg bias_tail vdd 0 rx_bias
-vclock_pad clock_pad 0 dc $pad_level ac 1
-xclock clock_pad bias_cg vdd forwarded forwarded_b word_clock vdd 0 rx_clock_lane
-xbuffer forwarded wire_clock vdd 0 rx_clock_buffer
-
-.control
-set num_threads=1
-ac $frequencies
-let clock_response = (v(xclock.termination) - v(xclock.termination_ref))/v(clock_pad)
-let clock_input = v(clock_pad)/(-i(vclock_pad))
-wrdata clock_response.txt clock_response
-wrdata clock_input.txt clock_input
-.endc
-.end
-EOF2
+common=$(result frontend common_9)
+echo ".param pad_level=$pad_level common=$common" >> levels.inc
 simulate clock_frontend
 
 # tables: every file on the same frequencies, each value finite
@@ -400,185 +292,30 @@ fi
 # sensitivity run is centred on it, codes 1 and -1 over 8 mV either side of it, and
 # each larger code around twice the step of the code of half its size. A search that
 # ends on an edge of its span runs again over +-0.3 V.
-common=$(result frontend common_9)
 trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 32 -32 63 -63"
-# Each decision is read 66.7 ps after its sampling edge (150 ps at 12 Gb/s), before the
-# next precharge at every rate up to 16 Gb/s.
-read_time=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 200 / 3 }')
-cat > slicer_circuit.sp <<EOF2
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.subckt bench_clock_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends
-
-vdd vdd 0 {vdd}
-vclock clock_source 0 pulse({vdd} 0 5p 15p 15p $clock_high $clock_period)
-rclock clock_source clock_in 50
-xclock_b clock_in clock_b vdd 0 bench_clock_inv
-xclock clock_b clock vdd 0 bench_clock_inv
-
-rctle_p source_p ctle_p {680*rscale}
-rctle_n source_n ctle_n {680*rscale}
-cctle_p ctle_p 0 {4f*wire_x + 5f*cscale}
-cctle_n ctle_n 0 {4f*wire_x + 5f*cscale}
-xodd ctle_p ctle_n clock_b 0 0 0 0 0 0 0 odd_p odd_n vdd 0 rx_slicer
-
-vtrim6 trim6 0 0
-vtrim5 trim5 0 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-xslicer ctle_p ctle_n clock trim6 trim5 trim4 trim3 trim2 trim1 trim0 out_p out_n vdd 0 rx_slicer
-xlatch out_p out_n q q_b vdd 0 rx_sr_latch
-EOF2
-
-# control text: set the trim sources from the vector code
-set_code() {
-  cat "$trim_code_control"
-}
-
-# Control text: bisection between the vectors low and high. Loop vectors live in the
-# constant plot, so every simulation plot is destroyed before they are touched again.
-bisect() {
-  cat <<EOF2
-  let step = 0
-  while step lt steps
-    let level = (low + high)/2
-    alter vsource_p dc = common_level + level/2
-    alter vsource_n dc = common_level - level/2
-    tran 1p $read_time
-    let last = length(v(out_p)) - 1
-    let up = v(out_p)[last] gt v(out_n)[last]
-    set up_text = "\$&up"
-    setplot const
-    destroy all
-    if \$up_text gt 0
-      let high = level
-    else
-      let low = level
-    end
-    let step = step + 1
-  end
-EOF2
-}
-search() {
-  local code=$1 name=trim_${1/-/minus} magnitude=${1#-} sign=""
-  [ "$code" -lt 0 ] && sign=minus
-  cat <<EOF2
-  let code = $code
-$(set_code)
-EOF2
-  case $magnitude in
-    0) echo "  let low = -0.015"; echo "  let high = 0.015"; echo "  let steps = 12" ;;
-    1) echo "  let low = trim_0 - 0.008"; echo "  let high = trim_0 + 0.008"; echo "  let steps = 7" ;;
-    63)
-      cat <<EOF2
-  let guess = trim_0 + (trim_${sign}32 - trim_0)*63/32
-  let low = guess - 0.003 - 0.1*abs(guess - trim_0)
-  let high = guess + 0.003 + 0.1*abs(guess - trim_0)
-  let steps = 8
-EOF2
-      ;;
-    *)
-      cat <<EOF2
-  let guess = trim_0 + 2*(trim_${sign}$((magnitude / 2)) - trim_0)
-  let low = guess - 0.001 - 0.04*abs(guess - trim_0)
-  let high = guess + 0.001 + 0.04*abs(guess - trim_0)
-  let steps = 6
-EOF2
-      ;;
-  esac
-  cat <<EOF2
-  let span_low = low
-  let span_high = high
-$(bisect)
-  if (low eq span_low) + (high eq span_high) gt 0
-    echo "note: $name left its span and was searched again over +-0.3 V"
-    let low = -0.3
-    let high = 0.3
-    let span_low = low
-    let span_high = high
-    let steps = 14
-$(bisect)
-  end
-  let pinned = (low eq span_low) + (high eq span_high)
-  let $name = (low + high)/2
-  echo "result ${name}_pinned \$&pinned"
-  echo "result $name \$&$name"
-EOF2
-}
-
-cat > slicer.sp <<EOF2
-* slicer thresholds over the trim codes, corner $corner
-.include slicer_circuit.sp
-vsource_p source_p 0 $common
-vsource_n source_n 0 $common
-.control
-set num_threads=1
-let vdd_level = $vdd
-let common_level = $common
-$(for code in $trim_codes; do search "$code"; done)
-.endc
-.end
-EOF2
+step "slicer thresholds"
 simulate slicer
 
 : > slicer_trim.txt
 for code in $trim_codes; do
-  name=trim_${code/-/minus}
-  pinned=$(result slicer "${name}_pinned")
+  pinned=$(result slicer "pinned_$code")
   awk -v p="$pinned" 'BEGIN { exit !(p == 0) }' || fail "threshold at trim $code lies beyond +-0.3 V, see $work/slicer.log"
-  threshold=$(result slicer "$name")
+  threshold=$(result slicer "trim_$code")
   awk -v c="$code" -v v="$threshold" 'BEGIN { printf "%d %.6g\n", c, v }' >> slicer_trim.txt
 done
 sort -n -o slicer_trim.txt slicer_trim.txt
 slicer_offset=$(result slicer trim_0)
 slicer_offset=$(awk -v v="$slicer_offset" 'BEGIN { printf "%.6g", v }')
+echo ".param slicer_offset=$slicer_offset" >> levels.inc
 
 # Sensitivity
 # After a decision on 20 mV the other way, the input alternates about the threshold at
-# trim 0, shrinking by 30 % each decision from 10 mV to 11 uV. It moves 34 ps after each
-# sampling edge, which leaves the inputs 130 ps (about 20 time constants) to settle at
-# 12 Gb/s and 91 ps at 16 Gb/s. The latch is read 3.3 ps before the middle of the next
-# period. A decision is correct when the SR latch takes the side of the input, and the
-# sensitivity is the smallest overdrive decided correctly before the first error. The
-# overdrive is read at the sources, as the thresholds are, because the odd slicer's
-# kickback is already on the inputs when the slicer under test samples them.
-decisions=20
-input_move=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 + 46.6666667 }')
-latch_read=$(picoseconds 1 %.9g | awk '{ printf "%.4ge-12", $1 - 3.3333333 }')
-sensitivity_sources=$(awk -v base="$slicer_offset" -v common="$common" -v count=$decisions -v period=$period -v move=$input_move '
-  BEGIN {
-    level = base - 0.02
-    for (k = 1; k <= count; k++) {
-      t = move + (k - 1) * period
-      next_level = base + (k % 2 ? 1 : -1) * 0.01 * 0.7 ^ (k - 1)
-      times[k] = t; from[k] = level; to[k] = next_level; level = next_level
-    }
-    for (side = 1; side >= -1; side -= 2) {
-      line = sprintf("vsource_%s source_%s 0 pwl(0 %.9g", side > 0 ? "p" : "n", side > 0 ? "p" : "n", common + side * (base - 0.02) / 2)
-      for (k = 1; k <= count; k++)
-        line = line sprintf(" %.6g %.9g %.6g %.9g", times[k], common + side * from[k] / 2, times[k] + 10e-12, common + side * to[k] / 2)
-      print line ")"
-    }
-  }')
-sensitivity_stop=$(awk -v n=$decisions -v p=$period 'BEGIN { printf "%.6g", (n + 1) * p }')
-cat > sensitivity.sp <<EOF2
-* slicer sensitivity at $(awk -v r="$rate" 'BEGIN { printf "%.4g", r / 2 }') GHz, corner $corner
-.include slicer_circuit.sp
-$sensitivity_sources
-.control
-set num_threads=1
-tran 1p $sensitivity_stop
-let difference = v(source_p) - v(source_n)
-wrdata sensitivity_wave.txt v(clock) difference v(q)
-.endc
-.end
-EOF2
+# trim 0, shrinking by 30 % each decision from 10 mV to 11 uV. A decision is correct when
+# the SR latch takes the side of the input, and the sensitivity is the smallest overdrive
+# decided correctly before the first error. The overdrive is read at the sources, as the
+# thresholds are, because the odd slicer's kickback is already on the inputs when the
+# slicer under test samples them.
+step "slicer sensitivity"
 simulate sensitivity
 awk -v threshold="$slicer_offset" -v middle=$middle -v period=$period -v count=$decisions -v read=$latch_read '
   NF != 6 { print "characterise: bad line " NR " in sensitivity_wave.txt" > "/dev/stderr"; exit 1 }
@@ -619,84 +356,13 @@ slicer_sensitivity=$(cat sensitivity_value.txt)
 # The restore input is driven as in bench/delay.sh, and the tree is the lane's: this
 # wire's buffer with the other fifteen shares folded into one, the coarse line and both
 # interpolators, with the slicer, divider and demultiplexer gates as capacitors.
-cat > restore_bias.sp <<EOF2
-* restore self-bias
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-vsp in_p 0 0.5
-vsn in_n 0 0.5
-xrestore in_p in_n trunk trunk_b vdd 0 rx_clock_restore
-.control
-set num_threads=1
-op
-let gp = v(xrestore.gp)
-echo "result bias \$&gp"
-.endc
-.end
-EOF2
+step "clock path at code 0"
 simulate restore_bias
 restore_bias=$(result restore_bias bias)
-
-# clock_path TITLE EVEN_SOURCES ODD_SOURCES STOP
-clock_corners=$(picoseconds 1 %.9g | awk '{ printf "%.5gp {cm+amp} %.5gp {cm-amp} %.6gp {cm-amp} %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
-clock_corners_b=$(picoseconds 1 %.9g | awk '{ printf "%.5gp {cm-amp} %.5gp {cm+amp} %.6gp {cm+amp} %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
-clock_path() {
-  cat <<EOF2
-* $1, corner $corner
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-
-* forwarded clock at the restore input, +-50 mV a side, 15 ps edges, crossing at 0, T, 2T ...
-.param cm=0.5 amp=0.05
-vsp src_p 0 pwl(0 {cm} 7.5p {cm+amp} $clock_corners {cm}) r=0
-vsn src_n 0 pwl(0 {cm} 7.5p {cm-amp} $clock_corners_b {cm}) r=0
-rsp src_p in_p 50
-rsn src_n in_n 50
-
-* restore, trunk and the lane's tree
-xrestore in_p in_n trunk trunk_b vdd 0 rx_clock_restore
-xbuffer trunk wire_clock vdd 0 rx_clock_buffer
-xshares trunk shares vdd 0 rx_clock_buffer units=15
-cdivider trunk_b 0 {2f*cscale}
-xline wire_clock tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 vdd 0 rx_delay_coarse
-xeven tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 even6 even5 even4 even3 even2 even1 even0
-+ clock_even clock_even_b vdd 0 rx_interpolator
-xodd tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 odd6 odd5 odd4 odd3 odd2 odd1 odd0
-+ clock_odd clock_odd_b vdd 0 rx_interpolator
-cslicer_even clock_even 0 {3f*cscale}
-cother_even clock_even_b 0 {2f*cscale}
-cslicer_odd clock_odd 0 {3f*cscale}
-cother_odd clock_odd_b 0 {2f*cscale}
-
-* codes
-$2
-$3
-
-* Every inverter chain sits at mid-rail at DC, so the run starts from initial conditions.
-.ic v(in_p)=0.5 v(in_n)=0.5 v(xrestore.gp)=$restore_bias
-+ v(xrestore.ap)=$restore_bias v(xrestore.an)=$restore_bias
-.option klu
-.control
-set num_threads=1
-tran 1p $4 0 2p uic
-wrdata $5 v(in_p) v(in_n) v(trunk) v(wire_clock) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4)
-+ v(tap5) v(tap6) v(tap7) v(tap8) v(clock_even) v(clock_even_b) v(clock_odd) v(clock_odd_b)
-.endc
-.end
-EOF2
-}
-code_ties() {
-  local prefix=$1 code=$2 k out=""
-  read -r -a levels <<< "$(bits "$code" 7)"
-  for ((k = 6; k >= 0; k--)); do out+="v$prefix$k $prefix$k 0 ${levels[6 - k]}"$'\n'; done
-  printf '%s' "$out"
-}
+echo ".param restore_bias=$restore_bias" >> levels.inc
 
 # Code 0 alone: the tap times that set the sweep's schedule, edge after edge down the
 # path from the input crossing at 2T
-clock_path "clock path at code 0" "$(code_ties even 0)" "$(code_ties odd 64)" 0.8n clock_start_wave.txt > clock_start.sp
 simulate clock_start
 edges_awk='
   function crossing(column, level, from,   j, a, b) {
@@ -765,11 +431,12 @@ awk -v period=$period -v vdd=$vdd -v hold=$hold '
       start[base + 64] = reference + last[base + 63] * period + expected(base + 63) + 12e-12
       for (code = base; code < base + 64; code++)
         printf "slot %s %d %.6g %.6g %d %d\n", name, code, start[code], start[code + 1], periods[code], last[code] > "clock_schedule.txt"
-      for (k = 6; k >= 0; k--) print pwl[k] ")" > ("clock_" name ".inc")
+      for (k = 6; k >= 0; k--) print pwl[k] ")" > "clock_codes.inc"
     }
   }' clock_start.txt || fail "no schedule for the code sweep"
 sweep_stop=$(awk '$1 == "slot" && $5 > stop { stop = $5 } END { printf "%.6g", stop + 10e-12 }' clock_schedule.txt)
-clock_path "clock path over the codes" "$(cat clock_even.inc)" "$(cat clock_odd.inc)" "$sweep_stop" clock_sweep_wave.txt > clock_sweep.sp
+echo ".param sweep_stop=$sweep_stop" >> levels.inc
+step "code sweep"
 simulate clock_sweep
 
 # The last period of each slot must hold exactly one rising edge and one sampling edge
