@@ -146,18 +146,30 @@ sensitivity_stop=$(awk -v n=$decisions -v p=$period 'BEGIN { printf "%.6g", (n +
 input_corners=$(picoseconds 1 %.9g | awk '{ printf "%.5gp %.5gp %.6gp %.6gp", $1 - 7.5, $1 + 7.5, 2 * $1 - 7.5, 2 * $1 }')
 read -r input_fall input_low input_rise input_period <<< "$input_corners"
 
+# The decks take their circuit values from bench.inc and levels.inc, and the values their
+# control sections use from bench.ctl and levels.ctl. A .param reaches a control section
+# through .csparam with its last bit rounded otherwise than a number written there, and
+# at tt with wire_x = 2 that moved the last decision of a threshold search.
 cat > bench.inc <<EOF
 * sign-off header and cells of this run, and the bench timing at $rate Gb/s (bench/characterise.sh)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param clock_high=$clock_high clock_period=$clock_period period=$period
-.param reset_from=$reset_from reset_to=$reset_to tx_stop=$tx_stop tx_step=$tx_step
+.param reset_from=$reset_from reset_to=$reset_to
 .param word_one=$word_one word_one_edge=$word_one_edge word_gap=$word_gap word_gap_edge=$word_gap_edge
 .param word_run=$word_run word_run_edge=$word_run_edge word_last=$word_last word_last_edge=$word_last_edge
-.param read_time=$read_time input_move=$input_move sensitivity_stop=$sensitivity_stop
+.param input_move=$input_move
 .param input_fall=$input_fall input_low=$input_low input_rise=$input_rise input_period=$input_period
 EOF
+cat > bench.ctl <<EOF
+let vdd_level = $vdd
+set tx_stop = $tx_stop
+set tx_step = $tx_step
+set read_time = $read_time
+set sensitivity_stop = $sensitivity_stop
+EOF
 echo "* levels handed from one step to the next (bench/characterise.sh)" > levels.inc
+: > levels.ctl
 
 # Transmitter
 step "transmitter"
@@ -259,6 +271,7 @@ simulate frontend
 pad_level=$(result frontend pad_9)
 common=$(result frontend common_9)
 echo ".param pad_level=$pad_level common=$common" >> levels.inc
+echo "let common_level = $common" >> levels.ctl
 simulate clock_frontend
 
 # tables: every file on the same frequencies, each value finite
@@ -435,7 +448,7 @@ awk -v period=$period -v vdd=$vdd -v hold=$hold '
     }
   }' clock_start.txt || fail "no schedule for the code sweep"
 sweep_stop=$(awk '$1 == "slot" && $5 > stop { stop = $5 } END { printf "%.6g", stop + 10e-12 }' clock_schedule.txt)
-echo ".param sweep_stop=$sweep_stop" >> levels.inc
+echo "set sweep_stop = $sweep_stop" >> levels.ctl
 step "code sweep"
 simulate clock_sweep
 

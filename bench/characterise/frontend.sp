@@ -25,10 +25,9 @@ xctle term ref bias_tail boost3 boost2 boost1 boost0 ctle_p ctle_n vdd 0 rx_ctle
 cslicer_p ctle_p 0 {3f*cscale}
 cslicer_n ctle_n 0 {3f*cscale}
 
-.csparam vdd_level=vdd
-
 .control
 set num_threads=1
+.include bench.ctl
 let code = 0
 while code lt 16
   setplot const

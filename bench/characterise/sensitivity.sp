@@ -68,11 +68,11 @@ vsource_n source_n 0 pwl(0 {common - level0/2}
 + {input_move + 18*period} {common - level18/2} {input_move + 18*period + 10p} {common - level19/2}
 + {input_move + 19*period} {common - level19/2} {input_move + 19*period + 10p} {common - level20/2})
 
-.csparam stop_time=sensitivity_stop
-
 .control
 set num_threads=1
-tran 1p $&stop_time
+.include bench.ctl
+save v(clock) v(source_p) v(source_n) v(q)
+tran 1p $sensitivity_stop
 let difference = v(source_p) - v(source_n)
 wrdata sensitivity_wave.txt v(clock) difference v(q)
 .endc

@@ -3,14 +3,16 @@
 .include slicer_circuit.inc
 vsource_p source_p 0 {common}
 vsource_n source_n 0 {common}
-.csparam vdd_level=vdd common_level=common read_time=read_time
 
 .control
 set num_threads=1
+.include bench.ctl
+.include levels.ctl
 
 * Codes 0, 1, -1, 2, -2, 4, -4 ... 32, -32, 63, -63. Each search but the first is placed
 * from the thresholds found before it. Loop vectors live in the constant plot, so every
 * simulation plot is destroyed before they are touched again.
+save v(out_p) v(out_n)
 let found = vector(127)*0
 let trim_zero = 0
 let index = 0
@@ -68,7 +70,7 @@ while index lt 15
       let level = (low + high)/2
       alter vsource_p dc = common_level + level/2
       alter vsource_n dc = common_level - level/2
-      tran 1p $&read_time
+      tran 1p $read_time
       let last = length(v(out_p)) - 1
       let up = v(out_p)[last] gt v(out_n)[last]
       set up_text = "$&up"

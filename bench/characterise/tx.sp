@@ -42,14 +42,15 @@ rdata tx_data 0 {50*rscale}
 rclock tx_clock 0 {50*rscale}
 xload clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
 
-* 1 Gohm on every node halves the operating point's gmin stepping on the flying capacitors.
-.options klu method=gear rshunt=1e9
-.csparam stop_time=tx_stop largest_step=tx_step
-
+* 1 Gohm on every node keeps the flying capacitors' nodes from floating at DC. The operating
+* point goes straight to source stepping, which takes 74 iterations at tt where the direct
+* solve fails and gmin stepping then takes 1065.
+.options klu method=gear rshunt=1e9 noopiter gminsteps=0
 .control
 set num_threads=1
+.include bench.ctl
 save v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
-tran 1p $&stop_time 0 $&largest_step
+tran 1p $tx_stop 0 $tx_step
 wrdata tx_wave.txt v(tx_data) v(tx_clock) v(clock_source) i(vdd_data) i(vdd_clock)
 .endc
 .end
