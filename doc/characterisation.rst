@@ -3,12 +3,14 @@ Block characterisation
 
 The link model simulates the link bit by bit, but it takes the behaviour of every block from transistor simulations of that block at the corner being judged. ``bench/characterise.sh OUTPUT_FILE`` makes those simulations and writes them into one parameter file. The ``model`` and ``lane`` command benches call it from the project's root with sign-off's environment (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, the corner, supply, temperature, ``rscale``, ``cscale`` and ``wire_x``), so the file always comes from the same run as the figures it is judged with. The script works in ``$SIGNOFF_DIR/characterise``, which it empties first, and reuses nothing from an earlier run.
 
-Every deck includes the sign-off header and then the cell netlist, and the parents (``tx_driver``, ``tx_slice``, ``rx_clock_lane``) are included from ``analog/`` as the lane bench does. Every node carries 0.15 fF through the sign-off options, and every ngspice run uses one thread. The script stops with a message naming the log when ngspice fails, when a log holds an error, a failed measure or a failed solve, when a result is missing or not a number, or when a check below fails. The file is written under a temporary name next to the output and moved into place only when every line is complete and finite.
+The simulations are plain ngspice decks in ``bench/characterise/``, one for each run below, and the script only writes small includes beside them and runs them. ``bench.inc`` includes the sign-off header and the cell netlist and sets the bench timing at the line rate as ``.param`` lines (clock, reset, word changes, the clock path's input corners). ``bench.ctl`` holds the values that the control sections use (supply, run lengths, the slicer's read time). A level that one step hands to the next goes into ``levels.inc`` or ``levels.ctl`` (the pad level and the CTLE's common mode at code 9, the slicer offset, the restore's bias, the sweep's stop time), and the code sweep's code ties go into ``clock_codes.inc``. The control values are written as numbers in the control language, not passed as ``.param`` values through ``.csparam``, because the two round the last bit differently and that was enough to turn one decision of a threshold search (Design notes, Slicers, latches and demultiplexers). The script prints a line on stderr as each step starts (transmitter, front ends, slicer thresholds, slicer sensitivity, clock path at code 0, code sweep).
+
+Every deck includes ``bench.inc`` first, and the parents (``tx_driver``, ``tx_slice``, ``rx_clock_lane``) are included from ``analog/`` as the lane bench does. Every node carries 0.15 fF through the sign-off options, and every ngspice run uses one thread. The script stops with a message naming the log when ngspice fails, when a log holds an error, a failed measure or a failed solve, when a result is missing or not a number, or when a check below fails. The file is written under a temporary name next to the output and moved into place only when every line is complete and finite.
 
 Transmitter
 -----------
 
-``tx_slice`` runs at full swing (all four enable groups on, 8 segments) from the bench's 6 GHz clock through 50 Ω with 15 ps edges, with its words through kit buffers (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL by ``bench/kit_buffer.sh``). Both pads drive 50 Ω (scaled by ``rscale``) to ground, which stands for a matched line. One transient of 3.77 ns (Gear, 2 ps largest step, KLU, 1 GΩ on every node) carries zeros, an isolated one, 1.5 ns of zeros and a run of eight ones.
+``tx_slice`` runs at full swing (all four enable groups on, 8 segments) from the bench's 6 GHz clock through 50 Ω with 15 ps edges, with its words through kit buffers (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL by ``bench/kit_buffer.sh``). Both pads drive 50 Ω (scaled by ``rscale``) to ground, which stands for a matched line. One transient of 3.77 ns (Gear, 2 ps largest step, KLU, 1 GΩ on every node) carries zeros, an isolated one, 1.5 ns of zeros and a run of eight ones. Its operating point is found by source stepping alone (``noopiter gminsteps=0``), which takes 74 Newton iterations at tt where the direct solve fails and gmin stepping then takes 1065.
 
 The serializer sends bit d0 of a word first, in the ``clock_6`` high phase three ``clock_6`` periods after the edge that raised ``clock_1p5``. With the reset released at 0.35 ns, word w's d0 is launched by the rising bench clock crossing at 940.8 ps + w × 666.7 ps. The even bits (d0, d2, d4, d6) are launched by rising edges of the bench clock and the odd bits (d1, d3, d5, d7) by falling edges, half a period later, because the driver is a half-rate 2:1 multiplexer. The isolated one is d0 of word 1, launched at 1607.5 ps, and the run of ones starts with d3 of word 3, on the falling edge at 3190.8 ps. The script checks that the pulse peaks within two UI of its launching edge, which holds only if this order is right.
 
@@ -111,18 +113,49 @@ These agree with the block benches of the datasheet where both measure the same 
 Cost
 ----
 
-Each corner was run as a command bench with ``signoff sim signoff/scrim.toml characterise --corner NAME --at wire_x=1`` (``bash -c 'bench/characterise.sh $SIGNOFF_DIR/model_params.txt'``), on the schematic. The CPU time is the user and system time of each ngspice run, taken by the shell and summed in the file's header.
+The figures under Results come from an earlier revision of the script, run at each corner as a command bench of its own (``signoff sim signoff/scrim.toml characterise --corner NAME --at wire_x=1`` with ``bash -c 'bench/characterise.sh $SIGNOFF_DIR/model_params.txt'``) on the schematic, which took 196, 217 and 232 CPU-seconds at tt, ss and ff. The CPU time is the user and system time of each ngspice run, taken by the shell and summed in the file's header and in ``characterise_cpu_seconds``. Machine load moves it by a quarter or more from one run to the next, so the time points and Newton iterations below, which do not move, say more about a change than a single CPU figure.
 
-=======================  =====  =====  =====
-Run (CPU-seconds)        tt     ss     ff
-=======================  =====  =====  =====
-Transmitter              47.0   79.3   67.6
-Front ends               2.8    3.8    2.7
-Slicer thresholds        42.5   48.4   34.2
-Sensitivity              6.0    6.5    6.7
-Clock path at code 0     4.6    3.9    8.3
-Code sweep               93.1   75.2   112.5
-Total                    196    217    232
-=======================  =====  =====  =====
+The table gives each run of the model bench at tt in the CI run of commit 9fd650a (run folder lead/ci_9fd650a), with the time points of its waveform and, for three runs, the Newton iterations that ngspice counted (``rusage``) when the same decks were run again here (run folder char/exp).
 
-The same decks took up to 30 % more or less CPU time from one run to the next on this machine (the transmitter 46 to 79 s, the sweep 75 to 132 s). A second tt run of the same script, with the same figures, took 241.5 CPU-seconds (transmitter 60.9, slicer thresholds 47.8, sweep 115.8), so the script sits at the 4 CPU-minutes a corner that it is allowed and has no margin.
+=====================  ==================  =====================  ==========  =======
+Run                    Simulated           Time points            Iterations  CPU-s
+=====================  ==================  =====================  ==========  =======
+Transmitter            3.77 ns             2158                   9082        41.8
+Front ends             16 OP, 17 AC                                           1.9
+Slicer thresholds      102 runs of 150 ps  102 × 170              75218       25.5
+Sensitivity            3.5 ns              3886                               4.1
+Clock path at code 0   0.8 ns              481                    1631        3.1
+Code sweep             15.1 ns             9750                               71.9
+Total                                                                         148.4
+=====================  ==================  =====================  ==========  =======
+
+About nine tenths of every transient is device evaluation (ngspice's matrix load time), so the cost follows devices times iterations, and the iterations follow the time points at about three a point. The time points are set by the largest step and by the corners of the sources. In the code sweep 6382 of the 9750 steps lie between 1.75 and 2 ps, and 1695 lie below 0.5 ps, just after a corner of the input clock or of a code change. We found no window longer than its figures need. The sweep holds each code as long as the settling under Clock path requires, the transmitter's window is set by its zero reference, the 1.5 ns pulse and the run of ones, and each step of a threshold search is one decision after a whole precharge. The threshold searches take no change to their arithmetic at all, since a change in the last bit can turn their last decision (Design notes, Slicers, latches and demultiplexers). So the time points stay, and only the work around them was cut:
+
+- The transmitter's operating point is found by source stepping in 74 iterations, where the direct solve failed and gmin stepping then took 1065. That is 12 % of the run's iterations (7992 against 9082 at tt).
+- Each run saves only the vectors it writes. Under callgrind this took 0.7 % off the instructions of 0.25 ns of the clock path.
+
+Three more were tried. Source stepping in the threshold searches took 24 % of their iterations but turned decisions at ss, ff and tt with wire_x = 2 (Design notes, Slicers, latches and demultiplexers). ngspice's device bypass (``.option bypass=1``) gave the same waveform at the same cost on the clock path at code 0, because the OSDI devices are evaluated at every iteration. Folding the run at code 0 into the sweep would save its 3 CPU-seconds, but the sweep's code sources would then have to change in the middle of the run, after the schedule is known, and ngspice picks up a PWL source's corners as it reaches them, so it was left.
+
+The CPU-seconds of each run, summed over the script's ngspice runs, are below. "Model" is the model bench, "lane" the lane bench, and "side by side" a run of the old and the new script at the same time on the same machine, outside sign-off with its environment set by hand (16 Gb/s is ``SCRIM_RATE_GBPS=16``, as the lane16 bench sets it).
+
+=========================================  ===================  =====  ==========  =====  ==========  =====  ==========
+Run (run folder)                           Commit               tt     tt, wire 2  ss     ss, wire 2  ff     ff, wire 2
+=========================================  ===================  =====  ==========  =====  ==========  =====  ==========
+Before: CI, model (lead/ci_9fd650a)        9fd650a              148.4  144.3       130.3  136.0       157.4  145.3
+Before: CI, lane (lead/ci_9fd650a)         9fd650a              170.6              150.2              187.6
+Before: CI, lane16 at 16 Gb/s              9fd650a              166.9
+Before: model (char/base_363a5a0_tt)       363a5a0              135.6  135.2
+After: model (char/after_tt_828ff64 ...)   828ff64              125.2  123.6       136.4  137.8       149.7  146.0
+Side by side, before (char/ab_ff_old)      363a5a0                                                    152.8
+Side by side, after (char/ab_ff_new)       828ff64                                                    155.6
+Side by side at 16 Gb/s, before            363a5a0              149.8
+Side by side at 16 Gb/s, after             828ff64              142.7
+=========================================  ===================  =====  ==========  =====  ==========  =====  ==========
+
+Commit 363a5a0 differs from 9fd650a in documents only, and its parameter files at tt equal those of the CI run except for the CPU line. The after runs are ``signoff sim signoff/scrim.toml model --corner NAME`` in run folders char/after_tt_828ff64, char/after_ss_828ff64 and char/after_ff_828ff64. They ran on a machine shared with other sign-off runs, and at ss and at ff with wire_x = 2 they came out above the CI run although they do less work. The side-by-side runs at 16 Gb/s (char/ab_tt16_old and char/ab_tt16_new) are the fairer comparison, with the transmitter at 60.9 against 56.7 CPU-seconds. At ff the two came out within the machine's spread of each other.
+
+Every figure of the model bench came out the same as in the CI run of commit 9fd650a at tt, ss and ff, each with wire_x = 1 and 2: the train times, the openings, the unreachable-channel flag and the aggressor phase, and the whole of ``model.txt`` but one comment line at ff. That line is the 80 mm channel, which aligned at 39.5748 µs against 39.5775 µs with a smallest opening of 0.267 UI against 0.261 UI, and is no row. At 16 Gb/s the model's output and wire 0's trained codes equal the lane16 bench's in the same CI run. The parameter files differ from the CI run's in these lines only, and each difference is numerical:
+
+- ``tx_pulse``: about 1100 of the 1700 values in the sixth digit, by at most 1e-8 V at tt, 1e-7 V at ss, 2e-9 V at ff and 1.2e-6 V at 16 Gb/s, on pulses of 318 to 423 mV. They come from the operating point found by source stepping and from the bench timing, which now reaches the deck as ``.param`` values rounded otherwise in the last bit. The levels, launch times and energies are unchanged.
+- ``slicer_sensitivity``: 1.13989e-05 V at every corner, against 1.13981e-05 (tt, ff) and 1.13985e-05 (ss). The sensitivity run's input levels are now exact, where the old script wrote them with nine digits, and the figure is the last input's distance from the threshold, since every decision was correct.
+- ``delay_even`` and ``delay_odd``: 1 line at tt, 1 at tt with wire_x = 2, 2 at ss, 12 at ff and 4 at 16 Gb/s, by 1 fs or less (the last printed digit), from the clock path's input corners rounded in the last bit. None at ss and ff with wire_x = 2.

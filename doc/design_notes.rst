@@ -72,6 +72,9 @@ Time step and threshold
 Odd stream retimed on its deciding edge
    The odd demultiplexer retimed the odd latch output on the falling edge of ``clock_odd``, the edge on which the odd slicer decides, so its hold margin was only the slicer, latch and four-inverter delay less two clock inverters (23.9 ps at ff in the ``demux`` bench). The four inverters also cut the even setup to 34.9 ps at ss_cold. The odd decision is now taken on the rising edge of ``clock_odd``, half a period after it is made, and both demultiplexers retime on the falling edge of ``clock_even``. The ``demux`` bench now gives at least 51 ps of setup and hold at every step at tt, ss, ff, ss_cold and ff_hot_low, with the odd clock 0.3 UI either side of half a period after the even one.
 
+Threshold searches that turn on the last bit
+   Each step of the characterisation's threshold searches starts from an operating point with the slicer under test evaluating equal inputs, so its outputs sit high and the SR latch holds both of its outputs low. When the clock falls, the latch leaves that state one way or the other as numerical noise decides (at tt the same step went high with the direct solve and low without it), and the state it takes loads the following decision. The last decision of a search tests a level within one bisection step of the threshold, so it can turn on differences far below any figure. Two changes made to cut the characterisation's CPU time did turn it, and every search placed from that one moved with it: the operating point found by source stepping (thresholds at ss, ff and tt with wire_x = 2 moved by up to 131 µV, trim 8 at ff), and the input common mode passed to the control section as a ``.param`` through ``.csparam`` (tt with wire_x = 2, operating point unchanged), whose last bit rounds otherwise than the same number written in the control language. With both at tt (a local run), wire 0 trained to trim +1 instead of -1 and delay 56 instead of 55, and the model's openings came out at 0.7901 and 0.8203 UI against 0.7902 and 0.8196. The searches now keep gmin stepping and take their control values as numbers written by the script, and they decide as before at tt, ss and ff, each with wire_x = 1 and 2. A fixed source-stepping schedule (``srcsteps`` 2 or 4) did not find the operating point at all.
+
 Transmitter
 -----------
 
@@ -255,7 +258,7 @@ Restore duty error at ff, 0 °C, with R and C at +15 %
    Best figure 2.28 ps against 1.7 with 41 mV at the restore input (same run). It comes from the trunk driver's P to N ratio on the 64 fF trunk. No attempt has been made yet.
 
 Swallowed clock pulse on a coarse code step
-   Seen once, at ss, in the characterisation's code sweep (``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
+   Seen once, at ss, in the characterisation's code sweep (``bench/characterise/clock_sweep.sp``, run by ``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
 
 Cells of the RX wire tile
    Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), 3,485 once a register stage let the word domain meet its period at the slow corner, and 3,427 today with the wider density limits (both above), a drop within the mapping's noise. The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
