@@ -29,7 +29,6 @@ mkdir -p "$work"
 cd "$work"
 "$root/bench/kit_buffer.sh" kit_buffer.sp
 
-
 # Line rate in Gb/s, 12 unless the bench sets another. The bench clock runs at half of it.
 rate=${SCRIM_RATE_GBPS:-12}
 [[ $rate =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v r="$rate" 'BEGIN { exit !(r >= 4 && r <= 24) }' ||
@@ -46,7 +45,6 @@ fail() {
   echo "characterise: $*" >&2
   exit 1
 }
-
 
 # step: one line on stderr as each step starts
 step() {
@@ -83,7 +81,6 @@ result() {
   [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "result $2 in $work/$1.log is not a number: $value"
   echo "$value"
 }
-
 
 # Transmitter
 # The bench clock's rising crossings (vdd/2) are at 107.5 ps + k T. Reset is released on
