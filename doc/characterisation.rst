@@ -113,7 +113,7 @@ These agree with the block benches of the datasheet where both measure the same 
 Cost
 ----
 
-The figures under Results come from an earlier revision of the script, run at each corner as a command bench of its own (``signoff sim signoff/scrim.toml characterise --corner NAME --at wire_x=1`` with ``bash -c 'bench/characterise.sh $SIGNOFF_DIR/model_params.txt'``) on the schematic, which took 196, 217 and 232 CPU-seconds at tt, ss and ff. The CPU time is the user and system time of each ngspice run, taken by the shell and summed in the file's header and in ``characterise_cpu_seconds``. Machine load moves it by a quarter or more from one run to the next, so the time points and Newton iterations below, which do not move, say more about a change than a single CPU figure.
+The figures under Results come from an earlier revision of the script, run at each corner as a command bench of its own (``signoff sim signoff/scrim.toml characterise --corner NAME --at wire_x=1`` with ``bash -c 'bench/characterise.sh $SIGNOFF_DIR/model_params.txt'``) on the schematic, which took 196, 217 and 232 CPU-seconds at tt, ss and ff. The model bench of the CI run of commit 9fd650a gives the same figures where its summary prints them (pulse peak, trim step, insertion delay and delay range). The CPU time is the user and system time of each ngspice run, taken by the shell and summed in the file's header and in ``characterise_cpu_seconds``. Machine load moves it by a quarter or more from one run to the next, so the time points and Newton iterations below, which do not move, say more about a change than a single CPU figure.
 
 The table gives each run of the model bench at tt in the CI run of commit 9fd650a (run folder lead/ci_9fd650a), with the time points of its waveform and, for three runs, the Newton iterations that ngspice counted (``rusage``) when the same decks were run again here (run folder char/exp).
 
@@ -134,7 +134,7 @@ About nine tenths of every transient is device evaluation (ngspice's matrix load
 - The transmitter's operating point is found by source stepping in 74 iterations, where the direct solve failed and gmin stepping then took 1065. That is 12 % of the run's iterations (7992 against 9082 at tt).
 - Each run saves only the vectors it writes. Under callgrind this took 0.7 % off the instructions of 0.25 ns of the clock path.
 
-Three more were tried. Source stepping in the threshold searches took 24 % of their iterations but turned decisions at ss, ff and tt with wire_x = 2 (Design notes, Slicers, latches and demultiplexers). ngspice's device bypass (``.option bypass=1``) gave the same waveform at the same cost on the clock path at code 0, because the OSDI devices are evaluated at every iteration. Folding the run at code 0 into the sweep would save its 3 CPU-seconds, but the sweep's code sources would then have to change in the middle of the run, after the schedule is known, and ngspice picks up a PWL source's corners as it reaches them, so it was left.
+Four more were tried. A largest step of 2.5 or 3 ps in the code sweep (run folders char/exp_s25 and char/exp_s3, tt) took 15 and 25 % of its time points but not of its CPU time (64.2 and 60.6 CPU-seconds against 61.7), and moved the delays by up to 0.27 and 0.62 ps. Source stepping in the threshold searches took 24 % of their iterations but turned decisions at ss, ff and tt with wire_x = 2 (Design notes, Slicers, latches and demultiplexers). ngspice's device bypass (``.option bypass=1``) gave the same waveform at the same cost on the clock path at code 0, because the OSDI devices are evaluated at every iteration. Folding the run at code 0 into the sweep would save its 3 CPU-seconds, but the sweep's code sources would then have to change in the middle of the run, after the schedule is known, and ngspice picks up a PWL source's corners as it reaches them, so it was left.
 
 The CPU-seconds of each run, summed over the script's ngspice runs, are below. "Model" is the model bench, "lane" the lane bench, and "side by side" a run of the old and the new script at the same time on the same machine, outside sign-off with its environment set by hand (16 Gb/s is ``SCRIM_RATE_GBPS=16``, as the lane16 bench sets it).
 
