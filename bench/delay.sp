@@ -98,10 +98,11 @@ while pair < 64
     tran 1p 1.5n 0 2p uic
     delete all
 
-    * Every code is timed on the response to the input edge at T. The even
-    * window opens 20 ps before the settled edge at code 0, the odd one at the
-    * edge at T on tap 4, so the response to the edge at 0 never counts. Later
-    * windows open 20 ps before the previous code's edge.
+    * Every code is timed on the response to the input edge at T, in a window
+    * that opens 20 ps before the previous code's edge, so the response to the
+    * edge at 0 never counts. The first even window opens 20 ps before the
+    * settled edge at code 0 from the input edge at 2T, the first odd one at
+    * the edge at T on tap 4.
     if pair = 0
       meas tran trunk_edge when v(trunk)=$middle rise=1 td=333.333p
       set edge = "$&trunk_edge"
@@ -132,10 +133,10 @@ while pair < 64
     let tries = tries + 1
   end
   if tries >= 10
-    echo "delay: edges of codes $pair and 64 above failed to appear"
+    echo "delay: the edges of pair $pair failed to appear"
   end
 
-  * settled path at code 0, from the input edge at 2T
+  * insertion and supply currents at code 0
   if pair = 0
     meas tran line_current avg i(vline) from=333.333p to=500p
     meas tran trunk_current avg i(vdd) from=333.333p to=500p

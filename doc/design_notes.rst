@@ -154,6 +154,43 @@ Duty error of the single-ended trunk driver
 Code map shifted by one fine step
    The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
 
+Bench costs
+   The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It now times two codes a run, the even clock at code n and the odd clock at code n + 64, stops each run 8 ps past the odd edge it expects, and folds the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halves the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the measurement windows are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
+
+   The CPU time below is the user and system time of the sweep's ngspice run. The old figures are the decks of the CI run of commit 9fd650a, rerun here one at a time (run folders delay/before/CORNER), which gave its code delays exactly. The new ones are commit d50fe44 under ``signoff sim -j 2`` (run folders delay/after_tt, delay/after_ss and delay/after_ff). Other benches shared the machine throughout, at a load of 4 to 9 on 8 cores during the new runs.
+
+   ===============  ==========  =========
+   Corner           CPU before  CPU after
+   ===============  ==========  =========
+   tt               295.3       123.3
+   tt, wire_x = 2   269.0       128.0
+   ss               301.6       146.8
+   ss, wire_x = 2   307.9       154.6
+   ff               237.9       118.9
+   ff, wire_x = 2   245.8       123.0
+   ===============  ==========  =========
+
+   At ss with doubled loads the bench is still above its 150 CPU-seconds a corner. The figures, from the schematic, are given as before (the CI run of commit 9fd650a) and after (the runs above). The line and clock share energies did not move at any corner.
+
+   ===============  ==================  ==================  ==================  ==================
+   Corner           Range (UI)          Largest step (ps)   Smallest step (ps)  Insertion (ps)
+   ===============  ==================  ==================  ==================  ==================
+   tt               1.7518 / 1.7518     1.6730 / 1.6730     0.4910 / 0.4910     141.363 / 141.364
+   tt, wire_x = 2   2.3495 / 2.3495     2.3110 / 2.3110     0.6190 / 0.6180     146.541 / 146.541
+   ss               2.3832 / 2.3832     2.4660 / 2.4660     0.5490 / 0.5500     187.634 / 187.633
+   ss, wire_x = 2   3.3055 / 3.3054     3.3760 / 3.3760     0.8930 / 0.8940     195.653 / 195.653
+   ff               1.3754 / 1.3755     1.2000 / 1.2000     0.5090 / 0.5110     113.090 / 113.091
+   ff, wire_x = 2   1.8014 / 1.8014     1.6330 / 1.6320     0.6240 / 0.6220     116.868 / 116.868
+   ===============  ==================  ==================  ==================  ==================
+
+   Codes 0 to 47 moved by at most 0.004 ps, which is the folded buffers and the separate code ties. Codes 48 to 127 moved by up to 0.021 ps (code 66 at ss with doubled loads). That part is a load, not a numerical effect. The old bench held the odd interpolator at code 64, and its enabled branches on taps 4 and 5 slowed those taps and the ones after them, while now the other interpolator's enabled branches sit on other taps. With the even clock at code 0 at tt, the odd interpolator at code 32, 64 or 127 moved the edge by at most 0.001 ps, and at code 0, on the same taps, by 0.011 ps. These moves are far smaller than the 2 ps step's own error on a code's delay, and no step moved by more than 0.002 ps (next note).
+
+Larger steps and looser tolerances
+   Against a 0.5 ps largest step at tt, the bench's 2 ps step puts the cold-start delays 0.34 ps (code 0) to 0.83 ps (code 127) late, the range 0.49 ps too wide, and the four single steps checked within 0.012 ps. Steps of 3, 4 and 6 ps widened the range by a further 0.63, 1.53 and 3.09 ps, so the step stays at 2 ps. A reltol of 5e-3 with vntol of 10 µV and abstol of 100 pA saved only 5 % of the Newton iterations at ss with doubled loads and moved the smallest step there from 0.894 to 0.902 ps, so the tolerances stay at their defaults (run folder delay/dev).
+
+Codes stepped in one transient
+   Holding each code for one period of a single transient, with the code changed after each rising edge, put the next rising edge up to 0.27 ps away from that of a code held for two periods (code 4 at tt, changed 80 ps after the edge). Two periods agreed with three within 0.003 ps but save only about a fifth of the cold starts' simulated time. Held codes also come out 0.6 to 1.0 ps later than the cold start's edge at T (codes 0, 64 and 127 at tt), and their steps from code 0 to 4 are 1.499, 1.547, 1.589 and 1.450 ps against 1.552, 1.620, 1.673 and 1.500 ps from the cold starts. About 0.08 ps of the bench's largest step at tt (1.673 ps, code 2 to 3) therefore comes from the start. The bench still times cold starts (run folder delay/dev).
+
 Lane
 ----
 
