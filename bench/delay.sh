@@ -30,7 +30,7 @@ if grep -Eiq "failed|error|abort|too small|no such" delay.log; then
 fi
 
 awk '
-  $1 == "result" { delay[$2] = $3; count++ }
+  $1 == "result" && NF == 3 { delay[$2] = $3; count++ }
   $1 == "insertion" { insertion = $2 }
   $1 == "line_power" { line = $2 }
   $1 == "trunk_power" { trunk = $2 }

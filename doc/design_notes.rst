@@ -155,7 +155,7 @@ Code map shifted by one fine step
    The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
 
 Bench costs
-   The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It now times two codes a run, the even clock at code n and the odd clock at code n + 64, stops each run 8 ps past the odd edge it expects, and folds the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halves the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the measurement windows are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
+   The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It now times two codes a run, the even clock at code n and the odd clock at code n + 64, stops each run 8 ps past the odd edge it expects, and folds the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halves the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the windows, which open 20 ps before the previous code's edge, are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
 
    The CPU time below is the user and system time of the sweep's ngspice run. The old figures are the decks of the CI run of commit 9fd650a, rerun here one at a time (run folders delay/before/CORNER), which gave its code delays exactly. The new ones are commit d50fe44 under ``signoff sim -j 2`` (run folders delay/after_tt, delay/after_ss and delay/after_ff). Other benches shared the machine throughout, at a load of 4 to 9 on 8 cores during the new runs.
 
@@ -170,7 +170,7 @@ Bench costs
    ff, wire_x = 2   245.8       123.0
    ===============  ==========  =========
 
-   At ss with doubled loads the bench is still above its 150 CPU-seconds a corner. The figures, from the schematic, are given as before (the CI run of commit 9fd650a) and after (the runs above). The line and clock share energies did not move at any corner.
+   A second run at ss (commit 8962ef5, whose sweep is the same, run folder delay/head_ss) took 128.6 and 147.6 CPU-seconds with the same figures, so at ss with doubled loads the bench sits at its 150 CPU-seconds a corner with no margin. The figures, from the schematic, are given as before (the CI run of commit 9fd650a) and after (the runs above). The line and clock share energies did not move at any corner.
 
    ===============  ==================  ==================  ==================  ==================
    Corner           Range (UI)          Largest step (ps)   Smallest step (ps)  Insertion (ps)
