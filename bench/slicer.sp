@@ -207,5 +207,6 @@ end
 
 print raw_mv_pinned residual_mv_pinned
 print raw_mv trim_code residual_mv
+rusage totiter
 .endc
 .end

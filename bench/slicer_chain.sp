@@ -34,5 +34,6 @@ xeven out_p out_n clock trim6 trim5 trim4 trim3 trim2 trim1 trim0 even_p even_n 
 xodd out_p out_n clock_b 0 0 0 0 0 0 0 odd_p odd_n vdd 0 rx_slicer
 
 * Newton from the initial guess used up its 100 iterations at every operating point of
-* these decks before gmin stepping converged, so we go straight to gmin stepping.
-.option noopiter
+* these decks, and gmin stepping by the default factor of 10 took about 260 iterations
+* at ss, so we go straight to gmin stepping by a factor of 4 (about 60 iterations).
+.option noopiter gminfactor=4

@@ -93,5 +93,6 @@ end
 let lsb_mv = (top_mv - bottom_mv)/126
 print top_mv_pinned bottom_mv_pinned
 print top_mv bottom_mv lsb_mv
+rusage totiter
 .endc
 .end
