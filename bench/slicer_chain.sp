@@ -34,6 +34,7 @@ xeven out_p out_n clock trim6 trim5 trim4 trim3 trim2 trim1 trim0 even_p even_n 
 xodd out_p out_n clock_b 0 0 0 0 0 0 0 odd_p odd_n vdd 0 rx_slicer
 
 * Newton from the initial guess used up its 100 iterations at every operating point of
-* these decks, and gmin stepping by the default factor of 10 took about 260 iterations
-* at ss, so we go straight to gmin stepping by a factor of 4 (about 60 iterations).
-.option noopiter gminfactor=4
+* these decks, so we go straight to gmin stepping. Its cost swings with the factor (about
+* 260 iterations at ss with the default of 10, up to 1400 at ff with 4), and 7 gave the
+* fewest iterations over the whole bench at every corner.
+.option noopiter gminfactor=7
