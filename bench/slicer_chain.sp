@@ -35,6 +35,6 @@ xodd out_p out_n clock_b 0 0 0 0 0 0 0 odd_p odd_n vdd 0 rx_slicer
 
 * Newton from the initial guess used up its 100 iterations at every operating point of
 * these decks, so we go straight to gmin stepping. Its cost swings with the factor (about
-* 260 iterations at ss with the default of 10, up to 1400 at ff with 4), and 7 gave the
-* fewest iterations over the whole bench at every corner.
+* 260 iterations at ss with the default of 10, up to 1400 at ff with 4), and with 7 the
+* whole bench took fewer iterations than with 4 at every corner.
 .option noopiter gminfactor=7

@@ -72,6 +72,49 @@ Time step and threshold
 Odd stream retimed on its deciding edge
    The odd demultiplexer retimed the odd latch output on the falling edge of ``clock_odd``, the edge on which the odd slicer decides, so its hold margin was only the slicer, latch and four-inverter delay less two clock inverters (23.9 ps at ff in the ``demux`` bench). The four inverters also cut the even setup to 34.9 ps at ss_cold. The odd decision is now taken on the rising edge of ``clock_odd``, half a period after it is made, and both demultiplexers retime on the falling edge of ``clock_even``. The ``demux`` bench now gives at least 51 ps of setup and hold at every step at tt, ss, ff, ss_cold and ff_hot_low, with the odd clock 0.3 UI either side of half a period after the even one.
 
+A stop on time in the slicer bench
+   The slicer bench's runs first ended at the decision through ``stop when time gt 95p`` together with the output conditions. ngspice places a breakpoint at the time of such a condition, so every run gained a time point at 95 ps, and that alone moved seed 5 at tt by one step of the residual bisection (0.593 to 0.356 mV at the pad). At that step (code -1, 1 mV at the source) the latch first leaned one way and resolved the other about 140 ps into the run. The conditions are now set at a stop on the 100th time point, which adds no breakpoint.
+
+Latch state at the slicer bench's operating points
+   Every run of the slicer bench starts from an operating point with the clock high, where the even slicer's latch has three solutions: balanced, with both regenerating nodes near 0.31 V, and either decided state. In the runs we read, Newton never converged there within its 100 iterations, and the gmin stepping after it took 50 to 260 more iterations and ended balanced or decided depending on the corner, the level and the path. In the CI run of commit 9fd650a, 47 to 108 of about 440 operating points a corner were decided. The precharge does not erase that state. Between a decided and a balanced start, the threshold of the first decision moved by 0.33 mV at the source for seed 12 at code 18 and by 0.40 mV for seed 19 at code 26 (tt), about 0.2 mV at the pad, which is nearly a step of the residual bisection.
+
+   Source stepping took about 70 iterations, but it always ended decided and put the bias in a second solution 0.22 mV higher on ``bias_cg`` (ss), and it moved 11 of the 20 seeds at tt, so it was dropped. Gmin stepping alone costs little or much depending on its factor. The default of 10 took about 260 iterations an operating point at ss, and 4 took about 62 there but up to 1400 at ff. With 7 the whole bench took fewer iterations than with 4 at every corner (255,227 against 261,155 at tt and 265,165 against 284,168 at ff), and its operating points were all balanced at tt, ss and ss with doubled wires, and 352 of 400 at ff. The seeds whose search or bisection met a level within that reach of a threshold moved by one step (Slicer bench costs, below).
+
+Slicer bench costs
+   The slicer bench (``bench/slicer.sh``) took 220 to 320 s of wall time a corner in the CI run of commit 9fd650a, against the 150 CPU-seconds a corner of a block bench. A seed needs 29 decisions of the even slicer (two or three for the sign and each of six bits, and 15 bisection steps), each in a transient with a 1 ps largest step from its own operating point, and nearly all of the time goes into Newton iterations on the chain's 112 BSIM-CMG devices. The decks are now plain decks in ``bench/``: ``slicer_chain.sp`` (chain and clock), ``slicer_devices.sp`` (device list), ``slicer_step.sp`` (trim step at codes ±63) and ``slicer.sp`` (one seed). The script writes only an include of the run's header and cells and, for each seed, the ``delvtrand`` values. Seeds, draws, trim search, bisection spans and steps are as before, and four changes cut the cost.
+
+   - A run ends once one output is within 10 % of vdd and the other within 10 % of ground, since the latch then holds its decision until the clock falls. A first decision now ends 120 to 136 ps into its run instead of 167 ps, and a trial's second decision 287 to 293 ps instead of 334 ps. A run that does not get that far is read at the old time.
+   - The sign trial's first decision is the first step of the threshold at code 0, and the first decision of the last trial kept is the first step of the threshold at the trim code, as each is the same run. The sign trial's operating point also gives the quiet line's pad level. A seed now takes 20 transients and two further operating points instead of 22 and four.
+   - Every operating point goes straight to gmin stepping with a factor of 7, about 50 iterations instead of 150 to 360 (Latch state at the slicer bench's operating points, above).
+   - The clock falls from 0 ps instead of 5 ps, which saves the start-up steps ahead of the first edge. The read-out times moved 5 ps earlier with it.
+
+   The CPU time is the user and system time of ``signoff sim signoff/scrim.toml slicer --corner C --at wire_x=W``. At each corner the bench of commit 363a5a0, which is that of commit 9fd650a, and the bench of commit 33d5c8c ran at the same time, so both saw the same load from the machine's other work (load average 3.5 to 4.6). The run folders are ``slicer/fpair_base_C_wW`` and ``slicer/fpair_new_C_wW``. The Newton iterations are ngspice's own count, summed over the new bench's runs.
+
+   ================  ======================  =====================  =================
+   Corner            Before (CPU-seconds)    After (CPU-seconds)    Newton iterations
+   ================  ======================  =====================  =================
+   tt                173.5                   115.2                  255,227
+   ss                202.6                   123.8                  269,319
+   ff                192.6                   131.7                  265,165
+   ss, wire_x = 2    233.0                   154.1                  269,372
+   ================  ======================  =====================  =================
+
+   The same decks, run shortly before without the old bench beside them (run folders ``slicer/g7_C_wW``, two corners at a time, the same iterations), took 117.4, 128.3, 122.1 and 127.2 CPU-seconds, so the machine moved these figures by up to a fifth. The bench now meets the 150 CPU-seconds a corner of the architecture's budget (Scrim architecture, Budgets) in seven of these eight runs, with about 20 % to spare at best. That is less than these machines move from day to day, so CI may still see more than 150 at ss.
+
+   Every figure the bench prints came out the same at every corner as in the CI run of commit 9fd650a (schematic):
+
+   ================  ============  ===================  =======  ============
+   Corner            Raw (mV)      After trim (mV)      Samples  Trim step
+                                                                 (mV)
+   ================  ============  ===================  =======  ============
+   tt                35.239        1.3106               20       1.2592
+   ss                48.456        1.4142               20       1.7094
+   ff                30.774        0.7605               20       1.0943
+   ss, wire_x = 2    47.655        1.6676               20       1.7253
+   ================  ============  ===================  =======  ============
+
+   In the table of seeds (``seeds.txt``) the raw offsets are all unchanged, and seven rows moved by one step of the search or the bisection: at tt seed 12 (code 17 to 18, residual -1.069 to -0.119 mV) and seed 19 (-0.593 to -0.830 mV), at ss seed 19 (code 28 to 29, -1.153 to +0.128 mV), at ff seed 19 (-0.325 to -0.541 mV), and with doubled wires at ss seeds 12 (-0.897 to -1.153 mV), 14 (-0.128 to -0.385 mV) and 19 (+0.128 to -0.128 mV). For each we ran the first decision that differs on the new chain with both kinds of operating point. In six the old path started decided and the new one balanced, and the decision differed at the level and 10 µV either side of it. In the seventh (ss seed 19, code 29) the first decision agreed, and the second and third followed the start state. So every move comes from the latch state the solver picks at the operating point, not from the ends of the runs, the shared steps or the clock's start.
+
 Transmitter
 -----------
 
