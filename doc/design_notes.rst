@@ -78,7 +78,7 @@ A stop on time in the slicer bench
 Latch state at the slicer bench's operating points
    Every run of the slicer bench starts from an operating point with the clock high, where the even slicer's latch has three solutions: balanced, with both regenerating nodes near 0.31 V, and either decided state. In the runs we read, Newton never converged there within its 100 iterations, and the gmin stepping after it took 50 to 260 more iterations and ended balanced or decided depending on the corner, the level and the path. In the CI run of commit 9fd650a, 47 to 108 of about 440 operating points a corner were decided. The precharge does not erase that state. Between a decided and a balanced start, the threshold of the first decision moved by 0.33 mV at the source for seed 12 at code 18 and by 0.40 mV for seed 19 at code 26 (tt), about 0.2 mV at the pad, which is nearly a step of the residual bisection.
 
-   Source stepping took about 70 iterations, but it always ended decided and put the bias in a second solution 0.22 mV higher on ``bias_cg`` (ss), and it moved 11 of the 20 seeds at tt, so it was dropped. Gmin stepping alone costs little or much depending on its factor. The default of 10 took about 260 iterations an operating point at ss, and 4 took about 62 there but up to 1400 at ff. With 7 the whole bench took fewer iterations than with 4 at every corner (255,227 against 261,155 at tt and 265,165 against 284,168 at ff), and its operating points were all balanced at tt, ss and ss with doubled wires, and 352 of 400 at ff. The seeds whose search or bisection met a level within that reach of a threshold moved by one step (Slicer bench costs, below).
+   Source stepping took about 70 iterations, but it ended decided at every operating point we looked at and put the bias in a second solution 0.22 mV higher on ``bias_cg`` (ss), and it moved 12 of the 20 seeds at tt, so it was dropped. Gmin stepping alone costs little or much depending on its factor. The default of 10 took about 260 iterations an operating point at ss, and 4 took about 62 there but up to 1400 at ff. With 7 the whole bench took fewer iterations than with 4 at every corner (255,227 against 261,155 at tt and 265,165 against 284,168 at ff), and its operating points were all balanced at tt, ss and ss with doubled wires, and 352 of 400 at ff. The seeds whose search or bisection met a level within that reach of a threshold moved by one step (Slicer bench costs, below).
 
 Slicer bench costs
    The slicer bench (``bench/slicer.sh``) took 220 to 320 s of wall time a corner in the CI run of commit 9fd650a, against the 150 CPU-seconds a corner of a block bench. A seed needs 29 decisions of the even slicer (two or three for the sign and each of six bits, and 15 bisection steps), each in a transient with a 1 ps largest step from its own operating point, and nearly all of the time goes into Newton iterations on the chain's 112 BSIM-CMG devices. The decks are now plain decks in ``bench/``: ``slicer_chain.sp`` (chain and clock), ``slicer_devices.sp`` (device list), ``slicer_step.sp`` (trim step at codes ±63) and ``slicer.sp`` (one seed). The script writes only an include of the run's header and cells and, for each seed, the ``delvtrand`` values. Seeds, draws, trim search, bisection spans and steps are as before, and four changes cut the cost.
