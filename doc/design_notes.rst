@@ -72,7 +72,7 @@ Time step and threshold
 Odd stream retimed on its deciding edge
    The odd demultiplexer retimed the odd latch output on the falling edge of ``clock_odd``, the edge on which the odd slicer decides, so its hold margin was only the slicer, latch and four-inverter delay less two clock inverters (23.9 ps at ff in the ``demux`` bench). The four inverters also cut the even setup to 34.9 ps at ss_cold. The odd decision is now taken on the rising edge of ``clock_odd``, half a period after it is made, and both demultiplexers retime on the falling edge of ``clock_even``. The ``demux`` bench now gives at least 51 ps of setup and hold at every step at tt, ss, ff, ss_cold and ff_hot_low, with the odd clock 0.3 UI either side of half a period after the even one.
 
-Bench costs
+Demultiplexer bench costs
    The ``demux`` bench runs two 6.4 ns transients, one for each odd clock offset, and about 90 % of its CPU goes into the device models. It already used KLU and Gear, and at its 1 ps largest step the second transient at tt took 7,535 time points and 24,271 Newton iterations. Only fewer time points could cut that, so the largest step is now 2 ps, which takes that transient to 4,238 points and 15,161 iterations. The CPU below is user plus system time of ``signoff sim`` running the bench alone at one corner, in CPU-seconds, on a machine shared with other runs (a load of 6 to 8 on its 8 cores), where the same deck varied by up to 20 % from run to run.
 
    ======  ==============  ==============
