@@ -202,7 +202,7 @@ Supply charge that follows the data
 
    The threshold changes were experiments and are not in the design. No mend has been made, and the study ran at tt only, so their effect on the swing and offset at ss was not checked.
 
-Bench costs
+Transmitter bench costs
    The ``tx`` bench spends about 90 % of its CPU in the device models, with about 3.2 Newton iterations at each of 8,419 time points on its 1 ps largest step. In the runs below KLU took 12 to 28 % less CPU than ngspice's default Sparse solver, so the bench now runs with KLU, which gave every figure of the CI run of commit 9fd650a again to within 5e-7 of its value (run folders ``txdemux/tx_*_after``, commit d94cc66). The largest step is now 1.5 ps as well, which cuts the Newton iterations at tt from 26,729 to 19,811. The CPU below is user plus system time of ``signoff sim`` running the bench alone at one corner, in CPU-seconds, on a machine shared with other runs (a load of 6 to 8 on its 8 cores), where the same deck varied by up to 20 % from run to run.
 
    ======  ===============  ==========  ======================
@@ -256,7 +256,7 @@ Duty error of the single-ended trunk driver
 Code map shifted by one fine step
    The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
 
-Bench costs
+Delay bench costs
    The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It now times two codes a run, the even clock at code n and the odd clock at code n + 64, stops each run 8 ps past the odd edge it expects, and folds the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halves the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the windows, which open 20 ps before the previous code's edge, are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
 
    The CPU time below is the user and system time of the sweep's ngspice run. The old figures are the decks of the CI run of commit 9fd650a, rerun here one at a time (run folders delay/before/CORNER), which gave its code delays exactly. The new ones are commit d50fe44 under ``signoff sim -j 2`` (run folders delay/after_tt, delay/after_ss and delay/after_ff). Other benches shared the machine throughout, at a load of 4 to 9 on 8 cores during the new runs.
