@@ -11,7 +11,7 @@ Net                                                Load              Length     
 =================================================  ================  ==============  =========================================================
 CTLE outputs ``out_p``, ``out_n``                  4 fF × wire_x     20 µm a side    ``analog/rx_ctle.sp`` (``cwire_p``, ``cwire_n``)
 Delay-line taps ``tap0`` to ``tap8``               2 fF × wire_x     10 µm a tap     ``analog/rx_delay_coarse.sp`` (``ct0`` to ``ct8``)
-CTLE outputs where a bench stands in for the CTLE  4 fF × wire_x     20 µm a side    ``bench/demux.sp``, the slicer deck of ``bench/characterise.sh``
+CTLE outputs where a bench stands in for the CTLE  4 fF × wire_x     20 µm a side    ``bench/demux.sp``, the slicer circuit of the characterisation (``bench/characterise/slicer_circuit.inc``)
 =================================================  ================  ==============  =========================================================
 
 The two benches in the last row replace the CTLE by its 680 Ω loads from an ideal source, so they carry the CTLE's output wires themselves. No other net uses ``wire_x``. The other stated loads stay as they are (the RX clock trunk 64 fF, the word clock 20 fF, the TX clock 16 fF a side, each wire's clock share 8 fF, and 0.15 fF on every node).
