@@ -1,6 +1,6 @@
 * One data wire and the forwarded clock, transmitter to receiver outputs
 .subckt scrim_slice clock_in reset_tx reset_rx d7 d6 d5 d4 d3 d2 d1 d0
-+ enable3 enable2 enable1 enable0
++ enable
 + tx_data tx_clock rx_data rx_clock
 + boost3 boost2 boost1 boost0
 + trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0
@@ -10,10 +10,9 @@
 + even3 even2 even1 even0 odd3 odd2 odd1 odd0 wire_clock word_clock clock_1p5
 + vdd_tx vdd_rx vdd_clock vss
 
-* transmitter, the clock driver on the clock lane's supply
-xtx clock_in reset_tx d7 d6 d5 d4 d3 d2 d1 d0
-+ enable3 enable2 enable1 enable0
-+ tx_data tx_clock clock_1p5 vdd_tx vdd_clock vss tx_slice
+* transmitter with every segment group enabled, the clock driver on the clock lane's supply
+xtx clock_in reset_tx d7 d6 d5 d4 d3 d2 d1 d0 enable
++ tx_data tx_clock clock_1p5 vdd_tx vdd_clock vss tx_slice_enabled
 
 * receiver bias, shared by every wire and the clock lane
 xbias bias_cg bias_tail vdd_rx vss rx_bias

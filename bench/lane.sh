@@ -16,10 +16,16 @@ rate=${SCRIM_RATE_GBPS:-12}
 [[ $rate =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v r="$rate" 'BEGIN { exit !(r >= 4 && r <= 24) }' ||
   { echo "lane: SCRIM_RATE_GBPS must be a rate in Gb/s from 4 to 24, not $rate" >&2; exit 1; }
 
+# Progress lines go to the bench's own stderr, also while a run's output goes to its log.
+exec 3>&2
+progress() { echo "lane: $*" >&3; }
+
 # Blocks characterised at this corner, then both dies trained on the model. The lane
 # takes wire 0's codes, which stands for this slice, and the model's worst aggressor phase.
+progress "characterising the blocks at $corner, $rate Gb/s"
 bench/characterise.sh "$SIGNOFF_DIR/model_params.txt"
 cd "$SIGNOFF_DIR"
+progress "training both dies on the model"
 "$model" bench --params model_params.txt --seed 1 --codes-out trained_codes.txt > model.txt
 cat model.txt
 read -r boost delay_even delay_odd trim_even trim_odd extra < trained_codes.txt || true
@@ -32,19 +38,6 @@ if [ -z "$aggressor_phase" ]; then
   echo "lane: the model gave no aggressor phase, see $SIGNOFF_DIR/model.txt" >&2
   exit 1
 fi
-
-# Code bits as DC ties, most significant first. Trims are sign-magnitude.
-bits() {
-  local value=$1 width=$2 out="" k
-  for ((k = width - 1; k >= 0; k--)); do
-    if (( (value >> k) & 1 )); then out+=" high"; else out+=" 0"; fi
-  done
-  echo "$out"
-}
-trim_bits() {
-  local value=$1
-  if (( value < 0 )); then echo " high$(bits $((-value)) 6)"; else echo " 0$(bits "$value" 6)"; fi
-}
 
 # Timing, from the bench clock's first rising crossing at 107.5 ps
 # The serializer captures a word on the rising edge of clock_1p5, which at the typical
@@ -85,12 +78,64 @@ aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { pr
 
 # stimulus
 "$tools/scrim_stimulus" parallel --pattern prbs7 --seed 0x7f --words $words --rate $word_rate \
-  --rail '{vdd}' --edge 15p --start $start --name word --include words.inc --bits-file sent.bits > stimulus.log
+  --rail '{vdd}' --edge 15p --start $start --name word --include words_pwl.inc --bits-file sent.bits > stimulus.log
 "$tools/scrim_stimulus" serial --pattern prbs31 --seed $aggressor_seed --count "$aggressor_count" \
   --rate ${rate}g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
-  --include aggressor.inc >> stimulus.log
+  --include aggressor_pwl.inc >> stimulus.log
+
+# The same waveforms from behavioural sources, which set no breakpoints (bench/lane.sp)
+behavioural() {
+  awk '/^v[^ ]+ [^ ]+ 0 pwl\($/ { printf "b%s %s 0 v=pwl(time", substr($1, 2), $2; sources++; next }
+       /^\+ \)$/ { print ")"; next }
+       /^\+ [^ ]+ [^ ]+$/ { printf ", %s, %s", $2, $3; next }
+       /^\*/ { print; next }
+       { exit 1 }
+       END { if (!sources) exit 1 }' "$1" > "$2" ||
+    { echo "lane: cannot read the sources of $SIGNOFF_DIR/$1" >&2; exit 1; }
+}
+behavioural words_pwl.inc words.inc
+behavioural aggressor_pwl.inc aggressor.inc
 
 "$root/bench/kit_buffer.sh" kit_buffer.sp
+
+# Lane settings for the three decks: corner, netlist, timing, run length and step
+# (bench/lane.sp, bench/lane_start.sp and bench/lane_start_data.sp)
+cat > lane_setup.inc <<SETUP
+* lane settings for corner $corner at $rate Gb/s, written by bench/lane.sh
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param clock_high=$clock_high clock_period=$clock_period reset_from=$reset_from reset_to=$reset_to
+.param tstop=$tstop step=$step
+SETUP
+
+# Code bits as DC ties. Trims are sign-magnitude.
+tie() {
+  local name=$1 value=$2 width=$3 k
+  for ((k = width - 1; k >= 0; k--)); do
+    if (( (value >> k) & 1 )); then echo "v$name$k $name$k 0 {vdd}"; else echo "v$name$k $name$k 0 0"; fi
+  done
+}
+trim_tie() {
+  local name=$1 value=$2
+  if (( value < 0 )); then echo "v${name}6 ${name}6 0 {vdd}"; else echo "v${name}6 ${name}6 0 0"; fi
+  tie "$name" "${value#-}" 6
+}
+{
+  echo "* codes trained on the model: boost $boost, delay $delay_even and $delay_odd, trim $trim_even and $trim_odd, written by bench/lane.sh"
+  tie boost "$boost" 4
+  tie delay_even "$delay_even" 7
+  tie delay_odd "$delay_odd" 7
+  trim_tie trim_even "$trim_even"
+  trim_tie trim_odd "$trim_odd"
+} > lane_codes.inc
+
+# CPU time of each ngspice run, user and system, from the shell
+TIMEFORMAT='%U %S'
+cpu_of() {
+  local log=$1; shift
+  { time "$@" > "$log" 2>&1; } 2>> cpu.txt
+}
+: > cpu.txt
 
 # Initial condition
 # The whole slice has no operating point from scratch, and a data lane started from zero
@@ -102,46 +147,10 @@ aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { pr
 # capacitors. Initial conditions with uic are no substitute: they cannot set the models'
 # internal nodes, so the bias core started off its operating point and took 5 ns to
 # recover, and the restored clock's duty cycle drifted with it.
-# operating point, every level printed
-op_control='.control
-set num_threads=1
-op
-print all
-.endc
-.end'
-
-cat > start.sp <<EOF
-* operating point of the transmitter, the bias and the clock lane
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/analog/tx_driver.sp
-.include $root/analog/tx_slice.sp
-.include $root/analog/rx_clock_lane.sp
-vdd vdd 0 {vdd}
-vhigh high 0 {vdd}
-vreset reset 0 {vdd}
-xtx clock_in reset 0 0 0 0 0 0 0 0 high high high high tx_data tx_clock clock_1p5 vdd vdd 0 tx_slice
-rclock_in clock_in 0 50
-rdata tx_data 0 {50*rscale}
-rclock tx_clock 0 {50*rscale}
-xbias bias_cg bias_tail vdd 0 rx_bias
-xclock rx_clock bias_cg reset forwarded forwarded_b word_clock vdd 0 rx_clock_lane
-rclock_far rx_clock 0 {50*rscale}
-$op_control
-EOF
-
-# CPU time of each ngspice run, user and system, from the shell
-TIMEFORMAT='%U %S'
-cpu_of() {
-  local log=$1; shift
-  { time "$@" > "$log" 2>&1; } 2>> cpu.txt
-}
-: > cpu.txt
-
-# Gmin stepping fails on the flying capacitors' internal nodes and source stepping then
-# converges, so only other failures count.
+# Gmin stepping can fail before source stepping converges, so only other failures count.
 operating_point() {
-  if ! cpu_of "$1.log" ngspice -b "$1.sp" ||
+  progress "operating point $1"
+  if ! cpu_of "$1.log" ngspice -b "$root/bench/lane_$1.sp" ||
      grep -Ei "failed|error" "$1.log" | grep -Eivq "gmin stepping failed"; then
     echo "lane: operating point $1 failed, see $SIGNOFF_DIR/$1.log" >&2
     exit 1
@@ -152,154 +161,27 @@ level() {
   awk -v node="$1" '$1 == node && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' start.log ||
     { echo "lane: no level of $1 in $SIGNOFF_DIR/start.log" >&2; exit 1; }
 }
-bias_cg=$(level bias_cg)
-bias_tail=$(level bias_tail)
-forwarded=$(level forwarded)
-
-cat > start_data.sp <<EOF
-* operating point of the data lane's front end and clock path
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-* the front end and clock path of rx_data_lane, with its instance and net names
-.subckt rx_data_start pad bias_cg bias_tail clock boost3 boost2 boost1 boost0
-+ delay_even6 delay_even5 delay_even4 delay_even3 delay_even2 delay_even1 delay_even0
-+ delay_odd6 delay_odd5 delay_odd4 delay_odd3 delay_odd2 delay_odd1 delay_odd0 vdd vss
-xpad pad pad_core vdd vss pad_esd
-xtermination pad_core bias_cg termination termination_ref vdd vss rx_termination
-xctle termination termination_ref bias_tail boost3 boost2 boost1 boost0 ctle_p ctle_n vdd vss rx_ctle
-xbuffer clock line_in vdd vss rx_clock_buffer
-xline line_in tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 vdd vss rx_delay_coarse
-xphase_even tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ delay_even6 delay_even5 delay_even4 delay_even3 delay_even2 delay_even1 delay_even0
-+ clock_even clock_even_b vdd vss rx_interpolator
-xphase_odd tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ delay_odd6 delay_odd5 delay_odd4 delay_odd3 delay_odd2 delay_odd1 delay_odd0
-+ clock_odd clock_odd_b vdd vss rx_interpolator
-.ends
-
-vdd vdd 0 {vdd}
-vhigh high 0 {vdd}
-vbias_cg bias_cg 0 $bias_cg
-vbias_tail bias_tail 0 $bias_tail
-vforwarded forwarded 0 $forwarded
-xdata rx_data bias_cg bias_tail forwarded
-+$(bits "$boost" 4)
-+$(bits "$delay_even" 7)
-+$(bits "$delay_odd" 7)
-+ vdd 0 rx_data_start
-rdata_far rx_data 0 {50*rscale}
-
-* 1 Gohm on every node, a nanoamp at most, lets gmin stepping finish at ff
-.option rshunt=1e9
-$op_control
-EOF
+{
+  echo "* levels of the first operating point, written by bench/lane.sh"
+  echo ".param bias_cg_level=$(level bias_cg) bias_tail_level=$(level bias_tail) forwarded_level=$(level forwarded)"
+} > lane_levels.inc
 operating_point start_data
 
-start_ic=$(awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
-    printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".nodeset"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
-  END { if (count < 20 || data < 20) exit 1 }' start.log start_data.log) || { echo "lane: operating point incomplete" >&2; exit 1; }
+{
+  echo "* levels of both operating points as node sets, written by bench/lane.sh"
+  awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^x(tx|bias|clock|data)\./ || $1 ~ /^(bias_cg|bias_tail|forwarded|forwarded_b)$/) {
+      printf "%s v(xslice.%s)=%s\n", (count ? "+" : ".nodeset"), $1, $3; count++; if ($1 ~ /^xdata\./) data++ }
+    END { if (count < 20 || data < 20) exit 1 }' start.log start_data.log
+} > lane_nodesets.inc || { echo "lane: operating point incomplete" >&2; exit 1; }
 
-cat > lane.sp <<EOF
-* Scrim lane, corner $corner
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/analog/tx_driver.sp
-.include $root/analog/tx_slice.sp
-.include $root/analog/rx_data_lane.sp
-.include $root/analog/rx_clock_lane.sp
-.include $root/analog/scrim_slice.sp
-.include $root/channel/netlists/channel_long_coupled.sp
-.include $root/channel/netlists/channel_long.sp
-.include kit_buffer.sp
-.include words.inc
-.include aggressor.inc
-
-* supplies, one each for energy
-vtx vdd_tx 0 {vdd}
-vrx vdd_rx 0 {vdd}
-vclock vdd_clock 0 {vdd}
-vbench vdd_bench 0 {vdd}
-vhigh high 0 {vdd}
-
-* operating point guess
-$start_ic
-
-* bench clock through 50 ohm, transmitter reset released between its rising edges
-vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p $clock_high $clock_period)
-rclock_in clock_source clock_in 50
-vreset_tx reset_tx 0 pwl(0 {vdd} $reset_from {vdd} $reset_to 0)
-
-* The receiver's reset is released once the forwarded clock runs, because a divider
-* whose clock sits at mid-rail is a ring oscillator, on which the run stalls. The clock
-* reaches the receiver near 0.45 ns and runs at every output within about 1 ns of that.
-vreset_rx reset_rx 0 pwl(0 {vdd} 2n {vdd} 2.015n 0)
-
-* words through kit buffers
-xword7 word7 vdd_bench 0 d7 BUFx2_ASAP7_75t_L
-xword6 word6 vdd_bench 0 d6 BUFx2_ASAP7_75t_L
-xword5 word5 vdd_bench 0 d5 BUFx2_ASAP7_75t_L
-xword4 word4 vdd_bench 0 d4 BUFx2_ASAP7_75t_L
-xword3 word3 vdd_bench 0 d3 BUFx2_ASAP7_75t_L
-xword2 word2 vdd_bench 0 d2 BUFx2_ASAP7_75t_L
-xword1 word1 vdd_bench 0 d1 BUFx2_ASAP7_75t_L
-xword0 word0 vdd_bench 0 d0 BUFx2_ASAP7_75t_L
-
-* slice
-xslice clock_in reset_tx reset_rx d7 d6 d5 d4 d3 d2 d1 d0
-+ high high high high
-+ tx_data tx_clock rx_data rx_clock
-+$(bits "$boost" 4)
-+$(trim_bits "$trim_even")
-+$(trim_bits "$trim_odd")
-+$(bits "$delay_even" 7)
-+$(bits "$delay_odd" 7)
-+ even3 even2 even1 even0 odd3 odd2 odd1 odd0 wire_clock word_clock clock_1p5
-+ vdd_tx vdd_rx vdd_clock 0 scrim_slice
-
-* channels
-xdata_channel tx_data rx_data aggressor_near aggressor_far channel_long_coupled
-xclock_channel tx_clock rx_clock channel_long
-
-* aggressor, 240 mVpp on the line, with pads and 50 ohm at both ends
-raggressor aggressor aggressor_near 50
-caggressor_near aggressor_near 0 {150f*cscale}
-caggressor_far aggressor_far 0 {150f*cscale}
-raggressor_far aggressor_far 0 {50*rscale}
-
-* logic inputs behind the outputs
-xload_even3 even3 vdd_bench 0 load_even3 BUFx2_ASAP7_75t_L
-xload_even2 even2 vdd_bench 0 load_even2 BUFx2_ASAP7_75t_L
-xload_even1 even1 vdd_bench 0 load_even1 BUFx2_ASAP7_75t_L
-xload_even0 even0 vdd_bench 0 load_even0 BUFx2_ASAP7_75t_L
-xload_odd3 odd3 vdd_bench 0 load_odd3 BUFx2_ASAP7_75t_L
-xload_odd2 odd2 vdd_bench 0 load_odd2 BUFx2_ASAP7_75t_L
-xload_odd1 odd1 vdd_bench 0 load_odd1 BUFx2_ASAP7_75t_L
-xload_odd0 odd0 vdd_bench 0 load_odd0 BUFx2_ASAP7_75t_L
-xload_wire wire_clock vdd_bench 0 load_wire BUFx2_ASAP7_75t_L
-xload_word word_clock vdd_bench 0 load_word BUFx2_ASAP7_75t_L
-xload_tx clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
-
-* 1 Gohm on every node (a nanoamp at most) lets source stepping finish the operating point
-* at tt and ff, where gmin and source stepping alone fail on the flying capacitors.
-.options klu method=gear rshunt=1e9
-.control
-set num_threads=1
-save time v(even3) v(even2) v(even1) v(even0) v(odd3) v(odd2) v(odd1) v(odd0) v(wire_clock)
-+ v(xslice.xdata.ctle_p) v(xslice.xdata.ctle_n) v(xslice.xdata.clock_even) v(xslice.xdata.clock_odd_b)
-+ v(tx_data) v(rx_data) v(rx_clock) v(clock_in) v(clock_1p5) v(word_clock)
-+ i(vtx) i(vrx) i(vclock)
-tran 1p $tstop 0 $step
-write lane.raw
-.endc
-.end
-EOF
-
-if ! cpu_of lane.log ngspice -b lane.sp; then
+# The transient's progress lines go to stderr as it runs, and the whole output to lane.log.
+progress "operating point and transient to $tstop s, output in $SIGNOFF_DIR/lane.log"
+if ! { time stdbuf -oL ngspice -b "$root/bench/lane.sp" 2>&1 | tee lane.log |
+         { grep --line-buffered '^lane: transient' >&3 || true; }; } 2>> cpu.txt; then
   echo "lane: ngspice failed, see $SIGNOFF_DIR/lane.log" >&2
   exit 1
 fi
-# Gmin stepping in the operating point warns of singular matrices on the flying
+# Source stepping in the operating point warns of singular matrices on the flying
 # capacitors before it converges, so those warnings do not count. A solve that really
 # fails ends in one of these.
 if grep -Eiq "error|aborted|too small|not converge" lane.log; then

@@ -178,6 +178,18 @@ NaN derivatives at the time-step collapse
 Simulation cost
    The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 1970 device instances, and the lane runs at a 2 ps largest step. The cost a compared bit at each corner is in the README.
 
+Source corners as breakpoints
+   With the bench clock as a ``pulse`` source and the words and the aggressor as ``pwl`` sources, only 61 % of the lane's steps at tt reached the 2 ps limit, and 500 of the 3739 steps of the first 6 ns were under 0.5 ps. Every corner of those waveforms is a breakpoint, and ngspice restarts the step at a tenth of its size after each one and drops to first order. The same waveforms from behavioural sources set no breakpoints, which cut the time points of that window by a sixth (3113 against 3739) and its Newton iterations by 12 % (run folder ``/work/runs/lane/prof``, runs ``e1`` and ``e2``).
+
+Gmin stepping on the whole slice
+   The slice's own operating point spent 4604 Newton iterations and 52.5 CPU-seconds at tt, most of them in dynamic and then true gmin stepping, which fail at every corner before source stepping converges. Skipping gmin stepping (``.option gminsteps=0``) gave the same operating point in 337 iterations and 10.7 CPU-seconds, and the transient that followed took exactly as many time points and iterations as before. On the first start gmin stepping converges, and source stepping alone left the clock restore stage at its metastable point (``bn`` and ``bp`` at 0.33 V against 0.62 and 0.06 V), so that deck keeps it.
+
+Tolerances that did not pay
+   On the first 4 ns at tt with behavioural sources, ``vntol`` of 10 and 100 µV cut the Newton iterations by 2 to 3 %, ``abstol`` of 1 nA by none, and ``reltol`` of 2e-3 by 6 %, while the CPU time moved less than the machine's own spread. The lane keeps ngspice's default tolerances.
+
+Receiver lanes alone have no operating point
+   For the cost profile the data lane and the clock lane were each run alone with the bias, their pads driven by copies of the whole lane's pad waveforms. Neither found an operating point, with or without gmin stepping: the clock lane stopped at the bias core (``xbias.core_b``) and the data lane failed gmin and source stepping. Both together with the bias converge by source stepping on the lane's node sets, so the profile gives the receiver as one part.
+
 Zero reference at 16 Gb/s on the ripple edges
    At 16 Gb/s the transmitter's zero words differed by 1.07 mV against the 0.5 mV of the characterisation's reference check. The driver's ripple edges reach about 20 mV/ps, and with a 2 ps largest step the interpolated points fall differently from one word to the next. Above 12 Gb/s the transmitter run now takes a 1 ps largest step, which passes the check and costs about twice the CPU time (134 to 160 CPU-seconds against 75).
 

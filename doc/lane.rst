@@ -31,14 +31,18 @@ Supply           Feeds                                                        We
 
 The transmitter's clock buffer and dividers, the bias and the wire's own clock share serve more than one wire, but they are counted in full.
 
+The lane runs with every segment group of the data driver enabled. The slice therefore places the transmitter as ``tx_slice_enabled`` (in ``analog/tx_slice.sp``), which is ``tx_slice`` with its four groups of 4, 2, 1 and 1 segments on one enable as a single group of eight. The groups then have the same inputs and switch together, and device multiplicity is exact for the BSIM-CMG models, so the waveforms are the same with 84 devices in place of 336. The block benches and the characterisation keep ``tx_slice`` with its four enables.
+
 Stimulus
 --------
 
-The bench clock is 6 GHz through 50 Ω with 15 ps edges. The PRBS7 words (seed 0x7f) come from ``scrim_stimulus`` as 8-bit parallel PWL sources at 1.5 GHz, each through a kit buffer (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL at run time) on a bench supply. The serializer captures a word on the rising edge of ``clock_1p5``, which at the typical corner comes 66 ps after a bench clock edge, and the words change half a word period ahead of it, so setup and hold are both near 330 ps. The transmitter's reset is released between bench clock edges and fixes the dividers' phase.
+The bench clock is 6 GHz through 50 Ω with 15 ps edges. The PRBS7 words (seed 0x7f) come from ``scrim_stimulus`` as 8-bit parallel piecewise-linear waveforms at 1.5 GHz, each through a kit buffer (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL at run time) on a bench supply. The serializer captures a word on the rising edge of ``clock_1p5``, which at the typical corner comes 66 ps after a bench clock edge, and the words change half a word period ahead of it, so setup and hold are both near 330 ps. The transmitter's reset is released between bench clock edges and fixes the dividers' phase.
 
 The aggressor is a bench source of 480 mVpp EMF through 50 Ω (240 mVpp on the line) with 15 ps edges, carrying PRBS31 from the fixed seed 0x2b5c93e1. Both its ends carry 150 fF and 50 Ω. Its phase is the model's worst (Codes, below).
 
 The demultiplexer outputs, the wire clock, the word clock and the transmitter's ``clock_1p5`` each drive a kit buffer, which stands for the logic's input. The logic's 8:16 stage pairs the demultiplexer outputs in time order (``rtl/README.md``).
+
+The bench clock, the words and the aggressor are behavioural sources (``b`` elements) of those piecewise-linear waveforms, not voltage sources with ``pulse`` or ``pwl``. Each corner of a voltage source's waveform is a breakpoint, after which ngspice restarts the step at a tenth of its size and doubles it back over the next few points. The three sources put a corner every 17 ps or so, and at tt the restarts added a fifth to the run's time points (Cost, below). A behavioural source sets no breakpoints, so the run crosses their corners at its 2 ps step. ``scrim_stimulus`` writes the words and the aggressor as ``pwl`` voltage sources (``words_pwl.inc`` and ``aggressor_pwl.inc``), and the bench rewrites each as a behavioural source of the same points.
 
 Codes
 -----
@@ -95,9 +99,13 @@ After the comparison the bench runs ``scrim_model compare`` on wire 0 alone: the
 Starting the run
 ----------------
 
-The whole slice has no operating point from scratch. The bench first solves two partial operating points with each line end held by 50 Ω and both resets asserted: the transmitter, the bias and the clock lane, and then the data lane's front end and clock path on the bias and clock levels of the first. Their levels become node sets for the slice's own operating point, which then converges by source stepping at every corner with 1 GΩ on every node (``.option rshunt=1e9``, a nanoamp at most a node). The slicers, SR latches, dividers and demultiplexers get no node set, because their storage loops settle at metastable points. Initial conditions with ``uic`` are no substitute, because they cannot set the models' internal nodes (design notes, Lane). The transmitter's reset is released at 1.03 ns and the receiver's at 2 ns, once the forwarded clock runs, because a divider whose clock sits at mid-rail behaves as a ring oscillator.
+The bench runs three ngspice decks: ``bench/lane_start.sp`` and ``bench/lane_start_data.sp`` for the operating points, and ``bench/lane.sp`` for the slice's own operating point and the transient. ``bench/lane.sh`` writes their settings in the run folder: ``lane_setup.inc`` (the corner's header and netlist, the clock and reset timing, the run length and the largest step), ``lane_codes.inc`` (the trained codes as DC ties), ``lane_levels.inc`` (the bias and clock levels of the first start) and ``lane_nodesets.inc``.
+
+The whole slice has no operating point from scratch. The bench first solves two partial operating points with each line end held by 50 Ω and both resets asserted: the transmitter, the bias and the clock lane, and then the data lane's front end and clock path on the bias and clock levels of the first. Their levels become node sets for the slice's own operating point, which then converges by source stepping at every corner with 1 GΩ on every node (``.option rshunt=1e9``, a nanoamp at most a node). Gmin stepping fails on the slice at every corner before source stepping converges, so ``bench/lane.sp`` skips it (``.option gminsteps=0``). The first start keeps it, because there it converges, and source stepping alone left the clock restore stage at its metastable point. The slicers, SR latches, dividers and demultiplexers get no node set, because their storage loops settle at metastable points. Initial conditions with ``uic`` are no substitute, because they cannot set the models' internal nodes (design notes, Lane). The transmitter's reset is released at 1.03 ns and the receiver's at 2 ns, once the forwarded clock runs, because a divider whose clock sits at mid-rail behaves as a ring oscillator.
 
 The run uses KLU, Gear integration, a 2 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f`` in the sign-off options). With a 5 ps largest step the Newton solve at a divider edge runs off the rails and the time step collapses (design notes, Lane). ``make stepcheck`` checks the 2 ps step against a 1 ps reference on a window where the receiver runs.
+
+The transient prints a line every 2 ns of simulated time (``lane: transient at 4E-09 s of 2.7651E-08``), and the bench prints a line as it starts the characterisation, the training, each operating point and the transient. ``signoff sim`` holds a bench's output back until the bench ends, but writes it to ``command.log`` in the run folder as it comes, so ``tail -f build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log`` follows ``make lane``. Each stop for a progress line puts a time point on its mark, which moves the waveforms by far less than the step check's tolerance.
 
 Cost
 ----
