@@ -78,23 +78,10 @@ aggressor_count=$(awk -v s=$aggressor_start -v e="$tstop" -v u=$unit 'BEGIN { pr
 
 # stimulus
 "$tools/scrim_stimulus" parallel --pattern prbs7 --seed 0x7f --words $words --rate $word_rate \
-  --rail '{vdd}' --edge 15p --start $start --name word --include words_pwl.inc --bits-file sent.bits > stimulus.log
+  --rail '{vdd}' --edge 15p --start $start --name word --include words.inc --bits-file sent.bits > stimulus.log
 "$tools/scrim_stimulus" serial --pattern prbs31 --seed $aggressor_seed --count "$aggressor_count" \
   --rate ${rate}g --amplitude 0.24 --edge 15p --start $aggressor_start --name aggressor \
-  --include aggressor_pwl.inc >> stimulus.log
-
-# The same waveforms from behavioural sources, which set no breakpoints (bench/lane.sp)
-behavioural() {
-  awk '/^v[^ ]+ [^ ]+ 0 pwl\($/ { printf "b%s %s 0 v=pwl(time", substr($1, 2), $2; sources++; next }
-       /^\+ \)$/ { print ")"; next }
-       /^\+ [^ ]+ [^ ]+$/ { printf ", %s, %s", $2, $3; next }
-       /^\*/ { print; next }
-       { exit 1 }
-       END { if (!sources) exit 1 }' "$1" > "$2" ||
-    { echo "lane: cannot read the sources of $SIGNOFF_DIR/$1" >&2; exit 1; }
-}
-behavioural words_pwl.inc words.inc
-behavioural aggressor_pwl.inc aggressor.inc
+  --include aggressor.inc >> stimulus.log
 
 "$root/bench/kit_buffer.sh" kit_buffer.sp
 

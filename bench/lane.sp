@@ -12,8 +12,6 @@
 .include ../channel/netlists/channel_long.sp
 
 * kit buffer, PRBS7 words and the aggressor's PRBS31, written by bench/lane.sh
-* The words and the aggressor are behavioural sources, because every corner of a voltage
-* source's waveform is a breakpoint, after which the step restarts at a tenth of its size.
 .include kit_buffer.sp
 .include words.inc
 .include aggressor.inc
@@ -30,8 +28,6 @@ vbench vdd_bench 0 {vdd}
 vhigh high 0 {vdd}
 
 * bench clock through 50 ohm
-* A behavioural clock, which sets no breakpoints, stopped the run at ff with a time-step
-* collapse at the transmitter's clock buffer, so the clock stays a pulse source.
 vclock_in clock_source 0 pulse(0 {vdd} 100p 15p 15p {clock_high} {clock_period})
 rclock_in clock_source clock_in 50
 
