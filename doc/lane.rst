@@ -36,13 +36,11 @@ The lane runs with every segment group of the data driver enabled. The slice the
 Stimulus
 --------
 
-The bench clock is 6 GHz through 50 Ω with 15 ps edges. The PRBS7 words (seed 0x7f) come from ``scrim_stimulus`` as 8-bit parallel piecewise-linear waveforms at 1.5 GHz, each through a kit buffer (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL at run time) on a bench supply. The serializer captures a word on the rising edge of ``clock_1p5``, which at the typical corner comes 66 ps after a bench clock edge, and the words change half a word period ahead of it, so setup and hold are both near 330 ps. The transmitter's reset is released between bench clock edges and fixes the dividers' phase.
+The bench clock is 6 GHz through 50 Ω with 15 ps edges. The PRBS7 words (seed 0x7f) come from ``scrim_stimulus`` as 8-bit parallel PWL sources at 1.5 GHz, each through a kit buffer (``BUFx2_ASAP7_75t_L``, converted from the kit's CDL at run time) on a bench supply. The serializer captures a word on the rising edge of ``clock_1p5``, which at the typical corner comes 66 ps after a bench clock edge, and the words change half a word period ahead of it, so setup and hold are both near 330 ps. The transmitter's reset is released between bench clock edges and fixes the dividers' phase.
 
 The aggressor is a bench source of 480 mVpp EMF through 50 Ω (240 mVpp on the line) with 15 ps edges, carrying PRBS31 from the fixed seed 0x2b5c93e1. Both its ends carry 150 fF and 50 Ω. Its phase is the model's worst (Codes, below).
 
 The demultiplexer outputs, the wire clock, the word clock and the transmitter's ``clock_1p5`` each drive a kit buffer, which stands for the logic's input. The logic's 8:16 stage pairs the demultiplexer outputs in time order (``rtl/README.md``).
-
-The bench clock, the words and the aggressor are behavioural sources (``b`` elements) of those piecewise-linear waveforms, not voltage sources with ``pulse`` or ``pwl``. Each corner of a voltage source's waveform is a breakpoint, after which ngspice restarts the step at a tenth of its size and doubles it back over the next few points. The three sources put a corner every 17 ps or so, and at tt the restarts added a fifth to the run's time points (Cost, below). A behavioural source sets no breakpoints, so the run crosses their corners at its 2 ps step. ``scrim_stimulus`` writes the words and the aggressor as ``pwl`` voltage sources (``words_pwl.inc`` and ``aggressor_pwl.inc``), and the bench rewrites each as a behavioural source of the same points.
 
 Codes
 -----
@@ -105,12 +103,42 @@ The whole slice has no operating point from scratch. The bench first solves two 
 
 The run uses KLU, Gear integration, a 2 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f`` in the sign-off options). With a 5 ps largest step the Newton solve at a divider edge runs off the rails and the time step collapses (design notes, Lane). ``make stepcheck`` checks the 2 ps step against a 1 ps reference on a window where the receiver runs.
 
-The transient prints a line every 2 ns of simulated time (``lane: transient at 4E-09 s of 2.7651E-08``), and the bench prints a line as it starts the characterisation, the training, each operating point and the transient. ``signoff sim`` holds a bench's output back until the bench ends, but writes it to ``command.log`` in the run folder as it comes, so ``tail -f build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log`` follows ``make lane``. Each stop for a progress line puts a time point on its mark, which moves the waveforms by far less than the step check's tolerance.
+The transient prints a line every 2 ns of simulated time (``lane: transient at 4E-09 s of 2.7651E-08``), and the bench prints a line as it starts the characterisation, the training, each operating point and the transient. ``signoff sim`` holds a bench's output back until the bench ends, but writes it to ``command.log`` in the run folder as it comes, so ``tail -f build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log`` follows ``make lane``. Each stop for a progress line puts a time point on its mark. At tt the stops moved the eye width by 0.00015 UI, the clock offsets by 0.005 ps and the energy by 0.002 % (``/work/runs/lane/var_v2`` with them against ``var_v3`` without, both with the circuit and sources of commit 42f36eb), and the eye height not at all.
 
 Cost
 ----
 
-The slice holds 1970 BSIM-CMG device instances, and the bench adds 19 kit buffers. The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer.
+The slice holds 1970 BSIM-CMG device instances in ``scrim_slice``, and the bench adds 19 kit buffers (76 devices). The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer. With the data driver's groups as one (The slice, above) the lane places 1718 instances and the kit buffers.
+
+Nearly all of the CPU time goes into evaluating the device models, about 5 µs a device each Newton iteration, so the cost follows devices times time points times iterations a point. We profiled the lane at tt before changing it, on the circuits of commit 363a5a0 (those of 9fd650a) and the decks, codes, node sets and stimulus of the tt lane run in the CI run of commit 9fd650a (run folder ``/work/runs/lane/prof``, schematic, on this machine while other benches shared it). Each part ran from its own operating point on the same node sets and was timed with ngspice's ``rusage`` over the first 6 ns, which hold the transmitter's reset release at 1.03 ns and the receiver's at 2 ns. The receiver's pads were driven by behavioural copies of the whole lane's waveforms at ``rx_data`` and ``rx_clock``, and the transmitter's lines ran into the channels with 50 Ω and 150 fF at the far ends. The data lane and the clock lane have no operating point on their own (design notes, Lane), so the receiver is one part.
+
+=====================================  =======  ============  ==============  ===========
+Part                                   Devices  Points a ns   Iterations      CPU-s a ns
+                                                              a point
+=====================================  =======  ============  ==============  ===========
+Whole lane                             2046     623           4.00            24.9
+Transmitter, word and clock buffers    896      623           3.75            9.2
+Receiver: bias, both lanes, loads      1150     504           3.82            9.5
+=====================================  =======  ============  ==============  ===========
+
+The parts together cost less than the whole, whose iterations each solve the larger matrix at the points that either part finds hard. The whole lane took its steps at the 2 ps limit for only 4.59 of the 6 ns, and 500 of its 3739 steps were under 0.5 ps, because every corner of the bench clock, the words and the aggressor restarted the step at a tenth of its size. The receiver, whose inputs set no breakpoints, stepped at the limit nearly all the time.
+
+The operating points cost as follows at tt. The first and second starts are from the CI run of commit 9fd650a, the slice's own from ``/work/runs/lane/prof``.
+
+=========================================================  ==========  =======
+Run                                                        Iterations  CPU-s
+=========================================================  ==========  =======
+First start: transmitter, bias and clock lane (gmin)       --          17.0
+Second start: data lane's front end and clock path (gmin)  --          2.8
+Slice's own: gmin stepping failing twice, source stepping  4604        52.5
+Slice's own: source stepping only                          337         10.7
+=========================================================  ==========  =======
+
+In the data lane, 240 of its 1000 devices only decode the delay codes in the two interpolators (120 each, inverters, NOR, NAND and AOI gates ahead of the tap multiplexers), 44 decode the trims in the slicers and 8 the boost in the CTLE. Those 292 devices are 16 % of the lane's and hold still for the whole run, but each is evaluated at every iteration like a switching one. They are inside leaf cells, which the lane does not change. The transmitter's serializer holds 350 devices and each demultiplexer 172.
+
+Two changes cut the cost, and neither takes anything out of the data or clock path. The four enabled segment groups of the data driver are one group of eight (252 devices fewer), and the slice's own operating point skips gmin stepping, which fails there at every corner. The step, the tolerances, the sources, the run length and the settle bits are unchanged. Behavioural sources, which set no breakpoints, cut the time points of the first 6 ns by a sixth with the clock, the words and the aggressor all behavioural, but the run then stopped near 22.5 ns at ff, and with only the words and the aggressor behavioural at every corner. The tolerances that were tried paid too little (design notes, Lane).
+
+After the changes the lane cost 2.30, 2.09 and 2.58 CPU-seconds a compared bit at tt, ss and ff and the 16 Gb/s lane 2.08 at tt, against 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a (Results and 16 Gb/s, below). The lane's CPU-seconds fell from 881.5, 781.2, 1024.5 and 701.3 to 661.3, 601.1, 741.7 and 581.2, with the same bits compared.
 
 Results
 -------
@@ -127,7 +155,37 @@ ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.0
 
 Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the instant of the eye's greatest height in ps, late when positive, so the model placed every clock within 8 ps of it. On a flat-topped eye that instant can sit well before the midpoint of the eye's width (``doc/wire_loads.rst`` has a case at ff). Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.
 
+After the cost changes of commit 42f36eb, each corner ran once with ``signoff sim signoff/scrim.toml lane --corner C --at wire_x=1`` (run folders ``/work/runs/lane/final_tt``, ``final_ss`` and ``final_ff``, schematic), three at a time on this machine with other benches beside them. The table sets each figure beside that of the CI run of commit 9fd650a, which had the same codes at every corner. Charge is ``tx_charge_per_one_pct``.
+
+======  ========  ===========  ================  ==============  ============  ==========  ==========  =========  ===========
+Corner  Run       Errors/bits  Eye (mV, UI)      Even, odd (ps)  Model (%)     pJ/bit      Charge (%)  CPU-s      CPU-s/bit
+======  ========  ===========  ================  ==============  ============  ==========  ==========  =========  ===========
+tt      9fd650a   0 / 288      256.606, 0.9566   +1.60, +4.03    5.74, 0.42    0.771119    -8.648      881.5      3.061
+tt      42f36eb   0 / 288      256.606, 0.9565   +1.59, +4.03    5.74, 0.41    0.771094    -8.650      661.3      2.296
+ss      9fd650a   0 / 288      175.510, 0.9249   +1.04, +7.94    8.06, 1.24    0.569981    -7.073      781.2      2.713
+ss      42f36eb   0 / 288      175.443, 0.9251   +1.05, +7.94    8.10, 1.22    0.570086    -7.062      601.1      2.087
+ff      9fd650a   0 / 288      295.037, 0.9622   +3.44, +6.54    0.60, 0.45    1.03983     -9.785      1024.5     3.557
+ff      42f36eb   0 / 288      295.030, 0.9621   +11.25, +14.35  0.60, 0.44    1.03956     -9.790      741.7      2.575
+======  ========  ===========  ================  ==============  ============  ==========  ==========  =========  ===========
+
+Model gives the model's eye height and width errors. The CPU-seconds split as 9.6, 4.8 and 646.9 (both starts and the slice's run) at tt, 9.2, 3.3 and 588.6 at ss, and 14.5, 1.7 and 725.4 at ff. The same lane before the changes (commit 363a5a0, whose circuits and decks are those of 9fd650a) took 1014.1 CPU-seconds at ff on this machine on the same day, 3.521 a compared bit, with every figure equal to that of the CI run (``/work/runs/lane/base_ff``). So at ff the cost fell by 27 % on one machine, and the lane's transient went from 18158 to 18204 accepted points while its Newton iterations each evaluate 252 devices fewer.
+
+Every figure moved by less than the step check allows except the clock offsets at ff, which rose by 7.8 ps for both slicers. The clocks did not move: at ff the rising edges of both slicer clocks and the wire clock lie within 0.1 ps of those of the run before, and the slicer input within 2.0 mV of it after 3 ns. The offsets are taken from the instant of the eye's greatest height, and the ff eye is flat-topped, so a small change along its top moved that instant by 7.8 ps while the height changed by 0.007 mV. The supply charge figures moved by 0.2 % of themselves at most (first and second bit -149.04 and -156.53 fC at tt, -93.16 and -98.00 at ss, -220.20 and -229.25 at ff; residual 24.92, 20.56 and 31.88 fC).
+
 The step check (``make stepcheck``) ran on commit ceae8fd at tt over 5 to 10 ns, with the receiver running. At the 60 sampling instants of both slicers, the slicer input of the 2 ps run lies within 5.90 mV of the 1 ps reference's, against a swing of 372.7 mV at those instants (1.58 %, limit 2 %), and all 56 decisions agree. The 2 ps window cost 430 CPU-seconds and the 1 ps one 622.
+
+It ran again on commit 42f36eb, after the cost changes, with the same window and limit (``bench/step_check.sh``, run folders ``build/signoff/scrim.sim.lane`` and ``build/signoff/studies.sim.lane`` of the work tree, results kept in ``/work/runs/lane/stepcheck_final.out``).
+
+==================  ==========================  ==========================
+Figure              Commit ceae8fd              Commit 42f36eb
+==================  ==========================  ==========================
+Largest difference  5.90 mV of 372.7 (1.58 %)   6.07 mV of 378.1 (1.61 %)
+Decisions agreeing  56 of 56                    56 of 56
+CPU-s, 2 ps run     430                         253.3
+CPU-s, 1 ps run     622                         387.9
+==================  ==========================  ==========================
+
+The CPU-seconds of commit 42f36eb are the three ngspice runs of each lane window (both starts and the slice's run), without the characterisation.
 
 16 Gb/s
 -------
@@ -159,3 +217,20 @@ The 16 Gb/s eye is flat-topped. Its width runs from -0.36 to +0.56 UI about the 
 At tt on the long channel no block stops the slice at 16 Gb/s. The serializer and dividers run at 8 GHz and place the isolated one in its slot, the slicers decide within their 62.5 ps evaluation phase, the demultiplexers hand the odd bits over without error, and the trained codes sit inside a range of more than two UI. The run shows that each of them works, but it does not measure their timing margins. What limits the rate on the model is the channel. The opening on the 40 mm channel falls by 0.09 UI from 12 to 16 Gb/s, and the 80 mm channel, which keeps 0.41 UI at 12 Gb/s, still trains at 16 Gb/s but has no opening left (worst-case eye height -28.9 mV on wire 0, noise and jitter off). The slow corner, where the serializer's clock path and the interpolator's code changes are slowest, was not run at 16 Gb/s, and neither was the step check.
 
 The bench cost 2162 CPU-seconds: 430 for the characterisation, 1677 for the lane's three ngspice runs (1630 for the 21.2 ns transient, 77 CPU-seconds a simulated nanosecond) and the rest for the model. It took 44 minutes of wall time on a loaded machine, inside the bench's 90 minutes.
+
+After the cost changes, ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` on commit 42f36eb (run folder ``/work/runs/lane/final_lane16``, schematic) gave the figures below, beside those of the lane16 run in the CI run of commit 9fd650a, on the same codes (75 and 63).
+
+=======================================  ================  ================
+Figure                                   Commit 9fd650a    Commit 42f36eb
+=======================================  ================  ================
+Errors, bits compared                    0, 280            0, 280
+Eye height (mV) and width (UI)           255.134, 0.9246   255.170, 0.9246
+Even and odd clock offset (ps)           +8.46, +10.53     +8.69, +10.77
+Model eye height and width error (%)     5.37, 0.19        5.36, 0.18
+Energy (pJ/bit)                          0.641591          0.641589
+Supply charge per one                    -8.891 %          -8.890 %
+Lane CPU-seconds                         701.3             581.2
+Lane CPU-seconds a compared bit          2.505             2.076
+=======================================  ================  ================
+
+The lane's 581.2 CPU-seconds split as 9.6 and 2.3 for the two starts and 569.2 for the slice's run, and the characterisation took 153.5 more.

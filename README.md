@@ -65,7 +65,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures at the end; `build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log` shows its progress as it runs (about 20 minutes) |
+| `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures at the end; `build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log` shows its progress as it runs |
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
