@@ -188,7 +188,7 @@ Gmin stepping on the whole slice
    The slice's own operating point spent 4604 Newton iterations and 52.5 CPU-seconds at tt, most of them in dynamic and then true gmin stepping, which fail at every corner before source stepping converges. Skipping gmin stepping (``.option gminsteps=0``) gave the same operating point in 337 iterations and 10.7 CPU-seconds, and the transient that followed took exactly as many time points and iterations as before. On the first start gmin stepping converges, and source stepping alone left the clock restore stage at its metastable point (``bn`` and ``bp`` at 0.33 V against 0.62 and 0.06 V), so that deck keeps it.
 
 Tolerances that did not pay
-   On the first 4 ns at tt with behavioural sources, ``vntol`` of 10 and 100 µV cut the Newton iterations by 2 to 3 %, ``abstol`` of 1 nA by none, and ``reltol`` of 2e-3 by 6 %, while the CPU time moved less than the machine's own spread. The lane keeps ngspice's default tolerances.
+   On the first 4 ns at tt with behavioural sources (``/work/runs/lane/prof``), ``vntol`` of 10 and 100 µV gave 4.12 and 4.03 Newton iterations a time point, ``abstol`` of 1 nA 4.18 and ``reltol`` of 2e-3 3.98 with 5 rejected points against 115, where the same lane with default tolerances took 4.24 over its first 6 ns. No 4 ns window with default tolerances was run, and the CPU times moved less than the machine's own spread, so none of them is shown to pay. The lane keeps ngspice's default tolerances.
 
 Receiver lanes alone have no operating point
    For the cost profile the data lane and the clock lane were each run alone with the bias, their pads driven by copies of the whole lane's pad waveforms. Neither found an operating point, with or without gmin stepping: the clock lane stopped at the bias core (``xbias.core_b``) and the data lane failed gmin and source stepping. Both together with the bias converge by source stepping on the lane's node sets, so the profile gives the receiver as one part.
