@@ -67,7 +67,7 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 |---|---|
 | `make lane` | builds the C++ tools and runs the transistor lane at the typical corner, printing its figures at the end; `build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log` shows its progress as it runs |
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
-| `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12 |
+| `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12; `build/signoff/scrim.sim.model/spec/model/tt_wire_x_1.0/command.log` shows each characterisation step as it starts |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
 | `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (in CI as the `flow` bench, 80.2 CPU-minutes in the CI run of commit 9fd650a) |
 | `make layout-plot` | draws `doc/plots/logic_layout.png` from the routed dies of a flow run (`FLOW_RUN`, default `build/flow_run`) |
