@@ -72,17 +72,18 @@ let start_even = 0
 let start_odd = 0
 let stop_at = 700e-12
 
-* Each run times two codes from a cold start: the even clock at code n and the
-* odd clock at code n + 64, whose taps lie four coarse steps further on. Both
-* interpolators are the same cell on the same taps with the same loads.
+* Each run times two neighbouring codes from a cold start: the even clock at
+* code 2n and the odd clock at code 2n + 1. Both interpolators are the same cell
+* on the same taps with the same loads, and neighbouring codes keep the run as
+* short as its later edge allows.
 while pair < 64
   let bit = 0
   while bit < 7
     set bit = "$&bit"
-    let level = vdd_level * (floor(pair/2^bit) % 2)
+    let level = vdd_level * (floor(2*pair/2^bit) % 2)
     set level = "$&level"
     alter veven$bit dc = $level
-    let level = vdd_level * (floor((pair + 64)/2^bit) % 2)
+    let level = vdd_level * (floor((2*pair + 1)/2^bit) % 2)
     set level = "$&level"
     alter vodd$bit dc = $level
     let bit = bit + 1
@@ -99,10 +100,9 @@ while pair < 64
     delete all
 
     * Every code is timed on the response to the input edge at T, in a window
-    * that opens 20 ps before the previous code's edge, so the response to the
-    * edge at 0 never counts. The first even window opens 20 ps before the
-    * settled edge at code 0 from the input edge at 2T, the first odd one at
-    * the edge at T on tap 4.
+    * that opens 20 ps before the edge of the code two below, so the response to
+    * the edge at 0 never counts. The first windows open 20 ps before the settled
+    * edge at code 0 from the input edge at 2T.
     if pair = 0
       meas tran trunk_edge when v(trunk)=$middle rise=1 td=333.333p
       set edge = "$&trunk_edge"
@@ -112,12 +112,7 @@ while pair < 64
       set edge = "$&tap_edge"
       meas tran out_edge when v(clock_even)=$middle rise=1 td=$edge
       let start_even = out_edge - period - 20e-12
-      meas tran edge when v(trunk)=$middle rise=1 td=166.667p
-      foreach node wire_clock tap0 tap1 tap2 tap3 tap4
-        set edge = "$&edge"
-        meas tran edge when v($node)=$middle rise=1 td=$edge
-      end
-      let start_odd = edge
+      let start_odd = start_even
     end
 
     let even_seen = vecmax(v(clock_even)*(time gt start_even))
@@ -155,10 +150,10 @@ while pair < 64
   meas tran even_edge when v(clock_even)=$middle rise=1 td=$start
   set start = "$&start_odd"
   meas tran odd_edge when v(clock_odd)=$middle rise=1 td=$start
-  let code = pair
+  let code = 2*pair
   let delay = (even_edge - period)*1e12
   echo "result $&code $&delay"
-  let code = pair + 64
+  let code = 2*pair + 1
   let delay = (odd_edge - period)*1e12
   echo "result $&code $&delay"
 

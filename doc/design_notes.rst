@@ -257,7 +257,7 @@ Code map shifted by one fine step
    The enables of the least significant mixing unit were swapped, which shifted the code map by one fine step. A DC check of the decoder over all 128 codes now gives a position of exactly code/16 taps.
 
 Delay bench costs
-   The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It now times two codes a run, the even clock at code n and the odd clock at code n + 64, stops each run 8 ps past the odd edge it expects, and folds the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halves the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the windows, which open 20 ps before the previous code's edge, are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
+   The delay bench times every code on the response to the input edge at T after a cold start, and nearly every time step sits at the 2 ps limit with about four Newton iterations, so its cost follows the simulated time. It used to run one code a run, up to 40 ps past the code's edge, which came to about 54 ns at tt and 69 ns at ss with doubled wire loads. It then timed two codes a run, the even clock at code n and the odd clock at code n + 64 (neighbouring codes since, below), stopped each run 8 ps past the odd edge it expected, and folded the fifteen other wires' clock buffers into one instance with ``units=15``, which the cell makes exact. That halved the simulated time (27 ns at tt, 37 ns at ss with doubled loads) and takes 56 of the 546 devices out. The step, the tolerances and the windows, which open 20 ps before the edge of an earlier code on the same clock, are those of the old bench, whose decks are now ``bench/delay_bias.sp`` and ``bench/delay.sp``.
 
    The CPU time below is the user and system time of the sweep's ngspice run. The old figures are the decks of the CI run of commit 9fd650a, rerun here one at a time (run folders delay/before/CORNER), which gave its code delays exactly. The new ones are commit d50fe44 under ``signoff sim -j 2`` (run folders delay/after_tt, delay/after_ss and delay/after_ff). Other benches shared the machine throughout, at a load of 4 to 9 on 8 cores during the new runs.
 
@@ -286,6 +286,8 @@ Delay bench costs
    ===============  ==================  ==================  ==================  ==================
 
    Codes 0 to 47 moved by at most 0.004 ps, which is the folded buffers and the separate code ties. Codes 48 to 127 moved by up to 0.021 ps (code 66 at ss with doubled loads). That part is a load, not a numerical effect. The old bench held the odd interpolator at code 64, and its enabled branches on taps 4 and 5 slowed those taps and the ones after them, while now the other interpolator's enabled branches sit on other taps. With the even clock at code 0 at tt, the odd interpolator at code 32, 64 or 127 moved the edge by at most 0.001 ps, and at code 0, on the same taps, by 0.011 ps. These moves are far smaller than the 2 ps step's own error on a code's delay, and no step moved by more than 0.002 ps (next note).
+
+   In the CI run of commit eb165a4 the bench took 122.5, 126.6, 138.8, 151.8, 120.8 and 120.5 CPU-seconds at tt, tt with doubled loads, ss, ss with doubled loads, ff and ff with doubled loads, so ss with doubled loads missed the 150 by 1 %. Each run now times two neighbouring codes, the even clock at code 2n and the odd clock at code 2n + 1, since a run lasts until its later edge and codes 64 apart kept every run as long as the upper half of the range. Run side by side at ss with doubled loads on an otherwise idle machine (run folders delay/adj/ss2_old and delay/adj/ss2_new2, schematic), the pairs 64 apart took 172.8 CPU-seconds and the neighbouring pairs 152.3, 12 % less. The other interpolator's enabled branches now sit on the same taps as those of the clock being timed, as they do in the lane, whose trained even and odd codes lie within a few codes of each other. That moved the smallest step there from 0.894 to 0.909 ps, the largest from 3.376 to 3.371 ps, the range from 3.3054 to 3.3057 UI and the line energy from 0.0217 to 0.0219 pJ/bit, and at tt (delay/adj/tt) the smallest step from 0.491 to 0.495 ps and the line energy from 0.0208 to 0.0209 pJ/bit. A first run of the neighbouring pairs there, beside a run at tt (delay/adj/ss2), took 142.5 CPU-seconds. The machine ran the old bench at 172.8 CPU-seconds against 151.8 in CI, so the bench still sits close to its budget at ss with doubled loads, where its cost follows the longest range.
 
 Larger steps and looser tolerances
    Against a 0.5 ps largest step at tt, the bench's 2 ps step puts the cold-start delays 0.34 ps (code 0) to 0.83 ps (code 127) late, the range 0.49 ps too wide, and the four single steps checked within 0.012 ps. Steps of 3, 4 and 6 ps widened the range by a further 0.63, 1.53 and 3.09 ps, so the step stays at 2 ps. A reltol of 5e-3 with vntol of 10 µV and abstol of 100 pA saved only 5 % of the Newton iterations at ss with doubled loads and moved the smallest step there from 0.894 to 0.902 ps, so the tolerances stay at their defaults (run folder delay/dev).
