@@ -283,6 +283,5 @@ echo demux_hold_ps = $&demux_hold_ps
 echo demux_errors = $&errors
 echo demux_bits = $&bits
 echo demux_failed_measures = $&failures
-rusage totcputime
 .endc
 .end

@@ -124,6 +124,5 @@ let far_high_mv = far_high * 1000
 let far_low_mv = far_low * 1000
 print far_end_swing_mvpp near_end_swing_mvpp tx_offset_pct far_offset_pct
 print near_high_mv near_low_mv far_high_mv far_low_mv
-rusage totcputime
 .endc
 .end
