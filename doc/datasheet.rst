@@ -3,7 +3,7 @@ Scrim data slice datasheet
 
 Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus on ASAP7 at 0.7 V ±5 % and 0 to 105 °C, for chiplets on an organic package that reach a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB) from the same bump map. The transmitter is a ground-referenced charge-pump driver, the receiver a common-gate termination with one CTLE stage and two half-rate StrongARM slicers with trimmed offsets, and a 6 GHz clock is forwarded beside the data and delayed per slicer. Logic on both dies trains the slicers' offsets, thresholds and phases from one reset.
 
-It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure of the circuits comes from an extracted layout, since none exists. The logic's timing figures are from the stock flow's routed layouts with their extracted parasitics (Logic and training). Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). The CI run of commit c5a3501, which changed only documents, gave the same figures, and the lane's CPU-seconds a bit are from that run. Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The CI run of commit 9fd650a, the first with the flow bench, gave the same figures for every row of the specification, and the transmitter's supply charge, the lane's CPU-seconds a bit, the logic's figures and the layout figures are from it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
+It is a pre-layout design. Every figure is marked as from the schematic, simulated in ngspice with the kit's BSIM-CMG models and ideal resistors and capacitors at the corner's spread, or from the link model, whose block parameters are characterised on the same schematics at the same corner. No figure of the circuits comes from an extracted layout, since none exists. The logic's timing figures are from the stock flow's routed layouts with their extracted parasitics (Logic and training). Unless a table says otherwise, the figures are from the CI run of commit cfaa173 (``bash .ci/run`` in a fresh clone, on 8 cores). The CI run of commit c5a3501, which changed only documents, gave the same figures, and the lane's CPU-seconds a bit are from that run. Its block figures equal those of the earlier CI run of commit 7faa73e, and the lane and model figures that moved with the logic's rebuild as a wire tile (trained trims, ff delay codes, openings in the third decimal) are in the tables below. The CI run of commit 9fd650a, the first with the flow bench, gave the same figures for every row of the specification. The lane, transmitter, clock path and demultiplexer tables, the logic's figures and the layout figures are from the CI run of commit dcc859c, whose benches cost less for the same figures. Its lane, transmitter and demultiplexer figures moved from those of commit 9fd650a only by the step changes of their benches (design notes), and its delay figures by the neighbouring codes that its delay bench now times in each run (design notes, Clock path). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C -15 %). Every node carries 0.15 fF of local wire load (``.option cshunt=0.15f`` in every deck), and longer nets carry stated loads with their lengths: the RX clock trunk 64 fF (160 µm each way), the word clock 20 fF (100 µm), the TX clock 16 fF a side (80 µm), each wire's clock share 8 fF (40 µm), the CTLE outputs 4 fF a side (20 µm) and each delay-line tap 2 fF (10 µm). A figure left blank was not simulated at that corner, because its bench runs only where its rows bind.
 
 No error rate is claimed from a transistor run. Every error figure gives the count of bits compared, and every BER figure is an estimate from the model's statistical eye with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant.
 
@@ -17,13 +17,13 @@ Data rate                                     12 Gb/s a wire, 16 wires          
 Supply, temperature                           0.665 to 0.735 V, 0 to 105 °C      0.7 V ±5 %, 0 to 105 °C
 Channels                                      10 mm (2.0 dB) and 40 mm (8.0 dB)  2 dB and 8 dB at 6 GHz          every corner      model
 PRBS7 errors, long channel with aggressor     0 in 288 bits at each corner       0                               tt, ss, ff        schematic
-Eye at the slicer input, long channel         175.5 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
+Eye at the slicer input, long channel         175.4 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
 Opening at an estimated BER of 1e-12          0.768 UI long, 0.788 UI short      0.25 UI or more                 ss, worst         model
 Reset to trained codes                        39.61 µs                           100 µs or less                  ff, worst         model
 Far-end swing into 50 Ω                       204.8 mVpp                         200 mVpp or more                ss                schematic
 CTLE boost at 6 GHz, codes 0 and 15           0.41 and 7.97 dB                   1.0 or less, 6.0 or more        ss                schematic
 Slicer offset after trim, worst of 20         1.41 mV                            12 mV or less                   ss, worst         schematic
-Delay-line range, largest step                1.38 UI, 2.47 ps                   1.0 UI or more, 4.0 ps or less  ff and ss, worst  schematic
+Delay-line range, largest step                1.38 UI, 2.46 ps                   1.0 UI or more, 4.0 ps or less  ff and ss, worst  schematic
 Energy (data TX, RX, 1/16 of the clock lane)  0.771 pJ/bit, 9.25 mW a wire       1.2 pJ/bit or less              tt                schematic
 ============================================  =================================  ==============================  ================  =========
 
@@ -37,38 +37,38 @@ Figure                                       tt      ss      ff      Specificati
 ===========================================  ======  ======  ======  ========================
 PRBS7 errors                                 0       0       0       0 at every corner
 Bits compared                                288     288     288     254 or more
-Eye height at the slicer input (mV)          256.6   175.5   295.0   40 or more at ss
+Eye height at the slicer input (mV)          256.6   175.4   295.0   40 or more at ss
 Eye width at the slicer input (UI)           0.957   0.925   0.962   0.40 or more at ss
 Trained delay codes, even and odd            55, 49  66, 58  94, 92
 Trained trims, even and odd                  -1, 0   0, -1   0, +1
 Aggressor phase from the model (ps)          2       22      74
-Even clock after the eye's peak (ps)         +1.6    +1.0    +3.4
-Odd clock after the eye's peak (ps)          +4.0    +7.9    +6.5
+Even clock after the eye's peak (ps)         +1.6    +1.0    +11.3
+Odd clock after the eye's peak (ps)          +4.0    +7.9    +14.3
 Model eye height, same bits (mV)             271.4   189.7   296.8
 Model eye width, same bits (UI)              0.953   0.936   0.958
-Model against transistors, height (%)        5.74    8.06    0.60    within 20
-Model against transistors, width (%)         0.42    1.24    0.45    within 20
+Model against transistors, height (%)        5.74    8.10    0.60    within 20
+Model against transistors, width (%)         0.41    1.22    0.44    within 20
 Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-TX supply charge a 6 GHz period (fC)         1766.5  1353.1  2296.1
-TX charge, a one as first bit (fC)           -149.1  -93.3   -220.3
-TX charge, a one as second bit (fC)          -156.5  -98.1   -229.1
-TX charge for each one (% a period)          -8.65   -7.07   -9.79   reported (project)
-CPU-seconds a compared bit                   3.06    2.71    3.56
+TX supply charge a 6 GHz period (fC)         1766.4  1353.4  2295.4
+TX charge, a one as first bit (fC)           -149.0  -93.2   -220.2
+TX charge, a one as second bit (fC)          -156.5  -98.0   -229.3
+TX charge for each one (% a period)          -8.65   -7.06   -9.79   reported (project)
+CPU-seconds a compared bit                   2.56    2.30    2.86    3.5 or less (architecture)
 ===========================================  ======  ======  ======  ========================
 
-The supply charge and CPU rows are from the CI run of commit 9fd650a. The transmitter's supply charge is that of ``vtx`` (data driver, serializer, clock buffer and dividers) in each 6 GHz period, fitted on the period's two bits (``doc/lane.rst``, Data-dependent supply charge). It is not independent of the data: a one draws less than a zero, mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). Sixteen wires sending ones would draw about 29 mA less at tt than sixteen sending zeros. The CPU figures are from a machine shared with CI's other benches. In the CI run of commit c5a3501 they were 4.26, 3.89 and 5.12, and in that of commit e123b19, which had the machine alone, 4.35, 4.46 and 5.05. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
+The table is from the CI run of commit dcc859c. The transmitter's supply charge is that of ``vtx`` (data driver, serializer, clock buffer and dividers) in each 6 GHz period, fitted on the period's two bits (``doc/lane.rst``, Data-dependent supply charge). It is not independent of the data: a one draws less than a zero, mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). Sixteen wires sending ones would draw about 29 mA less at tt than sixteen sending zeros. The CPU figures are from a machine shared with CI's other benches. In the CI run of commit eb165a4 they were 2.28, 2.06 and 2.56, and in that of commit 9fd650a, before the lane's enabled transmitter groups were folded into one, 3.06, 2.71 and 3.56. The clock offsets at ff moved by 7.8 ps with that change while the clocks themselves moved by less than 0.1 ps, because the ff eye is flat-topped (``doc/lane.rst``, Results). The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
 Transmitter
 -----------
 
-The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end.
+The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end, at a 1.5 ps largest step.
 
 
 ===========================================  ======  ======  ======  ========================
 Figure                                       tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
 Far-end swing, long runs (mVpp)              242.8   204.8   258.6   200 or more at ss
-Near-end swing, long runs (mVpp)             343.7   274.2   398.9
+Near-end swing, long runs (mVpp)             343.6   274.2   398.9
 Transmitter offset (% of swing)              +0.16   -0.66   +1.65   within ±3 (project)
 Bit errors at the near end                   0       0       0
 Data transmitter energy (pJ/bit)             0.618   0.451   0.842
@@ -144,7 +144,7 @@ Samples                                      20      20      20      20 or more
 Clock path
 ----------
 
-The forwarded clock is AC-coupled into the restore stage, whose coupling node is held at the trip point by a replica inverter, and the complement is split from the first stage. Each slicer's clock is then delayed by a coarse line of nine taps and an interpolator with 16 fine steps. The ``restore`` bench drives the clock lane's own front end with 160 mVpp at the pad from the DC operating point. The ``delay`` bench measures the delay of one interpolator's clock over all 128 codes, with the other interpolator loading the taps.
+The forwarded clock is AC-coupled into the restore stage, whose coupling node is held at the trip point by a replica inverter, and the complement is split from the first stage. Each slicer's clock is then delayed by a coarse line of nine taps and an interpolator with 16 fine steps. The ``restore`` bench drives the clock lane's own front end with 160 mVpp at the pad from the DC operating point. The ``delay`` bench measures the delay over all 128 codes, each run timing the even clock at an even code and the odd clock at the next code, both interpolators being the same cell on the same taps.
 
 
 ===========================================  ======  ======  ======  ========================
@@ -155,8 +155,8 @@ Edges missed after the start                 0       0       0       0 (project)
 Duty error, no offset (ps)                   0.56    0.90    0.66
 Duty error, 25 mV input offset (ps)          0.88    0.79    1.06    1.7 or less (project)
 Delay range (UI of 83.3 ps)                  1.75    2.38    1.38    1.0 or more
-Largest step (ps)                            1.67    2.47    1.20    4.0 or less
-Smallest step (ps)                           0.49    0.55    0.51    0 or more (monotonic)
+Largest step (ps)                            1.67    2.46    1.20    4.0 or less
+Smallest step (ps)                           0.495   0.56    0.51    0 or more (monotonic)
 Insertion delay at code 0 (ps)               141.4   187.6   113.1
 Delay line and interpolators (pJ/bit)        0.021   0.019   0.025
 ===========================================  ======  ======  ======  ========================
@@ -164,14 +164,14 @@ Delay line and interpolators (pJ/bit)        0.021   0.019   0.025
 Demultiplexers
 --------------
 
-The odd decision is captured half a period after it is made and retimed with the even one on the even clock. The ``demux`` bench drives the slicers, latches, dividers and demultiplexers of one wire with PRBS7 and sweeps the odd clock 0.3 UI either side of half a period after the even one.
+The odd decision is captured half a period after it is made and retimed with the even one on the even clock. The ``demux`` bench drives the slicers, latches, dividers and demultiplexers of one wire with PRBS7 and sweeps the odd clock 0.3 UI either side of half a period after the even one, at a 2 ps largest step, which puts the margins within about 0.5 ps of a finer step's (design notes).
 
 
 ===========================================  ======  ======  ======  ========================
 Figure                                       tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
-Least setup over every step (ps)             54.0    51.2    55.7    10 or more (project)
-Least hold over every step (ps)              58.6    60.3    57.5    10 or more (project)
+Least setup over every step (ps)             53.7    50.9    55.4    10 or more (project)
+Least hold over every step (ps)              58.7    60.5    57.8    10 or more (project)
 Errors                                       0       0       0       0 (project)
 Bits compared                                96      96      96
 ===========================================  ======  ======  ======  ========================
@@ -283,7 +283,7 @@ Cells of the RX common part (budget 3,000)      1,996, 248 registers    stock fl
 Cells of the TX die (budget 5,000)              4,493, 1,195 registers  stock flow's synthesis, WC
 ==============================================  ======================  ==============================
 
-The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow bench of the CI run of commit 9fd650a, and it is over its budget (``rtl/README.md``). The logic bench's 17 cases are the ten around the model and the seven of the logic's own training testbench. The layout figures below are from the same run's flow bench (``doc/flow.rst``), on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate, with the RX die's register read as a two-cycle path.
+The RX die is one wire tile, placed sixteen times, around a common part with the sequencer, the registers and the watchdog. The tile's count is from the flow bench of the CI run of commit dcc859c, and it is over its budget (``rtl/README.md``). The logic bench's 17 cases are the ten around the model and the seven of the logic's own training testbench. The layout figures below are from the same run's flow bench (``doc/flow.rst``), on the routed layouts with extracted parasitics, at the slow and fast corners with a 5 % derate, with the RX die's register read as a two-cycle path.
 
 ============================  ==============  ==================  ==============
 Figure                        RX wire tile    RX die              TX die

@@ -98,6 +98,8 @@ Demultiplexer bench costs
 
    The slicers decide on ±50 mV a side (100 mV between the inputs) here, far from their thresholds, so the 1 ps step of the note on time step and threshold does not bind this bench. At ss the least setup is now 50.9 ps, just under the 51 ps of the note on the odd stream, which was taken at 1 ps. The run cannot end sooner without changing what is measured, because every stage is checked up to one clock period and 50 ps before the end of the run.
 
+   Sign-off runs this deck itself, so no CPU time of it is kept in CI. From the file times of its run folders, each run took 88, 80 and 82 s of wall time at tt, ss and ff in the CI run of commit eb165a4, and 111, 93 and 76 s in that of commit dcc859c, on one thread with CI's other benches beside it, so its CPU time stayed under 150 CPU-seconds.
+
 Threshold searches that turn on the last bit
    Each step of the characterisation's threshold searches starts from an operating point with the slicer under test evaluating equal inputs, so its outputs sit high and the SR latch holds both of its outputs low. When the clock falls, the latch leaves that state one way or the other as numerical noise decides (at tt the same step went high with the direct solve and low without it), and the state it takes loads the following decision. The last decision of a search tests a level within one bisection step of the threshold, so it can turn on differences far below any figure. Two changes made to cut the characterisation's CPU time did turn it, and every search placed from that one moved with it: the operating point found by source stepping (thresholds at ss, ff and tt with wire_x = 2 moved by up to 131 µV, trim 8 at ff), and the input common mode passed to the control section as a ``.param`` through ``.csparam`` (tt with wire_x = 2, operating point unchanged), whose last bit rounds otherwise than the same number written in the control language. With both at tt (a local run), wire 0 trained to trim +1 instead of -1 and delay 56 instead of 55, and the model's openings came out at 0.7901 and 0.8203 UI against 0.7902 and 0.8196. The searches now keep gmin stepping and take their control values as numbers written by the script, and they decide as before at tt, ss and ff, each with wire_x = 1 and 2. A fixed source-stepping schedule (``srcsteps`` 2 or 4) did not find the operating point at all.
 
@@ -128,7 +130,7 @@ Slicer bench costs
    ss, wire_x = 2    233.0                   154.1                  269,372
    ================  ======================  =====================  =================
 
-   The same decks, run shortly before without the old bench beside them (run folders ``slicer/g7_C_wW``, two corners at a time, the same iterations), took 117.4, 128.3, 122.1 and 127.2 CPU-seconds, so the machine moved these figures by up to a fifth. The bench now meets the 150 CPU-seconds a corner of the architecture's budget (Scrim architecture, Budgets) in seven of these eight runs, with about 20 % to spare at best. That is less than these machines move from day to day, so CI may still see more than 150 at ss.
+   The same decks, run shortly before without the old bench beside them (run folders ``slicer/g7_C_wW``, two corners at a time, the same iterations), took 117.4, 128.3, 122.1 and 127.2 CPU-seconds, so the machine moved these figures by up to a fifth. The bench now meets the 150 CPU-seconds a corner of the architecture's budget (Scrim architecture, Budgets) in seven of these eight runs, with about 20 % to spare at best. That is less than these machines move from day to day, so CI may still see more than 150 at ss. In CI it took 124.0, 129.0, 127.3 and 126.3 CPU-seconds at tt, ss, ff and ss with doubled wires in the run of commit eb165a4, and 133.2, 149.8, 139.6 and 124.4 in that of commit dcc859c (the script's ``cpu.txt``).
 
    Every figure the bench prints came out the same at every corner as in the CI run of commit 9fd650a (schematic):
 
@@ -232,6 +234,8 @@ Transmitter bench costs
 
    A 2 ps step with KLU took 69.8 CPU-seconds at tt in a scratch deck, but it moved the far-end swing by 0.14 mV and the clock edges by up to 0.10 ps, three to six times the change at 1.5 ps, so we took 1.5 ps. Gear at 2 ps moved the far-end swing by 0.71 mV and the clock edges by up to 0.30 ps, so the bench keeps the trapezoidal rule. Saving only the nine vectors that the measures read cut ngspice's memory from 173 to 32 MB but not its CPU (105.1 against 103.4 CPU-seconds side by side), so every vector is still saved. The run cannot be made much shorter either, because the extremes of the running means fall between 5.1 and 6.4 ns at tt but the 64 checked bits run to 7.4 ns.
 
+   Sign-off runs this deck itself, so no CPU time of it is kept in CI. From the file times of its run folders, each run took 126, 80 and 111 s of wall time at tt, ss and ff in the CI run of commit eb165a4, and 159, 91 and 158 s in that of commit dcc859c, on one thread with CI's other benches beside it. These bound its CPU time, but do not show it under 150 CPU-seconds at tt and ff in the second run.
+
 Clock path
 ----------
 
@@ -287,7 +291,7 @@ Delay bench costs
 
    Codes 0 to 47 moved by at most 0.004 ps, which is the folded buffers and the separate code ties. Codes 48 to 127 moved by up to 0.021 ps (code 66 at ss with doubled loads). That part is a load, not a numerical effect. The old bench held the odd interpolator at code 64, and its enabled branches on taps 4 and 5 slowed those taps and the ones after them, while now the other interpolator's enabled branches sit on other taps. With the even clock at code 0 at tt, the odd interpolator at code 32, 64 or 127 moved the edge by at most 0.001 ps, and at code 0, on the same taps, by 0.011 ps. These moves are far smaller than the 2 ps step's own error on a code's delay, and no step moved by more than 0.002 ps (next note).
 
-   In the CI run of commit eb165a4 the bench took 122.5, 126.6, 138.8, 151.8, 120.8 and 120.5 CPU-seconds at tt, tt with doubled loads, ss, ss with doubled loads, ff and ff with doubled loads, so ss with doubled loads missed the 150 by 1 %. Each run now times two neighbouring codes, the even clock at code 2n and the odd clock at code 2n + 1, since a run lasts until its later edge and codes 64 apart kept every run as long as the upper half of the range. Run side by side at ss with doubled loads on an otherwise idle machine (run folders delay/adj/ss2_old and delay/adj/ss2_new2, schematic), the pairs 64 apart took 172.8 CPU-seconds and the neighbouring pairs 152.3, 12 % less. The other interpolator's enabled branches now sit on the same taps as those of the clock being timed, as they do in the lane, whose trained even and odd codes lie within a few codes of each other. That moved the smallest step there from 0.894 to 0.909 ps, the largest from 3.376 to 3.371 ps, the range from 3.3054 to 3.3057 UI and the line energy from 0.0217 to 0.0219 pJ/bit, and at tt (delay/adj/tt) the smallest step from 0.491 to 0.495 ps and the line energy from 0.0208 to 0.0209 pJ/bit. A first run of the neighbouring pairs there, beside a run at tt (delay/adj/ss2), took 142.5 CPU-seconds. The machine ran the old bench at 172.8 CPU-seconds against 151.8 in CI, so the bench still sits close to its budget at ss with doubled loads, where its cost follows the longest range.
+   In the CI run of commit eb165a4 the bench took 122.5, 126.6, 138.8, 151.8, 120.8 and 120.5 CPU-seconds at tt, tt with doubled loads, ss, ss with doubled loads, ff and ff with doubled loads, so ss with doubled loads missed the 150 by 1 %. Each run now times two neighbouring codes, the even clock at code 2n and the odd clock at code 2n + 1, since a run lasts until its later edge and codes 64 apart kept every run as long as the upper half of the range. Run side by side at ss with doubled loads on an otherwise idle machine (run folders delay/adj/ss2_old and delay/adj/ss2_new2, schematic), the pairs 64 apart took 172.8 CPU-seconds and the neighbouring pairs 152.3, 12 % less. The other interpolator's enabled branches now sit on the same taps as those of the clock being timed, as they do in the lane, whose trained even and odd codes lie within a few codes of each other. That moved the smallest step there from 0.894 to 0.909 ps, the largest from 3.376 to 3.371 ps, the range from 3.3054 to 3.3057 UI and the line energy from 0.0217 to 0.0219 pJ/bit, and at tt (delay/adj/tt) the smallest step from 0.491 to 0.495 ps and the line energy from 0.0208 to 0.0209 pJ/bit. A first run of the neighbouring pairs there, beside a run at tt (delay/adj/ss2), took 142.5 CPU-seconds. The machine ran the old bench at 172.8 CPU-seconds against 151.8 in CI, so the bench still sits close to its budget at ss with doubled loads, where its cost follows the longest range. In the CI run of commit dcc859c, with neighbouring codes, it took 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 CPU-seconds in the same order, so at ss with doubled loads it still misses the budget (``signoff/pending``, block-bench-cpu).
 
 Larger steps and looser tolerances
    Against a 0.5 ps largest step at tt, the bench's 2 ps step puts the cold-start delays 0.34 ps (code 0) to 0.83 ps (code 127) late, the range 0.49 ps too wide, and the four single steps checked within 0.012 ps. Steps of 3, 4 and 6 ps widened the range by a further 0.63, 1.53 and 3.09 ps, so the step stays at 2 ps. A reltol of 5e-3 with vntol of 10 µV and abstol of 100 pA saved only 5 % of the Newton iterations at ss with doubled loads and moved the smallest step there from 0.894 to 0.902 ps, so the tolerances stay at their defaults (run folder delay/dev).
@@ -399,7 +403,7 @@ The training testbench now runs inside the logic bench (``bench/logic.sh``), so 
 Open items
 ----------
 
-Each item still in ``signoff/pending``, with its best figure and what has been tried. Only the tile's cells have three recorded attempts, and that is a budget of the architecture, not a row, so the slice is not ready for a release.
+Each item still in ``signoff/pending``, with its best figure and what has been tried. Only the tile's cells and the block benches' CPU time have three recorded attempts, and those are budgets of the architecture, not rows, so the slice is not ready for a release.
 
 Far-end swing at ss with R and C at -15 %
    Best figure 159.3 mVpp against 200 (``make crossed`` on commit a84c0f3, schematic). The charge-pump driver's swing is its packet charge into the two 50 Ω terminations, so it falls with them, and the driver would need about 30 % more charge at full code there. No attempt has been made yet. A larger segment costs energy at every corner, where the data transmitter is already above its budget, so the first attempt should be a ninth segment enabled only by the swing code.
@@ -415,6 +419,9 @@ Swallowed clock pulse on a coarse code step
 
 Cells of the RX wire tile
    Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), 3,485 once a register stage let the word domain meet its period at the slow corner, and 3,427 today with the wider density limits (both above), a drop within the mapping's noise. The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
+
+Block benches' CPU time
+   The architecture allows 150 CPU-seconds a corner for a block bench and for the characterisation. In the CI run of commit eb165a4 only the delay bench at ss with doubled loads missed it (151.8), and in that of commit dcc859c the characterisation took 151.0 to 167.4 in four of its ten runs and the delay bench 156.8 at ss with doubled loads, while the same scripts ran 117.8 to 142.9 in the first run. Four attempts each are recorded, for the characterisation in ``doc/characterisation.rst`` (Cost) and for the delay bench under Clock path above. In both benches nearly every time point sits at the 2 ps largest step with three to four Newton iterations, and a larger step moves the delays by tenths of a picosecond. Half of the delay bench's devices are the interpolators' code decoders, which hold still through every run, so the mend of the interpolator's code path is where more can come from.
 
 Doubled-wire lane at ss
    The first run of ``make wires`` at ss stopped at the lane's transient operating point on the codes that the model trained there (``doc/wire_loads.rst``). No attempt has been made yet.

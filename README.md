@@ -17,43 +17,44 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The figures are from the CI run of commit 9fd650a (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic, the model or the routed layout as the Source column says. That run is the first with the flow bench in CI. Every transistor and model figure of the rows below equals that of the CI run of commit cfaa173 to the digits shown, and that of commit 7faa73e but the short channel's opening at ss (0.788 against 0.789 UI). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The figures are from the CI run of commit dcc859c (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic, the model or the routed layout as the Source column says. That run has the cheaper benches: a lane whose transmitter's enabled segment groups are one group of eight, a tx bench at a 1.5 ps largest step, a demux bench at 2 ps, and delay, slicer and characterisation runs that do less work for the same figures (`doc/lane.rst`, `doc/characterisation.rst`, design notes). Every figure of the rows below equals that of the CI run of commit 9fd650a to the digits shown, except the eye at ss (175.4 mV and 0.9251 UI against 175.5 mV and 0.9249 UI), the model's eye error against the transistors at ss (8.10 % and 1.22 % against 8.06 % and 1.24 %), the supply charge at ss (-7.06 % against -7.07 %) and the delay line's steps (2.46 against 2.47 ps at ss, 0.495 against 0.491 ps at tt and 3.37 against 3.38 ps at ss with doubled loads), whose bench now times neighbouring codes in each run (design notes, Clock path). The demultiplexer's margins moved by at most 0.35 ps and the 16 Gb/s eye by 0.04 mV (datasheet, `doc/lane.rst`). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
 | PRBS7 errors at 12 Gb/s, long channel with aggressor, trained codes | 0 | 0 errors in 288, 288 and 288 bits | tt, ss, ff | schematic | met, on the codes that the logic found on the model at each corner |
-| Eye at the slicer input | 40 mV, 0.40 UI | 175.5 mV, 0.92 UI | ss | schematic | met |
+| Eye at the slicer input | 40 mV, 0.40 UI | 175.4 mV, 0.93 UI | ss | schematic | met |
 | Far-end swing into 50 Ω | 200 mVpp or more | 204.8 mVpp | ss | schematic | met (159.3 mVpp at ss with R and C at -15 %, a crossed corner, open) |
 | CTLE boost at 6 GHz, lowest and highest code | 1.0 dB or less, 6.0 dB or more | 0.41 dB, 7.97 dB | ss | schematic | met |
 | Slicer offset after trim, worst of 20 samples | 12 mV or less | 1.41 mV (48.5 mV before trim) | ss, worst corner | schematic | met |
 | Delay-line range | 1 UI or more | 1.38 UI | ff, worst corner | schematic | met |
-| Delay-line largest step | 4 ps or less | 2.47 ps | ss, worst corner | schematic | met |
-| Delay line monotonic (smallest step) | 0 ps or more | 0.49 ps | tt, worst corner | schematic | met |
+| Delay-line largest step | 4 ps or less | 2.46 ps | ss, worst corner | schematic | met |
+| Delay line monotonic (smallest step) | 0 ps or more | 0.495 ps | tt, worst corner | schematic | met |
 | Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | 0.771 pJ/bit | tt | schematic | met |
 | Reset to trained codes, long and short channel | 100 µs or less | 39.61 and 39.61 µs | ff, worst corner | model | met |
 | Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.768 and 0.788 UI | ss, worst corner | model | met |
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
-| Model against transistors, eye height and width | within 20 % | 8.06 % and 1.24 % | ss, worst corner | model and schematic | met |
+| Model against transistors, eye height and width | within 20 % | 8.10 % and 1.22 % | ss, worst corner | model and schematic | met |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 17 cases, 0 outputs | | RTL around the model | met. The 17 cases are the ten around the model and the seven of the logic's own training testbench. Among them `prbs31-centres` (every delay and trim of a PRBS31 training within 2 codes of the middle of its eye; it failed with the density rule of 40 to 60 % ones, ten codes 2.5 to 12.5 off) and `verify_first` (errors in verify's first point alone end in VERIFY; the RTL before the mend ended done), both recorded failing on the old RTL in a local build, and `prbs31-restart` and `two-eyes` (design notes) |
-| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.38 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
-| PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.1 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
+| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.37 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
+| PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.2 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
 | Flow slack and routing | no negative slack, 0 violations | tile +8.8 and +7.3 ps, RX die +59.8 and +15.3 ps (the register read a two-cycle path), TX die +76.3 and +19.9 ps, worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | met, by the `flow` bench in CI |
-| Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,766 fC at tt, -7.07 % of 1,353 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
-| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 358 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the trim steering, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
+| Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,766 fC at tt, -7.06 % of 1,353 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
+| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the trim steering, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
-The CI run of commit 9fd650a ended in SIGNOFF PASS: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
+The CI run of commit dcc859c ended in SIGNOFF PASS, as did that of commit eb165a4 before it: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners, three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
 
 Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 3.06 at tt, 2.71 at ss, 3.56 at ff and 2.50 for the 16 Gb/s lane at tt in the CI run of commit 9fd650a, with the same lane circuits and steps as the runs below, so the fall is the machine's. Earlier: 4.95 at tt, 4.48 at ss, 5.61 at ff and 4.03 for the 16 Gb/s lane at tt, from each lane run's own CPU times in the CI run of commit b60ca35 (4.67, 4.12, 5.34 and 4.06 in that of commit 7cbbe2e), where CI ran its benches side by side on 8 cores (4.26, 3.89, 5.12 and 3.94 in the CI run of commit c5a3501, whose figures are the same). A lane at ss run alone outside CI (`signoff sim ... lane --corner ss` on commit 81f6cfb, the wire tile before its second and third passes on cells) took 4.11, with 0 errors in 288 bits and the same eye |
-| Block characterisation for the model, CPU-seconds a corner | 170.6 at tt, 150.2 at ss and 187.6 at ff in the lane runs of the CI run of commit 9fd650a, and 148.4 at tt in its model bench. Earlier: 217.2 at tt, 202.8 at ss, 249.5 at ff in the model bench runs of the CI run of commit c5a3501, and 246.9, 215.2 and 251.8 in its lane runs (`doc/characterisation.rst`). Those above 240 exceed the 4 CPU-minutes that the architecture allows, because CI runs its benches side by side |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 2.56 at tt, 2.30 at ss, 2.86 at ff and 2.09 for the 16 Gb/s lane at tt in the CI run of commit dcc859c (737.1, 661.5, 822.7 and 585.6 CPU-seconds), and 2.28, 2.06, 2.56 and 1.92 in that of commit eb165a4, against the architecture's 3.5. Before the lane's transmitter groups were folded and its own operating point left out gmin stepping (`doc/lane.rst`, Cost): 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a, and 4.95, 4.48, 5.61 and 4.03 in that of commit b60ca35 on the same circuits and steps, so those figures moved with the machine |
+| Block characterisation for the model, CPU-seconds a corner | 151.4, 135.0, 139.4, 132.1, 151.0 and 144.0 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 152.2, 133.9, 167.4 and 142.7 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit dcc859c; 117.8 to 142.9 in every run of that of commit eb165a4. Before: 130.3 to 187.6 in the CI run of commit 9fd650a (`doc/characterisation.rst`, Cost). Above the architecture's 150 in four runs of the later CI run (`signoff/pending`, block-bench-cpu) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Tile flow bench (`flow_tile`) | 0.7 CPU-minutes and 0.41 GB in the CI run of commit 9fd650a (1.3 CPU-minutes in that of commit b60ca35), and once more in its fault |
-| Flow bench (`flow`, both dies, four threads a die on 8 cores) | 80.2 CPU-minutes and a peak of 7.18 GB, 26.6 minutes of wall time, in the CI run of commit 9fd650a with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
-| Logic bench | 5.7 minutes of wall time in the CI run of commit 9fd650a, the training testbench's seven cases 117.4 s of wall time and 71.0 CPU-s of it. Run alone (`signoff sim signoff/scrim.toml logic`, run logic/final, commit 88c67e6): 5.1 minutes and about 310 CPU-s, 93 of them in the ten cases around the model and 92.5 in the testbench; most of the rest is the generic synthesis of both dies |
-| Whole CI run (`.ci/run`) | 40 minutes (2399 s) of wall time and 250 CPU-minutes (15,012 CPU-s: user 14,523 s and system 489 s, from `/usr/bin/time -v`) on 8 cores for commit 9fd650a, with the flow bench, the tile's flow bench and four faults (358 s), and nothing else on the machine. That is above the architecture's CPU budget of 240 CPU-minutes for CI with the flow, and a 2-core machine would need about 125 minutes, beyond CI's 120. Earlier runs, without the flow bench: 49 minutes (2930 s) of wall time and 275 CPU-minutes (16,508 CPU-s, user and system time of every process the run started, from `/usr/bin/time -v`) on 8 cores for commit b60ca35, with the tile's flow bench and four faults, while a flow run of the RX die to global routing shared the machine in its first two minutes; 51 minutes and 268 CPU-minutes for commit 7cbbe2e; every figure of the slice equals that of the CI run of commit c5a3501, which took 42 minutes (2515 s) and 251 CPU-minutes. Earlier still: 47.5 minutes and 298 CPU-minutes for commit cfaa173; 78 minutes (4692 s) for commit 47cac53, which also ran the lane at ss with wire_x = 2 |
+| Block benches, CPU-seconds a corner | delay 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 133.2, 149.8, 139.6 and 124.4 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit dcc859c (delay 114.0 to 156.8, slicer 124.0 to 149.8 over both CI runs of the cheaper benches). The tx and demux decks, which sign-off runs directly, record no CPU there, and their wall times were 91 to 159 and 76 to 111 s (upper bounds, one thread each). Run alone here: tx 86 to 88, demux 67 to 85 (design notes). Before: delay 238 to 308, slicer 184 to 201, tx 121 to 140 and demux 111 to 128, each run alone on commit 363a5a0 (design notes, each bench's costs) |
+| Tile flow bench (`flow_tile`) | 0.8 CPU-minutes and 0.41 GB in the CI run of commit dcc859c (0.7 in that of commit eb165a4), and once more in its fault |
+| Flow bench (`flow`, both dies, four threads a die on 8 cores) | 79.9 CPU-minutes and a peak of 7.18 GB in the CI run of commit dcc859c, 78.4 and 7.23 GB in that of commit eb165a4 and 80.2 and 7.18 GB in that of commit 9fd650a, with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
+| Logic bench | 5.2 minutes of wall time in the CI run of commit dcc859c (from its run folder's file times), the cases around the model 76.3 CPU-s and the training testbench's seven cases 113.7 s of wall time and 70.8 CPU-s. Run alone (`signoff sim signoff/scrim.toml logic`, run logic/final, commit 88c67e6): 5.1 minutes and about 310 CPU-s, 93 of them in the ten cases around the model and 92.5 in the testbench; most of the rest is the generic synthesis of both dies |
+| Whole CI run (`.ci/run`) | 36 minutes (2187 s) of wall time and 211 CPU-minutes (12,655 CPU-s: user 12,184 s and system 471 s, from `/usr/bin/time -v`) on 8 cores for commit dcc859c, and 36 minutes (2146 s) and 201 CPU-minutes (12,031 CPU-s) for commit eb165a4, each with the flow bench, the tile's flow bench and four faults (362 and 376 s), and nothing else on the machine. Both are within the architecture's 240 CPU-minutes for CI with the flow, so a 2-core machine would need about 105 minutes of CI's 120. Before the cheaper benches: 40 minutes and 250 CPU-minutes for commit 9fd650a; without the flow bench, 49 minutes and 275 CPU-minutes for commit b60ca35, 51 and 268 for commit 7cbbe2e, 42 and 251 for commit c5a3501, 47.5 and 298 for commit cfaa173 |
 
 ## Tools
 
@@ -69,13 +70,13 @@ On a fresh machine with ngspice, the ASAP7 kit and `signoff` in place, install t
 | `make lane16` | runs the transistor lane at 16 Gb/s at the typical corner, with the blocks characterised and the codes trained at that rate |
 | `make model` | runs the model bench at the typical corner: the blocks characterised on transistors, then training of both dies on the long, short and 120 mm channels and the opening at an estimated BER of 1e-12; `build/signoff/scrim.sim.model/spec/model/tt_wire_x_1.0/command.log` shows each characterisation step as it starts |
 | `make logic` | runs the logic bench: the Icarus reset test, lint and synthesis of both dies, and the self-checking cases around the model |
-| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (in CI as the `flow` bench, 80.2 CPU-minutes in the CI run of commit 9fd650a) |
+| `make flow` | runs the flow bench (`flow/run.sh`): the RX die with its sixteen hardened tiles and the TX die, side by side, through the stock flow to routing, printing each design's slack at slow and fast, violations, cells, CPU and peak memory (in CI as the `flow` bench, 79.9 CPU-minutes in the CI run of commit dcc859c) |
 | `make layout-plot` | draws `doc/plots/logic_layout.png` from the routed dies of a flow run (`FLOW_RUN`, default `build/flow_run`) |
 | `make cells` | counts the cells and registers of the RX wire tile, the RX common part and the TX die after the stock flow's synthesis at CORNER = WC (`flow/synth_cells.sh`, about 2 minutes) |
 | `make check` | builds everything, runs the unit tests and runs `signoff run signoff/scrim.toml` whole (the test command of CI, `.ci/run`) |
 | `make eyes` | draws `doc/plots/eye_typical.png` and `doc/plots/eye_slow.png` from the lane runs of the last `make check` |
 | `make model-plots` | draws `doc/plots/training_trace.png` and `doc/plots/bathtub_long.png` from the typical model run of the last `make check` |
-| `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 20 CPU-minutes) |
+| `make stepcheck` | runs a window of the typical lane at its 2 ps step and at a 1 ps reference side by side and compares the slicer input and the decisions (outside CI, about 11 CPU-minutes on commit 42f36eb) |
 | `make wires` | runs the lane at ss, tt and ff and the slicer at tt and ff with doubled wire loads (wire_x = 2), the cells of the wire-load study that CI does not run, each in its own copy of the tree under `build/wires` (outside CI, about 140 CPU-minutes, 45 minutes with four jobs at once). `WIRES_RUNS="lane.ss"` runs a subset |
 | `make wire-plot` | draws `doc/plots/wire_loads.png` from the study's figures in `doc/plots/wire_loads.txt` |
 | `make crossed` | runs each block's bench at the crossed corners of `bench/studies.toml` (outside CI, about 65 CPU-minutes) |
