@@ -324,16 +324,16 @@ Simulation cost
    The first slice held about 3500 BSIM-CMG devices and cost about 40 ms of CPU a Newton iteration, nearly all of it in the device models, so a 1 ps largest step cost about 150 CPU-seconds a simulated ns. The transmitter's segments are now grouped by enable with device multiplicity and the clock shares folded, which leaves 1970 device instances, and the lane runs at a 2 ps largest step. The lane now places the data driver's four enabled groups as one group of eight, 1718 instances (Transistor lane, Cost). The cost a compared bit at each corner is in the README.
 
 Source corners as breakpoints
-   With the bench clock as a ``pulse`` source and the words and the aggressor as ``pwl`` sources, only 61 % of the lane's steps at tt reached the 2 ps limit, and 500 of the 3739 steps of the first 6 ns were under 0.5 ps. Every corner of those waveforms is a breakpoint, and ngspice restarts the step at a tenth of its size after each one and drops to first order. The same waveforms from behavioural sources set no breakpoints, which cut the time points of that window by a sixth (3113 against 3739) and its Newton iterations by 12 % (run folder ``/work/runs/lane/prof``, runs ``e1`` and ``e2``).
+   With the bench clock as a ``pulse`` source and the words and the aggressor as ``pwl`` sources, only 61 % of the lane's steps at tt reached the 2 ps limit, and 500 of the 3739 steps of the first 6 ns were under 0.5 ps. Every corner of those waveforms is a breakpoint, and ngspice restarts the step at a tenth of its size after each one and drops to first order. The same waveforms from behavioural sources set no breakpoints, which cut the time points of that window by a sixth (3113 against 3739) and its Newton iterations by 12 % (run folder ``lane/prof``, runs ``e1`` and ``e2``).
 
 Behavioural sources stop the run near 22.5 ns
-   With the bench clock, the words and the aggressor all behavioural, the lane at ff stopped at 22.32 ns with "timestep too small", the matrix singular at the transmitter's ``clock_6_b`` (run folder ``/work/runs/lane/t2_ff``). With the clock a ``pulse`` source again and only the words and the aggressor behavioural, the lane stopped at 22.77 ns at tt, 22.80 ns at ss and 22.32 ns at ff, the matrix singular at the serializer (an input latch of ``xword4`` at tt, ``xmux_even`` at ss) or at ``clock_6``, which looks like the collapse under "NaN derivatives at the time-step collapse" at a 2 ps step. The same deck without the progress stops stopped at 22.77 ns at tt as well (``/work/runs/lane/var_v1``), while the same lane with ``pwl`` sources completed with and without the stops (``var_v2`` and ``var_v3``). No source has a corner at those times, and the cause was not found. The sources are ``pwl`` and ``pulse`` voltage sources again.
+   With the bench clock, the words and the aggressor all behavioural, the lane at ff stopped at 22.32 ns with "timestep too small", the matrix singular at the transmitter's ``clock_6_b`` (run folder ``lane/t2_ff``). With the clock a ``pulse`` source again and only the words and the aggressor behavioural, the lane stopped at 22.77 ns at tt, 22.80 ns at ss and 22.32 ns at ff, the matrix singular at the serializer (an input latch of ``xword4`` at tt, ``xmux_even`` at ss) or at ``clock_6``, which looks like the collapse under "NaN derivatives at the time-step collapse" at a 2 ps step. The same deck without the progress stops stopped at 22.77 ns at tt as well (``lane/var_v1``), while the same lane with ``pwl`` sources completed with and without the stops (``var_v2`` and ``var_v3``). No source has a corner at those times, and the cause was not found. The sources are ``pwl`` and ``pulse`` voltage sources again.
 
 Gmin stepping on the whole slice
    The slice's own operating point spent 4604 Newton iterations and 52.5 CPU-seconds at tt, most of them in dynamic and then true gmin stepping, which fail at every corner before source stepping converges. Skipping gmin stepping (``.option gminsteps=0``) gave the same operating point in 337 iterations and 10.7 CPU-seconds, and the transient that followed took exactly as many time points and iterations as before. On the first start gmin stepping converges, and source stepping alone left the clock restore stage at its metastable point (``bn`` and ``bp`` at 0.33 V against 0.62 and 0.06 V), so that deck keeps it.
 
 Tolerances that did not pay
-   On the first 4 ns at tt with behavioural sources (``/work/runs/lane/prof``), ``vntol`` of 10 and 100 µV gave 4.12 and 4.03 Newton iterations a time point, ``abstol`` of 1 nA 4.18 and ``reltol`` of 2e-3 3.98 with 5 rejected points against 115, where the same lane with default tolerances took 4.24 over its first 6 ns. No 4 ns window with default tolerances was run, and the CPU times moved less than the machine's own spread, so none of them is shown to pay. The lane keeps ngspice's default tolerances.
+   On the first 4 ns at tt with behavioural sources (``lane/prof``), ``vntol`` of 10 and 100 µV gave 4.12 and 4.03 Newton iterations a time point, ``abstol`` of 1 nA 4.18 and ``reltol`` of 2e-3 3.98 with 5 rejected points against 115, where the same lane with default tolerances took 4.24 over its first 6 ns. No 4 ns window with default tolerances was run, and the CPU times moved less than the machine's own spread, so none of them is shown to pay. The lane keeps ngspice's default tolerances.
 
 Receiver lanes alone have no operating point
    For the cost profile the data lane and the clock lane were each run alone with the bias, their pads driven by copies of the whole lane's pad waveforms. Neither found an operating point, with or without gmin stepping: the clock lane stopped at the bias core (``xbias.core_b``) and the data lane failed gmin and source stepping. Both together with the bias converge by source stepping on the lane's node sets, so the profile gives the receiver as one part.

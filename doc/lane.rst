@@ -103,14 +103,14 @@ The whole slice has no operating point from scratch. The bench first solves two 
 
 The run uses KLU, Gear integration, a 2 ps largest step and 0.15 fF on every node (``.option cshunt=0.15f`` in the sign-off options). With a 5 ps largest step the Newton solve at a divider edge runs off the rails and the time step collapses (design notes, Lane). ``make stepcheck`` checks the 2 ps step against a 1 ps reference on a window where the receiver runs.
 
-The transient prints a line every 2 ns of simulated time (``lane: transient at 4E-09 s of 2.7651E-08``), and the bench prints a line as it starts the characterisation, the training, each operating point and the transient. ``signoff sim`` holds a bench's output back until the bench ends, but writes it to ``command.log`` in the run folder as it comes, so ``tail -f build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log`` follows ``make lane``. Each stop for a progress line puts a time point on its mark. At tt the stops moved the eye width by 0.00015 UI, the clock offsets by 0.005 ps and the energy by 0.002 % (``/work/runs/lane/var_v2`` with them against ``var_v3`` without, both with the circuit and sources of commit 42f36eb), and the eye height not at all.
+The transient prints a line every 2 ns of simulated time (``lane: transient at 4E-09 s of 2.7651E-08``), and the bench prints a line as it starts the characterisation, the training, each operating point and the transient. ``signoff sim`` holds a bench's output back until the bench ends, but writes it to ``command.log`` in the run folder as it comes, so ``tail -f build/signoff/scrim.sim.lane/spec/lane/tt_wire_x_1.0/command.log`` follows ``make lane``. Each stop for a progress line puts a time point on its mark. At tt the stops moved the eye width by 0.00015 UI, the clock offsets by 0.005 ps and the energy by 0.002 % (``lane/var_v2`` with them against ``var_v3`` without, both with the circuit and sources of commit 42f36eb), and the eye height not at all.
 
 Cost
 ----
 
 The slice holds 1970 BSIM-CMG device instances in ``scrim_slice``, and the bench adds 19 kit buffers (76 devices). The transmitter's segments are grouped by enable with device multiplicity, which is exact, and the other fifteen wires' clock shares are one folded buffer. With the data driver's groups as one (The slice, above) the lane places 1718 instances and the kit buffers.
 
-Nearly all of the CPU time goes into evaluating the device models, about 5 µs a device each Newton iteration, so the cost follows devices times time points times iterations a point. We profiled the lane at tt before changing it, on the circuits of commit 363a5a0 (those of 9fd650a) and the decks, codes, node sets and stimulus of the tt lane run in the CI run of commit 9fd650a (run folder ``/work/runs/lane/prof``, schematic, on this machine while other benches shared it). Each part ran from its own operating point on the same node sets and was timed with ngspice's ``rusage`` over the first 6 ns, which hold the transmitter's reset release at 1.03 ns and the receiver's at 2 ns. The receiver's pads were driven by behavioural copies of the whole lane's waveforms at ``rx_data`` and ``rx_clock``, and the transmitter's lines ran into the channels with 50 Ω and 150 fF at the far ends. The data lane and the clock lane have no operating point on their own (design notes, Lane), so the receiver is one part.
+Nearly all of the CPU time goes into evaluating the device models, about 5 µs a device each Newton iteration, so the cost follows devices times time points times iterations a point. We profiled the lane at tt before changing it, on the circuits of commit 363a5a0 (those of 9fd650a) and the decks, codes, node sets and stimulus of the tt lane run in the CI run of commit 9fd650a (run folder ``lane/prof``, schematic, on this machine while other benches shared it). Each part ran from its own operating point on the same node sets and was timed with ngspice's ``rusage`` over the first 6 ns, which hold the transmitter's reset release at 1.03 ns and the receiver's at 2 ns. The receiver's pads were driven by behavioural copies of the whole lane's waveforms at ``rx_data`` and ``rx_clock``, and the transmitter's lines ran into the channels with 50 Ω and 150 fF at the far ends. The data lane and the clock lane have no operating point on their own (design notes, Lane), so the receiver is one part.
 
 =====================================  =======  ============  ==============  ===========
 Part                                   Devices  Points a ns   Iterations      CPU-s a ns
@@ -123,7 +123,7 @@ Receiver: bias, both lanes, loads      1150     504           3.82            9.
 
 The parts together cost less than the whole, whose iterations each solve the larger matrix at the points that either part finds hard. The whole lane took its steps at the 2 ps limit for only 4.59 of the 6 ns, and 500 of its 3739 steps were under 0.5 ps, because every corner of the bench clock, the words and the aggressor restarted the step at a tenth of its size. The receiver, whose inputs set no breakpoints, stepped at the limit nearly all the time.
 
-The operating points cost as follows at tt. The first and second starts are from the CI run of commit 9fd650a, the slice's own from ``/work/runs/lane/prof``.
+The operating points cost as follows at tt. The first and second starts are from the CI run of commit 9fd650a, the slice's own from ``lane/prof``.
 
 =========================================================  ==========  =======
 Run                                                        Iterations  CPU-s
@@ -155,7 +155,7 @@ ff      0       288   295.2       0.962      95, 93  +2.4    +5.9    0.55    1.0
 
 Codes are the trained delay codes, even and odd. Even and odd are each slicer clock's offset from the instant of the eye's greatest height in ps, late when positive, so the model placed every clock within 8 ps of it. On a flat-topped eye that instant can sit well before the midpoint of the eye's width (``doc/wire_loads.rst`` has a case at ff). Model is the model's eye height error against the transistors in percent; its width error is 0.42, 1.24 and 0.45 %. The eyes are lower than in earlier runs, whose aggressor was timed by hand, because the aggressor now runs at the model's worst phase. CPU-s/bit counts both partial operating points and the whole transient over the bits compared. The eyes at tt and ss (``doc/plots/eye_typical.png`` and ``doc/plots/eye_slow.png``) are drawn from that run's eye traces by ``make eyes``.
 
-After the cost changes of commit 42f36eb, each corner ran once with ``signoff sim signoff/scrim.toml lane --corner C --at wire_x=1`` (run folders ``/work/runs/lane/final_tt``, ``final_ss`` and ``final_ff``, schematic), three at a time on this machine with other benches beside them. The table sets each figure beside that of the CI run of commit 9fd650a, which had the same codes at every corner. Charge is ``tx_charge_per_one_pct``.
+After the cost changes of commit 42f36eb, each corner ran once with ``signoff sim signoff/scrim.toml lane --corner C --at wire_x=1`` (run folders ``lane/final_tt``, ``final_ss`` and ``final_ff``, schematic), three at a time on this machine with other benches beside them. The table sets each figure beside that of the CI run of commit 9fd650a, which had the same codes at every corner. Charge is ``tx_charge_per_one_pct``.
 
 ======  ========  ===========  ================  ==============  ============  ==========  ==========  =========  ===========
 Corner  Run       Errors/bits  Eye (mV, UI)      Even, odd (ps)  Model (%)     pJ/bit      Charge (%)  CPU-s      CPU-s/bit
@@ -168,13 +168,13 @@ ff      9fd650a   0 / 288      295.037, 0.9622   +3.44, +6.54    0.60, 0.45    1
 ff      42f36eb   0 / 288      295.030, 0.9621   +11.25, +14.35  0.60, 0.44    1.03956     -9.790      741.7      2.575
 ======  ========  ===========  ================  ==============  ============  ==========  ==========  =========  ===========
 
-Model gives the model's eye height and width errors. The CPU-seconds split as 9.6, 4.8 and 646.9 (both starts and the slice's run) at tt, 9.2, 3.3 and 588.6 at ss, and 14.5, 1.7 and 725.4 at ff. The same lane before the changes (commit 363a5a0, whose circuits and decks are those of 9fd650a) took 1014.1 CPU-seconds at ff on this machine on the same day, 3.521 a compared bit, with every figure equal to that of the CI run (``/work/runs/lane/base_ff``). So at ff the cost fell by 27 % on one machine, and the lane's transient went from 18158 to 18204 accepted points while its Newton iterations each evaluate 252 devices fewer.
+Model gives the model's eye height and width errors. The CPU-seconds split as 9.6, 4.8 and 646.9 (both starts and the slice's run) at tt, 9.2, 3.3 and 588.6 at ss, and 14.5, 1.7 and 725.4 at ff. The same lane before the changes (commit 363a5a0, whose circuits and decks are those of 9fd650a) took 1014.1 CPU-seconds at ff on this machine on the same day, 3.521 a compared bit, with every figure equal to that of the CI run (``lane/base_ff``). So at ff the cost fell by 27 % on one machine, and the lane's transient went from 18158 to 18204 accepted points while its Newton iterations each evaluate 252 devices fewer.
 
 Every figure moved by less than the step check allows except the clock offsets at ff, which rose by 7.8 ps for both slicers. The clocks did not move: at ff the rising edges of both slicer clocks and the wire clock lie within 0.1 ps of those of the run before, and the slicer input within 2.0 mV of it after 3 ns. The offsets are taken from the instant of the eye's greatest height, and the ff eye is flat-topped, so a small change along its top moved that instant by 7.8 ps while the height changed by 0.007 mV. The supply charge figures moved by 0.2 % of themselves at most (first and second bit -149.04 and -156.53 fC at tt, -93.16 and -98.00 at ss, -220.20 and -229.25 at ff; residual 24.92, 20.56 and 31.88 fC).
 
 The step check (``make stepcheck``) ran on commit ceae8fd at tt over 5 to 10 ns, with the receiver running. At the 60 sampling instants of both slicers, the slicer input of the 2 ps run lies within 5.90 mV of the 1 ps reference's, against a swing of 372.7 mV at those instants (1.58 %, limit 2 %), and all 56 decisions agree. The 2 ps window cost 430 CPU-seconds and the 1 ps one 622.
 
-It ran again on commit 42f36eb, after the cost changes, with the same window and limit (``bench/step_check.sh``, run folders ``build/signoff/scrim.sim.lane`` and ``build/signoff/studies.sim.lane`` of the work tree, results kept in ``/work/runs/lane/stepcheck_final.out``).
+It ran again on commit 42f36eb, after the cost changes, with the same window and limit (``bench/step_check.sh``, run folders ``build/signoff/scrim.sim.lane`` and ``build/signoff/studies.sim.lane`` of the work tree, results kept in ``lane/stepcheck_final.out``).
 
 ==================  ==========================  ==========================
 Figure              Commit ceae8fd              Commit 42f36eb
@@ -218,7 +218,7 @@ At tt on the long channel no block stops the slice at 16 Gb/s. The serializer an
 
 The bench cost 2162 CPU-seconds: 430 for the characterisation, 1677 for the lane's three ngspice runs (1630 for the 21.2 ns transient, 77 CPU-seconds a simulated nanosecond) and the rest for the model. It took 44 minutes of wall time on a loaded machine, inside the bench's 90 minutes.
 
-After the cost changes, ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` on commit 42f36eb (run folder ``/work/runs/lane/final_lane16``, schematic) gave the figures below, beside those of the lane16 run in the CI run of commit 9fd650a, on the same codes (75 and 63).
+After the cost changes, ``signoff sim signoff/scrim.toml lane16 --corner tt --at wire_x=1`` on commit 42f36eb (run folder ``lane/final_lane16``, schematic) gave the figures below, beside those of the lane16 run in the CI run of commit 9fd650a, on the same codes (75 and 63).
 
 =======================================  ================  ================
 Figure                                   Commit 9fd650a    Commit 42f36eb
