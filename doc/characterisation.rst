@@ -160,7 +160,7 @@ Every figure of the model bench came out the same as in the CI run of commit 9fd
 - ``slicer_sensitivity``: 1.13989e-05 V at every corner, against 1.13981e-05 (tt, ff) and 1.13985e-05 (ss). The sensitivity run's input levels are now exact, where the old script wrote them with nine digits, and the figure is the last input's distance from the threshold, since every decision was correct.
 - ``delay_even`` and ``delay_odd``: 1 line at tt, 1 at tt with wire_x = 2, 2 at ss, 12 at ff and 4 at 16 Gb/s, by 1 fs or less (the last printed digit), from the clock path's input corners rounded in the last bit. None at ss and ff with wire_x = 2.
 
-The two CI runs of the cheaper benches give the characterisation's CPU-seconds below, from ``characterise_cpu_seconds`` in each bench's log. Their figures are those of the runs above.
+The three CI runs of the cheaper benches give the characterisation's CPU-seconds below, from ``characterise_cpu_seconds`` in each bench's log. Their figures are those of the runs above.
 
 =========================  =====  ==========  =====  ==========  =====  ==========  ======
 CI run of commit           tt     tt, wire 2  ss     ss, wire 2  ff     ff, wire 2  16 Gb/s
@@ -169,6 +169,8 @@ eb165a4, model             141.4  129.3       131.0  117.8       139.9  128.8
 eb165a4, lane              138.7              126.2              142.9              140.4
 dcc859c, model             151.4  135.0       139.4  132.1       151.0  144.0
 dcc859c, lane              152.2              133.9              167.4              142.7
+3626829, model             122.5  119.6       110.5  112.0       124.6  121.2
+3626829, lane              124.8              113.8              127.7              135.4
 =========================  =====  ==========  =====  ==========  =====  ==========  ======
 
-Four runs of the second exceed the architecture's 150 CPU-seconds a corner, against none of the first, on the same script. The item stands open in ``signoff/pending`` (block-bench-cpu). What remains is device evaluation at time points that the figures need, and the code sweep is half of it.
+Four runs of the CI run of commit dcc859c exceed the architecture's 150 CPU-seconds a corner, against none of the other two, on the same script. The item stands open in ``signoff/pending`` (block-bench-cpu). What remains is device evaluation at time points that the figures need, and the code sweep is half of it.

@@ -421,7 +421,7 @@ Cells of the RX wire tile
    Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), 3,485 once a register stage let the word domain meet its period at the slow corner, and 3,427 today with the wider density limits (both above), a drop within the mapping's noise. The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.
 
 Block benches' CPU time
-   The architecture allows 150 CPU-seconds a corner for a block bench and for the characterisation. In the CI run of commit eb165a4 only the delay bench at ss with doubled loads missed it (151.8), and in that of commit dcc859c the characterisation took 151.0 to 167.4 in four of its ten runs and the delay bench 156.8 at ss with doubled loads, while the same scripts ran 117.8 to 142.9 in the first run. Four attempts each are recorded, for the characterisation in ``doc/characterisation.rst`` (Cost) and for the delay bench under Clock path above. In both benches nearly every time point sits at the 2 ps largest step with three to four Newton iterations, and a larger step moves the delays by tenths of a picosecond. Half of the delay bench's devices are the interpolators' code decoders, which hold still through every run, so the mend of the interpolator's code path is where more can come from.
+   The architecture allows 150 CPU-seconds a corner for a block bench and for the characterisation. In the CI run of commit eb165a4 only the delay bench at ss with doubled loads missed it (151.8), and in that of commit dcc859c the characterisation took 151.0 to 167.4 in four of its ten runs and the delay bench 156.8 at ss with doubled loads, while the same scripts ran 117.8 to 142.9 in the first run. In the CI run of commit 3626829, which changed only documents, every one met it (characterisation 110.5 to 135.4, delay bench 94.5 to 123.2), so the budget holds in one CI run of three. Four attempts each are recorded, for the characterisation in ``doc/characterisation.rst`` (Cost) and for the delay bench under Clock path above. In both benches nearly every time point sits at the 2 ps largest step with three to four Newton iterations, and a larger step moves the delays by tenths of a picosecond. Half of the delay bench's devices are the interpolators' code decoders, which hold still through every run, so the mend of the interpolator's code path is where more can come from.
 
 Doubled-wire lane at ss
    The first run of ``make wires`` at ss stopped at the lane's transient operating point on the codes that the model trained there (``doc/wire_loads.rst``). No attempt has been made yet.

@@ -235,4 +235,4 @@ Lane CPU-seconds a compared bit          2.505             2.076
 
 The lane's 581.2 CPU-seconds split as 9.6 and 2.3 for the two starts and 569.2 for the slice's run, and the characterisation took 153.5 more.
 
-In CI the lanes ran side by side with the other benches. The CPU-seconds a compared bit came to 2.284, 2.055 and 2.560 at tt, ss and ff and 1.915 for the 16 Gb/s lane in the CI run of commit eb165a4, and 2.559, 2.297, 2.857 and 2.091 in that of commit dcc859c (737.1, 661.5, 822.7 and 585.6 CPU-seconds), with the figures of the runs above at every corner. The architecture allows 3.5.
+In CI the lanes ran side by side with the other benches. The CPU-seconds a compared bit came to 2.284, 2.055 and 2.560 at tt, ss and ff and 1.915 for the 16 Gb/s lane in the CI run of commit eb165a4, 2.559, 2.297, 2.857 and 2.091 in that of commit dcc859c (737.1, 661.5, 822.7 and 585.6 CPU-seconds), and 2.026, 1.867, 2.279 and 1.687 in that of commit 3626829, with the figures of the runs above at every corner. The architecture allows 3.5.

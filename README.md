@@ -41,20 +41,20 @@ The figures are from the CI run of commit dcc859c (`bash .ci/run` in a fresh clo
 | Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,766 fC at tt, -7.06 % of 1,353 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
 | Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the trim steering, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
-The CI run of commit dcc859c ended in SIGNOFF PASS, as did that of commit eb165a4 before it: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners, three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
+The CI run of commit dcc859c ended in SIGNOFF PASS, as did that of commit eb165a4 before it and that of commit 3626829 after it, which changed only documents and gave the same figures: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners, three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
 
 Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 2.56 at tt, 2.30 at ss, 2.86 at ff and 2.09 for the 16 Gb/s lane at tt in the CI run of commit dcc859c (737.1, 661.5, 822.7 and 585.6 CPU-seconds), and 2.28, 2.06, 2.56 and 1.92 in that of commit eb165a4, against the architecture's 3.5. Before the lane's transmitter groups were folded and its own operating point left out gmin stepping (`doc/lane.rst`, Cost): 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a, and 4.95, 4.48, 5.61 and 4.03 in that of commit b60ca35 on the same circuits and steps, so those figures moved with the machine |
-| Block characterisation for the model, CPU-seconds a corner | 151.4, 135.0, 139.4, 132.1, 151.0 and 144.0 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 152.2, 133.9, 167.4 and 142.7 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit dcc859c; 117.8 to 142.9 in every run of that of commit eb165a4. Before: 130.3 to 187.6 in the CI run of commit 9fd650a (`doc/characterisation.rst`, Cost). Above the architecture's 150 in four runs of the later CI run (`signoff/pending`, block-bench-cpu) |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 2.03 at tt, 1.87 at ss, 2.28 at ff and 1.69 for the 16 Gb/s lane at tt in the CI run of commit 3626829 (583.6, 537.6, 656.3 and 472.2 CPU-seconds), 2.56, 2.30, 2.86 and 2.09 in that of commit dcc859c, and 2.28, 2.06, 2.56 and 1.92 in that of commit eb165a4, against the architecture's 3.5. Before the lane's transmitter groups were folded and its own operating point left out gmin stepping (`doc/lane.rst`, Cost): 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a, and 4.95, 4.48, 5.61 and 4.03 in that of commit b60ca35 on the same circuits and steps, so those figures moved with the machine |
+| Block characterisation for the model, CPU-seconds a corner | 151.4, 135.0, 139.4, 132.1, 151.0 and 144.0 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 152.2, 133.9, 167.4 and 142.7 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit dcc859c; 117.8 to 142.9 in every run of that of commit eb165a4, and 110.5 to 135.4 in that of commit 3626829. Before: 130.3 to 187.6 in the CI run of commit 9fd650a (`doc/characterisation.rst`, Cost). Above the architecture's 150 in four runs of the CI run of commit dcc859c (`signoff/pending`, block-bench-cpu) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Block benches, CPU-seconds a corner | delay 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 133.2, 149.8, 139.6 and 124.4 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit dcc859c (delay 114.0 to 156.8, slicer 124.0 to 149.8 over both CI runs of the cheaper benches). The tx and demux decks, which sign-off runs directly, record no CPU there, and their wall times were 91 to 159 and 76 to 111 s (upper bounds, one thread each). Run alone here: tx 86 to 88, demux 67 to 85 (design notes). Before: delay 238 to 308, slicer 184 to 201, tx 121 to 140 and demux 111 to 128, each run alone on commit 363a5a0 (design notes, each bench's costs) |
-| Tile flow bench (`flow_tile`) | 0.8 CPU-minutes and 0.41 GB in the CI run of commit dcc859c (0.7 in that of commit eb165a4), and once more in its fault |
-| Flow bench (`flow`, both dies, four threads a die on 8 cores) | 79.9 CPU-minutes and a peak of 7.18 GB in the CI run of commit dcc859c, 78.4 and 7.23 GB in that of commit eb165a4 and 80.2 and 7.18 GB in that of commit 9fd650a, with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
+| Block benches, CPU-seconds a corner | delay 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 133.2, 149.8, 139.6 and 124.4 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit dcc859c (delay 114.0 to 156.8, slicer 124.0 to 149.8 over the CI runs of commits eb165a4 and dcc859c; delay 94.5 to 123.2 and slicer 111.7 to 122.3 in that of commit 3626829). The tx and demux decks, which sign-off runs directly, record no CPU there, and their wall times were 91 to 159 and 76 to 111 s in the CI run of commit dcc859c and 68 to 106 and 76 to 82 s in that of commit 3626829 (upper bounds, one thread each). Run alone here: tx 86 to 88, demux 67 to 85 (design notes). Before: delay 238 to 308, slicer 184 to 201, tx 121 to 140 and demux 111 to 128, each run alone on commit 363a5a0 (design notes, each bench's costs) |
+| Tile flow bench (`flow_tile`) | 0.7 CPU-minutes in the CI run of commit 3626829, 0.8 and 0.41 GB in that of commit dcc859c (0.7 in that of commit eb165a4), and once more in its fault |
+| Flow bench (`flow`, both dies, four threads a die on 8 cores) | 71.9 CPU-minutes and a peak of 7.14 GB in the CI run of commit 3626829, 79.9 and 7.18 GB in that of commit dcc859c, 78.4 and 7.23 GB in that of commit eb165a4 and 80.2 and 7.18 GB in that of commit 9fd650a, with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
 | Logic bench | 5.2 minutes of wall time in the CI run of commit dcc859c (from its run folder's file times), the cases around the model 76.3 CPU-s and the training testbench's seven cases 113.7 s of wall time and 70.8 CPU-s. Run alone (`signoff sim signoff/scrim.toml logic`, run logic/final, commit 88c67e6): 5.1 minutes and about 310 CPU-s, 93 of them in the ten cases around the model and 92.5 in the testbench; most of the rest is the generic synthesis of both dies |
-| Whole CI run (`.ci/run`) | 36 minutes (2187 s) of wall time and 211 CPU-minutes (12,655 CPU-s: user 12,184 s and system 471 s, from `/usr/bin/time -v`) on 8 cores for commit dcc859c, and 36 minutes (2146 s) and 201 CPU-minutes (12,031 CPU-s) for commit eb165a4, each with the flow bench, the tile's flow bench and four faults (362 and 376 s), and nothing else on the machine. Both are within the architecture's 240 CPU-minutes for CI with the flow, so a 2-core machine would need about 105 minutes of CI's 120. Before the cheaper benches: 40 minutes and 250 CPU-minutes for commit 9fd650a; without the flow bench, 49 minutes and 275 CPU-minutes for commit b60ca35, 51 and 268 for commit 7cbbe2e, 42 and 251 for commit c5a3501, 47.5 and 298 for commit cfaa173 |
+| Whole CI run (`.ci/run`) | 32 minutes (1910 s) of wall time and 180 CPU-minutes (10,799 CPU-s: user 10,372 s and system 428 s, from `/usr/bin/time -v`) on 8 cores for commit 3626829, 36 minutes (2187 s) and 211 CPU-minutes (12,655 CPU-s) for commit dcc859c, and 36 minutes (2146 s) and 201 CPU-minutes (12,031 CPU-s) for commit eb165a4, each with the flow bench, the tile's flow bench and four faults (319, 362 and 376 s), and nothing else on the machine. All three are within the architecture's 240 CPU-minutes for CI with the flow, so a 2-core machine would need about 90 to 105 minutes of CI's 120. Before the cheaper benches: 40 minutes and 250 CPU-minutes for commit 9fd650a; without the flow bench, 49 minutes and 275 CPU-minutes for commit b60ca35, 51 and 268 for commit 7cbbe2e, 42 and 251 for commit c5a3501, 47.5 and 298 for commit cfaa173 |
 
 ## Tools
 
