@@ -9,6 +9,31 @@ Nn y a vss vss nmos_lvt l=20n nfin=2
 Np y a vdd vdd pmos_lvt l=20n nfin=2
 .ends
 
+.subckt rx_slicer_driver a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=4
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+.ends
+
+* R-2R ladder, 100 kohm behind its output
+* The legs are 198.5 kohm, because each 4-fin driver adds about 1.5 kohm, so that codes 31
+* and 32 differ by a whole step. Full scale is 63/64 of the drivers' swing.
+.subckt rx_slicer_ladder b5 b4 b3 b2 b1 b0 out vdd vss
+rleg5 b5 node5 {198.5k*rscale}
+rleg4 b4 node4 {198.5k*rscale}
+rleg3 b3 node3 {198.5k*rscale}
+rleg2 b2 node2 {198.5k*rscale}
+rleg1 b1 node1 {198.5k*rscale}
+rleg0 b0 node0 {198.5k*rscale}
+rseries4 node5 node4 {100k*rscale}
+rseries3 node4 node3 {100k*rscale}
+rseries2 node3 node2 {100k*rscale}
+rseries1 node2 node1 {100k*rscale}
+rseries0 node1 node0 {100k*rscale}
+rend node0 vss {200k*rscale}
+* 100 kohm more halves the current of the level dividers behind it
+rout node5 out {100k*rscale}
+.ends
+
 .subckt rx_slicer_pass a y on on_b vdd vss
 Nn a on y vss nmos_rvt l=20n nfin=1
 Np a on_b y vdd pmos_rvt l=20n nfin=1
@@ -24,7 +49,7 @@ Nin_p drain_n in_p tail vss nmos_slvt l=20n nfin=16
 Nin_n drain_p in_n tail vss nmos_slvt l=20n nfin=16
 
 * trim pair
-* 12 fins give the +-75 mV range with the trim gates within 100 mV of the input level
+* 12 fins give +-92 mV at the inputs (+-75 mV at the pad) for gates +-114 mV apart at tt
 Ntrim_p drain_n gate_p tail vss nmos_slvt l=20n nfin=12
 Ntrim_n drain_p gate_n tail vss nmos_slvt l=20n nfin=12
 
@@ -53,51 +78,47 @@ cout_n out_n vss {0.15f*cscale}
 * A code moves the two trim gates apart symmetrically, so the curvature of the trim pair
 * cancels. A positive code (trim6 low) lowers the gate on the in_p side and raises
 * the other, so the threshold on in_p - in_n rises with a positive code.
+xfall5 trim5 fall5 vdd vss rx_slicer_driver
+xfall4 trim4 fall4 vdd vss rx_slicer_driver
+xfall3 trim3 fall3 vdd vss rx_slicer_driver
+xfall2 trim2 fall2 vdd vss rx_slicer_driver
+xfall1 trim1 fall1 vdd vss rx_slicer_driver
+xfall0 trim0 fall0 vdd vss rx_slicer_driver
 xmag5_b trim5 mag5_b vdd vss rx_slicer_inv
 xmag4_b trim4 mag4_b vdd vss rx_slicer_inv
 xmag3_b trim3 mag3_b vdd vss rx_slicer_inv
 xmag2_b trim2 mag2_b vdd vss rx_slicer_inv
 xmag1_b trim1 mag1_b vdd vss rx_slicer_inv
 xmag0_b trim0 mag0_b vdd vss rx_slicer_inv
+xrise5 mag5_b rise5 vdd vss rx_slicer_driver
+xrise4 mag4_b rise4 vdd vss rx_slicer_driver
+xrise3 mag3_b rise3 vdd vss rx_slicer_driver
+xrise2 mag2_b rise2 vdd vss rx_slicer_driver
+xrise1 mag1_b rise1 vdd vss rx_slicer_driver
+xrise0 mag0_b rise0 vdd vss rx_slicer_driver
 xsign_b trim6 sign_b vdd vss rx_slicer_inv
 
-* input common mode
-* The trim levels follow the input common mode through common, so the trim pair's share
-* of the tail current, and so the step, moves less with the CTLE's output level.
-* 100 kohm a side loads the CTLE's 680 ohm outputs by under 1 %.
-raverage_p in_p common {100k*rscale}
-raverage_n in_n common {100k*rscale}
-ccommon common vss {20f*cscale}
-
-* falling level, binary-weighted resistors
-* Every resistor ends on a rail or on common whatever the code, so the step is set by
-* resistor ratios and vdd alone. The balance resistor makes both levels meet at code 0.
-rfall5 mag5_b fall {3.2e6*rscale}
-rfall4 mag4_b fall {6.4e6*rscale}
-rfall3 mag3_b fall {12.8e6*rscale}
-rfall2 mag2_b fall {25.6e6*rscale}
-rfall1 mag1_b fall {51.2e6*rscale}
-rfall0 mag0_b fall {102.4e6*rscale}
-rfall_balance fall vss {1.626e6*rscale}
-rfall_common common fall {394k*rscale}
-cfall fall vss {10f*cscale}
-
-* rising level, straight from the trim register, whose drivers see megohms
-rrise5 trim5 rise {3.2e6*rscale}
-rrise4 trim4 rise {6.4e6*rscale}
-rrise3 trim3 rise {12.8e6*rscale}
-rrise2 trim2 rise {25.6e6*rscale}
-rrise1 trim1 rise {51.2e6*rscale}
-rrise0 trim0 rise {102.4e6*rscale}
-rrise_balance vdd rise {1.626e6*rscale}
-rrise_common common rise {394k*rscale}
-crise rise vss {10f*cscale}
+* trim levels
+* Both levels are 0.66 vdd at code 0 and move 0.166 of their ladder's step a code, 1.81 mV
+* at tt. The CTLE's output common mode is 0.76 vdd at tt, ss and ff, so the gates sit near
+* where the earlier DAC, tied to the input common mode, put them. The dividers set the
+* level and the ladder's share, and every ratio is of resistors alone.
+xfall_ladder fall5 fall4 fall3 fall2 fall1 fall0 fall vdd vss rx_slicer_ladder
+rfall_top vdd fall {66.8k*rscale}
+rfall_bottom fall vss {98.34k*rscale}
+xrise_ladder rise5 rise4 rise3 rise2 rise1 rise0 rise vdd vss rx_slicer_ladder
+rrise_top vdd rise {50.27k*rscale}
+rrise_bottom rise vss {190.6k*rscale}
 
 * sign steering
 xfall_p fall gate_p sign_b trim6 vdd vss rx_slicer_pass
 xrise_p rise gate_p trim6 sign_b vdd vss rx_slicer_pass
 xfall_n fall gate_n trim6 sign_b vdd vss rx_slicer_pass
 xrise_n rise gate_n sign_b trim6 vdd vss rx_slicer_pass
-cgate_p gate_p vss {20f*cscale}
-cgate_n gate_n vss {20f*cscale}
+
+* gate capacitors, about 19 fF each
+* They hold the gates against the trim pair's own kickback in each decision. With 2 fF the
+* same levels moved the threshold a quarter further, and with none a quarter as far.
+Ncap_p vss gate_p vss vss nmos_slvt l=20n nfin=300
+Ncap_n vss gate_n vss vss nmos_slvt l=20n nfin=300
 .ends
