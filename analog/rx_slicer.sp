@@ -14,24 +14,22 @@ Nn y a vss vss nmos_lvt l=20n nfin=4
 Np y a vdd vdd pmos_lvt l=20n nfin=4
 .ends
 
-* R-2R ladder, 100 kohm behind its output
-* The legs are 198.5 kohm, because each 4-fin driver adds about 1.5 kohm, so that codes 31
-* and 32 differ by a whole step. Full scale is 63/64 of the drivers' swing.
-.subckt rx_slicer_ladder b5 b4 b3 b2 b1 b0 out vdd vss
-rleg5 b5 node5 {198.5k*rscale}
-rleg4 b4 node4 {198.5k*rscale}
-rleg3 b3 node3 {198.5k*rscale}
-rleg2 b2 node2 {198.5k*rscale}
-rleg1 b1 node1 {198.5k*rscale}
-rleg0 b0 node0 {198.5k*rscale}
+* R-2R ladder, 100 kohm behind node5
+.subckt rx_slicer_ladder b5 b4 b3 b2 b1 b0 out vdd vss leg=200k
+rleg5 b5 node5 {leg*rscale}
+rleg4 b4 node4 {leg*rscale}
+rleg3 b3 node3 {leg*rscale}
+rleg2 b2 node2 {leg*rscale}
+rleg1 b1 node1 {leg*rscale}
+rleg0 b0 node0 {leg*rscale}
 rseries4 node5 node4 {100k*rscale}
 rseries3 node4 node3 {100k*rscale}
 rseries2 node3 node2 {100k*rscale}
 rseries1 node2 node1 {100k*rscale}
 rseries0 node1 node0 {100k*rscale}
 rend node0 vss {200k*rscale}
-* 100 kohm more halves the current of the level dividers behind it
-rout node5 out {100k*rscale}
+* 96 kohm more leaves the balance resistors within 200 kohm
+rout node5 out {96k*rscale}
 .ends
 
 .subckt rx_slicer_pass a y on on_b vdd vss
@@ -49,7 +47,7 @@ Nin_p drain_n in_p tail vss nmos_slvt l=20n nfin=16
 Nin_n drain_p in_n tail vss nmos_slvt l=20n nfin=16
 
 * trim pair
-* 12 fins give +-92 mV at the inputs (+-75 mV at the pad) for gates +-114 mV apart at tt
+* 12 fins give +-104 mV at the inputs for gates +-114 mV apart, 60 mV below the inputs (tt)
 Ntrim_p drain_n gate_p tail vss nmos_slvt l=20n nfin=12
 Ntrim_n drain_p gate_n tail vss nmos_slvt l=20n nfin=12
 
@@ -84,31 +82,23 @@ xfall3 trim3 fall3 vdd vss rx_slicer_driver
 xfall2 trim2 fall2 vdd vss rx_slicer_driver
 xfall1 trim1 fall1 vdd vss rx_slicer_driver
 xfall0 trim0 fall0 vdd vss rx_slicer_driver
-xmag5_b trim5 mag5_b vdd vss rx_slicer_inv
-xmag4_b trim4 mag4_b vdd vss rx_slicer_inv
-xmag3_b trim3 mag3_b vdd vss rx_slicer_inv
-xmag2_b trim2 mag2_b vdd vss rx_slicer_inv
-xmag1_b trim1 mag1_b vdd vss rx_slicer_inv
-xmag0_b trim0 mag0_b vdd vss rx_slicer_inv
-xrise5 mag5_b rise5 vdd vss rx_slicer_driver
-xrise4 mag4_b rise4 vdd vss rx_slicer_driver
-xrise3 mag3_b rise3 vdd vss rx_slicer_driver
-xrise2 mag2_b rise2 vdd vss rx_slicer_driver
-xrise1 mag1_b rise1 vdd vss rx_slicer_driver
-xrise0 mag0_b rise0 vdd vss rx_slicer_driver
 xsign_b trim6 sign_b vdd vss rx_slicer_inv
 
 * trim levels
-* Both levels are 0.66 vdd at code 0 and move 0.166 of their ladder's step a code, 1.81 mV
-* at tt. The CTLE's output common mode is 0.76 vdd at tt, ss and ff, so the gates sit near
-* where the earlier DAC, tied to the input common mode, put them. The dividers set the
-* level and the ladder's share, and every ratio is of resistors alone.
-xfall_ladder fall5 fall4 fall3 fall2 fall1 fall0 fall vdd vss rx_slicer_ladder
-rfall_top vdd fall {66.8k*rscale}
-rfall_bottom fall vss {98.34k*rscale}
-xrise_ladder rise5 rise4 rise3 rise2 rise1 rise0 rise vdd vss rx_slicer_ladder
-rrise_top vdd rise {50.27k*rscale}
-rrise_bottom rise vss {190.6k*rscale}
+* Each level takes 0.166 of its ladder, 0.163 of a rail and 0.671 of the input common mode,
+* so a code moves it by 1.81 mV at tt and both levels meet at code 0. Mismatch moves the
+* CTLE's output common mode by as much as 100 mV, and with levels fixed to the supply the
+* step followed it, down to half at 0.62 V.
+* The rise ladder hangs straight on the trim register. The fall ladder's legs are
+* 1.5 kohm short for the 4-fin drivers, so codes 31 and 32 differ by a whole step.
+xfall_ladder fall5 fall4 fall3 fall2 fall1 fall0 fall vdd vss rx_slicer_ladder leg=198.5k
+rfall_balance fall vss {199.1k*rscale}
+rfall_p in_p fall {96.95k*rscale}
+rfall_n in_n fall {96.95k*rscale}
+xrise_ladder trim5 trim4 trim3 trim2 trim1 trim0 rise vdd vss rx_slicer_ladder leg=200k
+rrise_balance vdd rise {199.1k*rscale}
+rrise_p in_p rise {96.95k*rscale}
+rrise_n in_n rise {96.95k*rscale}
 
 * sign steering
 xfall_p fall gate_p sign_b trim6 vdd vss rx_slicer_pass
