@@ -47,7 +47,7 @@ Nin_p drain_n in_p tail vss nmos_slvt l=20n nfin=16
 Nin_n drain_p in_n tail vss nmos_slvt l=20n nfin=16
 
 * trim pair
-* 12 fins give +-104 mV at the inputs for gates +-114 mV apart, 60 mV below the inputs (tt)
+* 12 fins give +-104 mV at the inputs for gates 229 mV apart, centred 60 mV below them (tt)
 Ntrim_p drain_n gate_p tail vss nmos_slvt l=20n nfin=12
 Ntrim_n drain_p gate_n tail vss nmos_slvt l=20n nfin=12
 

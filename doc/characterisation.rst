@@ -30,7 +30,7 @@ The nominal ``rx_slicer`` (no mismatch) is driven as the CTLE drives it: each in
 
 The threshold on ``ctle_p - ctle_n`` at each trim code is found by bisection on a DC input, one decision a step, read 50 ps into the evaluation. Code 0 is searched over ±15 mV to 7 µV, codes 1 and -1 over 8 mV either side of it, and each larger code around twice the step of the code of half its magnitude, to about 0.1 mV. A search that ends on an edge of its span runs again over ±0.3 V, and one that still does stops the script.
 
-The thresholds depend on the odd slicer. Both slicers see the same DC input, so at a threshold of the slicer under test the odd slicer has just decided the same way, and its kickback through the CTLE's output resistance pulls the threshold towards zero. At tt, full scale is ±92.3 mV with the odd slicer and ±112.8 mV without it, and code 1 gives 0.91 mV against 1.79 mV. This is also the condition under which the logic trains the trims (a quiet line at both slicers), so the file keeps the odd slicer. In the link, the odd slicer decides the previous bit, so the threshold of the even slicer moves with that bit's decision.
+The thresholds depend on the odd slicer. Both slicers see the same DC input, so at a threshold of the slicer under test the odd slicer has just decided the same way, and its kickback through the CTLE's output resistance pulls the threshold towards zero. On the earlier resistor DAC, full scale at tt was ±92.3 mV with the odd slicer and ±112.8 mV without it, and code 1 gave 0.91 mV against 1.79 mV. The drawn trim has not been run without the odd slicer. This is also the condition under which the logic trains the trims (a quiet line at both slicers), so the file keeps the odd slicer. In the link, the odd slicer decides the previous bit, so the threshold of the even slicer moves with that bit's decision.
 
 For the sensitivity, the input first sits 20 mV below the threshold at trim 0 for one decision and then alternates about it, shrinking by 30 % each decision from 10 mV to 11 µV. It moves 35 ps after each sampling edge, so the inputs settle within about 20 time constants before the next one. A decision is correct when the SR latch takes the side of the input, and ``slicer_sensitivity`` is the smallest overdrive decided correctly before the first error. Values of a few tens of µV are at the level of the simulator's tolerances and of the threshold's own resolution, so they bound the slicer's memory rather than measure a noise.
 
@@ -79,7 +79,7 @@ The script writes two energy lines: ``tx_data`` (driver, serializer, clock buffe
 Results
 -------
 
-The figures below come from the parameter files of the runs described under Cost. Levels, swing and pulse are at the data pad into 50 Ω, and the slicer figures are at the slicer input (``ctle_p - ctle_n``).
+The figures below come from the parameter files of the runs described under Cost, except the slicer's offset, thresholds and step, which are from the model bench on commit 1787ce8 with the drawn trim (run folders ``trim/runs/model_1787ce8/C``). Levels, swing and pulse are at the data pad into 50 Ω, and the slicer figures are at the slicer input (``ctle_p - ctle_n``).
 
 =============================================  =========  =========  =========
 Figure                                         tt         ss         ff
@@ -95,10 +95,10 @@ Front end at code 9, 10 MHz (dB)               1.05       -1.33      2.33
 Front end at code 9, 6 GHz (dB)                7.05       4.42       7.66
 Front-end offset at code 9 (mV)                +0.27      +0.15      +0.41
 Input resistance at the data pad (Ω)           51.9       60.7       43.6
-Slicer offset at trim 0 (mV)                   0.004      0.018      0.004
-Thresholds at trim 63 and -63 (mV)             ±92.3      ±93.5      ±93.8
-Trim step over full scale (mV)                 1.465      1.485      1.489
-Threshold at trim 1 (mV)                       0.94       1.08       0.82
+Slicer offset at trim 0 (mV)                   0.011      0.033      0.011
+Thresholds at trim 63 and -63 (mV)             ±103.7     ±106.1     ±103.2
+Trim step over full scale (mV)                 1.647      1.685      1.637
+Threshold at trim 1 (mV)                       1.07       1.22       0.95
 Sensitivity (µV)                               11         11         11
 Insertion delay at code 0 (ps)                 141.3      188.3      113.0
 Delay range, code 0 to 127 (UI)                1.747      2.363      1.373
@@ -108,7 +108,7 @@ Data transmitter energy (pJ/bit)               0.667      0.479      0.924
 Clock driver energy (pJ/bit)                   0.565      0.400      0.787
 =============================================  =========  =========  =========
 
-These agree with the block benches of the datasheet where both measure the same thing: the delay range (1.75, 2.38 and 1.38 UI) and insertion delay (141.4, 187.6 and 113.1 ps) of the delay bench, the trim step of the slicer bench (1.26, 1.71 and 1.09 mV at the pad, which is 1.42, 1.47 and 1.43 mV at the slicer input with the front end's DC gain) and the transmitter offset (+0.16, -0.66 and +1.65 %). The front-end offset at tt, +0.24 mV at the pad, matches the frontend bench's +0.23 mV. At ss and ff it differs (+0.17 and +0.32 mV at the pad against -0.57 and +1.27 mV), and so does the setup: the frontend bench puts an unscaled 53.2 Ω behind the pad, where this script scales the 50 Ω with ``rscale``. The swing here is between the mean levels into a matched 50 Ω, so it is smaller than the transmitter bench's near-end swing (the extremes of a two-UI running mean on the long channel, 343.7 mVpp at tt) and larger than its far-end swing (242.8 mVpp). No sensitivity run found an error down to its smallest input, 11 µV, so the file holds that bound. At ss the odd sampling edge steps by 2.4 ps from code 2 to 3 and from 34 to 35, more than any rising step near them. We take this to be the sweep's error after a change of the fine code's second bit, which was not checked against fixed-code runs at ss.
+These agree with the block benches of the datasheet where both measure the same thing: the delay range (1.75, 2.38 and 1.38 UI) and insertion delay (141.4, 187.6 and 113.1 ps) of the delay bench, the trim step of the slicer bench (1.42, 1.96 and 1.22 mV at the pad on the same commit, which is 1.61, 1.69 and 1.59 mV at the slicer input with the front end's DC gain) and the transmitter offset (+0.16, -0.66 and +1.65 %). The front-end offset at tt, +0.24 mV at the pad, matches the frontend bench's +0.23 mV. At ss and ff it differs (+0.17 and +0.32 mV at the pad against -0.57 and +1.27 mV), and so does the setup: the frontend bench puts an unscaled 53.2 Ω behind the pad, where this script scales the 50 Ω with ``rscale``. The swing here is between the mean levels into a matched 50 Ω, so it is smaller than the transmitter bench's near-end swing (the extremes of a two-UI running mean on the long channel, 343.7 mVpp at tt) and larger than its far-end swing (242.8 mVpp). No sensitivity run found an error down to its smallest input, 11 µV, so the file holds that bound. At ss the odd sampling edge steps by 2.4 ps from code 2 to 3 and from 34 to 35, more than any rising step near them. We take this to be the sweep's error after a change of the fine code's second bit, which was not checked against fixed-code runs at ss.
 
 Cost
 ----

@@ -129,15 +129,22 @@ Code  tt      ss      ff
 Slicers
 -------
 
-Each slicer is a StrongARM with a 16-fin SLVT input pair and a 7-bit sign-magnitude trim. The trim DAC is drawn with ideal binary-weighted resistors of 3.2 to 102 MΩ, which stand for a DAC that the kit cannot draw (a current-steering DAC in a drawn design). The ``slicer`` bench draws 20 fixed seeds of threshold mismatch over the whole receive chain (termination, CTLE at code 9, slicer), with sigma = 1.0 mV·µm / sqrt(L · W_eff · fins), finds each sample's offset at the pad, trims it by a 7-bit successive approximation and measures what remains.
+Each slicer is a StrongARM with a 16-fin SLVT input pair and a 7-bit sign-magnitude trim. The trim moves the gates of a 12-fin pair on the same tail apart, symmetrically about a level that follows the input common mode. Each gate level comes from an R-2R ladder of 100 and 200 kΩ, a balance resistor and two resistors to the slicer inputs, with no resistor above 200 kΩ, and each trim gate carries a MOS capacitor of about 19 fF (design notes, Slicers, latches and demultiplexers).
 
+At tt a code moves each gate by 1.81 mV, and the threshold by 1.42 mV at the pad, so the trim reaches ±89.6 mV at the pad. Each code moves the two gates apart by 3.38 to 3.84 mV at tt, ss and ff, so the trim is monotonic. In precharge a slicer now draws 11.0 µA at tt on average over the codes (6.0 to 13.2 µA), 9.5 µA at ss and 13.4 µA at ff, from vdd, the CTLE outputs and the trim register, against about 0.6 µA with the earlier resistor DAC. For a wire's two slicers that is about 0.001 pJ/bit at tt, which the lane's figures under Power per block do not hold yet. The gate steps and currents come from operating points at every code with both inputs at 0.53 V (run folder ``trim/dev``), and the threshold's step and range from the slicer bench below.
+
+The ``slicer`` bench draws 20 fixed seeds of threshold mismatch over the whole receive chain (termination, CTLE at code 9, slicer), with sigma = 1.0 mV·µm / sqrt(L · W_eff · fins), finds each sample's offset at the pad, trims it by a 7-bit successive approximation and measures what remains.
+
+
+The table is from the slicer bench on commit 1787ce8, run outside CI at each corner (run folders ``trim/runs/slicer_1787ce8/C``, schematic). With doubled wire loads at ss it gives 56.6 mV before trim, 1.41 mV after and a step of 1.98 mV.
 
 ===========================================  ======  ======  ======  ========================
 Figure                                       tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
-Offset before trim, worst of 20 (mV)         35.2    48.5    30.8    reported
-Offset after trim, worst of 20 (mV)          1.31    1.41    0.76    12 or less
-Trim step at the pad (mV)                    1.26    1.71    1.09
+Offset before trim, worst of 20 (mV)         44.3    56.6    37.1    reported
+Offset after trim, worst of 20 (mV)          1.07    1.67    0.76    12 or less
+Trim step at the pad (mV)                    1.42    1.96    1.22
+Trim range at the pad (mV)                   ±89.6   ±123.7  ±76.6
 Samples                                      20      20      20      20 or more
 ===========================================  ======  ======  ======  ========================
 
@@ -239,12 +246,14 @@ Reset to trained codes, long (µs)          39.55   39.53   39.47   39.47   39.6
 Reset to trained codes, short (µs)         39.54   39.52   39.46   39.47   39.61   39.48   model                100 or less
 =========================================  ======  ======  ======  ======  ======  ======  ===================  =================
 
+The offsets after trim in this table were taken on the slicer's earlier resistor DAC. On the drawn trim the slicer bench gives 1.41 mV at ss with doubled wire loads (Slicers, above), and it has not been run at tt and ff with doubled loads.
+
 Every stretch row at wire_x = 2 is met. The delay line moves the most: the range grows by a third and the largest step at ss reaches 3.38 ps of the 4.0 ps allowed. The eye, the openings and the offset after trim barely move. At ff the trained clocks sit 19.8 and 19.9 ps after the instant of greatest eye height, because the ff eye is flat-topped. They are 3.7 and 3.8 ps from the midpoint of its width.
 
 Crossed corners
 ---------------
 
-The blocks' benches were also run once, outside CI, at the pairings that the ranges allow and the locked corners leave out (``make crossed`` on commit a84c0f3, ``doc/crossed_corners.rst``, schematic): ss_cold (slow transistors at 0.665 V and 0 °C), ff_hot_low (fast transistors at 0.665 V and 105 °C), ss_passive_low (ss with R and C at -15 %) and ff_passive_high (fast transistors at 0.735 V and 0 °C with R and C at +15 %). Rows that the specification binds at ss alone are held at every crossed corner here as design targets. The slicer ran 8 seeds a corner, and the demultiplexer compared 96 bits.
+The blocks' benches were also run once, outside CI, at the pairings that the ranges allow and the locked corners leave out (``make crossed`` on commit a84c0f3, ``doc/crossed_corners.rst``, schematic): ss_cold (slow transistors at 0.665 V and 0 °C), ff_hot_low (fast transistors at 0.665 V and 105 °C), ss_passive_low (ss with R and C at -15 %) and ff_passive_high (fast transistors at 0.735 V and 0 °C with R and C at +15 %). Rows that the specification binds at ss alone are held at every crossed corner here as design targets. The slicer ran 8 seeds a corner, and the demultiplexer compared 96 bits. The slicer figures are from the earlier resistor DAC and have not been taken again on the drawn trim.
 
 ================================  ==========  ==========  ==========  ==============  ===============
 Figure (schematic)                Row         ss_cold     ff_hot_low  ss_passive_low  ff_passive_high
@@ -303,7 +312,7 @@ The following stand open in ``signoff/pending`` and are printed by every CI run.
 * The RX wire tile is 3,427 cells against its budget of 3,000.
 * The three crossed-corner misses above.
 * A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
-* The slicer's trim DAC is a ladder of ideal resistors up to 102 MΩ, which no kit draws in a slicer's area.
+* The slicer trim's resistor item, although the trim is now drawn with no resistor above 200 kΩ (Slicers, above). It stays listed until CI has run the slicer bench on it.
 * The lane at ss with doubled wire loads stopped at its operating point in its first run by ``make wires`` (``doc/wire_loads.rst``).
 
 Channels

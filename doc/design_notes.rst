@@ -58,10 +58,71 @@ Slicer memory from a NAND latch
    A NAND SR latch read straight off the StrongARM's regenerating nodes gave 10 to 20 mV of hysteresis, because a NAND gate's input capacitance depends on the latch state and so loaded the two nodes unequally after each decision. The nodes now drive equal inverter buffers whose outputs precharge low, into a NOR SR latch.
 
 Trim range following the input common mode
-   With the trim gates at a fixed 0.5 V, full scale was 56 mV at 0.55 V input common mode and 125 mV at 0.45 V (tt), since the trim pair's share of the tail current follows its gate-to-input difference. The trim levels are now tied to the input common mode through 100 kΩ, the trim pair has 12 fins and the DAC uses binary-weighted resistors of 3.2 to 102 MΩ. The step still moves from 1.2 to 2.2 mV over 0.45 to 0.55 V.
+   With the trim gates at a fixed 0.5 V, full scale was 56 mV at 0.55 V input common mode and 125 mV at 0.45 V (tt), since the trim pair's share of the tail current follows its gate-to-input difference. The trim levels were then tied to the input common mode through 100 kΩ, the trim pair got 12 fins and the DAC used binary-weighted resistors of 3.2 to 102 MΩ. The step still moved from 1.2 to 2.2 mV over 0.45 to 0.55 V. The drawn trim below keeps the tie.
 
 Compressive one-sided trim
    Moving only one trim gate gave steps of 1.27 mV in the lower half of the codes and 0.61 mV in the upper half. Both gates now move symmetrically, so the curvature cancels.
+
+Drawn trim DAC
+   The resistor DAC of 0.39 to 102 MΩ (design review, L4 and F10) is now two R-2R ladders of 100 and 200 kΩ, one for each trim level, each with 96 kΩ more behind its output. Six 4-fin inverters drive the fall ladder from the trim register, and its legs are 1.5 kΩ short to make up for the inverters' resistance. The rise ladder hangs on the register itself, as the rising level of the old DAC did. Each level has a balance resistor of 199.1 kΩ to a rail (ground for the fall level, vdd for the rise level) and is tied to each slicer input through 96.95 kΩ. A level therefore takes 0.166 of its ladder, 0.163 of the rail and 0.671 of the input common mode, so a code moves each gate by 1.81 mV at tt and both levels meet at code 0, as before. The sign steering is unchanged. The ideal capacitors on the trim nodes are gone, and each trim gate carries a MOS capacitor of 300 SLVT fins, about 19 fF (Kickback on the trim gates, below). No resistor in ``analog/`` is above 200 kΩ.
+
+   We checked the levels with an operating point at each of the 127 codes, with the slicer in precharge and both inputs at 0.53 V (run folder ``trim/dev``, the slicer of commit 1787ce8, schematic). The step is that of the difference between the two gates. The static current is the whole slicer's, taken from vdd, from the two inputs and from the register's high outputs. The old DAC, run the same way, gave steps of 3.556 to 3.660 mV at tt and drew 0.45 to 0.59 µA.
+
+   ======  ================  =====================  ===========================
+   Corner  Mean step (mV)    Steps (mV)             Static current a slicer (µA)
+   ======  ================  =====================  ===========================
+   tt      3.629             3.624 to 3.691         11.0 (6.0 to 13.2)
+   ss      3.447             3.385 to 3.593         9.5 (5.3 to 11.3)
+   ff      3.811             3.806 to 3.838         13.4 (7.1 to 16.1)
+   ======  ================  =====================  ===========================
+
+   The largest step is the one into code 0 or out of it, where the sign changes. At the tt mean, the two slicers of a wire draw 15.5 µW, 1.3 fJ a bit at 12 Gb/s. The network puts 97 kΩ between the slicer inputs, against 200 kΩ for the old averaging resistors. The front end's gain in the model bench's characterisation, which has the slicers as its load, came out the same to the printed digit (1.055 and 7.047 dB at tt). The clock drives the same devices as before. In the characterisation's circuit at tt with ±2.5 mV a side at code 0, the first two decisions reached out_p at half vdd 11.90 and 11.89 ps after the clock, against 12.32 and 11.85 ps on the old DAC, and the characterisation's sensitivity run found no error down to 11 µV at tt, ss and ff, as before.
+
+Trim levels fixed to the supply
+   The first drawn trim (commit 8bb52b8) took both levels from the supply alone, 0.66 vdd at code 0, because the CTLE's output common mode is 0.760 vdd at tt, ss and ff in the characterisation (0.532, 0.506 and 0.558 V). It had no tie to the inputs and 4-fin drivers on both ladders. The slicer bench met its row at tt (1.55 mV after trim, run folder ``trim/runs/slicer_8bb52b8/tt``), but seed 3 needed code -57 for 36.9 mV and seed 9 only code 5 for 14.5 mV. Mismatch moves the common mode at the slicer inputs much further than the corners do. At tt it was 0.550, 0.619, 0.570, 0.428 and 0.574 V for seeds 1, 3, 4, 9 and 13, and with the levels fixed the step followed it down to half its nominal value at 0.62 V. The levels are now tied to the inputs again. With the same mismatch on the chain's other devices, seed 3 then needs code -31 for 45.1 mV, against -36 for 42.9 mV on the old DAC. That attempt also had 19 inverters a slicer, and the bench cost 226 CPU-seconds at tt over 160 chain devices. The present trim has 112 chain devices against 108 before.
+
+Kickback on the trim gates
+   The trim gates sit behind tens of kΩ, and the trim pair's own gate capacitance kicks them in every decision. With the levels of the first attempt and nothing on the gates, full scale at the slicer input was ±22.0 mV at tt in the characterisation's threshold search, a quarter of what the old DAC's ideal 20 fF gave (±92.3 mV). With LVT MOS capacitors of 16, 32, 64, 128, 256 and 1024 fins (about 1, 2, 4, 8, 16 and 62 fF) it was ±100.4, ±114.9, ±111.7, ±101.7, ±93.6 and ±85.7 mV. No size makes the threshold independent of the capacitor, so we kept about the old 20 fF. It is 300 SLVT fins, because SLVT's capacitance moves least between 0.4 and 0.55 V on the gate (61 to 67 aF a fin), and it gave ±91.9 mV with the same levels.
+
+Driver resistance in the ladder legs
+   With 1-fin inverters on both ladders and 200 kΩ legs, the gate difference stepped by 1.57 mV from code -32 to -31 and by 6.23 mV from -1 to 0, against a mean of 3.62 mV (tt, operating points). The inverters' resistance adds to every leg, which weakens the upper bits, and the two levels no longer met at code 0. 4-fin inverters gave 3.11 to 4.29 mV, and legs 1.5 kΩ short then gave 3.63 to 3.64 mV.
+
+Single-transistor sign switches
+   One PMOS in place of each of the four steering transmission gates saves four devices a slicer. On seed 3 at tt, with mismatch on every chain device but the trim DAC's, that run took 13,823 Newton iterations against 12,358 with the transmission gates and 12,388 on the old DAC, so the transmission gates stayed.
+
+Slicer bench on the drawn trim
+   The slicer bench ran at each corner on commit 1787ce8 (``signoff sim signoff/scrim.toml slicer --corner C --at wire_x=W -j 1``, run folders ``trim/runs/slicer_1787ce8/C``, schematic). The figures before are those of the CI run of commit 3626829. The CPU time is the script's ``cpu.txt``.
+
+   ================  =============  =============  =============  ============
+   Corner            Raw (mV)       After trim     Trim step      CPU-seconds
+                                    (mV)           (mV)
+   ================  =============  =============  =============  ============
+   tt                35.24, 44.33   1.311, 1.071   1.259, 1.422   111.7, 151.2
+   ss                48.46, 56.63   1.414, 1.672   1.709, 1.964   118.5, 132.1
+   ff                30.77, 37.08   0.761, 0.763   1.094, 1.215   116.2, 139.5
+   ss, wire_x = 2    47.66, 56.63   1.668, 1.411   1.725, 1.980   122.3, 158.5
+   ================  =============  =============  =============  ============
+
+   Each cell gives the figure before and after. The raw offsets moved because the samples are new. The bench draws its Gaussian values in order down the sorted list of chain devices, and the drawn trim changed the slicers' devices. The bias and the CTLE, which come first, keep their values, and from the even slicer's first new device on, every device, the pad's and the termination's among them, gets another. Seed 3 now holds the worst raw offset at every corner, and it had the highest common mode at the slicer inputs of the five seeds read in the first attempt. The step is about a tenth larger, because the gates sit higher. The old DAC's common node sagged to 0.516 V under its 394 kΩ loads with the inputs at 0.53 V, which put the gates at 0.462 V, and the new levels are tied to the inputs directly and sit at 0.470 V. The trim range (63 steps) covers the worst raw offset 2.0 times at tt and ff and 2.2 times at ss, with or without doubled wire loads.
+
+   Every seed took 12,200 to 13,700 Newton iterations, as before, and the CPU time rose with the machine's load, since another of these benches ran beside each run. The model bench's characterisation, whose circuits beside the slicer are unchanged, took 154.1, 129.8 and 156.5 CPU-seconds at tt, ss and ff in the same hour against 122.5, 110.5 and 124.6 in that CI run. A second run at tt took 157.0 CPU-seconds. To compare the two trims on one load, the bench of commit fc3c2fb and that of commit 1787ce8 then ran side by side at tt (run folders ``trim/pair/base_tt`` and ``trim/pair/new_tt``). They took 129.2 and 138.7 CPU-seconds over 247,151 and 249,469 Newton iterations, and each gave the figures above. The drawn trim thus costs about 7 % more, from four more devices (two a slicer) and 1 % more iterations. On the CI run's figures that is about 120 to 131 CPU-seconds a corner, but three of the runs here are over the architecture's 150 (Open items, Block benches' CPU time).
+
+   The model bench at each corner on the same commit (run folders ``trim/runs/model_1787ce8/C``, model on block parameters characterised on the schematic) takes the new trim table. Each cell gives the CI run of commit 3626829 and then the new run. The codes are wire 0's, delay_even, delay_odd, trim_even and trim_odd, on the long and then the short channel.
+
+   ================================  ========================  ========================  ========================
+   Figure                            tt                        ss                        ff
+   ================================  ========================  ========================  ========================
+   Trim step at the input (mV)       1.465, 1.647              1.485, 1.685              1.489, 1.637
+   Thresholds at trim ±63 (mV)       ±92.3, ±103.7             ±93.5, ±106.1             ±93.8, ±103.2
+   Training, long (µs)               39.55, 39.54              39.47, 39.46              39.61, 39.60
+   Training, short (µs)              39.55, 39.53              39.46, 39.46              39.61, 39.60
+   Opening, long (UI)                0.7902, 0.7892            0.7684, 0.7702            0.7850, 0.7850
+   Opening, short (UI)               0.8196, 0.8195            0.7884, 0.7886            0.8346, 0.8345
+   Codes, long                       55 49 -1 0, 56 48 -1 0    66 58 0 -1, 66 58 0 1     94 92 0 1, 95 92 0 1
+   Codes, short                      58 51 -1 0, 58 51 0 -1    67 58 0 -1, 67 58 0 0     96 93 0 0, 95 93 0 0
+   ================================  ========================  ========================  ========================
+
+   Wire 0's trims end within two codes of where they ended, each code now a larger step, and its delays within one code. The slicer with the smallest opening changed at every corner. On the long channel it was wire 4's odd, wire 9's even and wire 4's odd slicer at tt, ss and ff, and is now wire 4's even, wire 7's odd and wire 1's odd. On the short channel it was wire 4's odd, wire 6's odd and wire 13's even, and is now wire 15's even, wire 15's odd and wire 2's even.
 
 First decision after the operating point
    The first decision after the operating point differed from the steady state by about 2 mV at the pad, because the tail and drain nodes start from their DC levels and not from a decision. The mismatch bench now starts its clock high, so the first counted decision follows a full precharge.
@@ -423,9 +484,8 @@ Cells of the RX wire tile
 Block benches' CPU time
    The architecture allows 150 CPU-seconds a corner for a block bench and for the characterisation. In the CI run of commit eb165a4 only the delay bench at ss with doubled loads missed it (151.8), and in that of commit dcc859c the characterisation took 151.0 to 167.4 in four of its ten runs and the delay bench 156.8 at ss with doubled loads, while the same scripts ran 117.8 to 142.9 in the first run. In the CI run of commit 3626829, which changed only documents, every one met it (characterisation 110.5 to 135.4, delay bench 94.5 to 123.2), so the budget holds in one CI run of three. Four attempts each are recorded, for the characterisation in ``doc/characterisation.rst`` (Cost) and for the delay bench under Clock path above. In both benches nearly every time point sits at the 2 ps largest step with three to four Newton iterations, and a larger step moves the delays by tenths of a picosecond. Half of the delay bench's devices are the interpolators' code decoders, which hold still through every run, so the mend of the interpolator's code path is where more can come from.
 
+   The slicer bench on the drawn trim (commit 1787ce8) took 151.2, 132.1, 139.5 and 158.5 CPU-seconds at tt, ss, ff and ss with doubled wire loads, each run beside another bench, 157.0 in a second run at tt, and 138.7 in a third beside the bench of commit fc3c2fb, which took 129.2. The trim adds about 7 % (Slicers, latches and demultiplexers, Slicer bench on the drawn trim).
+
 Doubled-wire lane at ss
    The first run of ``make wires`` at ss stopped at the lane's transient operating point on the codes that the model trained there (``doc/wire_loads.rst``). No attempt has been made yet.
-
-Slicer trim ladder
-   The trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ, kept as a stand-in for switched current sources (design review, L4 and F10). No attempt has been made yet.
 

@@ -138,8 +138,8 @@ The first landing was read again once every leaf existed, with the whole transis
    * - L4
      - The slicer trim DAC uses ideal resistors of 3.2 to 102 MΩ, which the kit cannot draw.
      - minor
-     - Kept as a stand-in for a DAC of switched current sources, stated in the datasheet.
-     - Datasheet, slicers.
+     - Replaced by a trim that can be drawn: an R-2R ladder of 100 and 200 kΩ for each trim level, balance and input resistors of at most 200 kΩ, and a MOS capacitor of 300 fins on each trim gate (design notes, Slicers, latches and demultiplexers).
+     - Slicer bench on commit 1787ce8 (run folders ``trim/runs/slicer_1787ce8/tt``, ``ss``, ``ff`` and ``ss_wire_x_2``, schematic): 1.07, 1.67, 0.76 and 1.41 mV after trim at tt, ss, ff and ss with wire_x = 2, against 12, from 44.3, 56.6, 37.1 and 56.6 mV before trim, 20 samples each. Datasheet, Slicers.
    * - L5
      - ``channel/`` solved its fit's normal equations with its own pivoted Gauss-Jordan.
      - minor
@@ -204,12 +204,12 @@ The logic, the link model and the logic bench were read and run together once al
      - The model's reader refused a trim table that did not rise with the code, so a slicer whose trim does not work stopped the model bench instead of failing its training.
      - minor (model)
      - The table is taken as measured, and training shows the fault.
-     - Planted fault ``slicer_trim_steering`` (train_time_long_us at every corner).
+     - Planted fault ``slicer_trim_ladder_drive`` (train_time_long_us). Applied to a copy of commit 1787ce8, the model bench at tt ended in TIMEOUT with 999 µs (run folder ``trim/fault/run_tt``).
 
 Review of the logic's implementation and the flow
 -------------------------------------------------
 
-The built slice was measured first (its CI run, the stock flow on the TX die and on one wire of the RX logic as it then stood), and the change to the plan was then read with the specification. The plan carries each fix. Rows F3, F5 and F11 are the flow's. The flow bench ran outside CI until the review of the wire tile's training (T3 below), and is in CI from commit 60d8b6e, first run there in the CI run of commit 9fd650a (``doc/flow.rst``). Rows F8 to F10 are open items of the receiver and the transmitter.
+The built slice was measured first (its CI run, the stock flow on the TX die and on one wire of the RX logic as it then stood), and the change to the plan was then read with the specification. The plan carries each fix. Rows F3, F5 and F11 are the flow's. The flow bench ran outside CI until the review of the wire tile's training (T3 below), and is in CI from commit 60d8b6e, first run there in the CI run of commit 9fd650a (``doc/flow.rst``). Rows F8 and F9 are open items of the receiver and the transmitter, and F10 was one until the trim was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +268,8 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
    * - F10
      - The slicer's trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ (L4 above), which no kit draws in a slicer's area.
      - serious
-     - A trim that can be drawn, with no resistor above 200 kΩ in ``analog/``.
-     - Open: ``slicer-trim-resistors`` in ``signoff/pending``. The slicer bench at every corner on the new trim is to cover it.
+     - A trim that can be drawn, with no resistor above 200 kΩ in ``analog/``, the R-2R trim of L4.
+     - The slicer bench at every corner on commit 1787ce8, as in L4. The model bench at tt, ss and ff on the same commit trains in 39.46 to 39.60 µs on the new trim table. ``slicer-trim-resistors`` stays in ``signoff/pending`` until CI has run the slicer bench on it.
    * - F11
      - A trial of BLOCKS here, sixteen tiles under a 20,000-cell top on a 240 µm die, took 180 CPU-minutes for the parent and 17.8 GB in detailed routing.
      - serious
