@@ -312,7 +312,6 @@ The following stand open in ``signoff/pending`` and are printed by every CI run.
 * The RX wire tile is 3,427 cells against its budget of 3,000.
 * The three crossed-corner misses above.
 * A coarse code step while the clock runs swallowed one slicer clock pulse at ss in the characterisation's code sweep. The model does not simulate it, and training walks the codes with the clock running.
-* The slicer trim's resistor item, although the trim is now drawn with no resistor above 200 kΩ (Slicers, above). It stays listed until CI has run the slicer bench on it.
 * The lane at ss with doubled wire loads stopped at its operating point in its first run by ``make wires`` (``doc/wire_loads.rst``).
 
 Channels

@@ -360,6 +360,11 @@ Larger steps and looser tolerances
 Codes stepped in one transient
    Holding each code for one period of a single transient, with the code changed after each rising edge, put the next rising edge up to 0.27 ps away from that of a code held for two periods (code 4 at tt, changed 80 ps after the edge). Two periods agreed with three within 0.003 ps but save only about a fifth of the cold starts' simulated time. Held codes also come out 0.6 to 1.0 ps later than the cold start's edge at T (codes 0, 64 and 127 at tt), and their steps from code 0 to 4 are 1.499, 1.547, 1.589 and 1.450 ps against 1.552, 1.620, 1.673 and 1.500 ps from the cold starts. About 0.08 ps of the bench's largest step at tt (1.673 ps, code 2 to 3) therefore comes from the start. The bench still times cold starts (run folder delay/dev).
 
+Registered interpolator, not merged
+   A code-step bench walks both delay codes one step at a time with the clock running, the even one from 0 up to 64 and back and the odd one from 63 up to 127 and back, a step every 17/16 of a period, and counts every edge of the slicer clocks and the wire clock. On the combinational decoder with binary pins it lost 16 edges at ss, after the steps from 31 to 32, 63 to 64 and 95 to 96, and at tt an edge moved 29.9 ps after the step from 95 to 96 (runs interp/before_ss_binary and interp/before_tt_binary, schematic). A decoder that follows its pins passes through wrong weights for tens of picoseconds whenever several bits change.
+
+   The mend was built on branch receiver-integration (commit 4102e76): the tile drives the delay pins in Gray code from flip-flops of their own, and each interpolator takes them on its rising output edge, decodes them in the high phase and latches the weights after its mix node falls. In the CI run of commit c053a11 the walk met its rows at tt, ss and ff (no edge lost or added, largest move 3.47, 3.38 and 2.95 ps), and the delay rows were met (largest step 1.94, 2.59 and 1.48 ps, smallest 0.174, 0.294 and 0.197 ps). It is not merged, because three attempts to make the lane start at ff failed. The register's dynamic slave, shut while the lane's operating points hold the clock low, left the data lane's operating point without a solution at ff (gmin and source stepping failed, every node at NaN) in that CI run. A keeper on the slave switched by the clock fixed that operating point but took the walk's largest move at ss from 3.38 to 5.15 ps, because it fought the slave's opening and delayed the tap selects (run lead/step_ss). A keeper released by the drivers ahead of the clock kept the walk at 3.58 and 3.42 ps at ss and tt, and the whole lane's operating point at ff then needed 100 MΩ shunts in place of 1 GΩ, but its load on those drivers made the delay line non-monotonic, with smallest steps of -0.028 ps at tt and -0.005 ps at ff (partial CI run of commit 285456b, stopped). The delay bench's CPU time also rose to 140 to 194 CPU-seconds a corner in the CI run of commit c053a11. A static master-slave register whose keepers load neither the output drivers nor the clock, or latched tap selects, are the next candidates.
+
 Lane
 ----
 
@@ -464,7 +469,7 @@ The training testbench now runs inside the logic bench (``bench/logic.sh``), so 
 Open items
 ----------
 
-Each item still in ``signoff/pending``, with its best figure and what has been tried. Only the tile's cells and the block benches' CPU time have three recorded attempts, and those are budgets of the architecture, not rows, so the slice is not ready for a release.
+Each item still in ``signoff/pending``, with its best figure and what has been tried. The tile's cells and the block benches' CPU time, both budgets of the architecture rather than rows, and the swallowed clock pulse have three recorded attempts, and the others have none yet, so the slice is not ready for a release.
 
 Far-end swing at ss with R and C at -15 %
    Best figure 159.3 mVpp against 200 (``make crossed`` on commit a84c0f3, schematic). The charge-pump driver's swing is its packet charge into the two 50 Ω terminations, so it falls with them, and the driver would need about 30 % more charge at full code there. No attempt has been made yet. A larger segment costs energy at every corner, where the data transmitter is already above its budget, so the first attempt should be a ninth segment enabled only by the swing code.
@@ -476,7 +481,7 @@ Restore duty error at ff, 0 °C, with R and C at +15 %
    Best figure 2.28 ps against 1.7 with 41 mV at the restore input (same run). It comes from the trunk driver's P to N ratio on the 64 fF trunk. No attempt has been made yet.
 
 Swallowed clock pulse on a coarse code step
-   Seen once, at ss, in the characterisation's code sweep (``bench/characterise/clock_sweep.sp``, run by ``bench/characterise.sh``). A coarse step of the interpolator's tap selection while the clock runs lost one slicer clock pulse. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. No attempt has been made yet. A make-before-break tap select, or a code change retimed to the clock's low phase, are the candidates.
+   Seen at ss in the characterisation's code sweep (``bench/characterise/clock_sweep.sp``), and in a code-step walk on the combinational decoder, which lost 16 edges at ss and moved an edge by 29.9 ps at tt. The model does not simulate it, and training walks the codes with the clock running, so a lost pulse on the even clock would also cost the wire clock an edge. Three recorded attempts on a registered interpolator with Gray code pins met the walk's rows but not the lane's start at ff together with the walk and the delay line's monotonicity (Clock path, Registered interpolator, not merged).
 
 Cells of the RX wire tile
    Best figure 3,333 cells against the architecture's 3,000 after three recorded attempts (``rtl/README.md``), 3,485 once a register stage let the word domain meet its period at the slow corner, and 3,427 today with the wider density limits (both above), a drop within the mapping's noise. The cut of about 500 cells must come from the aligner, the FIFO or the two sweeps' tracking.

@@ -269,7 +269,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - The slicer's trim DAC is a ladder of ideal resistors from 0.39 to 102 MΩ (L4 above), which no kit draws in a slicer's area.
      - serious
      - A trim that can be drawn, with no resistor above 200 kΩ in ``analog/``, the R-2R trim of L4.
-     - The slicer bench at every corner on commit 1787ce8, as in L4. The model bench at tt, ss and ff on the same commit trains in 39.46 to 39.60 µs on the new trim table. ``slicer-trim-resistors`` stays in ``signoff/pending`` until CI has run the slicer bench on it.
+     - The slicer bench at every corner on commit 1787ce8, as in L4. The model bench at tt, ss and ff on the same commit trains in 39.46 to 39.60 µs on the new trim table. In the CI run of commit c053a11, on the same trim, the slicer bench gave the same figures at every corner.
    * - F11
      - A trial of BLOCKS here, sixteen tiles under a 20,000-cell top on a 240 µm die, took 180 CPU-minutes for the parent and 17.8 GB in detailed routing.
      - serious

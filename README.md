@@ -39,9 +39,9 @@ The figures are from the CI run of commit dcc859c (`bash .ci/run` in a fresh clo
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 255.2 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
 | Flow slack and routing | no negative slack, 0 violations | tile +8.8 and +7.3 ps, RX die +59.8 and +15.3 ps (the register read a two-cycle path), TX die +76.3 and +19.9 ps, worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | met, by the `flow` bench in CI |
 | Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,766 fC at tt, -7.06 % of 1,353 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
-| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the trim steering, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
+| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the slicer trim's two ladder drives swapped, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
-The CI run of commit dcc859c ended in SIGNOFF PASS, as did that of commit eb165a4 before it and that of commit 3626829 after it, which changed only documents and gave the same figures: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners, three crossed corners that miss, the doubled-wire lane at ss, the slicer's resistor trim ladder and the swallowed clock pulse on a coarse delay-code step. No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
+The CI run of commit dcc859c ended in SIGNOFF PASS, as did that of commit eb165a4 before it and that of commit 3626829 after it, which changed only documents and gave the same figures: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4). The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners, three crossed corners that miss, the doubled-wire lane at ss and the swallowed clock pulse on a coarse delay-code step, whose registered interpolator is not merged yet. The slicer's trim is now drawn with R-2R ladders of 200 kΩ or less and MOS capacitors (design notes, Slicers). No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
 
 Costs:
 
