@@ -87,10 +87,10 @@ xload_tx clock_1p5 vdd_bench 0 load_tx BUFx2_ASAP7_75t_L
 .csparam tstop={tstop}
 .csparam step={step}
 
-* 1 Gohm on every node (a nanoamp at most) lets source stepping finish the operating point
-* at tt and ff, where gmin and source stepping alone fail on the flying capacitors. Gmin
-* stepping never converges here, so it is skipped.
-.options klu method=gear rshunt=1e9 gminsteps=0 acct
+* 100 Mohm on every node (7 nA at most) lets source stepping finish the operating point,
+* where it fails on the flying capacitors without it, and with 1 Gohm at ss on the drawn
+* trim. Gmin stepping never converges here, so it is skipped.
+.options klu method=gear rshunt=1e8 gminsteps=0 acct
 
 .control
 set num_threads=1

@@ -398,6 +398,9 @@ Behavioural sources stop the run near 22.5 ns
 Gmin stepping on the whole slice
    The slice's own operating point spent 4604 Newton iterations and 52.5 CPU-seconds at tt, most of them in dynamic and then true gmin stepping, which fail at every corner before source stepping converges. Skipping gmin stepping (``.option gminsteps=0``) gave the same operating point in 337 iterations and 10.7 CPU-seconds, and the transient that followed took exactly as many time points and iterations as before. On the first start gmin stepping converges, and source stepping alone left the clock restore stage at its metastable point (``bn`` and ``bp`` at 0.33 V against 0.62 and 0.06 V), so that deck keeps it.
 
+Shunts for the operating point on the drawn trim
+   With the drawn trim, the whole lane's operating point at ss failed in source stepping with 1 GΩ shunts on every node (singular matrices on the internal nodes of the slicers' off latch devices, CI run of commit b8a2ae4, stopped), while tt and ff started. With 100 MΩ (7 nA at most a node) it converged at tt, ss and ff in 9 to 19 s of wall time on the same files (runs lead/sslane, lead/lane8_tt and lead/lane8_ff, schematic), so ``bench/lane.sp`` now uses that.
+
 Tolerances that did not pay
    On the first 4 ns at tt with behavioural sources (``lane/prof``), ``vntol`` of 10 and 100 µV gave 4.12 and 4.03 Newton iterations a time point, ``abstol`` of 1 nA 4.18 and ``reltol`` of 2e-3 3.98 with 5 rejected points against 115, where the same lane with default tolerances took 4.24 over its first 6 ns. No 4 ns window with default tolerances was run, and the CPU times moved less than the machine's own spread, so none of them is shown to pay. The lane keeps ngspice's default tolerances.
 
