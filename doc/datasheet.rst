@@ -61,7 +61,7 @@ The table is from the CI run of commit dcc859c. The transmitter's supply charge 
 Transmitter
 -----------
 
-The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end, at a 1.5 ps largest step.
+The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The TX register ``swing`` is the count n, not the enable pattern, so it must be decoded to the enables (8 to 1111, 5 to 1001). Put bit for bit on ``enable3`` to ``enable0``, the reset value 8 enables only the group of four. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end, at a 1.5 ps largest step.
 
 
 ===========================================  ======  ======  ======  ========================
@@ -80,7 +80,7 @@ The data transmitter's energy covers the data driver, the serializer, the clock 
 Receive front end
 -----------------
 
-The common-gate termination has 20 SLVT fins at about 0.5 mA with a replica leg of half size. The CTLE is a source-degenerated pair with four series degeneration segments, 130 fF of degeneration capacitance and 16 codes. The bias lines are decoupled in the bias and in every lane. The figures are from the ``ctle`` bench (AC, termination and CTLE fed through 50 Ω and the pad, outputs loaded by the slicers) and the ``frontend`` bench (transients of ±112 mV runs and PRBS7 at the pad). Boost is the gain at 6 GHz less the gain at 10 MHz.
+The common-gate termination has 20 SLVT fins at about 0.5 mA with a replica leg of half size. The CTLE is a source-degenerated pair with four series degeneration segments, 130 fF of degeneration capacitance and 16 codes. The bias lines are decoupled in the bias and in every lane. The figures are from the ``ctle`` bench (AC, termination and CTLE fed through 50 Ω and the pad, outputs loaded by 3 fF standing for the two slicers' inputs, without their trim networks) and the ``frontend`` bench (transients of ±112 mV runs and PRBS7 at the pad). Boost is the gain at 6 GHz less the gain at 10 MHz.
 
 
 ===========================================  ======  ======  ======  ========================
@@ -103,7 +103,7 @@ CTLE (pJ/bit)                                0.029   0.023   0.037
 
 The ``ctle`` bench runs at ss alone, the corner that its rows bind, and once more at ss with R and C at -15 %, where code 15 gives 6.47 dB (project row ``ctle_boost_max_passive_low_db``, 6.0 or more).
 
-Boost per code, from the pad to the CTLE output with the slicers as its load, is taken from the AC runs of the block characterisation in the model bench of the same CI run (``bench/characterise.sh``, every code at every corner). It is the gain at 6 GHz less the gain at 10 MHz, in dB (schematic). The ``ctle`` bench, with its own source and loads, gives 0.41 and 7.97 dB at codes 0 and 15 at ss. The default code is 9.
+Boost per code, from the pad to the CTLE output with 3 fF standing for the two slicers' inputs as its load, is taken from the AC runs of the block characterisation in the model bench of the same CI run (``bench/characterise.sh``, every code at every corner). It is the gain at 6 GHz less the gain at 10 MHz, in dB (schematic). The ``ctle`` bench, with its own source and loads, gives 0.41 and 7.97 dB at codes 0 and 15 at ss. The default code is 9.
 
 ====  ======  ======  ======
 Code  tt      ss      ff

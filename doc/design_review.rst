@@ -310,3 +310,8 @@ The landed slice of commit 6460a5e was measured first (its CI run and one whole 
      - moderate
      - The claim is stated as measured in the README and the datasheet. The cause was found with the data driver on a supply of its own: a zero pulls each flying capacitor's bottom plate below ground, to -267 mV at its lowest, where its two off switches conduct and draw 9.8 fC a bit a segment from ground, against 0.5 fC after a one, and precharge refills that charge from the supply. Raising those switches' thresholds by 0.1 V cut the leak to 1.1 fC, and about 70 % of the data-dependent charge at equal swing is that leak (design notes, Transmitter). A mend is later work.
      - Lane row ``tx_charge_per_one_pct`` at tt, ss and ff, reported with no limit (schematic). The study deck ``bench/tx_charge.sp`` (``make txcharge``, tt, outside CI) for the driver alone and one segment's charge. The unit test of the charge fit (``tests/measure/test_charge.cpp``).
+   * - T5
+     - ``swing`` wired bit for bit to the enables gives only the group of four at reset. The CTLE load was called the slicers.
+     - minor
+     - Documents say ``swing`` is decoded, and the load is 3 fF.
+     - ``rtl/README.md``, datasheet.

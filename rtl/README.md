@@ -34,7 +34,7 @@ Inside the tile, the figures of each word (its error flags, error count, ones an
 | Address | Register | Width | Reset | Use |
 |---|---|---|---|---|
 | 0x0 | control | 8 | 0 | bit 0 restart (reads 0), bit 1 PRBS31 select, bit 2 hold quiet, bit 3 payload select |
-| 0x1 | swing | 4 | 8 | segments enabled while sending |
+| 0x1 | swing | 4 | 8 | count n of segments enabled while sending, not the enable pattern. The driver's enables must be decoded from it (8 to 1111, 5 to 1001). Put bit for bit on `enable3..0`, the reset value 8 enables only the group of four |
 | 0x2 | quiet_time | 16 | 6000 | quiet word cycles (8 µs) |
 | 0x3 | line_state | 2 | 0 | read only: 0 quiet, 1 PRBS, 2 alignment, 3 payload |
 
