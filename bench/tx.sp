@@ -33,9 +33,11 @@ rword7 word7 d7 50
 Xtx clock_in reset d7 d6 d5 d4 d3 d2 d1 d0 vdd_data vdd_data vdd_data vdd_data near clock_near clock_1p5 vdd_data vdd_clock 0 tx_slice
 
 * data wire, pads at both ends, 50 ohm at the far end
+* The far-end load is the specification's 50 ohm and does not follow rscale, because
+* the spread belongs to the design's own resistors such as the back termination.
 Xchannel near far_pad channel_long
 Xfar_pad far_pad far 0 0 pad_esd
-rfar far 0 {50*rscale}
+rfar far 0 50
 
 * clock wire into 50 ohm
 rclock_far clock_near 0 {50*rscale}
