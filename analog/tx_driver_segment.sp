@@ -50,50 +50,53 @@ cx x vss {(units-1)*0.15f*cscale}
 * drive and precharge controls
 Xdata_b data data_b vdd vss tx_driver_segment_inv wn=1 wp=1 units={units}
 Xhi_b clock data enable hi_b vdd vss tx_driver_segment_nand3 wn=4 wp=3 units={units}
-Xhi hi_b hi vdd vss tx_driver_segment_inv wn=14 wp=14 units={units}
+Xhi hi_b hi vdd vss tx_driver_segment_inv wn=13 wp=13 units={units}
 Xlo_b clock data_b enable lo_b vdd vss tx_driver_segment_nand3 wn=4 wp=3 units={units}
-Xlo lo_b lo vdd vss tx_driver_segment_inv wn=14 wp=14 units={units}
+Xlo lo_b lo vdd vss tx_driver_segment_inv wn=13 wp=13 units={units}
 
-* The precharge gates drive nearly twice the switch fins a fin of the hi and
-* lo drivers, because both clock phases reach them in all sixteen segments.
-* The top plate still comes within 6 mV of vdd at ss by the end of precharge.
+* The precharge gates drive 16 to 19 switch fins a fin against 10 to 11 for
+* the hi and lo drivers, to keep the load off both clock phases, which reach
+* them in all sixteen segments. The plates still settle by the end of precharge.
 Xprecharge_b clock_b clock_b_delayed precharge_b vdd vss tx_driver_segment_nand2 wn=16 wp=12 units={units}
 Xprecharge clock clock_delayed precharge vdd vss tx_driver_segment_nor2 wn=8 wp=16 units={units}
 
 * flying capacitor, NMOS gate as top plate
-* 3460 SLVT fins give about 235 fF at vdd. The gate charge between vdd and
+* 3320 SLVT fins give about 225 fF at vdd. The gate charge between vdd and
 * 0.25 V is only about half of C times vdd, and a 290 mVpp line needs about
 * 60 fC from each segment every UI.
-Ncap bottom top bottom vss nmos_slvt l=20n nfin=3460 m={units}
+Ncap bottom top bottom vss nmos_slvt l=20n nfin=3320 m={units}
 
 * precharge to vdd
-Nprecharge_top top precharge_b vdd vdd pmos_slvt l=20n nfin=224 m={units}
-Nprecharge_bottom bottom precharge vss vss nmos_lvt l=20n nfin=132 m={units}
+* The bottom plate's off switches here and in the one drive are RVT. A zero
+* pulls the bottom plate below ground, where LVT switches with their gates at
+* ground would conduct from ground into the plate and discharge it.
+Nprecharge_top top precharge_b vdd vdd pmos_slvt l=20n nfin=215 m={units}
+Nprecharge_bottom bottom precharge vss vss nmos_rvt l=20n nfin=126 m={units}
 
 * drive a one: bottom to ground, top to line
 * The top switch sets the swing. Its source sits on the positive line, so it
-* gets less gate drive than its zero-drive twin and is wider. The ratio is
-* kept small because a zero also loses charge through the bottom plate's off
-* switches, most at ff, which makes the offset positive there.
-Nhi_bottom bottom hi vss vss nmos_lvt l=20n nfin=94 m={units}
-Nhi_top line hi top vss nmos_lvt l=20n nfin=52 m={units}
+* gets less gate drive than its zero-drive twin and is wider. The ratio of 54
+* to 37 fins balances the offset between ss at 0 C, where the one is weakest,
+* and ff at 105 C.
+Nhi_bottom bottom hi vss vss nmos_rvt l=20n nfin=90 m={units}
+Nhi_top line hi top vss nmos_lvt l=20n nfin=54 m={units}
 
 * drive a zero: top to ground, bottom to line. The bottom switch is the wide
 * one, so the bottom plate stays near the line voltage and no junction on it
 * is forward biased.
-Nlo_top top lo vss vss nmos_lvt l=20n nfin=46 m={units}
-Nlo_bottom line lo bottom vss nmos_lvt l=20n nfin=94 m={units}
+Nlo_top top lo vss vss nmos_lvt l=20n nfin=37 m={units}
+Nlo_bottom line lo bottom vss nmos_lvt l=20n nfin=90 m={units}
 
 * zero-only trim capacitor
 * It is flipped with the main capacitor on a zero only, so the zero drive
 * makes up the charge that the plate parasitics add to a one and take from a
 * zero. Its switches scale with it, so it discharges with the same time
 * constant as the main capacitor.
-Ntrim trim_bottom trim_top trim_bottom vss nmos_slvt l=20n nfin=112 m={units}
+Ntrim trim_bottom trim_top trim_bottom vss nmos_slvt l=20n nfin=108 m={units}
 Ntrim_precharge_top trim_top precharge_b vdd vdd pmos_slvt l=20n nfin=7 m={units}
-Ntrim_precharge_bottom trim_bottom precharge vss vss nmos_lvt l=20n nfin=5 m={units}
+Ntrim_precharge_bottom trim_bottom precharge vss vss nmos_rvt l=20n nfin=5 m={units}
 Ntrim_top trim_top lo vss vss nmos_lvt l=20n nfin=1 m={units}
-Ntrim_bottom bottom lo trim_bottom vss nmos_lvt l=20n nfin=4 m={units}
+Ntrim_bottom bottom lo trim_bottom vss nmos_lvt l=20n nfin=3 m={units}
 
 * local load of the other units
 ctop top vss {(units-1)*0.15f*cscale}
