@@ -56,7 +56,8 @@ Xlo lo_b lo vdd vss tx_driver_segment_inv wn=13 wp=13 units={units}
 
 * The precharge gates drive 16 to 19 switch fins a fin against 10 to 11 for
 * the hi and lo drivers, to keep the load off both clock phases, which reach
-* them in all sixteen segments. The plates still settle by the end of precharge.
+* them in all sixteen segments. At ss the top plate still ends precharge
+* within 5 mV of vdd and the bottom plate within 20 mV of ground.
 Xprecharge_b clock_b clock_b_delayed precharge_b vdd vss tx_driver_segment_nand2 wn=16 wp=12 units={units}
 Xprecharge clock clock_delayed precharge vdd vss tx_driver_segment_nor2 wn=8 wp=16 units={units}
 

@@ -61,18 +61,20 @@ The table is from the CI run of commit dcc859c. The transmitter's supply charge 
 Transmitter
 -----------
 
-The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 200 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The TX register ``swing`` is the count n, not the enable pattern, so it must be decoded to the enables (8 to 1111, 5 to 1001). Put bit for bit on ``enable3`` to ``enable0``, the reset value 8 enables only the group of four. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end, at a 1.5 ps largest step.
+The transmitter has eight charge-pump segments, built as enable groups of 4, 2, 1 and 1 segments whose devices carry the group's multiplicity. Each segment has two flying capacitors of about 225 fF of SLVT gate and drives a 50 Ω back-terminated pad. A swing of n segments is set as n = 4 enable3 + 2 enable2 + enable1 + enable0. The TX register ``swing`` is the count n, not the enable pattern, so it must be decoded to the enables (8 to 1111, 5 to 1001). Put bit for bit on ``enable3`` to ``enable0``, the reset value 8 enables only the group of four. The figures are from the ``tx`` bench, PRBS7 at 12 Gb/s through ``tx_slice`` into the long channel and 50 Ω, with all eight segments on and 64 bits checked at the near end, at a 1.5 ps largest step. The table comes from runs of it on commit d73aa6e, alone at each corner on one thread outside CI (run folders ``tx/tx_tt_a4``, ``tx/tx_ss_a4`` and ``tx/tx_ff_a4``, schematic).
 
 
 ===========================================  ======  ======  ======  ========================
 Figure                                       tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
-Far-end swing, long runs (mVpp)              242.8   204.8   258.6   200 or more at ss
-Near-end swing, long runs (mVpp)             343.6   274.2   398.9
-Transmitter offset (% of swing)              +0.16   -0.66   +1.65   within ±3 (project)
+Far-end swing, long runs (mVpp)              264.0   205.8   306.2   200 or more at ss
+Near-end swing, long runs (mVpp)             373.7   292.6   431.5
+Transmitter offset (% of swing)              -0.39   -0.13   +1.20   within ±3 (project)
 Bit errors at the near end                   0       0       0
-Data transmitter energy (pJ/bit)             0.618   0.451   0.842
-Clock driver and TX clocks (pJ per bit)      0.564   0.400   0.785
+Data transmitter energy (pJ/bit)             0.650   0.471   0.890
+Clock driver and TX clocks (pJ per bit)      0.597   0.421   0.834
+``clock_6`` rise, 20 to 80 % (ps)            14.2    19.7    11.6
+``clock_6`` fall, 80 to 20 % (ps)            13.8    17.6    11.9
 ===========================================  ======  ======  ======  ========================
 
 The data transmitter's energy covers the data driver, the serializer, the clock buffer and both dividers. At tt it is above the 0.54 pJ/bit that the architecture budgets for these parts. The clock driver's figure is for the whole clock driver at 12 Gb/s, of which a data wire carries one sixteenth.

@@ -214,10 +214,10 @@ Flying capacitor wired backwards
    The first netlist put the MOS capacitor's gate on the bottom plate, so it acted as a diode and the swing was 64 mVpp. The gate is now the top plate.
 
 Flying capacitors of 100 fF too small
-   An ASAP7 SLVT gate gives about 68 aF a fin at 0.7 V but moves only about 35 aC a fin between 0.7 V and 0 V, so 100 fF holds about 52 fC, which is all that a segment must deliver each UI for 240 mVpp. Each capacitor now has 2960 fins (about 200 fF) and discharges only about halfway. This is twice the plan's capacitor.
+   An ASAP7 SLVT gate gives about 68 aF a fin at 0.7 V but moves only about 35 aC a fin between 0.7 V and 0 V, so 100 fF holds about 52 fC, which is all that a segment must deliver each UI for 240 mVpp. Each capacitor was given 2960 fins (about 200 fF), twice the plan's capacitor, and discharged only about halfway. It now has 3320 fins (Too little drive into 50 Ω at ss, below).
 
 Offset of the wrong sign
-   The first cut had an offset of -4 % (zero stronger), opposite to the ground-referenced link slides, 22 and 23. In this sizing the swing is set by the top switch's resistance, and the one-drive top switch has its source on the positive line and less gate drive. It is now wider (46 against 37 fins). The zero-only trim capacitor of 96 fins stays as the unequal-capacitance fix, but since the drive is resistance-limited it moves the offset by only about 0.5 %, and the switch ratio holds the residual within ±1.8 %.
+   The first cut had an offset of -4 % (zero stronger), opposite to the ground-referenced link slides, 22 and 23. In this sizing the swing is set by the top switch's resistance, and the one-drive top switch has its source on the positive line and less gate drive. It was made wider (46 against 37 fins, now 54 against 37). The zero-only trim capacitor of 96 fins (now 108) stayed as the unequal-capacitance fix, but since the drive is resistance-limited it moves the offset by only about 0.5 %, and the switch ratio holds the residual within ±1.8 %.
 
 Far-end swing below the budget
    The far end came to about 75 % of the near end, against the 94 % that the budget assumed, because the long channel loses 2.2 dB at 0.5 GHz and runs of seven bits never settle. The near-end swing was raised to about 277 mVpp at ss, which gives 206 mVpp at the far end.
@@ -226,7 +226,7 @@ Transmitter too costly to simulate
    The two drivers held 1344 of the transmitter's 1784 devices, most of them gates repeated in every segment. The segment cell now takes a parameter ``units`` that every device uses as its multiplicity, which is exact for the BSIM-CMG models. The data driver is built from groups of 4, 2, 1 and 1 units with their own enables, so a swing of n segments is n = 4 enable3 + 2 enable2 + enable1 + enable0, and the clock driver is one group of eight. Each net of a group carries the local wire load of its extra units, so the grouped driver matches eight separate segments to within 1 µV. The transmitter now has 860 devices, and the slice alone costs 15 CPU-seconds a simulated ns instead of 34.
 
 Transmitter clock run without a length
-   The clock buffer carried 8 fF a side as a clock-tree share, and the segment, serializer and buffer counted 0.15 fF of local load a second time on top of the shunt on every node. ``clock_6`` and ``clock_6_b`` now carry 16 fF each for an 80 µm run along both rows of eight segments, and the extra local capacitors are gone. The edges stay at 18 to 21 ps (20 to 80 %) at ss, and the far-end swing at ss is 204.8 mVpp.
+   The clock buffer carried 8 fF a side as a clock-tree share, and the segment, serializer and buffer counted 0.15 fF of local load a second time on top of the shunt on every node. ``clock_6`` and ``clock_6_b`` now carry 16 fF each for an 80 µm run along both rows of eight segments, and the extra local capacitors are gone. The edges stayed at 18 to 21 ps (20 to 80 %) at ss, and the far-end swing at ss was 204.8 mVpp with the far end at 50 Ω times rscale.
 
 Supply charge that follows the data
    The driver was expected to draw the same charge whatever the data, but a zero costs more than a one. In the lane run at tt on commit b81f249 (schematic), the transmitter's supply ``vtx`` draws 1766.5 fC a 6 GHz period, and each one in the period lowers that by 149.1 fC as its first bit and 156.5 fC as its second, -8.65 % a one (Transistor lane, Data-dependent supply charge). Sixteen wires sending ones would draw about 29 mA less than sixteen sending zeros.
@@ -263,7 +263,7 @@ Supply charge that follows the data
 
    The thresholds were raised with the devices' ``delvtrand`` (``Nhi_bottom`` and ``Nprecharge_bottom``, then ``Nlo_top``, in every segment). The added 5 fF raised the refill difference by 1.3 fC a segment, near the 1.1 fC that 5 fF across the top plate's two end levels of that run predicts (320 and 103 mV). The top plate therefore acts as suspected, but its own 7 to 8.5 fF account for 0.8 to 2.2 fC of the 14.8 (5 to 15 %), by its charge or by that slope. With the bottom plate's off switches 0.1 V higher, the leak fell from 9.8 to 1.1 fC, but the zero then gave 6.0 fC more to the line and its refill fell by only 2.1 fC, because the zero's switches set how deep the capacitor discharges. With the zero's top switch 0.1 V higher as well, the zero's line charge came back to within 0.9 fC of the one's, and the refill difference fell to 2.7 fC a segment and the driver's figure to -2.73 % a one. Counting the line charges' own difference out (2.1 fC before, -0.9 fC after), the leak accounts for about 70 % of the data-dependent charge at equal swing, and the rest is of the size of the plates' parasitic charges, which a zero discharges to ground while a one passes its top plate's to the line.
 
-   The threshold changes were experiments and are not in the design. No mend has been made, and the study ran at tt only, so their effect on the swing and offset at ss was not checked.
+   The threshold changes were experiments, and the study ran at tt only. ``Nhi_bottom`` and ``Nprecharge_bottom`` have since become RVT to give the zero its charge at ss (Too little drive into 50 Ω at ss, below). The study has not been rerun on that circuit, and the lane's figure at tt is now -7.17 % a one.
 
 Transmitter bench costs
    The ``tx`` bench spends about 90 % of its CPU in the device models, with about 3.2 Newton iterations at each of 8,419 time points on its 1 ps largest step. In the runs below KLU took 12 to 28 % less CPU than ngspice's default Sparse solver, so the bench now runs with KLU, which gave every figure of the CI run of commit 9fd650a again to within 5e-7 of its value (run folders ``txdemux/tx_*_after``, commit d94cc66). The largest step is now 1.5 ps as well, which cuts the Newton iterations at tt from 26,729 to 19,811. The CPU below is user plus system time of ``signoff sim`` running the bench alone at one corner, in CPU-seconds, on a machine shared with other runs (a load of 6 to 8 on its 8 cores), where the same deck varied by up to 20 % from run to run.
@@ -296,6 +296,31 @@ Transmitter bench costs
    A 2 ps step with KLU took 69.8 CPU-seconds at tt in a scratch deck, but it moved the far-end swing by 0.14 mV and the clock edges by up to 0.10 ps, three to six times the change at 1.5 ps, so we took 1.5 ps. Gear at 2 ps moved the far-end swing by 0.71 mV and the clock edges by up to 0.30 ps, so the bench keeps the trapezoidal rule. Saving only the nine vectors that the measures read cut ngspice's memory from 173 to 32 MB but not its CPU (105.1 against 103.4 CPU-seconds side by side), so every vector is still saved. The run cannot be made much shorter either, because the extremes of the running means fall between 5.1 and 6.4 ns at tt but the 64 checked bits run to 7.4 ns.
 
    Sign-off runs this deck itself, so no CPU time of it is kept in CI. From the file times of its run folders, each run took 126, 80 and 111 s of wall time at tt, ss and ff in the CI run of commit eb165a4, and 159, 91 and 158 s in that of commit dcc859c, on one thread with CI's other benches beside it. These bound its CPU time, but do not show it under 150 CPU-seconds at tt and ff in the second run.
+
+Too little drive into 50 Ω at ss
+   Once the tx bench ended the long channel in a fixed 50 Ω, the far-end swing at ss fell from 204.8 to 190.6 mVpp against the specification's 200 (run folder ``tx/tx_ss_base``, commit f0a7160, schematic). The segment's swing is set by the top switch's resistance against the 25 Ω of the back termination and the channel, and the flying capacitor discharges only about halfway. Scratch copies at ss with the device multiplicities scaled show this (run folders ``tx/scratch/run_*_ss``). The capacitor and every switch at 1.1 and 1.2 times gave 199.5 and 207.6 mVpp, the two top switches alone at 1.2 gave 202.5, and the capacitor with its precharge switches alone at 1.2 gave only 193.5.
+
+   The offset is what limited the attempts. A zero pulls the bottom plate to about -0.24 V, where its LVT off switches (``Nhi_bottom`` and ``Nprecharge_bottom``, gates at ground) conduct from ground into the plate, the leak of the note above. In a probe of attempt 2 at ff (``tx/scratch/probe_v1_ff``) one segment's zero drew 0.41 mA through them against 1.13 mA delivered to the line. The leak grows at the fast and hot corners, so more drive made the offset more positive there, while the one's top switch is weakest at ss at 0 °C. From attempt 3 on we also ran the tx bench at the crossed corners (``bench/studies.toml``). The figures are schematic, from the tx bench run alone at each corner on one thread.
+
+   =========  ==================================  ========  ======  ======  ======  =======  ==========  =========
+   Attempt    Change                              Far end,  Offset  Offset  Offset  Offset   Offset      Far end,
+                                                  ss        tt      ss      ff      ss_cold  ff_hot_low  R, C -15 %
+                                                  (mVpp)    (%)     (%)     (%)     (%)      (%)         (mVpp)
+   =========  ==================================  ========  ======  ======  ======  =======  ==========  =========
+   Before     as commit f0a7160                   190.6     +0.16   -0.09   +2.08   -2.54    +2.75       174.1
+   1          top switches 60 and 48 fins         207.1     +1.74   +1.07   +3.81
+   2          capacitor and switches about 1.17   205.2             +0.25   +2.71   -2.60
+              times, top switches 54 and 43
+   3          as 2, top switches 52 and 46        205.5     +0.03   -0.59   +2.24   -3.39    +2.80       189.8
+   4 (fix)    RVT off switches on the bottom      205.8     -0.39   -0.13   +1.20   -2.09    +1.87       187.6
+              plate, the rest about 1.12 times
+   =========  ==================================  ========  ======  ======  ======  =======  ==========  =========
+
+   The run folders are ``tx/tx_CORNER_base`` and ``tx/tx_CORNER_a1`` to ``_a4``, with the crossed corners under their own names (for example ``tx/tx_ss_passive_low_a4``). Attempts 3 and 4 are commits cfdb615 and d73aa6e. Attempt 1 failed the project's offset row at ff. Attempt 2 met every row with 0.3 % of margin at ff. Attempt 3 moved drive from the one to the zero but took ``ss_cold`` outside ±3 %, with ``ff_passive_high`` at +2.91 %, and no ratio of the top switches centres that spread.
+
+   The fix makes the bottom plate's two off switches and the trim capacitor's bottom precharge switch RVT. On attempt 3's sizes that alone made the zero 7 % stronger at ss and gave 213.2 mVpp at the far end (scratch run ``r1``), so the rest of the driver came down to about 1.12 times its old sizes: a capacitor of 3320 fins (about 225 fF), precharge switches of 215 and 126 fins, bottom switches of 90, top switches of 54 and 37, a trim capacitor of 108 fins with switches of 7, 5, 1 and 3, and hi and lo drivers of 13 fins. The precharge gates keep their size, so the clock load is unchanged and the ``clock_6`` edges moved by at most 0.08 ps. Their outputs are up to about 10 % slower at ss, and in a probe of one segment at ss the top plate still ended precharge within 5 mV of vdd and the bottom plate within 20 mV of ground, and its top plate never carried precharge and one-drive currents at once, at ss or at ``ss_cold``. The offset now spans -2.09 to +1.87 % over the locked and crossed corners (+1.71 % at ``ff_passive_high``).
+
+   The data transmitter's energy at tt rose from 0.618 to 0.650 pJ/bit, and the clock driver's, which uses the same segment with eight units, from 0.564 to 0.597. The lane at tt gives 0.806 pJ/bit against the specification's 1.2. On commit d73aa6e the lane had 0 errors in 288 bits at tt, ss and ff, with eyes of 275.3, 187.8 and 317.9 mV and model height errors of 7.62, 10.52 and 3.32 % (run folders ``tx/lane_tt``, ``tx/lane_ss`` and ``tx/lane_ff``, schematic and model). With the planted capacitor fault applied to a copy of commit d73aa6e, the far-end swing at ss is 159.7 mVpp (``tx/fault_tx_ss``), so ``far_end_swing_mvpp`` still fails there.
 
 Clock path
 ----------

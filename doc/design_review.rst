@@ -315,3 +315,8 @@ The landed slice of commit 6460a5e was measured first (its CI run and one whole 
      - minor
      - Documents say ``swing`` is decoded, and the load is 3 fF.
      - ``rtl/README.md``, datasheet.
+   * - T6
+     - Into a fixed 50 Ω the far-end swing at ss was 190.6 mVpp against 200.
+     - serious
+     - RVT bottom-plate off switches and a driver 1.12 times larger give 205.8 mVpp.
+     - Row ``far_end_swing_mvpp`` at ss (schematic) and the planted capacitor fault.
