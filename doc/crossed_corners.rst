@@ -97,10 +97,8 @@ Failures and their causes
 
 Three cases fail in the final pass. None is mended yet, and all three are listed in ``signoff/pending``. The proposed fixes were tried only where a scratch run says so. Those scratch runs were made during the first pass on copies of its netlists, whose figures for these three cases match the final pass, and none has been repeated since.
 
-Far-end swing at ``ss_passive_low`` (159.3 mVpp against 200)
-   The charge-pump driver's swing is set by its switch resistance against the load, which is the 50 Ω back termination in parallel with the channel and its 50 Ω far-end resistor. Both resistors are ideal and follow rscale, so the swing follows rscale almost in proportion. Scratch runs of the ``ss_passive_low`` tx deck at ss and 105 °C gave 204.8 mVpp with rscale and cscale at 1.15 (the locked ss corner), 183.5 at 1.0 and 159.3 at 0.85, and ``ss_cold`` gives 204.2 at 1.0. Note that the locked ss corner passes only because its terminations are 15 % high, and ss at nominal resistors already misses. A fix needs about 30 % more drive at the full swing code, for example each segment's flying capacitor and switches scaled by 1.3, or two more segments on a fifth enable. The swing register then brings the swing back down at the fast corners, where 8 segments give 318.7 mVpp at ``ff_passive_high``. Energy per bit at tt must be checked after it.
-
-   The tx bench now ends the channel in a fixed 50 Ω, as the specification states, so only the back termination follows rscale, and the driver has been made stronger for the locked ss corner (design notes, Transmitter, Too little drive into 50 Ω at ss). On commit d73aa6e the bench at ``ss_passive_low`` gives 187.6 mVpp and +0.24 % (run folder ``tx/tx_ss_passive_low_a4``, schematic), against 174.1 mVpp on commit f0a7160 with the same bench (``tx/tx_ss_passive_low_base``). The case therefore still fails and needs about 7 % more drive at full code. On the same commit ``ss_cold`` gives 218.2 mVpp and -2.09 %, ``ff_hot_low`` +1.87 % and ``ff_passive_high`` +1.71 % (``tx/tx_CORNER_a4``).
+Far-end swing at ``ss_passive_low`` (187.6 mVpp against 200)
+   The charge-pump driver's swing is set by its switch resistance against the load, which is the 50 Ω back termination in parallel with the channel and its 50 Ω far-end resistor. The back termination is the design's own resistor and follows rscale, and the far-end resistor is the specification's fixed 50 Ω. In the pass above the tx bench still scaled the far-end resistor too, which gave 159.3 mVpp. On commit d73aa6e, with the stronger segment and the fixed far end (design notes, Transmitter, Too little drive into 50 Ω at ss), the bench at ``ss_passive_low`` gives 187.6 mVpp and +0.24 % (run folder ``tx/tx_ss_passive_low_a4``, schematic), against 174.1 mVpp on commit f0a7160 with the same bench (``tx/tx_ss_passive_low_base``). The case therefore still fails and needs about 7 % more drive at full code. The swing register could then bring the swing back down at the fast corners, where 8 segments give 323.1 mVpp at ``ff_passive_high``, and energy per bit at tt must be checked after it. On the same commit ``ss_cold`` gives 218.2 mVpp and -2.09 %, ``ff_hot_low`` 253.4 mVpp and +1.87 % and ``ff_passive_high`` +1.71 % (``tx/tx_CORNER_a4``).
 
 Termination headroom at ``ff_passive_high`` (I0/gm 165.1 mV against 170)
    The leg current is a copy of the bias core's current, Vgs(``Ncore``)/``Rcore``, so at rscale 1.15 it falls to 447 µA against 591 µA at ff. Fast transistors at 0 °C also have the highest gm/I, and together they give the lowest I0/gm. Only current density raises I0/gm (see the design notes, Receive front end), and at fixed drop across ``Rload`` a higher I0/gm costs gain. An operating-point estimate in a scratch copy, with a 16-fin leg at the same current (bias copy at 1/4, that is ``Ncg`` at 4 fins, ``Rcg`` at 109 Ω and ``Nmirror_cg`` at 55 fins, and an 8-fin replica) and the loads raised to 540 Ω and 1080 Ω, gave I0/gm of 193 mV at ``ff_passive_high`` and at least 193 mV at every locked and crossed corner. The termination gain fell by 0.4 to 0.75 dB and its output common mode stayed between 0.44 and 0.48 V. The frontend, ctle and slicer benches have not been run on it. Note that compression at ``ff_passive_high`` (9.71 % against 10) is also close.

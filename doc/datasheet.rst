@@ -17,14 +17,14 @@ Data rate                                     12 Gb/s a wire, 16 wires          
 Supply, temperature                           0.665 to 0.735 V, 0 to 105 °C      0.7 V ±5 %, 0 to 105 °C
 Channels                                      10 mm (2.0 dB) and 40 mm (8.0 dB)  2 dB and 8 dB at 6 GHz          every corner      model
 PRBS7 errors, long channel with aggressor     0 in 288 bits at each corner       0                               tt, ss, ff        schematic
-Eye at the slicer input, long channel         175.4 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
-Opening at an estimated BER of 1e-12          0.768 UI long, 0.788 UI short      0.25 UI or more                 ss, worst         model
-Reset to trained codes                        39.61 µs                           100 µs or less                  ff, worst         model
-Far-end swing into 50 Ω                       204.8 mVpp                         200 mVpp or more                ss                schematic
+Eye at the slicer input, long channel         187.8 mV, 0.925 UI                 40 mV, 0.40 UI or more          ss                schematic
+Opening at an estimated BER of 1e-12          0.770 UI long, 0.791 UI short      0.25 UI or more                 ss, worst         model
+Reset to trained codes                        39.60 µs                           100 µs or less                  ff, worst         model
+Far-end swing into 50 Ω                       205.8 mVpp                         200 mVpp or more                ss                schematic
 CTLE boost at 6 GHz, codes 0 and 15           0.41 and 7.97 dB                   1.0 or less, 6.0 or more        ss                schematic
 Slicer offset after trim, worst of 20         1.41 mV                            12 mV or less                   ss, worst         schematic
 Delay-line range, largest step                1.38 UI, 2.46 ps                   1.0 UI or more, 4.0 ps or less  ff and ss, worst  schematic
-Energy (data TX, RX, 1/16 of the clock lane)  0.771 pJ/bit, 9.25 mW a wire       1.2 pJ/bit or less              tt                schematic
+Energy (data TX, RX, 1/16 of the clock lane)  0.806 pJ/bit, 9.68 mW a wire       1.2 pJ/bit or less              tt                schematic
 ============================================  =================================  ==============================  ================  =========
 
 Lane
@@ -37,26 +37,26 @@ Figure                                       tt      ss      ff      Specificati
 ===========================================  ======  ======  ======  ========================
 PRBS7 errors                                 0       0       0       0 at every corner
 Bits compared                                288     288     288     254 or more
-Eye height at the slicer input (mV)          256.6   175.4   295.0   40 or more at ss
-Eye width at the slicer input (UI)           0.957   0.925   0.962   0.40 or more at ss
-Trained delay codes, even and odd            55, 49  66, 58  94, 92
-Trained trims, even and odd                  -1, 0   0, -1   0, +1
-Aggressor phase from the model (ps)          2       22      74
-Even clock after the eye's peak (ps)         +1.6    +1.0    +11.3
-Odd clock after the eye's peak (ps)          +4.0    +7.9    +14.3
-Model eye height, same bits (mV)             271.4   189.7   296.8
-Model eye width, same bits (UI)              0.953   0.936   0.958
-Model against transistors, height (%)        5.74    8.10    0.60    within 20
-Model against transistors, width (%)         0.41    1.22    0.44    within 20
-Energy, TX, RX and 1/16 clock (pJ/bit)       0.771   0.570   1.040   1.2 or less at tt
-TX supply charge a 6 GHz period (fC)         1766.4  1353.4  2295.4
-TX charge, a one as first bit (fC)           -149.0  -93.2   -220.2
-TX charge, a one as second bit (fC)          -156.5  -98.0   -229.3
-TX charge for each one (% a period)          -8.65   -7.06   -9.79   reported (project)
-CPU-seconds a compared bit                   2.56    2.30    2.86    3.5 or less (architecture)
+Eye height at the slicer input (mV)          275.3   187.8   317.9   40 or more at ss
+Eye width at the slicer input (UI)           0.957   0.925   0.960   0.40 or more at ss
+Trained delay codes, even and odd            56, 49  66, 58  94, 92
+Trained trims, even and odd                  +1, 0   0, -1   0, 0
+Aggressor phase from the model (ps)          3       24      76
+Even clock after the eye's peak (ps)         +1.5    +1.0    +2.4
+Odd clock after the eye's peak (ps)          +3.9    +10.2   +6.4
+Model eye height, same bits (mV)             296.3   207.6   328.5
+Model eye width, same bits (UI)              0.952   0.936   0.957
+Model against transistors, height (%)        7.62    10.52   3.32    within 20
+Model against transistors, width (%)         0.46    1.20    0.35    within 20
+Energy, TX, RX and 1/16 clock (pJ/bit)       0.806   0.593   1.091   1.2 or less at tt
+TX supply charge a 6 GHz period (fC)         1857.3  1415.8  2421.4
+TX charge, a one as first bit (fC)           -127.5  -69.5   -200.9
+TX charge, a one as second bit (fC)          -138.9  -77.8   -221.9
+TX charge for each one (% a period)          -7.17   -5.20   -8.73   reported (project)
+CPU-seconds a compared bit                   2.21    1.88    2.48    3.5 or less (architecture)
 ===========================================  ======  ======  ======  ========================
 
-The table is from the CI run of commit dcc859c. The transmitter's supply charge is that of ``vtx`` (data driver, serializer, clock buffer and dividers) in each 6 GHz period, fitted on the period's two bits (``doc/lane.rst``, Data-dependent supply charge). It is not independent of the data: a one draws less than a zero, mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). Sixteen wires sending ones would draw about 29 mA less at tt than sixteen sending zeros. The CPU figures are from a machine shared with CI's other benches. In the CI run of commit eb165a4 they were 2.28, 2.06 and 2.56, and in that of commit 9fd650a, before the lane's enabled transmitter groups were folded into one, 3.06, 2.71 and 3.56. The clock offsets at ff moved by 7.8 ps with that change while the clocks themselves moved by less than 0.1 ps, because the ff eye is flat-topped (``doc/lane.rst``, Results). The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
+The table is from the lane bench run alone at each corner on commit d73aa6e, one thread a run (run folders ``tx/lane_tt``, ``tx/lane_ss`` and ``tx/lane_ff``). The transmitter's supply charge is that of ``vtx`` (data driver, serializer, clock buffer and dividers) in each 6 GHz period, fitted on the period's two bits (``doc/lane.rst``, Data-dependent supply charge). It is not independent of the data: a one draws less than a zero, mostly because a zero pulls each flying capacitor's bottom plate below ground, where charge leaks into it from ground through its off switches (design notes, Transmitter). Sixteen wires sending ones would draw about 26 mA less at tt than sixteen sending zeros. The CPU figures are from runs with up to two other benches on the machine. Before the stronger transmitter segment, in the CI run of commit dcc859c, they were 2.56, 2.30 and 2.86, with eyes of 256.6, 175.4 and 295.0 mV and 0.771, 0.570 and 1.040 pJ/bit. The energy counts the data transmitter (driver, serializer, clock buffer and dividers), the data wire's receiver with the shared bias, and one sixteenth of the forwarded-clock driver and clock lane. The clock offsets show where the model placed each slicer's clock against the instant of the transistors' greatest eye height. On a flat-topped eye that instant is not the midpoint of the eye's width (Doubled wire loads, below). The model rows compare wire 0 of the model alone, with noise and jitter off, on the lane's own bits and aggressor (model against schematic).
 
 Transmitter
 -----------
@@ -188,42 +188,42 @@ Bits compared                                96      96      96
 Power per block
 ---------------
 
-Energy per bit at 12 Gb/s, and the power of one wire's share at that rate (schematic). The block figures come from each block's own bench. The receiver's total is the lane's ``vrx`` supply over its 192 steady bits, and the slicers, latches, dividers and demultiplexers are what remains of it after the listed receiver blocks, together with the 15/16 of the shared bias that the lane counts on its one wire. The forwarded clock's receive side is the lane's ``vclock`` supply, weighted by 1/16, less the clock driver's sixteenth.
+Energy per bit at 12 Gb/s, and the power of one wire's share at that rate (schematic). The block figures come from each block's own bench. The receiver's total is the lane's ``vrx`` supply over its 192 steady bits, and the slicers, latches, dividers and demultiplexers are what remains of it after the listed receiver blocks, together with the 15/16 of the shared bias that the lane counts on its one wire. The forwarded clock's receive side is the lane's ``vclock`` supply, weighted by 1/16, less the clock driver's sixteenth. The transmitter rows are from the tx bench on commit d73aa6e (``tx/tx_*_a4``) and the total from its lane runs (``tx/lane_*``). The receiver rows are from the CI run of commit dcc859c, since the receive circuits have not changed since, apart from the drawn trim's static current of about 0.001 pJ/bit.
 
 ===============================================  =====  =====  =====  ===================  =========
 Block (pJ/bit)                                   tt     ss     ff     Bench                Power, tt
 ===============================================  =====  =====  =====  ===================  =========
-Data transmitter (driver, serializer, clocks)    0.618  0.451  0.842  tx                   7.42 mW
-Forwarded-clock driver, 1/16                     0.035  0.025  0.049  tx                   0.42 mW
+Data transmitter (driver, serializer, clocks)    0.650  0.471  0.890  tx                   7.80 mW
+Forwarded-clock driver, 1/16                     0.037  0.026  0.052  tx                   0.45 mW
 Termination and 1/16 of the bias                 0.043  0.032  0.055  frontend             0.51 mW
 CTLE                                             0.029  0.023  0.037  frontend             0.35 mW
 Delay line and two interpolators                 0.021  0.019  0.025  delay                0.25 mW
 Wire's clock share                               0.004  0.004  0.004  delay                0.05 mW
 Slicers, latches, dividers, demux, rest of bias  0.015  0.012  0.019  lane, by difference  0.18 mW
 Forwarded-clock receiver and trunk, 1/16         0.006  0.006  0.007  lane, by difference  0.08 mW
-Total, as the lane measures it                   0.771  0.570  1.040  lane                 9.25 mW
+Total, as the lane measures it                   0.806  0.593  1.091  lane                 9.68 mW
 ===============================================  =====  =====  =====  ===================  =========
 
-The charge-pump driver dominates, because every bit pumps both flying capacitors of every enabled segment, a one or a zero. A zero costs more than a one, by 8.65 % of a period's charge at tt for each one in the period (Lane, above). At tt the data transmitter is above the 0.54 pJ/bit that the architecture budgets for it, and the receiver is well under its budget, so the total stays inside the 1.2 pJ/bit of the specification.
+The charge-pump driver dominates, because every bit pumps both flying capacitors of every enabled segment, a one or a zero. A zero costs more than a one, by 7.17 % of a period's charge at tt for each one in the period (Lane, above). At tt the data transmitter is above the 0.54 pJ/bit that the architecture budgets for it, and the receiver is well under its budget, so the total stays inside the 1.2 pJ/bit of the specification.
 
 Link model and margins
 ----------------------
 
-These figures come from the model bench (``scrim_model bench``, ``doc/model.rst``) at each corner, on block parameters characterised on transistors in the same run. Both dies train from one reset with no strap, with 16 wires whose skews (5 ps rms) and slicer offsets (14 mV rms) are drawn with fixed seeds, except wire 0. Every opening is an estimate from the statistical eye, at an estimated BER of 1e-12, with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant. No BER here was counted.
+These figures come from the model (``scrim_model bench``, ``doc/model.rst``) at each corner, on block parameters characterised on transistors in the same run, here the model part of the lane runs on commit d73aa6e (``tx/lane_tt``, ``tx/lane_ss`` and ``tx/lane_ff``). Both dies train from one reset with no strap, with 16 wires whose skews (5 ps rms) and slicer offsets (14 mV rms) are drawn with fixed seeds, except wire 0. Every opening is an estimate from the statistical eye, at an estimated BER of 1e-12, with 1 mV rms of noise at the slicer input and 1 ps rms of jitter at each sampling instant. No BER here was counted.
 
 ===========================================  ======  ======  ======  ========================
 Figure (model)                               tt      ss      ff      Specification
 ===========================================  ======  ======  ======  ========================
-Reset to trained codes, long channel (µs)    39.55   39.47   39.61   100 or less
-Reset to trained codes, short channel (µs)   39.55   39.46   39.61   100 or less
-Opening at 1e-12, long channel (UI)          0.790   0.768   0.785   0.25 or more
-Opening at 1e-12, short channel (UI)         0.820   0.788   0.835   0.25 or more
-Worst-case eye height, long, wire 0 (mV)     229.7   163.9   243.1
-80 mm channel, trains, opening (UI)          0.409   0.423   0.261
+Reset to trained codes, long channel (µs)    39.54   39.46   39.44   100 or less
+Reset to trained codes, short channel (µs)   39.53   39.46   39.60   100 or less
+Opening at 1e-12, long channel (UI)          0.788   0.770   0.790   0.25 or more
+Opening at 1e-12, short channel (UI)         0.820   0.791   0.835   0.25 or more
+Worst-case eye height, long, wire 0 (mV)     253.5   179.8   268.8
+80 mm channel, trains, opening (UI)          0.398   0.429   0.237
 120 mm channel, ends in                      fail    fail    fail    a reported failure
 ===========================================  ======  ======  ======  ========================
 
-The openings are the smallest of the 32 slicers, each taken around its trained phase at its trained threshold. The worst-case eye height is over every combination of data and aggressor bits, with noise and jitter off, at the aggressor phase that makes it smallest. The 120 mm channel ends with fail and cause NO_WINDOW in the phase step at every corner, and its worst-case eye is closed by 134, 85 and 175 mV at tt, ss and ff. The 80 mm channel trains at every corner, so the link reaches beyond the long channel with margin (design notes, Logic and link model).
+The openings are the smallest of the 32 slicers, each taken around its trained phase at its trained threshold. The worst-case eye height is over every combination of data and aggressor bits, with noise and jitter off, at the aggressor phase that makes it smallest. The 120 mm channel ends with fail and cause NO_WINDOW in the phase step at every corner, and its worst-case eye is closed by 146, 93 and 191 mV at tt, ss and ff. The 80 mm channel trains at every corner, so the link reaches beyond the long channel with margin (design notes, Logic and link model).
 
 Doubled wire loads
 ------------------
@@ -260,8 +260,8 @@ The blocks' benches were also run once, outside CI, at the pairings that the ran
 ================================  ==========  ==========  ==========  ==============  ===============
 Figure (schematic)                Row         ss_cold     ff_hot_low  ss_passive_low  ff_passive_high
 ================================  ==========  ==========  ==========  ==============  ===============
-Far-end swing (mVpp)              ≥ 200 (ss)  204.2       232.6       159.3 (miss)    318.7
-Transmitter offset (%)            ±3          -2.54       2.75        -0.59           2.35
+Far-end swing (mVpp)              ≥ 200 (ss)  218.2       253.4       187.6 (miss)    323.1
+Transmitter offset (%)            ±3          -2.09       1.87        0.24            1.71
 CTLE boost, code 0 (dB)           ≤ 1.0 (ss)  0.245       0.166       0.310           0.043
 CTLE boost, code 15 (dB)          ≥ 6.0 (ss)  8.16        7.87        6.47            9.90
 Front-end compression (%)         ≤ 10 (ss)   2.76        7.75        2.54            9.71
@@ -275,7 +275,7 @@ Demultiplexer setup, hold (ps)    ≥ 10        52.1, 60.0  54.5, 58.2  51.2, 60
 Demultiplexer errors in 96 bits   0           0           0           0               0
 ================================  ==========  ==========  ==========  ==============  ===============
 
-Three figures miss and stand open. The far-end swing with low R and C follows the 50 Ω terminations, and needs about 30 % more drive at full code. The termination I0/gm with high R and C follows the leg current that Rcore sets. The restore duty error there comes from the trunk driver's P to N ratio on the 64 fF trunk with 41 mV at the restore input. The lane itself was not run at these corners.
+The transmitter rows are from the tx bench on commit d73aa6e, with the far end in a fixed 50 Ω (run folders ``tx/tx_CORNER_a4``, schematic). Three figures miss and stand open. The far-end swing with low R and C follows the 50 Ω back termination, and needs about 7 % more drive at full code. The termination I0/gm with high R and C follows the leg current that Rcore sets. The restore duty error there comes from the trunk driver's P to N ratio on the 64 fF trunk with 41 mV at the restore input. The lane itself was not run at these corners.
 
 Logic and training
 ------------------

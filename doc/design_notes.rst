@@ -500,7 +500,7 @@ Open items
 Each item still in ``signoff/pending``, with its best figure and what has been tried. The tile's cells and the block benches' CPU time, both budgets of the architecture rather than rows, and the swallowed clock pulse have three recorded attempts, and the others have none yet, so the slice is not ready for a release.
 
 Far-end swing at ss with R and C at -15 %
-   Best figure 159.3 mVpp against 200 (``make crossed`` on commit a84c0f3, schematic). The charge-pump driver's swing is its packet charge into the two 50 Ω terminations, so it falls with them, and the driver would need about 30 % more charge at full code there. No attempt has been made yet. A larger segment costs energy at every corner, where the data transmitter is already above its budget, so the first attempt should be a ninth segment enabled only by the swing code.
+   Best figure 187.6 mVpp against 200, with the far end in a fixed 50 Ω (tx bench at ``ss_passive_low`` on commit d73aa6e, run folder ``tx/tx_ss_passive_low_a4``, schematic). The charge-pump driver's swing is its packet charge into the back termination and the line, so it falls with the back termination, and the driver would need about 7 % more charge at full code there. The stronger segment (Transmitter, Too little drive into 50 Ω at ss) raised it from 174.1 mVpp on the same bench, but it was sized for the locked ss corner and is not an attempt at this case. A larger segment costs energy at every corner, so the candidate is a larger segment together with a swing code trained per corner, which brings the energy at tt back down.
 
 Termination headroom at ff, 0 °C, with R and C at +15 %
    Best figure 165.1 mV of I0/gm against 170 (same run). The leg current follows Rcore, so the current density, and with it I0/gm, falls when the resistors are high. No attempt has been made yet. The note on the termination's headroom above shows that only current density raises I0/gm on the gm plateau, so the leg must get fewer fins at the same current.

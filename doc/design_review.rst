@@ -261,7 +261,7 @@ The built slice was measured first (its CI run, the stock flow on the TX die and
      - Codes must reach the interpolator without a lost or extra edge at every corner.
      - Open: ``interpolator-glitch`` in ``signoff/pending``. A code-step bench at every corner is to cover it.
    * - F9
-     - At ss with R and C at -15 % the far-end swing is 159.3 mVpp against 200, because the charge pump's swing follows the terminations.
+     - At ss with R and C at -15 % the far-end swing is 187.6 mVpp against 200 into a fixed 50 Ω far end, because the charge pump's swing follows the back termination.
      - serious
      - More charge at full code, with the lane's own swing code set so the typical energy does not rise.
      - Open: ``crossed-swing-ss-passive-low`` in ``signoff/pending``. A project row for the swing at that crossing is to cover it.
@@ -308,7 +308,7 @@ The landed slice of commit 6460a5e was measured first (its CI run and one whole 
    * - T4
      - The README said that the charge-pump driver's supply current does not depend on the data. The supply charge of each 6 GHz period, fitted on that period's two bits, falls for each one it holds: by 149.1 and 156.5 fC of 1,766.5 fC at tt in the lane run on commit b81f249, -8.65 % a one, so sixteen wires sending ones draw about 29 mA less than sixteen sending zeros. The review's first guess at the cause, the top plate's parasitic capacitance, explains only 5 to 15 % of it.
      - moderate
-     - The claim is stated as measured in the README and the datasheet. The cause was found with the data driver on a supply of its own: a zero pulls each flying capacitor's bottom plate below ground, to -267 mV at its lowest, where its two off switches conduct and draw 9.8 fC a bit a segment from ground, against 0.5 fC after a one, and precharge refills that charge from the supply. Raising those switches' thresholds by 0.1 V cut the leak to 1.1 fC, and about 70 % of the data-dependent charge at equal swing is that leak (design notes, Transmitter). A mend is later work.
+     - The claim is stated as measured in the README and the datasheet. The cause was found with the data driver on a supply of its own: a zero pulls each flying capacitor's bottom plate below ground, to -267 mV at its lowest, where its two off switches conduct and draw 9.8 fC a bit a segment from ground, against 0.5 fC after a one, and precharge refills that charge from the supply. Raising those switches' thresholds by 0.1 V cut the leak to 1.1 fC, and about 70 % of the data-dependent charge at equal swing is that leak (design notes, Transmitter). Those switches are now RVT (T6), and the lane at tt gives -7.17 % a one. The rest of the mend is later work.
      - Lane row ``tx_charge_per_one_pct`` at tt, ss and ff, reported with no limit (schematic). The study deck ``bench/tx_charge.sp`` (``make txcharge``, tt, outside CI) for the driver alone and one segment's charge. The unit test of the charge fit (``tests/measure/test_charge.cpp``).
    * - T5
      - ``swing`` wired bit for bit to the enables gives only the group of four at reset. The CTLE load was called the slicers.
@@ -317,6 +317,6 @@ The landed slice of commit 6460a5e was measured first (its CI run and one whole 
      - ``rtl/README.md``, datasheet.
    * - T6
      - Into a fixed 50 Ω the far-end swing at ss was 190.6 mVpp against 200.
-     - serious
+     - moderate
      - RVT bottom-plate off switches and a driver 1.12 times larger give 205.8 mVpp.
      - Row ``far_end_swing_mvpp`` at ss (schematic) and the planted capacitor fault.

@@ -1,6 +1,6 @@
 # Scrim
 
-Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus for chiplets on an organic package, built at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. The transmitter is a ground-referenced charge-pump driver: flying capacitors of FinFET gates are precharged to the supply on one half of the 6 GHz clock and flipped onto the line on the other, so the line swings about ground and the supply charge follows the data far less than a terminated voltage-mode driver's. It is not independent of the data: in the lane run at tt on commit b81f249 (schematic), each one sent lowers the transmitter's supply charge by 149 to 156 fC of the 1,766 fC that a 6 GHz period draws (-8.65 % a one), mostly because a zero pulls each flying capacitor's bottom plate below ground, where its off switches draw charge from ground (design notes, Transmitter). The receiver terminates the line in a common-gate amplifier against a replica leg, equalises it with one source-degenerated CTLE stage, and samples it with two half-rate StrongARM slicers whose offsets are trimmed. A 6 GHz clock is forwarded on its own wire, restored, and delayed per slicer by a coded delay line with an interpolated fine step. The slice reaches a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB). It is a pre-layout design: circuits are hand-written SPICE for ngspice, the logic is SystemVerilog and the channel, measurement and link-model code is C++.
+Scrim is one wire of a 16-wire, 12 Gb/s single-ended die-to-die bus for chiplets on an organic package, built at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. The transmitter is a ground-referenced charge-pump driver: flying capacitors of FinFET gates are precharged to the supply on one half of the 6 GHz clock and flipped onto the line on the other, so the line swings about ground and the supply charge follows the data far less than a terminated voltage-mode driver's. It is not independent of the data: in the lane run at tt on commit d73aa6e (run folder tx/lane_tt, schematic), each one sent lowers the transmitter's supply charge by 128 to 139 fC of the 1,857 fC that a 6 GHz period draws (-7.17 % a one), mostly because a zero pulls each flying capacitor's bottom plate below ground, where charge leaks into it from ground through its off switches, and the refill pays for it (design notes, Transmitter). The receiver terminates the line in a common-gate amplifier against a replica leg, equalises it with one source-degenerated CTLE stage, and samples it with two half-rate StrongARM slicers whose offsets are trimmed. A 6 GHz clock is forwarded on its own wire, restored, and delayed per slicer by a coded delay line with an interpolated fine step. The slice reaches a neighbour 10 mm away (2 dB at 6 GHz) and one 40 mm away (8 dB at 6 GHz, with an aggressor at -28 dB). It is a pre-layout design: circuits are hand-written SPICE for ngspice, the logic is SystemVerilog and the channel, measurement and link-model code is C++.
 
 ## Block diagram
 
@@ -17,28 +17,28 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The slicer, training, opening and lane figures below are from the CI run of commit badd62e, the first with the drawn slicer trim (design notes, Slicers), and the others from the CI run of commit dcc859c (`bash .ci/run` in a fresh clone with HOME unset, 8 cores), from the schematic, the model or the routed layout as the Source column says. That run has the cheaper benches: a lane whose transmitter's enabled segment groups are one group of eight, a tx bench at a 1.5 ps largest step, a demux bench at 2 ps, and delay, slicer and characterisation runs that do less work for the same figures (`doc/lane.rst`, `doc/characterisation.rst`, design notes). Every figure of the rows below equals that of the CI run of commit 9fd650a to the digits shown, except the eye at ss (175.4 mV and 0.9251 UI against 175.5 mV and 0.9249 UI), the model's eye error against the transistors at ss (8.10 % and 1.22 % against 8.06 % and 1.24 %), the supply charge at ss (-7.06 % against -7.07 %) and the delay line's steps (2.46 against 2.47 ps at ss, 0.495 against 0.491 ps at tt and 3.37 against 3.38 ps at ss with doubled loads), whose bench now times neighbouring codes in each run (design notes, Clock path). The demultiplexer's margins moved by at most 0.35 ps and the 16 Gb/s eye by 0.04 mV (datasheet, `doc/lane.rst`). `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The far-end swing, the lane, energy, supply-charge, training, opening and model-agreement figures below are from single-corner runs of the tx and lane benches on commit d73aa6e, the stronger transmitter segment (`signoff sim` on one thread a run, run folders tx/tx_ss_a4, tx/lane_tt, tx/lane_ss and tx/lane_ff, design notes, Transmitter). The slicer rows are from the CI run of commit badd62e, the first with the drawn slicer trim (design notes, Slicers), and the others from the CI run of commit dcc859c (`bash .ci/run` in a fresh clone with HOME unset, 8 cores). Neither bench of those rows includes the transmitter. The Source column says whether a figure comes from the schematic, the model or the routed layout. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
 | PRBS7 errors at 12 Gb/s, long channel with aggressor, trained codes | 0 | 0 errors in 288, 288 and 288 bits | tt, ss, ff | schematic | met, on the codes that the logic found on the model at each corner |
-| Eye at the slicer input | 40 mV, 0.40 UI | 173.0 mV, 0.93 UI | ss | schematic | met |
-| Far-end swing into 50 Ω | 200 mVpp or more | 204.8 mVpp | ss | schematic | met (159.3 mVpp at ss with R and C at -15 %, a crossed corner, open) |
+| Eye at the slicer input | 40 mV, 0.40 UI | 187.8 mV, 0.92 UI | ss | schematic | met |
+| Far-end swing into 50 Ω | 200 mVpp or more | 205.8 mVpp | ss | schematic | met, with the far end in a 50 Ω that does not follow rscale (187.6 mVpp at ss with R and C at -15 %, a crossed corner, open) |
 | CTLE boost at 6 GHz, lowest and highest code | 1.0 dB or less, 6.0 dB or more | 0.41 dB, 7.97 dB | ss | schematic | met |
 | Slicer offset after trim, worst of 20 samples | 12 mV or less | 1.67 mV (56.6 mV before trim) | ss, worst corner | schematic | met, on the drawn trim (the samples are new draws, since the trim's devices changed) |
 | Delay-line range | 1 UI or more | 1.38 UI | ff, worst corner | schematic | met |
 | Delay-line largest step | 4 ps or less | 2.46 ps | ss, worst corner | schematic | met |
 | Delay line monotonic (smallest step) | 0 ps or more | 0.495 ps | tt, worst corner | schematic | met |
-| Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | 0.773 pJ/bit | tt | schematic | met (0.771 before the drawn trim, whose static current adds about 0.0013) |
-| Reset to trained codes, long and short channel | 100 µs or less | 39.60 and 39.60 µs | ff, worst corner | model | met |
-| Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.770 and 0.789 UI | ss, worst corner | model | met |
+| Energy per bit (data TX, RX, 1/16 of the clock lane) | 1.2 pJ/bit or less | 0.806 pJ/bit | tt | schematic | met (0.773 before the stronger transmitter segment) |
+| Reset to trained codes, long and short channel | 100 µs or less | 39.54 and 39.60 µs | tt and ff, worst corners | model | met |
+| Opening at an estimated BER of 1e-12, long and short channel | 0.25 UI or more | 0.770 and 0.791 UI | ss, worst corner | model | met |
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
-| Model against transistors, eye height and width | within 20 % | 9.65 % and 1.21 % | ss, worst corner | model and schematic | met |
+| Model against transistors, eye height and width | within 20 % | 10.52 % and 1.20 % | ss, worst corner | model and schematic | met |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 17 cases, 0 outputs | | RTL around the model | met. The 17 cases are the ten around the model and the seven of the logic's own training testbench. Among them `prbs31-centres` (every delay and trim of a PRBS31 training within 2 codes of the middle of its eye; it failed with the density rule of 40 to 60 % ones, ten codes 2.5 to 12.5 off) and `verify_first` (errors in verify's first point alone end in VERIFY; the RTL before the mend ended done), both recorded failing on the old RTL in a local build, and `prbs31-restart` and `two-eyes` (design notes) |
 | Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.37 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
 | PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 251.7 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
 | Flow slack and routing | no negative slack, 0 violations | tile +8.8 and +7.3 ps, RX die +59.8 and +15.3 ps (the register read a two-cycle path), TX die +76.3 and +19.9 ps, worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | met, by the `flow` bench in CI |
-| Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -8.65 % of 1,767 fC at tt, -7.06 % of 1,354 fC at ss, -9.79 % of 2,296 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where their off switches draw charge from ground (design notes, Transmitter) |
+| Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -7.17 % of 1,857 fC at tt, -5.20 % of 1,416 fC at ss, -8.73 % of 2,421 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where charge leaks into them through their off switches (design notes, Transmitter) |
 | Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the slicer trim's two ladder drives swapped, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
 The CI run of commit badd62e ended in SIGNOFF PASS: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4, in 341 s). Before it, the CI runs of commits dcc859c, eb165a4 and 3626829 ended in SIGNOFF PASS with 45 of 45 items and 4 of 4 faults. The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners (the slicer bench on the drawn trim took 159.6 to 165.6 in the CI run of commit badd62e), three crossed corners that miss, the doubled-wire lane at ss and the swallowed clock pulse on a coarse delay-code step, whose registered interpolator is not merged yet. The slicer's trim is now drawn with R-2R ladders of 200 kΩ or less and MOS capacitors (design notes, Slicers). No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
