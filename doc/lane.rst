@@ -210,7 +210,7 @@ Model opening, long and short (UI)       0.791, 0.820  0.704, 0.747
 Lane CPU-seconds a compared bit          4.35          5.99
 =======================================  ============  ============
 
-The model openings at 12 Gb/s are from a model bench run at tt on the circuits of commit 7faa73e. They are estimates at a BER of 1e-12 with 1 mV rms of noise and 1 ps rms of jitter. No error rate is claimed from 280 bits.
+The model openings at 12 Gb/s are from a model bench run at tt on the circuits of commit 7faa73e. With the stronger transmitter segment, the CI run of commit 5620244 gave 0 errors in 280 bits at 16 Gb/s, an eye of 272.4 mV and 0.926 UI, delay codes 75 and 63, clock offsets of +4.0 and +7.4 ps, model errors of 8.01 and 0.03 %, 0.665 pJ/bit, model openings of 0.687 and 0.742 UI and 1.96 CPU-seconds a compared bit (schematic and model). They are estimates at a BER of 1e-12 with 1 mV rms of noise and 1 ps rms of jitter. No error rate is claimed from 280 bits.
 
 The 16 Gb/s eye is flat-topped. Its width runs from -0.36 to +0.56 UI about the instant of greatest height, so the clocks, 8.5 and 10.5 ps after that instant, sit 2.3 and 4.4 ps after the midpoint of the width, where the eye is still 249 and 240 mV high. The characterisation at 16 Gb/s gave a clock insertion of 132.4 ps (141.3 ps at 12 Gb/s), a delay range of 2.32 UI and a slicer sensitivity of 0.011 mV, the same as at 12 Gb/s. The front end at boost code 9 has 6.4 dB of boost at 8 GHz and peaks at 8.9 GHz.
 

@@ -17,7 +17,7 @@ The cells are in `analog/`, one block a file. Parents (`tx_driver`, `tx_slice`, 
 
 ## Results
 
-The far-end swing, the lane, energy, supply-charge, training, opening and model-agreement figures below are from single-corner runs of the tx and lane benches on commit d73aa6e, the stronger transmitter segment (`signoff sim` on one thread a run, run folders tx/tx_ss_a4, tx/lane_tt, tx/lane_ss and tx/lane_ff, design notes, Transmitter). The slicer rows are from the CI run of commit badd62e, the first with the drawn slicer trim (design notes, Slicers), and the others from the CI run of commit dcc859c (`bash .ci/run` in a fresh clone with HOME unset, 8 cores). Neither bench of those rows includes the transmitter. The Source column says whether a figure comes from the schematic, the model or the routed layout. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
+The far-end swing, the lane, energy, supply-charge, training, opening and model-agreement figures below are from single-corner runs of the tx and lane benches on commit d73aa6e, the stronger transmitter segment (`signoff sim` on one thread a run, run folders tx/tx_ss_a4, tx/lane_tt, tx/lane_ss and tx/lane_ff, design notes, Transmitter). The CI run of commit 5620244 gave each of them again to the digits shown, and the 16 Gb/s, doubled-wire and planted-fault rows are from that run. The slicer rows are from the CI run of commit badd62e, the first with the drawn slicer trim (design notes, Slicers), and the others from the CI run of commit dcc859c (`bash .ci/run` in a fresh clone with HOME unset, 8 cores). Neither bench of those rows includes the transmitter. The Source column says whether a figure comes from the schematic, the model or the routed layout. `doc/datasheet.rst` has every corner. A short transistor run proves no low error rate, so the error rows give the count of bits compared, and every BER figure is an estimate from the model with 1 mV rms of noise and 1 ps rms of jitter.
 
 | Row of the specification | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -35,26 +35,26 @@ The far-end swing, the lane, energy, supply-charge, training, opening and model-
 | A channel beyond reach ends in a reported failure | reported | NO_WINDOW on 120 mm | tt, ss, ff | model | met (80 mm still trains, design notes) |
 | Model against transistors, eye height and width | within 20 % | 10.52 % and 1.20 % | ss, worst corner | model and schematic | met |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0 of 17 cases, 0 outputs | | RTL around the model | met. The 17 cases are the ten around the model and the seven of the logic's own training testbench. Among them `prbs31-centres` (every delay and trim of a PRBS31 training within 2 codes of the middle of its eye; it failed with the density rule of 40 to 60 % ones, ten codes 2.5 to 12.5 off) and `verify_first` (errors in verify's first point alone end in VERIFY; the RTL before the mend ended done), both recorded failing on the old RTL in a local build, and `prbs31-restart` and `two-eyes` (design notes) |
-| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.67 mV; 1.80 UI (ff), 3.37 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e |
-| PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 251.7 mV and 0.925 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
+| Doubled wire loads on the CTLE outputs and delay taps (wire_x = 2), stretch rows | offset 12 mV at ss; range 1 UI or more, step 4 ps or less | 1.41 mV; 1.80 UI (ff), 3.37 ps (ss) | ss; every corner | schematic | met, and the model's openings at wire_x = 2 are 0.766 UI or more. The transistor eye at wire_x = 2 left CI for `make wires`, whose first run at ss stopped at its operating point (open, `doc/wire_loads.rst`); 175.9 mV and 0.923 UI at ss are from the CI run of 7faa73e, before the stronger transmitter segment |
+| PRBS7 errors at 16 Gb/s, long channel, stretch row | 0 | 0 errors in 280 bits | tt | schematic | met, eye 272.4 mV and 0.926 UI at the slicer input (`doc/lane.rst`, 16 Gb/s) |
 | Flow slack and routing | no negative slack, 0 violations | tile +8.8 and +7.3 ps, RX die +59.8 and +15.3 ps (the register read a two-cycle path), TX die +76.3 and +19.9 ps, worst setup and hold over slow and fast; 0 violations in each | slow and fast | routed layout, extracted (`doc/flow.rst`) | met, by the `flow` bench in CI |
 | Data transmitter's supply charge for each one in a 6 GHz period, reported with no limit | reported | -7.17 % of 1,857 fC at tt, -5.20 % of 1,416 fC at ss, -8.73 % of 2,421 fC at ff | tt, ss, ff | schematic | reported. A one draws less than a zero, mostly because a zero pulls the flying capacitors' bottom plates below ground, where charge leaks into them through their off switches (design notes, Transmitter) |
-| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 362 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the slicer trim's two ladder drives swapped, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 156.5 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
+| Planted faults (circuit to model row, logic, circuit to block row, layout) | each caught | 4 of 4 caught, in 313 s (the logic fault on the wire tile, caught with 10 of 17 cases failed; the slicer trim's two ladder drives swapped, caught by the training time at 999 µs; a flying capacitor's gate on the wrong plate, caught by the far-end swing at ss at 159.7 mVpp; and the tile's wire clock period written in ns, caught by the tile's setup slack after floorplan at -0.353 ns against +0.065 ns) | | | met |
 
-The CI run of commit badd62e ended in SIGNOFF PASS: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4, in 341 s). Before it, the CI runs of commits dcc859c, eb165a4 and 3626829 ended in SIGNOFF PASS with 45 of 45 items and 4 of 4 faults. The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners (the slicer bench on the drawn trim took 159.6 to 165.6 in the CI run of commit badd62e), three crossed corners that miss, the doubled-wire lane at ss and the swallowed clock pulse on a coarse delay-code step, whose registered interpolator is not merged yet. The slicer's trim is now drawn with R-2R ladders of 200 kΩ or less and MOS capacitors (design notes, Slicers). No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
+The CI run of commit 5620244, the first with the stronger transmitter segment and the far end of the tx bench in a fixed 50 Ω, ended in SIGNOFF PASS: every row of the specification and every project row in `signoff/scrim.toml` was met (45 of 45) and every planted fault was caught (4 of 4, in 313 s). Before it, the CI runs of commits badd62e, dcc859c, eb165a4 and 3626829 ended in SIGNOFF PASS with 45 of 45 items and 4 of 4 faults, with the far end in 50 Ω times rscale. The slice is not complete for all that. `signoff/pending` still holds the project's own open items, which are not rows of the configuration and which the verdict does not judge: the wire tile over its cell budget (3,427 cells against 3,000), block benches that reach 150 CPU-seconds a corner at some corners (the delay bench took 153.3 at ss with doubled loads and the characterisation 150.7 to 158.2 in three lanes in the CI run of commit 5620244), three crossed corners that miss, the doubled-wire lane at ss and the swallowed clock pulse on a coarse delay-code step, whose registered interpolator is not merged yet. The slicer's trim is now drawn with R-2R ladders of 200 kΩ or less and MOS capacitors (design notes, Slicers). No release has been judged. `signoff run signoff/scrim.toml --release` has not been run, and only the wire tile's cell budget has three recorded attempts (design notes, Open items).
 
 Costs:
 
 | Item | Figure |
 |---|---|
-| Lane, CPU-seconds a compared bit (both operating points and the transient) | 2.88 at tt, 2.60 at ss, 3.20 at ff and 2.28 for the 16 Gb/s lane at tt in the CI run of commit badd62e; 2.03 at tt, 1.87 at ss, 2.28 at ff and 1.69 for the 16 Gb/s lane at tt in the CI run of commit 3626829 (583.6, 537.6, 656.3 and 472.2 CPU-seconds), 2.56, 2.30, 2.86 and 2.09 in that of commit dcc859c, and 2.28, 2.06, 2.56 and 1.92 in that of commit eb165a4, against the architecture's 3.5. Before the lane's transmitter groups were folded and its own operating point left out gmin stepping (`doc/lane.rst`, Cost): 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a, and 4.95, 4.48, 5.61 and 4.03 in that of commit b60ca35 on the same circuits and steps, so those figures moved with the machine |
-| Block characterisation for the model, CPU-seconds a corner | 151.4, 135.0, 139.4, 132.1, 151.0 and 144.0 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 152.2, 133.9, 167.4 and 142.7 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit dcc859c; 117.8 to 142.9 in every run of that of commit eb165a4, and 110.5 to 135.4 in that of commit 3626829. Before: 130.3 to 187.6 in the CI run of commit 9fd650a (`doc/characterisation.rst`, Cost). Above the architecture's 150 in four runs of the CI run of commit dcc859c (`signoff/pending`, block-bench-cpu) |
+| Lane, CPU-seconds a compared bit (both operating points and the transient) | 2.39 at tt, 2.18 at ss, 2.79 at ff and 1.96 for the 16 Gb/s lane at tt in the CI run of commit 5620244 (688.6, 627.7, 802.7 and 549.1 CPU-seconds); 2.88 at tt, 2.60 at ss, 3.20 at ff and 2.28 for the 16 Gb/s lane at tt in the CI run of commit badd62e; 2.03 at tt, 1.87 at ss, 2.28 at ff and 1.69 for the 16 Gb/s lane at tt in the CI run of commit 3626829 (583.6, 537.6, 656.3 and 472.2 CPU-seconds), 2.56, 2.30, 2.86 and 2.09 in that of commit dcc859c, and 2.28, 2.06, 2.56 and 1.92 in that of commit eb165a4, against the architecture's 3.5. Before the lane's transmitter groups were folded and its own operating point left out gmin stepping (`doc/lane.rst`, Cost): 3.06, 2.71, 3.56 and 2.50 in the CI run of commit 9fd650a, and 4.95, 4.48, 5.61 and 4.03 in that of commit b60ca35 on the same circuits and steps, so those figures moved with the machine |
+| Block characterisation for the model, CPU-seconds a corner | 143.2, 129.6, 135.7, 122.5, 143.9 and 133.9 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 150.7, 145.4, 158.2 and 156.1 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit 5620244; 151.4, 135.0, 139.4, 132.1, 151.0 and 144.0 in the model bench at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and 152.2, 133.9, 167.4 and 142.7 in the lanes at tt, ss and ff and the 16 Gb/s lane, in the CI run of commit dcc859c; 117.8 to 142.9 in every run of that of commit eb165a4, and 110.5 to 135.4 in that of commit 3626829. Before: 130.3 to 187.6 in the CI run of commit 9fd650a (`doc/characterisation.rst`, Cost). Above the architecture's 150 in four runs of the CI run of commit dcc859c (`signoff/pending`, block-bench-cpu) |
 | Model bench, CPU-seconds a corner | about 20 for the training and openings, after the characterisation |
-| Block benches, CPU-seconds a corner | delay 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 133.2, 149.8, 139.6 and 124.4 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit dcc859c (delay 114.0 to 156.8, slicer 124.0 to 149.8 over the CI runs of commits eb165a4 and dcc859c; delay 94.5 to 123.2 and slicer 111.7 to 122.3 in that of commit 3626829). The tx and demux decks, which sign-off runs directly, record no CPU there, and their wall times were 91 to 159 and 76 to 111 s in the CI run of commit dcc859c and 68 to 106 and 76 to 82 s in that of commit 3626829 (upper bounds, one thread each). Run alone here: tx 86 to 88, demux 67 to 85 (design notes). Before: delay 238 to 308, slicer 184 to 201, tx 121 to 140 and demux 111 to 128, each run alone on commit 363a5a0 (design notes, each bench's costs) |
+| Block benches, CPU-seconds a corner | delay 120.5, 121.9, 140.3, 153.3, 115.3 and 132.3 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 120.8, 129.5, 124.5 and 128.1 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit 5620244; delay 139.6, 114.0, 135.0, 156.8, 116.2 and 126.0 at tt, tt with wire_x = 2, ss, ss with wire_x = 2, ff and ff with wire_x = 2, and slicer 133.2, 149.8, 139.6 and 124.4 at tt, ss, ff and ss with wire_x = 2, in the CI run of commit dcc859c (delay 114.0 to 156.8, slicer 124.0 to 149.8 over the CI runs of commits eb165a4 and dcc859c; delay 94.5 to 123.2 and slicer 111.7 to 122.3 in that of commit 3626829). The tx and demux decks, which sign-off runs directly, record no CPU there, and their wall times were 91 to 159 and 76 to 111 s in the CI run of commit dcc859c and 68 to 106 and 76 to 82 s in that of commit 3626829 (upper bounds, one thread each). Run alone here: tx 86 to 88, demux 67 to 85 (design notes). Before: delay 238 to 308, slicer 184 to 201, tx 121 to 140 and demux 111 to 128, each run alone on commit 363a5a0 (design notes, each bench's costs) |
 | Tile flow bench (`flow_tile`) | 0.7 CPU-minutes in the CI run of commit 3626829, 0.8 and 0.41 GB in that of commit dcc859c (0.7 in that of commit eb165a4), and once more in its fault |
 | Flow bench (`flow`, both dies, four threads a die on 8 cores) | 71.9 CPU-minutes and a peak of 7.14 GB in the CI run of commit 3626829, 79.9 and 7.18 GB in that of commit dcc859c, 78.4 and 7.23 GB in that of commit eb165a4 and 80.2 and 7.18 GB in that of commit 9fd650a, with CI's other benches sharing the machine, within the flow's budget of 90 CPU-minutes and 10 GB. Run alone under `signoff sim` on one thread a die (run lead/flow_sim, commit 60d8b6e, before the bench set its own thread count): 85.9 CPU-minutes, 70 minutes of wall time |
 | Logic bench | 5.2 minutes of wall time in the CI run of commit dcc859c (from its run folder's file times), the cases around the model 76.3 CPU-s and the training testbench's seven cases 113.7 s of wall time and 70.8 CPU-s. Run alone (`signoff sim signoff/scrim.toml logic`, run logic/final, commit 88c67e6): 5.1 minutes and about 310 CPU-s, 93 of them in the ten cases around the model and 92.5 in the testbench; most of the rest is the generic synthesis of both dies |
-| Whole CI run (`.ci/run`) | 38 minutes (2295 s) of wall time and 230 CPU-minutes (13,819 CPU-s: user 13,316 s and system 503 s) for commit badd62e (`/usr/bin/time -v`, 8 cores, nothing else on the machine). 32 minutes (1910 s) of wall time and 180 CPU-minutes (10,799 CPU-s: user 10,372 s and system 428 s, from `/usr/bin/time -v`) on 8 cores for commit 3626829, 36 minutes (2187 s) and 211 CPU-minutes (12,655 CPU-s) for commit dcc859c, and 36 minutes (2146 s) and 201 CPU-minutes (12,031 CPU-s) for commit eb165a4, each with the flow bench, the tile's flow bench and four faults (319, 362 and 376 s), and nothing else on the machine. All three are within the architecture's 240 CPU-minutes for CI with the flow, so a 2-core machine would need about 90 to 105 minutes of CI's 120. Before the cheaper benches: 40 minutes and 250 CPU-minutes for commit 9fd650a; without the flow bench, 49 minutes and 275 CPU-minutes for commit b60ca35, 51 and 268 for commit 7cbbe2e, 42 and 251 for commit c5a3501, 47.5 and 298 for commit cfaa173 |
+| Whole CI run (`.ci/run`) | 35 minutes (2093 s) of wall time and 205 CPU-minutes (12,331 CPU-s: user 12,065 s and system 266 s) for commit 5620244 (`/usr/bin/time -v`, 8 cores, nothing else on the machine, faults 313 s). 38 minutes (2295 s) of wall time and 230 CPU-minutes (13,819 CPU-s: user 13,316 s and system 503 s) for commit badd62e (`/usr/bin/time -v`, 8 cores, nothing else on the machine). 32 minutes (1910 s) of wall time and 180 CPU-minutes (10,799 CPU-s: user 10,372 s and system 428 s, from `/usr/bin/time -v`) on 8 cores for commit 3626829, 36 minutes (2187 s) and 211 CPU-minutes (12,655 CPU-s) for commit dcc859c, and 36 minutes (2146 s) and 201 CPU-minutes (12,031 CPU-s) for commit eb165a4, each with the flow bench, the tile's flow bench and four faults (319, 362 and 376 s), and nothing else on the machine. All three are within the architecture's 240 CPU-minutes for CI with the flow, so a 2-core machine would need about 90 to 105 minutes of CI's 120. Before the cheaper benches: 40 minutes and 250 CPU-minutes for commit 9fd650a; without the flow bench, 49 minutes and 275 CPU-minutes for commit b60ca35, 51 and 268 for commit 7cbbe2e, 42 and 251 for commit c5a3501, 47.5 and 298 for commit cfaa173 |
 
 ## Tools
 
